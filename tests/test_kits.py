@@ -1,0 +1,291 @@
+# =============================================================================
+# tests/test_kits.py  kit files, headers, functions and arcs
+# =============================================================================
+import gzip
+
+import pytest
+
+from faceff import cli, kits
+from faceff.errors import KitError
+
+
+def _header(**changes):
+    fields = {
+        "delay_model": '"table_lookup"',
+        "time_unit": '"1ns"',
+        "voltage_unit": '"1V"',
+        "current_unit": '"1mA"',
+        "pulling_resistance_unit": '"1kohm"',
+        "leakage_power_unit": '"1nW"',
+        "default_max_transition": "1.5",
+        "default_operating_conditions": '"typical"',
+        "input_threshold_pct_rise": "50",
+        "input_threshold_pct_fall": "50",
+        "output_threshold_pct_rise": "50",
+        "output_threshold_pct_fall": "50",
+        "slew_lower_threshold_pct_rise": "20",
+        "slew_lower_threshold_pct_fall": "20",
+        "slew_upper_threshold_pct_rise": "80",
+        "slew_upper_threshold_pct_fall": "80",
+        "slew_derate_from_library": "0.5",
+        "nom_process": "1",
+        "nom_temperature": "25",
+        "nom_voltage": "1.8",
+    }
+    fields.update(changes)
+    lines = [f"    {name} : {value} ;" for name, value in fields.items() if value is not None]
+    return "\n".join([
+        'library ("small") {',
+        *lines,
+        '    capacitive_load_unit (1, "pf") ;',
+        '    operating_conditions ("typical") {',
+        "        process : 1 ; voltage : 1.8 ; temperature : 25 ;",
+        '        tree_type : "balanced_tree" ;',
+        "    }",
+        '    voltage_map ("VPWR", 1.8) ;',
+        '    voltage_map ("VGND", 0.0) ;',
+        '    cell ("small_inv") {',
+        "        area : 1 ;",
+        "    }",
+        "}",
+    ]) + "\n"
+
+
+# --- kit files ---------------------------------------------------------------
+
+def test_unknown_library_is_named():
+    with pytest.raises(KitError, match="nokit"):
+        kits.kit("nokit")
+
+
+def test_unset_pdk_root_raises(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        kits.kit("hd")
+
+
+def test_missing_pdk_root_folder_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "absent"))
+    with pytest.raises(KitError, match="absent"):
+        kits.kit("hd")
+
+
+def test_missing_liberty_file_is_named(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"):
+        kits.read_cell("hdll", "tt", "inv_1")
+
+
+def test_cell_missing_from_kit_liberty_is_named():
+    with pytest.raises(KitError, match="notacell_1"):
+        kits.read_cell("hd", "tt", "notacell_1")
+
+
+def test_cell_missing_from_lef_is_named():
+    with pytest.raises(KitError, match="notacell_1"):
+        kits.cell_area("hdll", "notacell_1")
+
+
+def test_liberty_paths_follow_corner_names():
+    hd, hdll = kits.kit("hd"), kits.kit("hdll")
+    assert hd.liberty("ss").name == "sky130_fd_sc_hd__ss_n40C_1v44.lib"
+    assert hdll.liberty("ff_100C_1v95").name == "sky130_fd_sc_hdll__ff_100C_1v95.lib.gz"
+    assert hd.netlist_format == "spice" and hdll.netlist_format == "cdl"
+
+
+def test_hd_ships_eighteen_corners_including_ccsnoise():
+    corners = kits.kit("hd").shipped_corners()
+    assert len(corners) == 18
+    assert any(corner.endswith("_ccsnoise") for corner in corners)
+    assert set(kits.CORNERS.values()) <= set(corners)
+    assert set(kits.CORNERS.values()) <= set(kits.kit("hdll").shipped_corners())
+
+
+def test_lef_area_matches_kit_liberty_area():
+    for library in kits.LIBRARIES:
+        for cell in ("a21oi_1", "ebufn_2"):
+            assert kits.cell_area(library, cell) == pytest.approx(
+                kits.read_cell(library, "tt", cell).area)
+
+
+# --- headers -----------------------------------------------------------------
+
+def test_hd_tt_header():
+    header = kits.read_header(kits.kit("hd").liberty("tt"))
+    assert header.slew_derate_from_library == 1.0
+    assert header.time_unit == "1ns"
+    assert header.capacitive_load_unit == (1.0, "pf")
+    assert (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_fall) == (20, 80)
+    assert (header.input_threshold_pct_rise, header.output_threshold_pct_fall) == (50, 50)
+    assert header.default_operating_conditions == "tt_025C_1v80"
+    assert header.operating.voltage == pytest.approx(1.8)
+    names = [name for name, _ in header.voltage_map]
+    assert names[0] == "VSS" and {"VPWR", "VGND", "VNB", "VPB", "KAPWR"} <= set(names)
+    assert dict(header.voltage_map)["VGND"] == 0.0
+
+
+def test_hdll_tt_header_from_gzip():
+    header = kits.read_header(kits.kit("hdll").liberty("tt"))
+    assert header.slew_derate_from_library == 0.75
+    assert header.time_unit == "1ns"
+    assert header.capacitive_load_unit == (1.0, "pf")
+    assert header.slew_lower_threshold_pct_fall == 20
+    assert header.slew_upper_threshold_pct_rise == 80
+    assert header.input_threshold_pct_fall == 50
+    assert header.voltage_map == (("VPWR", 1.8), ("VGND", 0.0), ("VNB", 0.0), ("VPB", 1.8))
+
+
+def test_small_header_reads_every_field(tmp_path):
+    path = tmp_path / "small.lib.gz"
+    with gzip.open(path, "wt") as handle:
+        handle.write(_header())
+    header = kits.read_header(path)
+    assert header.library == "small"
+    assert header.slew_derate_from_library == 0.5
+    assert header.operating.tree_type == "balanced_tree"
+
+
+def test_garbled_header_names_the_file(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text(_header().replace('capacitive_load_unit (1, "pf") ;',
+                                      'capacitive_load_unit (1, "pf" ;\n  { ;'))
+    with pytest.raises(KitError, match="garbled.lib"):
+        kits.read_header(path)
+
+
+def test_missing_header_field_names_file_and_field(tmp_path):
+    path = tmp_path / "short.lib"
+    path.write_text(_header(slew_derate_from_library=None))
+    with pytest.raises(KitError, match="short.lib.*slew_derate_from_library"):
+        kits.read_header(path)
+
+
+# --- Boolean functions -------------------------------------------------------
+
+@pytest.mark.parametrize("text, expected", [
+    ("A'", [1, 1, 0, 0]),
+    ("!A B", [0, 1, 0, 0]),
+    ("A*B", [0, 0, 0, 1]),
+    ("A+B", [0, 1, 1, 1]),
+    ("A^B", [0, 1, 1, 0]),
+    ("(A|B)'", [1, 0, 0, 0]),
+    ("A | B & 0", [0, 0, 1, 1]),
+    ("!A ^ B", [1, 0, 0, 1]),
+    ("A&1", [0, 0, 1, 1]),
+])
+def test_function_syntax(text, expected):
+    values = [kits.evaluate(text, {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)]
+    assert values == [bool(value) for value in expected]
+
+
+@pytest.mark.parametrize("text", ["A &", "(A | B", "A | B)", "A $ B", "", "!", "A ! "])
+def test_garbled_function_raises(text):
+    with pytest.raises(KitError, match="garbled"):
+        kits.evaluate(text, {"A": 1, "B": 0})
+
+
+# --- side states and arcs ----------------------------------------------------
+
+A21OI = "(!A1&!B1) | (!A2&!B1)"
+
+
+def test_a21oi_b1_has_three_states_and_a1_one():
+    b1 = kits.side_states(A21OI, ("A1", "A2", "B1"), "B1")
+    assert [state.side for state in b1] == [
+        (("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
+    assert {state.sense for state in b1} == {"negative_unate"}
+    assert kits.side_states(A21OI, ("A1", "A2", "B1"), "A1") == [
+        ((("A2", 1), ("B1", 0)), "negative_unate")]
+
+
+def test_side_states_follow_the_given_input_order():
+    b1 = kits.side_states(A21OI, ("B1", "A2", "A1"), "B1")
+    assert [state.side for state in b1] == [
+        (("A2", 0), ("A1", 0)), (("A2", 0), ("A1", 1)), (("A2", 1), ("A1", 0))]
+
+
+def test_nand2_a_needs_b_high():
+    assert kits.side_states("(!A) | (!B)", ("A", "B"), "A") == [
+        ((("B", 1),), "negative_unate")]
+    assert kits.side_states("(!A) | (!B)", ("A", "B"), "B") == [
+        ((("A", 1),), "negative_unate")]
+
+
+def test_xor2_sense_flips_with_the_other_input():
+    function = "(A&!B) | (!A&B)"
+    assert kits.side_states(function, ("A", "B"), "A") == [
+        ((("B", 0),), "positive_unate"), ((("B", 1),), "negative_unate")]
+    assert kits.side_states(function, ("A", "B"), "B") == [
+        ((("A", 0),), "positive_unate"), ((("A", 1),), "negative_unate")]
+
+
+def test_mux2i_select_sense_follows_data():
+    states = kits.side_states("(!A0&!S) | (!A1&S)", ("A0", "A1", "S"), "S")
+    assert states == [((("A0", 0), ("A1", 1)), "negative_unate"),
+                      ((("A0", 1), ("A1", 0)), "positive_unate")]
+
+
+def test_hdll_when_and_sdf_cond_spelling():
+    arcs = kits.derived_arcs(kits.read_cell("hdll", "tt", "a21oi_1"))
+    first = arcs[0]
+    assert (first.related_pin, first.when, first.sdf_cond) == (
+        "A1", "(A2&!B1)", "A2==1'b1&&B1==1'b0")
+    inverter = kits.derived_arcs(kits.read_cell("hdll", "tt", "inv_1"))
+    assert [(arc.when, arc.sdf_cond) for arc in inverter] == [(None, None)]
+
+
+def test_ebufn_arcs_from_function_and_three_state():
+    cell = kits.read_cell("hd", "tt", "ebufn_2")
+    assert cell.outputs[0].three_state == "(TE_B)"
+    arcs = [(arc.related_pin, arc.timing_type, arc.timing_sense, arc.side)
+            for arc in kits.derived_arcs(cell)]
+    assert arcs == [
+        ("A", "combinational", "positive_unate", (("TE_B", 0),)),
+        ("TE_B", "three_state_enable_rise", "negative_unate", (("A", 1),)),
+        ("TE_B", "three_state_enable_fall", "negative_unate", (("A", 0),)),
+        ("TE_B", "three_state_disable_rise", "positive_unate", (("A", 0),)),
+        ("TE_B", "three_state_disable_fall", "positive_unate", (("A", 1),)),
+    ]
+    styled = kits.kit_style_arcs("hd", kits.derived_arcs(cell))
+    assert [(arc.timing_type, len(arc.members)) for arc in styled] == [
+        ("combinational", 1), ("three_state_enable", 2), ("three_state_disable", 2)]
+
+
+def test_hd_style_groups_by_pin_and_sense():
+    styled = kits.kit_style_arcs("hd", kits.derived_arcs(kits.read_cell("hd", "tt", "xor2_2")))
+    assert [(arc.related_pin, arc.timing_sense, arc.when) for arc in styled] == [
+        ("A", "positive_unate", None), ("A", "negative_unate", None),
+        ("B", "positive_unate", None), ("B", "negative_unate", None)]
+    styled = kits.kit_style_arcs("hd", kits.derived_arcs(kits.read_cell("hd", "tt", "a21oi_1")))
+    assert [len(arc.members) for arc in styled] == [1, 1, 3]
+
+
+def test_kit_arcs_agree_with_derived_arcs_for_a21oi():
+    for library in kits.LIBRARIES:
+        assert kits.compare_arcs(library, kits.read_cell(library, "tt", "a21oi_1")) == []
+
+
+def test_hdll_ebufn_sdf_cond_difference_is_reported():
+    differences = kits.compare_arcs("hdll", kits.read_cell("hdll", "tt", "ebufn_2"))
+    assert len(differences) == 1 and "TEB==1'b0" in differences[0]
+
+
+# --- faceff kits -------------------------------------------------------------
+
+def test_kits_command_passes_and_names_every_cell(capsys):
+    assert cli.main(["kits"]) == 0
+    output = capsys.readouterr().out
+    for cell in kits.CELLS:
+        assert cell in output
+    assert "slew_derate_from_library" in output
+
+
+def test_kits_command_fails_on_an_empty_pdk(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert cli.main(["kits"]) != 0
+    assert "sky130_fd_sc_hd.spice" in capsys.readouterr().out
+
+
+def test_kits_command_rejects_unknown_library(capsys):
+    assert cli.main(["kits", "--library", "nokit"]) == 2
+    assert "nokit" in capsys.readouterr().err
