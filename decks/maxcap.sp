@@ -1,0 +1,19 @@
+* faceff max_capacitance {{title}}
+{{models}}
+.include "{{netlist}}"
+.temp {{temp}}
+.option noinit klu method=gear reltol=1e-4
+
+xdut {{instance}}
+vvgnd vgnd 0 0
+vvnb  vnb  0 0
+vvpb  vpb  0 {{vdd}}
+vvpwr vpwr 0 {{vdd}}
+{{inputs}}
+cload {{output}} 0 1f
+
+.control
+{{searches}}
+quit
+.endc
+.end

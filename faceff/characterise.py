@@ -1,0 +1,587 @@
+# =============================================================================
+# faceff/characterise.py  NLDM sweeps, grid refinement, capacitances
+# =============================================================================
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from faceff import spice
+from faceff.errors import CharacterisationError
+
+EDGES = ("rise", "fall")
+
+# grid rule
+START_POINTS = 8
+MAX_POINTS = 17
+REFINE_PCT = 2.0
+REFINE_PS = 0.5
+ACCEPT_PCT = 5.0
+ACCEPT_PS = 2.0
+FIRST_SLEW = 10e-12
+FIRST_LOAD = 0.5e-15
+
+# ngspice run shape
+RAMP_START = 10e-12
+POINTS_PER_DECK = 40
+SETTLE_SHARE = 0.05
+SEARCH_COUNT = 20
+SEARCH_TOLERANCE = 1e-3
+PINCAP_SLEW = 100e-12
+
+
+# -----------------------------------------------------------------------------
+# Corner and cell set-up
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class State:
+    """One related pin under one assignment of the other inputs."""
+    pin: str
+    output: str
+    side: tuple
+    sense: str
+    when: str | None = None
+    sdf_cond: str | None = None
+
+    @property
+    def label(self):
+        side = "".join(f"{name}{value}" for name, value in self.side)
+        return f"{self.pin}-{self.output}" + (f"@{side}" if side else "")
+
+
+@dataclass(frozen=True)
+class Corner:
+    library: str
+    name: str
+    header: object
+    model_file: Path
+    section: str
+    vdd: float
+    temp: float
+
+    @property
+    def derate(self):
+        return self.header.slew_derate_from_library
+
+    @property
+    def time_scale(self):
+        return self.header.time_scale
+
+    @property
+    def cap_scale(self):
+        return self.header.capacitance_scale
+
+    def models(self):
+        return spice.model_section(str(self.model_file), self.section)
+
+    def slew_share(self, edge):
+        """Share of the swing between the slew thresholds of an edge."""
+        header = self.header
+        upper = getattr(header, f"slew_upper_threshold_pct_{edge}")
+        lower = getattr(header, f"slew_lower_threshold_pct_{edge}")
+        return (upper - lower) / 100.0
+
+    def thresholds(self, edge):
+        """Voltages crossed first and second by an output edge."""
+        header = self.header
+        lower = getattr(header, f"slew_lower_threshold_pct_{edge}") / 100.0 * self.vdd
+        upper = getattr(header, f"slew_upper_threshold_pct_{edge}") / 100.0 * self.vdd
+        return (lower, upper) if edge == "rise" else (upper, lower)
+
+    def ramp_seconds(self, slew, edge):
+        """Full-swing ramp time of an input edge with table slew `slew`."""
+        measured = slew * self.derate * self.time_scale
+        return measured / self.slew_share(edge)
+
+
+@dataclass
+class CellSetup:
+    corner: Corner
+    cell: str                # full name, with the kit prefix
+    netlist: Path
+    ports: list
+    inputs: list
+    states: list             # State objects of every output
+
+    def instance(self):
+        return " ".join(port.lower() for port in self.ports) + " " + self.cell
+
+
+def input_edge(state, output_edge):
+    if state.sense == "positive_unate":
+        return output_edge
+    if state.sense == "negative_unate":
+        return "fall" if output_edge == "rise" else "rise"
+    raise CharacterisationError(f"{state.label}: sense {state.sense} has no single input edge")
+
+
+def side_sources(setup, state):
+    lines = []
+    for name, value in state.side:
+        level = setup.corner.vdd if value else 0.0
+        lines.append(f"v_{name.lower()} {name.lower()} 0 {spice.number(level)}")
+    return "\n".join(lines)
+
+
+# -----------------------------------------------------------------------------
+# Point estimates
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Drive:
+    """Transition per unit load of one state and edge, from the max_capacitance search."""
+    seconds_per_farad: float
+
+
+def window(setup, drive, slew, load, edge_in):
+    """Stop time and step of one point from a rough output edge estimate."""
+    corner = setup.corner
+    ramp = corner.ramp_seconds(slew, edge_in)
+    load_farad = load * corner.cap_scale
+    output_full = (20e-12 + drive.seconds_per_farad * load_farad) / 0.6
+    stop = RAMP_START + ramp + 3.0 * output_full + 100e-12
+    edge_time = max(output_full, ramp / 20.0)
+    step = min(max(edge_time / 40.0, 0.05e-12), 5e-12)
+    return ramp, stop, step
+
+
+def point_fields(setup, state, edge, slew, load, drive, tag):
+    corner = setup.corner
+    edge_in = input_edge(state, edge)
+    ramp, stop, step = window(setup, drive, slew, load, edge_in)
+    vdd = corner.vdd
+    v_start, v_end = (0.0, vdd) if edge_in == "rise" else (vdd, 0.0)
+    first, second = corner.thresholds(edge)
+    header = corner.header
+    in_mid = getattr(header, f"input_threshold_pct_{edge_in}") / 100.0 * vdd
+    out_mid = getattr(header, f"output_threshold_pct_{edge}") / 100.0 * vdd
+    settled = (f"final > {spice.number((1 - SETTLE_SHARE) * vdd)}" if edge == "rise"
+               else f"final < {spice.number(SETTLE_SHARE * vdd)}")
+    return {
+        "tag": tag,
+        "v_start": spice.number(v_start),
+        "v_end": spice.number(v_end),
+        "t_start": spice.number(RAMP_START),
+        "t_end": spice.number(RAMP_START + ramp),
+        "load": spice.number(load * corner.cap_scale),
+        "stop": spice.number(stop),
+        "step": spice.number(step),
+        "settled": settled,
+        "pin": state.pin.lower(),
+        "output": state.output.lower(),
+        "v_in_mid": spice.number(in_mid),
+        "v_out_mid": spice.number(out_mid),
+        "in_edge": edge_in,
+        "out_edge": edge,
+        "v_first": spice.number(first),
+        "v_second": spice.number(second),
+    }
+
+
+def deck_header(setup, state, title):
+    corner = setup.corner
+    return {
+        "title": title,
+        "models": corner.models(),
+        "netlist": str(setup.netlist),
+        "temp": spice.number(corner.temp),
+        "instance": setup.instance(),
+        "vdd": spice.number(corner.vdd),
+        "sides": side_sources(setup, state),
+        "pin": state.pin.lower(),
+        "output": state.output.lower(),
+    }
+
+
+# -----------------------------------------------------------------------------
+# NLDM points
+# -----------------------------------------------------------------------------
+def arc_decks(setup, state, edge, points, drive):
+    """Decks for (slew, load) points of one state and output edge."""
+    body = spice.template("arc.sp")
+    point_text = spice.template("arc_point.sp")
+    decks = []
+    for start in range(0, len(points), POINTS_PER_DECK):
+        chunk = points[start:start + POINTS_PER_DECK]
+        blocks, tags = [], []
+        for index, (slew, load) in enumerate(chunk):
+            tag = f"p{index}"
+            tags.append(tag)
+            blocks.append(spice.render(point_text, point_fields(
+                setup, state, edge, slew, load, drive, tag)))
+        title = f"{setup.cell} {state.label} {edge}"
+        fields = deck_header(setup, state, title)
+        fields["points"] = "\n".join(blocks)
+        name = f"{setup.cell}.{state.label}.{edge}.{start // POINTS_PER_DECK}"
+        decks.append(spice.Deck(name=name, text=spice.render(body, fields), tags=tuple(tags),
+                                values=("delay", "first", "second", "final"),
+                                inputs=(str(setup.netlist),),
+                                model=(str(setup.corner.model_file), setup.corner.section)))
+    return decks
+
+
+def measured(setup, edge, values, label):
+    """Delay and table transition, in library time units, of one point."""
+    corner = setup.corner
+    vdd = corner.vdd
+    final = values["final"]
+    if (edge == "rise" and final < (1 - SETTLE_SHARE) * vdd) or \
+            (edge == "fall" and final > SETTLE_SHARE * vdd):
+        raise CharacterisationError(f"{label}: output did not settle ({final:.3g} V at the end)")
+    transition = (values["second"] - values["first"]) / corner.derate / corner.time_scale
+    if transition <= 0:
+        raise CharacterisationError(f"{label}: transition {transition:.3g} is not positive")
+    return values["delay"] / corner.time_scale, transition
+
+
+# -----------------------------------------------------------------------------
+# Grid
+# -----------------------------------------------------------------------------
+def initial_slews(corner):
+    """index_1 from 10 ps to default_max_transition, geometric to start with."""
+    first = FIRST_SLEW / corner.time_scale
+    last = corner.header.default_max_transition
+    return [float(s) for s in np.geomspace(first, last, START_POINTS)]
+
+
+def initial_loads(corner, max_capacitance):
+    first = FIRST_LOAD / corner.cap_scale
+    return [float(c) for c in np.geomspace(first, max_capacitance, START_POINTS)]
+
+
+def miss_limit(value, percent, ps, time_scale):
+    return max(percent / 100.0 * abs(value), ps * 1e-12 / time_scale)
+
+
+@dataclass
+class PinResult:
+    """Tables of every state of one related pin, on one shared grid."""
+    pin: str
+    states: list
+    slews: list
+    loads: list
+    delay: dict = field(default_factory=dict)        # (state index, edge) -> array
+    transition: dict = field(default_factory=dict)
+    error: dict = field(default_factory=dict)        # (state index, edge) -> worst midpoint miss
+    rounds: int = 0
+    points: int = 0
+
+
+class PinSweep:
+    """Adaptive NLDM grid of one related pin, every state and both edges."""
+
+    def __init__(self, setup, states, drives, runner, merged):
+        self.setup = setup
+        self.states = states
+        self.drives = drives
+        self.runner = runner
+        self.merged = merged
+        self.values = {}                   # (state index, edge, slew, load) -> (delay, transition)
+
+    def run(self, slews, loads):
+        for round_count in range(4 * MAX_POINTS):
+            slew_mids = [(a + b) / 2 for a, b in zip(slews, slews[1:])]
+            load_mids = [(a + b) / 2 for a, b in zip(loads, loads[1:])]
+            points = {(s, c) for s in slews for c in loads}
+            points |= {(s, c) for s in slew_mids for c in loads}
+            points |= {(s, c) for s in slews for c in load_mids}
+            self._request(points)
+
+            slew_miss = self._misses(slews, loads, axis=0)
+            load_miss = self._misses(slews, loads, axis=1)
+            new_slews = self._choose(slews, slew_miss)
+            new_loads = self._choose(loads, load_miss)
+            if not new_slews and not new_loads:
+                break
+            slews = sorted(slews + new_slews)
+            loads = sorted(loads + new_loads)
+        else:
+            raise CharacterisationError(f"{self.setup.cell}: grid refinement did not end")
+        return self._result(slews, loads, round_count + 1)
+
+    def _request(self, points):
+        self._pending = {}
+        for index in range(len(self.states)):
+            for edge in EDGES:
+                self._pending[(index, edge)] = sorted(
+                    {p for p in points if (index, edge, *p) not in self.values})
+        jobs = []
+        for (index, edge), missing in self._pending.items():
+            if missing:
+                for deck in arc_decks(self.setup, self.states[index], edge, missing,
+                                      self.drives[(index, edge)]):
+                    jobs.append((index, edge, deck))
+        if not jobs:
+            return
+        results = self.runner.run_all([deck for _, _, deck in jobs],
+                                      label=f"{self.setup.cell} {self.states[0].pin}")
+        for (index, edge, deck), result in zip(jobs, results):
+            start = int(deck.name.rsplit(".", 1)[1]) * POINTS_PER_DECK
+            for tag, values in result.items():
+                point = self._pending[(index, edge)][start + int(tag[1:])]
+                self.values[(index, edge, *point)] = measured(
+                    self.setup, edge, values, f"{deck.name} {tag}")
+
+    def _surfaces(self):
+        """Delay and transition getters of each state and edge, and the merged ones."""
+        surfaces = []
+        for index in range(len(self.states)):
+            for edge in EDGES:
+                surfaces.append(((index, edge), lambda s, c, i=index, e=edge: self.values[(i, e, s, c)]))
+        if self.merged and len(self.states) > 1:
+            senses = {}
+            for index, state in enumerate(self.states):
+                senses.setdefault(state.sense, []).append(index)
+            for sense, members in senses.items():
+                if len(members) < 2:
+                    continue
+                for edge in EDGES:
+                    def slowest(s, c, members=members, edge=edge):
+                        return max((self.values[(i, edge, s, c)] for i in members),
+                                   key=lambda pair: pair[0])
+                    surfaces.append(((sense, edge), slowest))
+        return surfaces
+
+    def _misses(self, slews, loads, axis):
+        """Worst miss ratio of each interval's midpoint, over states, edges and both figures."""
+        axis_values = slews if axis == 0 else loads
+        worst = [0.0] * (len(axis_values) - 1)
+        for _, surface in self._surfaces():
+            for i in range(len(axis_values) - 1):
+                mid = (axis_values[i] + axis_values[i + 1]) / 2
+                across = loads if axis == 0 else slews
+                for other in across:
+                    if axis == 0:
+                        low, high, middle = surface(slews[i], other), surface(slews[i + 1], other), surface(mid, other)
+                    else:
+                        low, high, middle = surface(other, loads[i]), surface(other, loads[i + 1]), surface(other, mid)
+                    for figure in (0, 1):
+                        interpolated = (low[figure] + high[figure]) / 2
+                        ratio = abs(interpolated - middle[figure]) / miss_limit(
+                            middle[figure], REFINE_PCT, REFINE_PS, self.setup.corner.time_scale)
+                        worst[i] = max(worst[i], ratio)
+        return worst
+
+    def _choose(self, axis_values, misses):
+        room = MAX_POINTS - len(axis_values)
+        failing = sorted((ratio, i) for i, ratio in enumerate(misses) if ratio > 1.0)
+        failing.reverse()
+        chosen = failing[:max(room, 0)]
+        return [(axis_values[i] + axis_values[i + 1]) / 2 for _, i in chosen]
+
+    def _result(self, slews, loads, rounds):
+        result = PinResult(pin=self.states[0].pin, states=self.states, slews=slews, loads=loads,
+                           rounds=rounds, points=len(self.values))
+        for index in range(len(self.states)):
+            for edge in EDGES:
+                grid = np.array([[self.values[(index, edge, s, c)] for c in loads] for s in slews])
+                result.delay[(index, edge)] = grid[:, :, 0]
+                result.transition[(index, edge)] = grid[:, :, 1]
+                result.error[(index, edge)] = self._final_error(index, edge, slews, loads)
+        return result
+
+    def _final_error(self, index, edge, slews, loads):
+        """Worst midpoint miss of the final grid as (ratio to 5% or 2 ps, percent, ps)."""
+        triples = []
+        for i in range(len(slews) - 1):
+            middle = (slews[i] + slews[i + 1]) / 2
+            triples += [((slews[i], c), (slews[i + 1], c), (middle, c)) for c in loads]
+        for j in range(len(loads) - 1):
+            middle = (loads[j] + loads[j + 1]) / 2
+            triples += [((s, loads[j]), (s, loads[j + 1]), (s, middle)) for s in slews]
+        time_scale = self.setup.corner.time_scale
+        worst = (0.0, 0.0, 0.0)
+        for a, b, m in triples:
+            low = self.values[(index, edge, *a)]
+            high = self.values[(index, edge, *b)]
+            middle = self.values[(index, edge, *m)]
+            for figure in (0, 1):
+                miss = abs((low[figure] + high[figure]) / 2 - middle[figure])
+                limit = miss_limit(middle[figure], ACCEPT_PCT, ACCEPT_PS, time_scale)
+                if miss / limit > worst[0]:
+                    pct = 100 * miss / abs(middle[figure]) if middle[figure] else float("inf")
+                    worst = (miss / limit, pct, miss * time_scale * 1e12)
+        return worst
+
+
+# -----------------------------------------------------------------------------
+# max_capacitance
+# -----------------------------------------------------------------------------
+SEARCH_LOW = 10e-15
+SEARCH_HIGH = 100e-15
+SEARCH_FLOOR = 0.1e-15
+
+
+def input_sources(setup):
+    return "\n".join(f"v_{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in setup.inputs)
+
+
+def search_alters(setup, state, edge_in, ramp):
+    """PWL of every input for one search: the related pin ramps, the others hold."""
+    vdd = setup.corner.vdd
+    lines = []
+    levels = dict(state.side)
+    for name in setup.inputs:
+        source = f"v_{name.lower()}"
+        if name == state.pin:
+            v_start, v_end = (0.0, vdd) if edge_in == "rise" else (vdd, 0.0)
+            points = [0, v_start, RAMP_START, v_start, RAMP_START + ramp, v_end, 1, v_end]
+        else:
+            level = vdd if levels.get(name) else 0.0
+            points = [0, level, 1, level]
+        lines.append(f"alter @{source}[pwl] = [ {' '.join(spice.number(p) for p in points)} ]")
+    return "\n".join(lines)
+
+
+def maxcap_deck(setup, states):
+    """One deck searching, for every state and edge, the load whose transition is the limit."""
+    corner = setup.corner
+    limit = corner.header.default_max_transition
+    blocks, tags = [], []
+    search_text = spice.template("maxcap_search.sp")
+    outputs = {state.output for state in states}
+    if len(outputs) != 1:
+        raise CharacterisationError(f"{setup.cell}: max_capacitance search wants one output")
+    for index, state in enumerate(states):
+        for edge in EDGES:
+            edge_in = input_edge(state, edge)
+            ramp = corner.ramp_seconds(limit, edge_in)
+            target = limit * corner.derate * corner.time_scale
+            output_full = target / corner.slew_share(edge)
+            first, second = corner.thresholds(edge)
+            settled = (f"final > {spice.number((1 - SETTLE_SHARE) * corner.vdd)}" if edge == "rise"
+                       else f"final < {spice.number(SETTLE_SHARE * corner.vdd)}")
+            tag = f"s{index}{edge[0]}"
+            tags.append(tag)
+            blocks.append(spice.render(search_text, {
+                "tag": tag,
+                "alters": search_alters(setup, state, edge_in, ramp),
+                "target": spice.number(target),
+                "load_low": spice.number(SEARCH_LOW),
+                "load_high": spice.number(SEARCH_HIGH),
+                "load_floor": spice.number(SEARCH_FLOOR),
+                "count": SEARCH_COUNT,
+                "tolerance": spice.number(SEARCH_TOLERANCE),
+                "stop": spice.number(RAMP_START + ramp + 3 * output_full + 200e-12),
+                "step": spice.number(min(output_full / 200, 5e-12)),
+                "settled": settled,
+                "output": state.output.lower(),
+                "v_first": spice.number(first),
+                "v_second": spice.number(second),
+                "out_edge": edge,
+            }))
+    fields = {
+        "title": setup.cell,
+        "models": corner.models(),
+        "netlist": str(setup.netlist),
+        "temp": spice.number(corner.temp),
+        "instance": setup.instance(),
+        "vdd": spice.number(corner.vdd),
+        "inputs": input_sources(setup),
+        "output": states[0].output.lower(),
+        "searches": "\n".join(blocks),
+    }
+    return spice.Deck(name=f"{setup.cell}.maxcap", text=spice.render(spice.template("maxcap.sp"), fields),
+                      tags=tuple(tags), values=("load", "transition", "found", "count"),
+                      inputs=(str(setup.netlist),),
+                      model=(str(corner.model_file), corner.section))
+
+
+def max_capacitance(setup, states, runner):
+    """max_capacitance in library units, and the drive estimate of every state and edge."""
+    corner = setup.corner
+    result = runner.run(maxcap_deck(setup, states))
+    drives, loads = {}, []
+    for index, state in enumerate(states):
+        for edge in EDGES:
+            values = result[f"s{index}{edge[0]}"]
+            if values["found"] != 1:
+                raise CharacterisationError(
+                    f"{setup.cell} {state.label} {edge}: max_capacitance search did not converge "
+                    f"in {SEARCH_COUNT} steps")
+            if values["load"] <= 0:
+                raise CharacterisationError(f"{setup.cell} {state.label} {edge}: "
+                                            f"max_capacitance search gave {values['load']:.3g} F")
+            loads.append(values["load"] / corner.cap_scale)
+            drives[(index, edge)] = Drive(values["transition"] / values["load"])
+    return min(loads), drives
+
+
+# -----------------------------------------------------------------------------
+# Input pin capacitance
+# -----------------------------------------------------------------------------
+def pincap_decks(setup, states, load):
+    """One deck per related pin and state, rise and fall input edges."""
+    corner = setup.corner
+    point_text = spice.template("pincap_point.sp")
+    decks = []
+    for state in states:
+        blocks, tags = [], []
+        for edge_in in EDGES:
+            ramp = corner.ramp_seconds(PINCAP_SLEW / corner.time_scale, edge_in)
+            v_start, v_end = (0.0, corner.vdd) if edge_in == "rise" else (corner.vdd, 0.0)
+            tag = f"c{edge_in[0]}"
+            tags.append(tag)
+            blocks.append(spice.render(point_text, {
+                "tag": tag,
+                "v_start": spice.number(v_start),
+                "v_end": spice.number(v_end),
+                "t_start": spice.number(RAMP_START),
+                "t_end": spice.number(RAMP_START + ramp),
+                "load": spice.number(load * corner.cap_scale),
+                "stop": spice.number(RAMP_START + ramp + 2e-9),
+                "step": spice.number(ramp / 100),
+                "output": state.output.lower(),
+            }))
+        fields = deck_header(setup, state, f"{setup.cell} {state.label} capacitance")
+        fields["points"] = "\n".join(blocks)
+        decks.append(spice.Deck(name=f"{setup.cell}.{state.label}.pincap",
+                                text=spice.render(spice.template("arc.sp"), fields),
+                                tags=tuple(tags), values=("charge", "final"),
+                                inputs=(str(setup.netlist),),
+                                model=(str(corner.model_file), corner.section)))
+    return decks
+
+
+def pin_capacitance(setup, states, runner):
+    """Rise and fall capacitance of every input pin, the largest over its states."""
+    corner = setup.corner
+    decks = pincap_decks(setup, states, FIRST_LOAD / corner.cap_scale)
+    results = runner.run_all(decks, label=f"{setup.cell} capacitance")
+    capacitance = {}
+    for state, result in zip(states, results):
+        for edge_in in EDGES:
+            values = result[f"c{edge_in[0]}"]
+            farad = abs(values["charge"]) / corner.vdd
+            pin = capacitance.setdefault(state.pin, {"rise": 0.0, "fall": 0.0})
+            pin[edge_in] = max(pin[edge_in], farad / corner.cap_scale)
+    for name, pin in capacitance.items():
+        if pin["rise"] <= 0 or pin["fall"] <= 0:
+            raise CharacterisationError(f"{setup.cell} {name}: no charge measured")
+    return capacitance
+
+
+# -----------------------------------------------------------------------------
+# Whole cell
+# -----------------------------------------------------------------------------
+@dataclass
+class CellResult:
+    cell: str
+    max_capacitance: float
+    capacitance: dict
+    pins: list                  # PinResult per related pin
+
+
+def characterise_cell(setup, runner, merged):
+    states = setup.states
+    max_cap, drives = max_capacitance(setup, states, runner)
+    capacitance = pin_capacitance(setup, states, runner)
+    slews = initial_slews(setup.corner)
+    loads = initial_loads(setup.corner, max_cap)
+    pins = []
+    for pin in dict.fromkeys(state.pin for state in states):
+        members = [i for i, state in enumerate(states) if state.pin == pin]
+        pin_states = [states[i] for i in members]
+        pin_drives = {(k, edge): drives[(i, edge)] for k, i in enumerate(members) for edge in EDGES}
+        sweep = PinSweep(setup, pin_states, pin_drives, runner, merged)
+        pins.append(sweep.run(list(slews), list(loads)))
+    return CellResult(cell=setup.cell, max_capacitance=max_cap, capacitance=capacitance, pins=pins)
