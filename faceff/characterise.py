@@ -284,7 +284,7 @@ class PinSweep:
             points = {(s, c) for s in slews for c in loads}
             points |= {(s, c) for s in slew_mids for c in loads}
             points |= {(s, c) for s in slews for c in load_mids}
-            self._request(points)
+            self.simulate(points)
 
             slew_miss = self._misses(slews, loads, axis=0)
             load_miss = self._misses(slews, loads, axis=1)
@@ -298,7 +298,7 @@ class PinSweep:
             raise CharacterisationError(f"{self.setup.cell}: grid refinement did not end")
         return self._result(slews, loads, round_count + 1)
 
-    def _request(self, points):
+    def simulate(self, points):
         self._pending = {}
         for index in range(len(self.states)):
             for edge in EDGES:

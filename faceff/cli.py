@@ -29,6 +29,10 @@ def main(argv=None):
     build.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
                        help="ngspice workers (default: every core)")
 
+    pending = commands.add_parser("pending", help="print signoff/pending and check its rows")
+    pending.add_argument("--pending", default="signoff/pending")
+    pending.add_argument("--build", default="build")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "kits":
@@ -36,6 +40,9 @@ def main(argv=None):
             return kits_module.command(args)
         if args.command == "build":
             return build_command(args)
+        if args.command == "pending":
+            from faceff import pending as pending_module
+            return pending_module.command(args)
     except FaceffError as error:
         print(f"faceff: {error}", file=sys.stderr)
         return 2

@@ -156,6 +156,8 @@ def parse_output(deck, text, returncode):
         if not line.startswith(TAG + " "):
             continue
         words = line.split()
+        if len(words) < 2:
+            raise RunError(f"{deck.name}: tag line without a tag: {line.strip()!r}")
         tag, pairs = words[1], words[2:]
         values = {}
         for pair in pairs:

@@ -1,0 +1,131 @@
+# =============================================================================
+# tests/test_measurements.py  second simulations of figures signoff skips
+# =============================================================================
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from faceff import build, characterise, netlist, spice
+from faceff.characterise import EDGES
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "tests" / "cases" / "decks"
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory):
+    return tmp_path_factory.mktemp("measure")
+
+
+def setup_of(library, cell, folder, source="kit"):
+    kit, corner = build.corner_of(library, "tt")
+    kit_cell, setup = build.cell_setup(library, corner, cell, folder / "netlists")
+    if source != "kit":
+        setup.netlist = netlist.write_subckt(library, cell, folder / source, source=source)
+    return setup
+
+
+# -----------------------------------------------------------------------------
+# max_capacitance
+# -----------------------------------------------------------------------------
+def test_max_capacitance_is_one_deck_and_one_cache_entry(work):
+    setup = setup_of("hd", "inv_1", work)
+    runner = spice.Runner(work / "maxcap", jobs=1, progress=False)
+    characterise.max_capacitance(setup, setup.states, runner)
+    assert runner.counts == {"hits": 0, "runs": 1}
+    assert len(list((work / "maxcap" / "cache").glob("*.json"))) == 1
+    characterise.max_capacitance(setup, setup.states, runner)
+    assert runner.counts == {"hits": 1, "runs": 1}
+
+
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_max_capacitance_gives_the_limit_transition_in_a_second_simulation(work, library):
+    setup = setup_of(library, "nand2_1", work)
+    runner = spice.Runner(work / f"limit_{library}", jobs=2, progress=False)
+    limit = setup.corner.header.default_max_transition
+    max_cap, drives = characterise.max_capacitance(setup, setup.states, runner)
+
+    # plain arc decks at the slowest input: the worst state and edge reach the limit
+    worst = 0.0
+    for index, state in enumerate(setup.states):
+        for edge in EDGES:
+            decks = characterise.arc_decks(setup, state, edge, [(limit, max_cap), (limit, max_cap / 2)],
+                                           drives[(index, edge)])
+            values = runner.run(decks[0])
+            full = characterise.measured(setup, edge, values["p0"], "full")[1]
+            half = characterise.measured(setup, edge, values["p1"], "half")[1]
+            assert full <= limit * 1.01
+            assert half < 0.75 * limit
+            worst = max(worst, full)
+    assert worst == pytest.approx(limit, rel=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Input pin capacitance
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("edge", EDGES)
+def test_pin_capacitance_matches_rc_charging_time(work, edge):
+    setup = setup_of("hd", "a21oi_1", work)
+    runner = spice.Runner(work / f"pincap_{edge}", jobs=1, progress=False)
+    capacitance = characterise.pin_capacitance(setup, setup.states, runner)
+    state = next(state for state in setup.states if state.pin == "B1")
+    corner = setup.corner
+    farad = capacitance["B1"][edge] * corner.cap_scale
+
+    # step through 20 kohm: a linear capacitor reaches 50% after R C ln 2
+    resistance = 20e3
+    fields = characterise.deck_header(setup, state, "B1 through a resistor")
+    fields.update({
+        "v_start": 0.0 if edge == "rise" else corner.vdd,
+        "v_end": corner.vdd if edge == "rise" else 0.0,
+        "resistance": resistance,
+        "load": spice.number(characterise.FIRST_LOAD),
+        "step": "0.05p", "stop": "2n",
+        "v_half": corner.vdd / 2, "edge": edge,
+    })
+    text = spice.render((DECKS / "pin_rc.sp").read_text(), fields)
+    deck = spice.Deck(name=f"pin_rc_{edge}", text=text, tags=("p0",), values=("half",),
+                      inputs=(str(setup.netlist),))
+    half = runner.run(deck)["p0"]["half"]
+    equivalent = half / (resistance * math.log(2))
+    assert equivalent == pytest.approx(farad, rel=0.25)
+
+
+# -----------------------------------------------------------------------------
+# hd netlist from the CDL
+# -----------------------------------------------------------------------------
+def delay_at_one_point(setup, folder):
+    runner = spice.Runner(folder, jobs=1, progress=False)
+    state = setup.states[0]
+    drive = characterise.Drive(seconds_per_farad=7e3)
+    decks = characterise.arc_decks(setup, state, "fall", [(0.1, 0.005)], drive)
+    return characterise.measured(setup, "fall", runner.run(decks[0])["p0"], "cdl")[0]
+
+
+def strip_stress(path):
+    text = path.read_text()
+    for name in ("sa", "sb", "sd"):
+        text = re.sub(rf"\s{name}=\S+", "", text)
+    path.write_text(text)
+    return path
+
+
+def test_hd_cdl_without_stress_parameters_equals_spice_form(work):
+    spice_setup = setup_of("hd", "inv_1", work / "spice_form")
+    cdl_setup = setup_of("hd", "inv_1", work / "cdl_form", source="cdl")
+    strip_stress(cdl_setup.netlist)
+    reference = delay_at_one_point(spice_setup, work / "run_spice")
+    converted = delay_at_one_point(cdl_setup, work / "run_cdl")
+    assert converted == pytest.approx(reference, rel=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss faceff:netlist:hd_cdl_stress on "
+                   "signoff/pending: the hd CDL carries sa, sb and sd, the hd SPICE form does not")
+def test_hd_cdl_form_equals_spice_form(work):
+    spice_setup = setup_of("hd", "inv_1", work / "spice_form2")
+    cdl_setup = setup_of("hd", "inv_1", work / "cdl_form2", source="cdl")
+    reference = delay_at_one_point(spice_setup, work / "run_spice2")
+    converted = delay_at_one_point(cdl_setup, work / "run_cdl2")
+    assert converted == pytest.approx(reference, rel=1e-3)
