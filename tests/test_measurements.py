@@ -90,6 +90,7 @@ def test_pin_capacitance_matches_rc_charging_time(work, edge):
                       inputs=(str(setup.netlist),))
     half = runner.run(deck)["p0"]["half"]
     equivalent = half / (resistance * math.log(2))
+    print(f"B1 {edge}: charge over swing {farad * 1e15:.3f} fF, RC time gives {equivalent * 1e15:.3f} fF")
     assert equivalent == pytest.approx(farad, rel=0.25)
 
 

@@ -1,0 +1,162 @@
+==========================
+faceff design review table
+==========================
+
+1. Findings on the plan
+=======================
+
+The findings below were raised against the plan ("faceff architecture") in its design review
+("Design review of the faceff architecture", section 1). Each row restates the failing case,
+gives its severity, the fix that the project carries and the test or run that now covers
+it. A row that reads "not built yet" belongs to a part that has no code yet, and that part
+stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - hd writes the slowest side state of a merged arc, so a reference run in one state
+       can sit 37% below a correct table (hd a21oi_1 B1 fall), and pairing hd's merged
+       arc with one hdll ``when`` state makes false twin differences.
+     - high
+     - Per-state tables are kept for both libraries. The hd group holds at each entry the
+       slowest state's delay and that state's transition. Twins are compared per state.
+     - Merged half: ``tests/test_liberty.py`` (merge with the delay order changing between
+       entries, both list orders, slow state's transition kept) and
+       ``tests/test_characterise.py::test_merged_surface_refines_where_the_slowest_state_changes``.
+       signoff's arcs check on the CI sample pairs the hd a21oi_1 B1 groups with the slowest
+       state (section 2). Reference half (hd reference runs every side state): not built
+       yet, it comes with case 1.
+   * - R2
+     - Rebuilding every library in CI took about four hours on two cores against a
+       60-minute limit.
+     - high
+     - CI builds the four-cell sample at tt in both libraries, and the full set is built
+       by ``make report``.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` in "faceff benchmarks" (``reports/bench.md``).
+   * - R3
+     - The first ramp-input delay form tended to the wrong limits (a 1 ps pole under a
+       250 ps ramp gave -15.7 ps against +1.0 ps).
+     - high
+     - PERI-style form with the correct limits, checked with the fitted-response
+       convolution at T/tau of 0, 1, 10 and 100.
+     - Not built yet (case 2).
+   * - R4
+     - The regression Ceff was fitted to one target and gated against another, and its
+       features carried no driver strength.
+     - high
+     - Target is iterative Ceff over Ctotal, features normalised by the arc's own output
+       transition, one model per library, cell, arc and edge, split by net.
+     - Not built yet (case 4).
+   * - R5
+     - No gate read LnS, so an inverted blend passed every test.
+     - medium
+     - Far-end sink slew gate at 5% against ngspice, with the uniform line as hand case.
+     - Not built yet (case 2).
+   * - R6
+     - A midpoint rule with no floor and no count limit never ends where delays pass
+       through zero.
+     - medium
+     - 2% or 0.5 ps, whichever is larger, from 8 to at most 17 points an axis. An arc that
+       misses 5% or 2 ps at the cap is left out and listed.
+     - ``tests/test_characterise.py``: an interval just past 2% and one just past 0.5 ps
+       gain a point, ones just inside do not, a transition alone can add a point, the grid
+       stops at 17 points on both axes, and the worst interval is taken first when the axis
+       is nearly full (both orders).
+   * - R7
+     - A max_capacitance bisection paid the model load at every step, about two hours on
+       two cores.
+     - medium
+     - The search for every state and edge of a cell runs inside one deck's control loop
+       and is cached as one deck.
+     - ``tests/test_measurements.py::test_max_capacitance_is_one_deck_and_one_cache_entry``
+       (one run, one cache file, a hit the second time).
+   * - R8
+     - Disable arcs carry zero transitions, so a Ceff ramp divides by zero.
+     - medium
+     - Disable arcs are left out of cases 1, 2, 4 and 5, and a ramp of zero or negative
+       transition raises.
+     - Not built yet (ebufn_2 and case 1).
+   * - R9
+     - OpenSTA prints its near capacitance as C2 and its far one as C1, which read by
+       name looks like the planted swap.
+     - medium
+     - ``sta.py`` maps them by meaning, with one hand-computed net as its check.
+     - Not built yet (OpenSTA peer).
+   * - R10
+     - ngspice repeats a netlist ``.tran`` after a control loop and exits 0 when a
+       measure fails, so values paired by position are mislabelled.
+     - medium
+     - Decks hold no netlist ``.tran``. Every point echoes a ``FACEFF`` tag with its
+       values, the control block ends with ``quit``, and a failed measure, an error line,
+       a non-zero exit, a tag without its values, a tag printed twice or an unexpected tag
+       fails the run.
+     - ``tests/test_spice.py`` (a deck whose middle point's measure fails, garbled and cut
+       output, a non-zero exit, a missing tag).
+   * - R11
+     - Committing full libraries grows the repository by about 49 MB per
+       re-characterisation.
+     - medium
+     - Only the CI sample is committed under ``liberty/`` (two files of about 120 kB).
+       Full libraries are build output.
+     - ``signoff run`` ``rebuilt`` check on ``signoff/hd.toml`` and ``signoff/hdll.toml``.
+   * - R12
+     - The paper prints 0.9802 and 2.206 where the exact derivations give 0.98026 and
+       2.2104.
+     - low
+     - Tests assert the derived values and state the printed ones beside them.
+     - Not built yet (case 2).
+   * - R13
+     - Sparse LU and interpolator calls give about 800 nets per second, not the planned
+       2,000.
+     - low
+     - Vectorised path tracing on trees and a hand-written bilinear lookup, with the
+       measured speed recorded.
+     - Not built yet (case 1). The bilinear lookup exists (``faceff.liberty.lookup``).
+   * - R14
+     - Yosys's ABC refuses a library of only the six named cells.
+     - high
+     - inv_1 and nand2_1 join the first release and the CI sample.
+     - ``tests/test_formats.py::test_yosys_maps_small_design`` maps a small design to the
+       committed and the fresh hd and hdll samples, and
+       ``test_yosys_fails_on_a_library_it_cannot_use`` shows a failure is seen.
+
+2. Departures found while building
+==================================
+
+The points below were found while the characterisation was built. They change no gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - item
+     - finding
+     - action
+   * - start grid of index_1
+     - The plan starts the slew axis denser toward the slow end. On hd a21oi_1 B1 (three
+       states, two edges) that start took 130 decks and 260 CPU seconds, against 112 decks
+       and 228 CPU seconds from a geometric start, because the refinement had to add most
+       points back at the fast end. Both ended within 2% or 0.5 ps.
+     - The grid starts geometric from 10 ps to default_max_transition, and the refinement
+       adds points where the table bends.
+   * - device model loading
+     - ngspice takes about 9 s to read ``.lib sky130.lib.spice tt`` and 0.4 s to read the
+       same section's include lines.
+     - The section is expanded into its includes in each deck. The model file and section
+       stay in the cache key.
+   * - hd netlist from the CDL
+     - hd inv_1 converted from the hd CDL gives 58.04 ps where its SPICE form gives
+       54.07 ps (output fall, 100 ps input, 5 fF), because the CDL carries the stress
+       parameters sa, sb and sd. Without them the two forms give the same delay. signoff
+       simulates the hd SPICE form and the hdll CDL with its stress parameters, so faceff
+       does the same.
+     - The equal-delay test stays in as a listed miss (``faceff:netlist:hd_cdl_stress``),
+       and a second test shows the conversion is otherwise exact. Note that every hd/hdll
+       twin comparison carries this difference of netlist form.
