@@ -58,7 +58,7 @@ def cell_setup(library, corner, cell, netlist_folder):
               for arc in kits.derived_arcs(kit_cell) if arc.timing_type == "combinational"]
     if not states:
         raise FaceffError(f"{full_name}: no combinational arc derived from its function")
-    path = netlist.write_subckt(library, cell, netlist_folder)
+    path = netlist.write_subckt(library, cell, netlist_folder).resolve()
     ports = netlist.ports(library, cell)
     outputs = {pin.name for pin in kit_cell.outputs}
     inputs = [port for port in ports if port not in SUPPLIES and port not in outputs]

@@ -193,7 +193,7 @@ class Runner:
     counts: dict = field(default_factory=lambda: {"hits": 0, "runs": 0})
 
     def __post_init__(self):
-        self.build = Path(self.build)
+        self.build = Path(self.build).resolve()
         self.cache = self.build / "cache"
         self.cache.mkdir(parents=True, exist_ok=True)
         self._folders = queue.Queue()
