@@ -160,3 +160,57 @@ The points below were found while the characterisation was built. They change no
      - The equal-delay test stays in as a listed miss (``faceff:netlist:hd_cdl_stress``),
        and a second test shows the conversion is otherwise exact. Note that every hd/hdll
        twin comparison carries this difference of netlist form.
+
+3. Second review of the plan
+============================
+
+A second review raised four cases against the plan. Each was checked by the shortest
+computation that would show it, and every figure is printed by
+``tests/cases/review/second_review.py`` ("Second review cases" gives the derivations). All
+four hold for the plan. The table below gives each case in brief, the fix the project
+carries and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 25 24
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A ramp taken at the driver pin loses the long tail of the real pin waveform. For a
+       linear 1 kohm driver into 20 fF, 1 kohm and 80 fF, the sink's exact 50% delay is
+       127.9 ps and its 20/80 slew 236.6 ps, but the planned path time is at most 107.8 ps
+       (-15.7%) and the slew 177.5 ps (-25.0%). With the plan's own Ceff the slew is 43%
+       low, and at 200 ohm the pin delay misses the 5% driver gate (-5.5%).
+     - high
+     - Path delay and sink slew come from a ramp source behind a series resistance fitted
+       to the NLDM tables, with that resistance in the net (LnD +2.1%, LnS +0.2% on the
+       same case). Ceff stays for the driver-pin delay.
+     - Not built yet (case 2). Row ``faceff:review2:driver_source``.
+   * - 2
+     - The plan allows a bound of up to twice the table's for a class of arcs with a
+       measured reason, so a measured miss can become its own reason and ship.
+     - high
+     - faceff has no wider bound. The locked limits are the only bounds, no configuration
+       carries signoff's ``wider`` key or its own ``[limits]``, and an item that misses is
+       left out and listed.
+     - Fixed: ``tests/test_pending.py::test_no_configuration_widens_a_bound`` (every
+       configuration under ``signoff/``) and ``test_widening_is_seen``.
+   * - 3
+     - Ramp and step slew added in quadrature err by up to 7.1% for a single pole near
+       T = 3 tau (above 5% from T/tau of 1.15 to 4.90), between the planned test points.
+     - medium
+     - The sink slew under a ramp is taken from the crossings of the fitted lognormal step
+       response convolved with the ramp (+0.6% at T = 3 tau), tested at T/tau of 0, 1, 2,
+       3, 4, 10 and 100. T/tau of 5 does not separate the forms (4.85%).
+     - Not built yet (case 2). Row ``faceff:review2:ramp_slew``.
+   * - 4
+     - The driver, path and sink gates run only on the CI sample, so the other four cells
+       and the ss and ff corners ship without them.
+     - high
+     - ``make report`` applies the same gate function to every written cell, arc, edge and
+       corner and fails on a miss that is not left out and listed.
+     - Not built yet (cases 1 and 2). Row ``faceff:review2:report_gates``.

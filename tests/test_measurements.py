@@ -130,3 +130,41 @@ def test_hd_cdl_form_equals_spice_form(work):
     reference = delay_at_one_point(spice_setup, work / "run_spice2")
     converted = delay_at_one_point(cdl_setup, work / "run_cdl2")
     assert converted == pytest.approx(reference, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Time step rule
+# -----------------------------------------------------------------------------
+def test_step_rule_agrees_with_a_fine_run(work, monkeypatch):
+    setup = setup_of("hd", "inv_1", work / "step_rule")
+    runner = spice.Runner(work / "step_rule_runs", jobs=2, progress=False)
+    state = setup.states[0]
+    drive = characterise.Drive(seconds_per_farad=7e3)
+    points = [(0.01, 0.0005), (0.01, 0.05), (1.5, 0.0005), (1.5, 0.05), (0.12, 0.005)]
+    normal = {edge: runner.run(characterise.arc_decks(setup, state, edge, points, drive)[0])
+              for edge in EDGES}
+
+    coarse_window = characterise.window
+
+    def fine_window(*args):
+        ramp, stop, step = coarse_window(*args)
+        return ramp, stop, 0.05e-12
+
+    monkeypatch.setattr(characterise, "window", fine_window)
+    worst, worst_share = 0.0, 0.0
+    for edge in EDGES:
+        deck = characterise.arc_decks(setup, state, edge, points, drive)[0]
+        fine = runner.run(spice.Deck(name=deck.name + ".fine",
+                                     text=deck.text.replace("reltol=1e-4", "reltol=1e-6"),
+                                     tags=deck.tags, values=deck.values, inputs=deck.inputs,
+                                     model=deck.model))
+        for tag in deck.tags:
+            ours = characterise.measured(setup, edge, normal[edge][tag], tag)
+            reference = characterise.measured(setup, edge, fine[tag], tag)
+            for figure in (0, 1):
+                miss = abs(ours[figure] - reference[figure])
+                worst = max(worst, miss * 1e3)
+                worst_share = max(worst_share, miss / max(abs(reference[figure]) * 0.005, 1e-4))
+    print(f"step rule against a 0.05 ps step: worst {worst:.3f} ps, "
+          f"{worst_share:.2f} of 0.5% or 0.1 ps")
+    assert worst_share <= 1.0
