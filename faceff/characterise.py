@@ -144,6 +144,13 @@ def window(setup, drive, slew, load, edge_in):
     return ramp, stop, step
 
 
+def settle_test(corner, edge):
+    """Control-block test that the output ended within 5% of its final rail."""
+    if edge == "rise":
+        return f"final > {spice.number((1 - SETTLE_SHARE) * corner.vdd)}"
+    return f"final < {spice.number(SETTLE_SHARE * corner.vdd)}"
+
+
 def point_fields(setup, state, edge, slew, load, drive, tag):
     corner = setup.corner
     edge_in = input_edge(state, edge)
@@ -154,8 +161,6 @@ def point_fields(setup, state, edge, slew, load, drive, tag):
     header = corner.header
     in_mid = getattr(header, f"input_threshold_pct_{edge_in}") / 100.0 * vdd
     out_mid = getattr(header, f"output_threshold_pct_{edge}") / 100.0 * vdd
-    settled = (f"final > {spice.number((1 - SETTLE_SHARE) * vdd)}" if edge == "rise"
-               else f"final < {spice.number(SETTLE_SHARE * vdd)}")
     return {
         "tag": tag,
         "v_start": spice.number(v_start),
@@ -165,7 +170,7 @@ def point_fields(setup, state, edge, slew, load, drive, tag):
         "load": spice.number(load * corner.cap_scale),
         "stop": spice.number(stop),
         "step": spice.number(step),
-        "settled": settled,
+        "settled": settle_test(corner, edge),
         "pin": state.pin.lower(),
         "output": state.output.lower(),
         "v_in_mid": spice.number(in_mid),
@@ -448,8 +453,6 @@ def maxcap_deck(setup, states):
             target = limit * corner.derate * corner.time_scale
             output_full = target / corner.slew_share(edge)
             first, second = corner.thresholds(edge)
-            settled = (f"final > {spice.number((1 - SETTLE_SHARE) * corner.vdd)}" if edge == "rise"
-                       else f"final < {spice.number(SETTLE_SHARE * corner.vdd)}")
             tag = f"s{index}{edge[0]}"
             tags.append(tag)
             blocks.append(spice.render(search_text, {
@@ -463,7 +466,7 @@ def maxcap_deck(setup, states):
                 "tolerance": spice.number(SEARCH_TOLERANCE),
                 "stop": spice.number(RAMP_START + ramp + 3 * output_full + 200e-12),
                 "step": spice.number(min(output_full / 200, 5e-12)),
-                "settled": settled,
+                "settled": settle_test(corner, edge),
                 "output": state.output.lower(),
                 "v_first": spice.number(first),
                 "v_second": spice.number(second),

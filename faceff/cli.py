@@ -26,7 +26,7 @@ def main(argv=None):
     build.add_argument("--cells", help="comma-separated cells, in place of the set")
     build.add_argument("--out", default=None, help="output folder (default build/lib/SET)")
     build.add_argument("--build", default="build", help="work folder (default build)")
-    build.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
+    build.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
                        help="ngspice workers (default: every core)")
 
     pending = commands.add_parser("pending", help="print signoff/pending and check its rows")
