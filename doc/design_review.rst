@@ -39,7 +39,8 @@ stands on ``signoff/pending``.
      - high
      - CI builds the four-cell sample at tt in both libraries, and the full set is built
        by ``make report``.
-     - ``.ci/run`` timed under ``taskset -c 0,1`` in "faceff benchmarks" (``reports/bench.md``).
+     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` took
+       8 min 34 s at commit 24c714f ("faceff benchmarks", section 2).
    * - R3
      - The first ramp-input delay form tended to the wrong limits (a 1 ps pole under a
        250 ps ramp gave -15.7 ps against +1.0 ps).
