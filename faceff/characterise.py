@@ -151,6 +151,12 @@ def settle_test(corner, edge):
     return f"final < {spice.number(SETTLE_SHARE * corner.vdd)}"
 
 
+def settled(corner, edge, final):
+    if edge == "rise":
+        return final > (1 - SETTLE_SHARE) * corner.vdd
+    return final < SETTLE_SHARE * corner.vdd
+
+
 def point_fields(setup, state, edge, slew, load, drive, tag):
     corner = setup.corner
     edge_in = input_edge(state, edge)
@@ -227,10 +233,8 @@ def arc_decks(setup, state, edge, points, drive):
 def measured(setup, edge, values, label):
     """Delay and table transition, in library time units, of one point."""
     corner = setup.corner
-    vdd = corner.vdd
     final = values["final"]
-    if (edge == "rise" and final < (1 - SETTLE_SHARE) * vdd) or \
-            (edge == "fall" and final > SETTLE_SHARE * vdd):
+    if not settled(corner, edge, final):
         raise CharacterisationError(f"{label}: output did not settle ({final:.3g} V at the end)")
     transition = (values["second"] - values["first"]) / corner.derate / corner.time_scale
     if transition <= 0:
@@ -554,6 +558,12 @@ def pin_capacitance(setup, states, runner):
     for state, result in zip(states, results):
         for edge_in in EDGES:
             values = result[f"c{edge_in[0]}"]
+            edge_out = edge_in if state.sense == "positive_unate" else \
+                ("fall" if edge_in == "rise" else "rise")
+            if not settled(corner, edge_out, values["final"]):
+                raise CharacterisationError(
+                    f"{setup.cell} {state.label}: output did not switch in the capacitance run "
+                    f"({values['final']:.3g} V at the end)")
             farad = abs(values["charge"]) / corner.vdd
             pin = capacitance.setdefault(state.pin, {"rise": 0.0, "fall": 0.0})
             pin[edge_in] = max(pin[edge_in], farad / corner.cap_scale)

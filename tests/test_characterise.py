@@ -131,3 +131,130 @@ def test_final_error_is_the_worst_midpoint_against_five_percent():
     assert percent == pytest.approx(100 * bump / 1.06)
     assert picoseconds == pytest.approx(bump * 1000)
     assert ratio == pytest.approx((bump / 1.06) / 0.05)
+
+
+# -----------------------------------------------------------------------------
+# Searches and measures with a stand-in runner
+# -----------------------------------------------------------------------------
+from faceff.errors import CharacterisationError  # noqa: E402
+
+
+class Canned:
+    """Runner stand-in returning fixed measures."""
+
+    def __init__(self, results):
+        self.results = results
+
+    def run(self, deck):
+        return self.results
+
+    def run_all(self, decks, label=""):
+        return list(self.results)
+
+
+def corner(vdd=1.8):
+    return SimpleNamespace(vdd=vdd, derate=0.75, time_scale=1e-9, cap_scale=1e-12)
+
+
+def two_states():
+    return [State("B1", "Y", (("A1", 0), ("A2", 0)), "negative_unate"),
+            State("B1", "Y", (("A1", 1), ("A2", 0)), "negative_unate")]
+
+
+def search_result(loads, found=1):
+    result = {}
+    for index, pair in enumerate(loads):
+        for edge, load in zip(EDGES, pair):
+            result[f"s{index}{edge[0]}"] = {"load": load, "transition": 1.1e-9,
+                                            "found": found, "count": 4}
+    return result
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_max_capacitance_is_the_least_over_states_and_edges(monkeypatch, order):
+    monkeypatch.setattr(characterise, "maxcap_deck", lambda setup, states: None)
+    setup = SimpleNamespace(cell="cell", corner=corner())
+    loads = [(60e-15, 48e-15), (52e-15, 75e-15)]
+    if order:
+        loads.reverse()
+    value, drives = characterise.max_capacitance(setup, two_states(), Canned(search_result(loads)))
+    assert value == pytest.approx(0.048)
+    assert drives[(order, "fall")].seconds_per_farad == pytest.approx(1.1e-9 / 48e-15)
+
+
+def test_max_capacitance_search_that_did_not_converge_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "maxcap_deck", lambda setup, states: None)
+    setup = SimpleNamespace(cell="cell", corner=corner())
+    runner = Canned(search_result([(60e-15, 48e-15), (52e-15, 75e-15)], found=0))
+    with pytest.raises(CharacterisationError, match="did not converge"):
+        characterise.max_capacitance(setup, two_states(), runner)
+
+
+def test_max_capacitance_search_with_no_load_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "maxcap_deck", lambda setup, states: None)
+    setup = SimpleNamespace(cell="cell", corner=corner())
+    runner = Canned(search_result([(60e-15, 0.0), (52e-15, 75e-15)]))
+    with pytest.raises(CharacterisationError, match="gave"):
+        characterise.max_capacitance(setup, two_states(), runner)
+
+
+def charge_result(rise, fall, final_rise=0.0, final_fall=1.8):
+    # negative unate: a rising input ends with the output low
+    return {"cr": {"charge": -rise * 1.8, "final": final_rise},
+            "cf": {"charge": fall * 1.8, "final": final_fall}}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pin_capacitance_is_the_largest_over_states(monkeypatch, order):
+    monkeypatch.setattr(characterise, "pincap_decks", lambda setup, states, load: [None, None])
+    setup = SimpleNamespace(cell="cell", corner=corner())
+    results = [charge_result(2.1e-15, 1.7e-15), charge_result(1.9e-15, 2.3e-15)]
+    if order:
+        results.reverse()
+    capacitance = characterise.pin_capacitance(setup, two_states(), Canned(results))
+    assert capacitance["B1"]["rise"] == pytest.approx(0.0021)
+    assert capacitance["B1"]["fall"] == pytest.approx(0.0023)
+
+
+def test_pin_capacitance_run_whose_output_did_not_switch_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "pincap_decks", lambda setup, states, load: [None, None])
+    setup = SimpleNamespace(cell="cell", corner=corner())
+    results = [charge_result(2.1e-15, 1.7e-15), charge_result(1.9e-15, 2.3e-15, final_rise=1.7)]
+    with pytest.raises(CharacterisationError, match="did not switch"):
+        characterise.pin_capacitance(setup, two_states(), Canned(results))
+
+
+@pytest.mark.parametrize("edge, final, good", [
+    ("rise", 1.8 * 0.951, True), ("rise", 1.8 * 0.949, False),
+    ("fall", 1.8 * 0.049, True), ("fall", 1.8 * 0.051, False)])
+def test_point_must_settle_within_five_percent(edge, final, good):
+    setup = SimpleNamespace(corner=corner())
+    first, second = (1.0e-10, 1.6e-10) if edge == "rise" else (1.0e-10, 1.6e-10)
+    values = {"delay": 5e-11, "first": first, "second": second, "final": final}
+    if good:
+        delay, transition = characterise.measured(setup, edge, values, "point")
+        assert delay == pytest.approx(0.05)
+        assert transition == pytest.approx(0.06 / 0.75)
+    else:
+        with pytest.raises(CharacterisationError, match="did not settle"):
+            characterise.measured(setup, edge, values, "point")
+
+
+def test_point_with_reversed_crossings_fails():
+    setup = SimpleNamespace(corner=corner())
+    values = {"delay": 5e-11, "first": 1.6e-10, "second": 1.0e-10, "final": 1.8}
+    with pytest.raises(CharacterisationError, match="not positive"):
+        characterise.measured(setup, "rise", values, "point")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_final_error_takes_the_larger_of_two_misses(order):
+    bumps = [(midpoint(1), 0.03), (midpoint(4), 0.07)]
+    if order:
+        bumps.reverse()
+    sweep = Surface(bumped(1.0, bumps))
+    load_midpoints = [(a + b) / 2 for a, b in zip(LOADS, LOADS[1:])]
+    sweep.simulate({(s, c) for s in SLEWS + [midpoint(i) for i in range(6)] for c in LOADS})
+    sweep.simulate({(s, c) for s in SLEWS for c in load_midpoints})
+    _, percent, _ = sweep._final_error(0, "fall", SLEWS, LOADS)
+    assert percent == pytest.approx(100 * 0.07 / 1.07)
