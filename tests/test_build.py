@@ -1,7 +1,10 @@
 # =============================================================================
 # tests/test_build.py  library build errors leave nothing written
 # =============================================================================
+import numpy as np
+
 from faceff import build, characterise, cli
+from faceff.characterise import EDGES, CellResult, PinResult, State
 from faceff.errors import RunError
 
 
@@ -44,11 +47,6 @@ def test_sets_hold_the_sample():
 # -----------------------------------------------------------------------------
 # States that miss 5% or 2 ps between points are left out
 # -----------------------------------------------------------------------------
-import numpy as np  # noqa: E402
-
-from faceff.characterise import CellResult, EDGES, PinResult, State  # noqa: E402
-
-
 def pin_result(ratios):
     states = [State("B1", "Y", (("A1", value),), "negative_unate", when=f"({'' if value else '!'}A1)",
                     sdf_cond=f"A1==1'b{value}") for value in range(len(ratios))]

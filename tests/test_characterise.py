@@ -8,6 +8,7 @@ import pytest
 
 from faceff import characterise
 from faceff.characterise import EDGES, MAX_POINTS, PinSweep, State
+from faceff.errors import CharacterisationError
 
 
 # -----------------------------------------------------------------------------
@@ -136,9 +137,6 @@ def test_final_error_is_the_worst_midpoint_against_five_percent():
 # -----------------------------------------------------------------------------
 # Searches and measures with a stand-in runner
 # -----------------------------------------------------------------------------
-from faceff.errors import CharacterisationError  # noqa: E402
-
-
 class Canned:
     """Runner stand-in returning fixed measures."""
 
