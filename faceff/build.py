@@ -2,7 +2,6 @@
 # faceff/build.py  library build from kit to Liberty
 # =============================================================================
 import json
-import os
 import resource
 import shlex
 import subprocess
@@ -13,6 +12,7 @@ from pathlib import Path
 from faceff import characterise, kits, liberty, netlist
 from faceff.characterise import EDGES, Corner, CellSetup, State
 from faceff.errors import FaceffError
+from faceff.files import replace_text
 
 SAMPLE = ("inv_1", "nand2_1", "a21oi_1", "clkbuf_8")
 SETS = {"sample": SAMPLE, "full": SAMPLE}
@@ -207,7 +207,5 @@ def build_library(library, corner_name, cells, out_folder, runner):
                                 for edge, error in edges.items()}}
                      for cell, label, edges in left_out],
     }
-    temporary = out_folder / f".{name}.json.tmp"
-    temporary.write_text(json.dumps(report, indent=1) + "\n")
-    os.replace(temporary, out_folder / f"{name}.json")
+    replace_text(out_folder / f"{name}.json", json.dumps(report, indent=1) + "\n")
     return report

@@ -1,14 +1,13 @@
 # =============================================================================
 # faceff/netlist.py  kit netlists as ngspice subcircuits
 # =============================================================================
-import os
 import re
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from faceff import kits
 from faceff.errors import KitError
+from faceff.files import replace_text
 
 MODEL_PREFIX = "sky130_fd_pr__"
 CDL_ONLY = ("topography", "area", "perim")
@@ -116,16 +115,7 @@ def write_subckt(library, cell, folder, source="kit"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{kits.kit(library).full_name(cell)}.spice"
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=path.name, suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as out:
-            out.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-    return path
+    return replace_text(path, text)
 
 
 # --- device listing ----------------------------------------------------------

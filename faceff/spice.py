@@ -15,6 +15,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from faceff.errors import RunError
+from faceff.files import replace_text
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
@@ -227,9 +228,7 @@ class Runner:
             self._folders.put(folder)
 
         values = parse_output(deck, output, result.returncode)
-        temporary = cached.with_suffix(".tmp")
-        temporary.write_text(json.dumps(values))
-        os.replace(temporary, cached)
+        replace_text(cached, json.dumps(values))
         with self._lock:
             self.counts["runs"] += 1
         return values
