@@ -144,12 +144,15 @@ The points below were found while the characterisation was built. They change no
      - The plan starts the slew axis denser toward the slow end. On hd a21oi_1 B1 (three
        states, two edges) that start took 130 decks and 260 CPU seconds, against 112 decks
        and 228 CPU seconds from a geometric start, because the refinement had to add most
-       points back at the fast end. Both ended within 2% or 0.5 ps.
+       points back at the fast end. Both ended within 2% or 0.5 ps. The two figures come
+       from two builds of that pin alone with eight workers on 2026-12-20, at commit
+       f8d6941, that differed only in the start grid.
      - The grid starts geometric from 10 ps to default_max_transition, and the refinement
        adds points where the table bends.
    * - device model loading
-     - ngspice takes about 9 s to read ``.lib sky130.lib.spice tt`` and 0.4 s to read the
-       same section's include lines.
+     - ngspice took 9.4 s to read ``.lib sky130.lib.spice tt`` and 0.46 s to read the
+       same section's include lines, each timed on 2026-12-20 with ``ngspice -b`` on an hd
+       inv_1 deck that ran no analysis.
      - The section is expanded into its includes in each deck. The model file and section
        stay in the cache key.
    * - hd netlist from the CDL

@@ -40,8 +40,8 @@ reaches the caller as an exception and never as a value.
 Every run is one ngspice process with one thread in its worker's own folder under
 ``build/runs/``, which also holds the ``.spiceinit`` (``ngbehavior=hsa``, which the sky130
 models are written for). The ``.lib`` section of the model file is expanded into its include
-lines, because ngspice reads the ``.lib`` call in about 9 s and the includes in 0.4 s. The
-result of a deck is cached under the SHA-256 of the deck text, the included netlists, the
+lines, because ngspice read the ``.lib`` call in 9.4 s and the includes in 0.46 s (design
+review table, section 2). The result of a deck is cached under the SHA-256 of the deck text, the included netlists, the
 model file and section, the ``.spiceinit`` and the ngspice version.
 
 Each point sets its own stop time and step from an estimate of its output edge (the
@@ -91,9 +91,10 @@ written is checked as well. An axis stops at 17 points, and when fewer places ar
 intervals that miss, the worst intervals are taken first. Refinement ends when a round adds
 no point.
 
-After the last round the worst midpoint miss of each state and edge is kept. A state that
-misses 5% or 2 ps is left out of the written Liberty (hdll), or takes its whole merged group
-with it (hd), and must stand on ``signoff/pending`` under ``CELL/CORNER/STATE`` with its error.
+After the last round the worst midpoint miss of each state and edge is kept, and for hd also
+that of each written slowest-state table. A state that misses 5% or 2 ps is left out of the
+written Liberty (hdll), or takes its whole merged group with it (hd), and so does an hd table
+that misses. Each must stand on ``signoff/pending`` under ``CELL/CORNER/STATE`` with its error.
 ``faceff pending`` fails when such a state has no row.
 
 3.3 max_capacitance

@@ -51,7 +51,7 @@ def corner_of(library, corner_name):
 
 
 def cell_setup(library, corner, cell, netlist_folder):
-    full_name = kits.kit(library).prefix + cell
+    full_name = kits.kit(library).full_name(cell)
     kit_cell = kits.read_cell(library, kits.CORNERS[corner.name], cell)
     states = [State(pin=arc.related_pin, output=arc.output, side=arc.side,
                     sense=arc.timing_sense, when=arc.when, sdf_cond=arc.sdf_cond)
@@ -111,6 +111,11 @@ def timing_groups(library, cell_result, output, left_out):
                 senses.setdefault(state.sense, []).append(index)
             for sense, members in senses.items():
                 missed = {pin_result.states[i].label: misses(pin_result, i) for i in members}
+                merged = {edge: pin_result.error[(sense, edge)] for edge in EDGES
+                          if pin_result.error.get((sense, edge), (0.0,))[0] > 1.0}
+                if merged:
+                    state = pin_result.states[members[0]]
+                    missed[f"{state.pin}-{state.output}@slowest_{sense}"] = merged
                 missed = {label: edges for label, edges in missed.items() if edges}
                 if missed:
                     for label, edges in missed.items():

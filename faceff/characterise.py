@@ -270,7 +270,7 @@ class PinResult:
     loads: list
     delay: dict = field(default_factory=dict)        # (state index, edge) -> array
     transition: dict = field(default_factory=dict)
-    error: dict = field(default_factory=dict)        # (state index, edge) -> worst midpoint miss
+    error: dict = field(default_factory=dict)        # (state index or sense, edge) -> worst miss
     rounds: int = 0
     points: int = 0
 
@@ -308,13 +308,13 @@ class PinSweep:
         return self._result(slews, loads, round_count + 1)
 
     def simulate(self, points):
-        self._pending = {}
+        pending = {}
         for index in range(len(self.states)):
             for edge in EDGES:
-                self._pending[(index, edge)] = sorted(
+                pending[(index, edge)] = sorted(
                     {p for p in points if (index, edge, *p) not in self.values})
         jobs = []
-        for (index, edge), missing in self._pending.items():
+        for (index, edge), missing in pending.items():
             if missing:
                 for deck in arc_decks(self.setup, self.states[index], edge, missing,
                                       self.drives[(index, edge)]):
@@ -326,12 +326,12 @@ class PinSweep:
         for (index, edge, deck), result in zip(jobs, results):
             start = int(deck.name.rsplit(".", 1)[1]) * POINTS_PER_DECK
             for tag, values in result.items():
-                point = self._pending[(index, edge)][start + int(tag[1:])]
+                point = pending[(index, edge)][start + int(tag[1:])]
                 self.values[(index, edge, *point)] = measured(
                     self.setup, edge, values, f"{deck.name} {tag}")
 
     def _surfaces(self):
-        """Delay and transition getters of each state and edge, and the merged ones."""
+        """Delay and transition getters of each state and edge, then the merged ones."""
         surfaces = []
         for index in range(len(self.states)):
             for edge in EDGES:
@@ -385,10 +385,13 @@ class PinSweep:
                 grid = np.array([[self.values[(index, edge, s, c)] for c in loads] for s in slews])
                 result.delay[(index, edge)] = grid[:, :, 0]
                 result.transition[(index, edge)] = grid[:, :, 1]
-                result.error[(index, edge)] = self._final_error(index, edge, slews, loads)
+
+        # the merged hd surfaces are what gets written, so they are judged too
+        for key, surface in self._surfaces():
+            result.error[key] = self._final_error(surface, slews, loads)
         return result
 
-    def _final_error(self, index, edge, slews, loads):
+    def _final_error(self, surface, slews, loads):
         """Worst midpoint miss of the final grid as (ratio to 5% or 2 ps, percent, ps)."""
         triples = []
         for i in range(len(slews) - 1):
@@ -400,9 +403,7 @@ class PinSweep:
         time_scale = self.setup.corner.time_scale
         worst = (0.0, 0.0, 0.0)
         for a, b, m in triples:
-            low = self.values[(index, edge, *a)]
-            high = self.values[(index, edge, *b)]
-            middle = self.values[(index, edge, *m)]
+            low, high, middle = surface(*a), surface(*b), surface(*m)
             for figure in (0, 1):
                 miss = abs((low[figure] + high[figure]) / 2 - middle[figure])
                 limit = miss_limit(middle[figure], ACCEPT_PCT, ACCEPT_PS, time_scale)

@@ -47,7 +47,7 @@ def test_sets_hold_the_sample():
 # -----------------------------------------------------------------------------
 # States that miss 5% or 2 ps between points are left out
 # -----------------------------------------------------------------------------
-def pin_result(ratios):
+def pin_result(ratios, merged_ratio=None):
     states = [State("B1", "Y", (("A1", value),), "negative_unate", when=f"({'' if value else '!'}A1)",
                     sdf_cond=f"A1==1'b{value}") for value in range(len(ratios))]
     slews, loads = [0.01, 0.1, 1.5], [0.001, 0.01, 0.05]
@@ -58,6 +58,9 @@ def pin_result(ratios):
             result.delay[(index, edge)] = grid
             result.transition[(index, edge)] = grid * 2
             result.error[(index, edge)] = (ratio if edge == "rise" else 0.1, 5.0 * ratio, 1.0)
+    if merged_ratio is not None:
+        for edge in EDGES:
+            result.error[("negative_unate", edge)] = (merged_ratio, 5.0 * merged_ratio, 1.0)
     return CellResult(cell="sky130_fd_sc_hdll__test_1", max_capacitance=0.05, capacitance={},
                       pins=[result])
 
@@ -75,3 +78,10 @@ def test_hd_group_with_one_state_past_the_bound_is_left_out_whole():
     assert [label for _, label, _ in left_out] == ["B1-Y@A11"]
     kept = build.timing_groups("hd", pin_result([0.999, 0.998]), "Y", [])
     assert len(kept) == 1 and kept[0].when is None
+
+
+def test_hd_group_whose_merged_table_misses_is_left_out():
+    left_out = []
+    assert build.timing_groups("hd", pin_result([0.5, 0.5], merged_ratio=1.001), "Y", left_out) == []
+    assert [label for _, label, _ in left_out] == ["B1-Y@slowest_negative_unate"]
+    assert len(build.timing_groups("hd", pin_result([0.5, 0.5], merged_ratio=0.999), "Y", [])) == 1

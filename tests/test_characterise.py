@@ -117,6 +117,8 @@ def test_merged_surface_refines_where_the_slowest_state_changes():
     merged = Surface(function, states=2, merged=True).run(list(SLEWS), list(LOADS))
     assert plain.slews == SLEWS
     assert len(merged.slews) > len(SLEWS)
+    assert ("negative_unate", "rise") in merged.error
+    assert ("negative_unate", "rise") not in plain.error
 
 
 # -----------------------------------------------------------------------------
@@ -128,7 +130,7 @@ def test_final_error_is_the_worst_midpoint_against_five_percent():
     load_midpoints = [(a + b) / 2 for a, b in zip(LOADS, LOADS[1:])]
     sweep.simulate({(s, c) for s in SLEWS + [midpoint(i) for i in range(6)] for c in LOADS})
     sweep.simulate({(s, c) for s in SLEWS for c in load_midpoints})
-    ratio, percent, picoseconds = sweep._final_error(0, "rise", SLEWS, LOADS)
+    ratio, percent, picoseconds = sweep._final_error(lambda s, c: sweep.values[(0, "rise", s, c)], SLEWS, LOADS)
     assert percent == pytest.approx(100 * bump / 1.06)
     assert picoseconds == pytest.approx(bump * 1000)
     assert ratio == pytest.approx((bump / 1.06) / 0.05)
@@ -254,5 +256,5 @@ def test_final_error_takes_the_larger_of_two_misses(order):
     load_midpoints = [(a + b) / 2 for a, b in zip(LOADS, LOADS[1:])]
     sweep.simulate({(s, c) for s in SLEWS + [midpoint(i) for i in range(6)] for c in LOADS})
     sweep.simulate({(s, c) for s in SLEWS for c in load_midpoints})
-    _, percent, _ = sweep._final_error(0, "fall", SLEWS, LOADS)
+    _, percent, _ = sweep._final_error(lambda s, c: sweep.values[(0, "fall", s, c)], SLEWS, LOADS)
     assert percent == pytest.approx(100 * 0.07 / 1.07)
