@@ -23,6 +23,8 @@ while count < {{count}}
   meas tran first when v({{output}})={{v_first}} {{out_edge}}=1
   meas tran second when v({{output}})={{v_second}} {{out_edge}}=1
   let measured = second - first
+  * destroy all drops every vector with the tran plot, so the transition is
+  * carried across it as the text of a shell variable
   set measured_text = "$&measured"
   destroy all
   let transition = $measured_text

@@ -158,12 +158,9 @@ The points below were found while the characterisation was built. They change no
    * - hd netlist from the CDL
      - hd inv_1 converted from the hd CDL gives 58.04 ps where its SPICE form gives
        54.07 ps (output fall, 100 ps input, 5 fF), because the CDL carries the stress
-       parameters sa, sb and sd. Without them the two forms give the same delay. signoff
-       simulates the hd SPICE form and the hdll CDL with its stress parameters, so faceff
-       does the same.
-     - The equal-delay test stays in as a listed miss (``faceff:netlist:hd_cdl_stress``),
-       and a second test shows the conversion is otherwise exact. Note that every hd/hdll
-       twin comparison carries this difference of netlist form.
+       parameters sa, sb and sd. Without them the two forms give the same delay.
+     - The first landing simulated hd from its SPICE form, which is what signoff reads by
+       default. Both libraries are now simulated from their CDL (section 4, L1).
 
 3. Second review of the plan
 ============================
@@ -218,3 +215,167 @@ carries and what covers it.
      - ``make report`` applies the same gate function to every written cell, arc, edge and
        corner and fails on a miss that is not left out and listed.
      - Not built yet (cases 1 and 2). Row ``faceff:review2:report_gates``.
+
+4. Review of the first landing
+==============================
+
+A library engineer's reading of the first landing ("Design review of the faceff
+architecture", section 4) found three faults in the basis of the twin comparison. The
+table below gives each with the fix the project carries and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - hd was simulated from its SPICE form (no sa, sb, sd) and hdll from its CDL. The
+       stress effect is not a scale: at 0.1224 ns and 9.52 fF hd inv_1 rises in 136.9 ps
+       from the SPICE form and 123.5 ps from the CDL, and falls in 80.4 ps against
+       85.3 ps, so the hdll/hd ratio carried the netlist form.
+     - high
+     - Both libraries are characterised from their kit CDL, converted alike, and
+       ``[library] schematic`` in ``signoff/hd.toml`` and ``signoff/hdll.toml`` names the
+       kit CDL, so signoff simulates the same form. The row
+       ``faceff:netlist:hd_cdl_stress`` is retired.
+     - ``tests/test_measurements.py::test_stress_parameters_move_the_hd_edges_apart``
+       (the four delays above, printed by its run of 2026-12-20),
+       ``test_hd_cdl_without_stress_parameters_equals_spice_form`` (both edges within
+       0.1%), and the planted fault of F4 below. hd before and after, from signoff's
+       report of each run: @HD_FIGURES@
+   * - L2
+     - The input charge was integrated to the end of the settle, so rise equalled fall
+       and every side state gave the same value (hd a21oi_1 B1 2.056 fF). Over the input
+       ramp alone the fall values differ by state.
+     - medium
+     - The charge is integrated over the input ramp only, per edge and side state (method,
+       section 3.4). rise_capacitance and fall_capacitance are the largest over the
+       states and ``capacitance`` is their mean.
+     - ``tests/test_measurements.py``: ``test_pin_capacitance_equals_an_ammeter_run_per_state_and_edge``
+       (a hand-written deck with a series ammeter, every state and edge of a21oi_1 within
+       1% in hd and hdll, with B1's rise and fall more than 3% apart so a swap fails),
+       ``test_linear_capacitor_at_the_pin_adds_exactly_itself`` (2 fF within 1%, so a
+       factor of 2 or a window short of the ramp fails). ``tests/test_characterise.py``:
+       largest over states in both orders, and a charge of the wrong sign for its edge
+       fails. Written values: @PINCAP_FIGURES@
+   * - L3
+     - Twins compared by table index mix the two derates, so the inv_1 fall-delay order
+       flips, and max_capacitance is set at different physical slews.
+     - high
+     - Compare in physical units, max_capacitance from a search of its own at one
+       physical limit.
+     - Not built yet (case 5). Row ``faceff:case5:twins``.
+
+5. Review of the changed plan
+=============================
+
+A reviewer read the plan as changed for L1 to L3 ("Design review of the faceff
+architecture", section 5). Its findings and their state in the project are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Every gated path has a ramp, and a ramp slew taken from LnS23 alone never calls
+       the blend, so the blend fault cannot be caught.
+     - high
+     - The convolved lognormal's spread is set from the blended step slew, and far-end
+       slews are also gated under step sources through 0, 100 and 200 ohm.
+     - Not built yet (case 2). Rows ``faceff:case2:sinks`` and
+       ``faceff:faults:blend_inverted``.
+   * - F2
+     - A sink tied to the driver through a zero-ohm resistor makes the net purely
+       capacitive after the merge, so the pi formulas give 0/0.
+     - medium
+     - Such a net takes Ceff = Ctotal, and zero-delay sinks are counted and left out of
+       the survey classes.
+     - Not built yet (cases 1 and 3). Rows ``faceff:case1:driver`` and
+       ``faceff:case3:survey``.
+   * - F3
+     - max_capacitance compared at one physical limit still mixed input slews, and the
+       twin order flips with the choice.
+     - medium
+     - Both the limit and the input slew in physical units, from a search of its own.
+     - Not built yet (case 5). Row ``faceff:case5:twins``.
+   * - F4
+     - The plan still named the hd SPICE form, and signoff reads the SPICE form by
+       default, so a correct CDL-form table fails signoff's arcs check by about 10%.
+     - medium
+     - The configurations name the kit CDL as ``[library] schematic``. signoff's logic
+       check notes "run with the configured schematic" for every cell.
+     - The ``[[fault]]`` of ``signoff/hd.toml`` applies ``tests/faults/hd_spice_form.patch``,
+       which builds the hd sample from the SPICE form, and signoff's arcs check must fail
+       on it. @F4_FIGURES@
+   * - F5
+     - A 10% path bound on a 17.6 ps path is tighter than the 2 ps arc floor.
+     - low
+     - No fix. The bound is the specification's and is not eased. A short path that
+       misses is left out and listed.
+     - Not built yet (case 2).
+
+6. Repair of the written Liberty
+================================
+
+The same review read the written Liberty as a library engineer would, beside L1 and L2.
+Its findings on the files themselves, and on the code against the project's style, are
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - Values were written as Python float repr (``0.009999999999999998``,
+       ``0.0022365166666666668``), and the rows of a table did not line up.
+     - low
+     - Every value is written with seven significant digits without an exponent, and the
+       columns of each table are aligned (method, section 4). Index points that would
+       become equal are refused. The committed samples are regenerated.
+     - ``tests/test_liberty.py``: ``test_numbers_have_seven_significant_digits`` (18 values,
+       carries and zero among them), ``test_long_numbers_read_back_within_half_a_unit``,
+       ``test_table_columns_are_aligned``, ``test_every_written_table_is_aligned``,
+       ``test_independent_parser_reads_aligned_tables``,
+       ``test_index_points_equal_at_seven_digits_are_refused``, and the OpenSTA and Yosys
+       reads of the same file.
+   * - W2
+     - The written library had the kit library's name, so OpenSTA printed Warning 1140
+       when both were read. Renamed, it reads cleanly, but OpenSTA still links an
+       instance to the first library read that holds the cell and times it with the last
+       one read.
+     - medium
+     - Each library is named ``faceff_`` and the kit library's name, which is kept in
+       ``kit_library``. README section 4 gives the read order (the kit first, faceff
+       last).
+     - ``tests/test_formats.py::test_library_read_after_the_kit_times_its_cells``, on the
+       committed and the fresh sample of both libraries, in both read orders: no warning,
+       and the table values and pin capacitance of the last library read.
+   * - W3
+     - Three styles of section title, tolerances and times inline in the sweep code,
+       steps without labels, one file write written twice, and a Boolean-function parser
+       of the project's own beside liberty-parser's.
+     - low
+     - One ruled title form, named constants in ``faceff/characterise.py``, labelled steps,
+       ``write_liberty`` through ``faceff.files.replace_text``, and the kits' functions read
+       with liberty-parser's ``parse_boolean_function``.
+     - ``tests/test_kits.py`` (every operator form, precedence, garbled text and an unset
+       input each raise naming the function) and ``faceff kits``, which agrees with both
+       kits' arc lists as before. Before the old parser was removed, both parsers were run
+       on every ``function``, ``three_state`` and ``when`` string of both kits' tt files
+       (15,335 strings, 2,823 distinct per library and attribute) over every assignment of
+       their inputs: 172,890 truth-table rows and no disagreement. The count of 172,896
+       given with the finding was not reproduced, and how it was counted is not known.

@@ -1,31 +1,41 @@
-======================
+=======================
 faceff characterisation
-======================
+=======================
 
 1. Flow
 =======
 
-faceff reads each kit's Liberty header and cell functions, writes the cell's transistor
-netlist as an ngspice subcircuit, runs the sweeps below in ngspice and writes one Liberty
-file per library and corner. Every table number in that file comes from these runs. The
-kit's tables are read only by signoff's reference check.
+faceff reads each kit's Liberty header and cell functions, converts the cell's kit CDL into
+an ngspice subcircuit, runs the sweeps below in ngspice and writes one Liberty file per
+library and corner. Every table number in that file comes from these runs. The kit's tables
+are read only by signoff's reference check.
 
 The kit inputs are listed in the table below.
 
-========================  ===========================================  ===========================
-input                     hd                                           hdll
-========================  ===========================================  ===========================
-transistor netlist        kit SPICE, as shipped                        kit CDL, converted
-Liberty header, function  ``sky130_fd_sc_hd__CORNER.lib``               ``sky130_fd_sc_hdll__CORNER.lib.gz``
-cell area                 ``sky130_fd_sc_hd.lef``                      ``sky130_fd_sc_hdll_merged.lef``
-device models             ``libs.tech/combined/sky130.lib.spice``, section of the corner (tt)
-========================  ===========================================  ===========================
+========================  ==========================================  ==========================================
+input                     hd                                          hdll
+========================  ==========================================  ==========================================
+transistor netlist        ``sky130_fd_sc_hd.cdl``, converted          ``sky130_fd_sc_hdll.cdl``, converted
+Liberty header, function  ``sky130_fd_sc_hd__CORNER.lib``              ``sky130_fd_sc_hdll__CORNER.lib.gz``
+cell area                 ``sky130_fd_sc_hd.lef``                     ``sky130_fd_sc_hdll_merged.lef``
+device models             ``libs.tech/combined/sky130.lib.spice``,    same
+                          section of the corner (tt)
+========================  ==========================================  ==========================================
 
-The hdll CDL is converted by turning each ``M`` device into an ``X`` instance of the
-``sky130_fd_pr__`` model and dropping topography, area and perim. The stress parameters sa,
-sb and sd are kept, because signoff simulates the CDL with them. The hd SPICE form has no
-stress parameters, so an hd cell converted from the hd CDL is about 7% slower than the
-shipped form (listed on ``signoff/pending`` as ``faceff:netlist:hd_cdl_stress``).
+Both libraries are simulated from their kit CDL, converted the same way. Each ``M`` device
+becomes an ``X`` instance of its ``sky130_fd_pr__`` model, topography, area and perim are
+dropped, and the stress parameters sa, sb and sd are kept with sizes in the kit's microns.
+The hd kit also ships a SPICE form, which has no stress parameters. The stress effect is not
+a uniform scale: it speeds one output edge of hd inv_1 and slows the other, so a twin
+comparison between one library's SPICE form and the other's CDL would carry an artefact of
+the netlist form in every arc. The figures are given in the design review table (section 4,
+finding 1). The hd SPICE form is read only by one check, which shows that the converted hd
+CDL with sa, sb and sd removed gives the SPICE form's delays
+(``tests/test_measurements.py::test_hd_cdl_without_stress_parameters_equals_spice_form``).
+
+signoff simulates the kit SPICE form of a kind-models library unless ``[library] schematic``
+names another netlist. Both ``signoff/hd.toml`` and ``signoff/hdll.toml`` name the kit CDL,
+so signoff converts and simulates the same form that faceff characterises.
 
 2. Decks and runs
 =================
@@ -40,9 +50,9 @@ reaches the caller as an exception and never as a value.
 Every run is one ngspice process with one thread in its worker's own folder under
 ``build/runs/``, which also holds the ``.spiceinit`` (``ngbehavior=hsa``, which the sky130
 models are written for). The ``.lib`` section of the model file is expanded into its include
-lines, because ngspice read the ``.lib`` call in 9.4 s and the includes in 0.46 s (design
-review table, section 2). The result of a deck is cached under the SHA-256 of the deck text, the included netlists, the
-model file and section, the ``.spiceinit`` and the ngspice version.
+lines, because ngspice reads those many times faster than the ``.lib`` call (design review
+table, section 2). The result of a deck is cached under the SHA-256 of the deck text, the
+included netlists, the model file and section, the ``.spiceinit`` and the ngspice version.
 
 Each point sets its own stop time and step from an estimate of its output edge (the
 transition per unit load found by the max_capacitance search). The step is a fortieth of the
@@ -52,9 +62,10 @@ most four times in all. A point that still has not settled fails.
 
 The options are ``method=gear reltol=1e-4``. At five hd inv_1 points per edge, from 10 ps to
 1.5 ns table slews and 0.5 fF to 50 fF, these options with the step rule above stay within
-0.5% or 0.1 ps of a run with a 0.05 ps step and ``reltol=1e-6``. The largest difference is
-0.70 ps (0.18%), in the delay at a 10 ps input into 50 fF
-(``tests/test_measurements.py::test_step_rule_agrees_with_a_fine_run``).
+0.5% or 0.1 ps of a run with a 0.05 ps step and ``reltol=1e-6``
+(``tests/test_measurements.py::test_step_rule_agrees_with_a_fine_run``). In that test's run
+of 2026-12-20 on the CDL form of hd inv_1, the largest difference was 0.584 ps, 0.66 of the
+0.5% or 0.1 ps bound.
 
 3. NLDM tables
 ==============
@@ -109,20 +120,39 @@ limit, with a count limit of 20 steps. A search that does not converge fails.
 3.4 Input pin capacitance
 -------------------------
 
-Capacitance is the charge drawn from the input source divided by the supply voltage. The
-input ramps with a 100 ps table slew into a 0.5 fF output load, and the charge is integrated
-until the output has settled, so it includes the Miller charge. It is measured for rising and
-falling inputs under every side state of the pin. rise_capacitance and fall_capacitance are
-the largest over the states, and capacitance is the larger of the two.
+Input capacitance is the charge that the input source delivers into the pin during the input
+transition, divided by the supply voltage. The charge is integrated from the start to the end
+of the input ramp only. Charge that arrives after the edge, while the output settles, is
+Miller charge that a delay calculator does not see on the input net, and integrating to the
+end of the settle would make the rise and fall values equal by construction.
+
+The measurement is made for a rising and a falling input under every side state of the pin,
+with the output switching. The conditions are listed below.
+
+=========================  ============================================================
+condition                  value
+=========================  ============================================================
+input edge                 straight ramp, 100 ps between the slew thresholds in both
+                           libraries (167 ps full swing with 20/80 thresholds)
+output load                0.5 fF
+integration window         the input ramp, from its first to its last point
+=========================  ============================================================
+
+rise_capacitance and fall_capacitance are the largest values over the states of that input
+edge, and ``capacitance`` is their mean, as the kits write it. A charge of the wrong sign for
+its edge fails the run. The build report beside each Liberty file gives every state's value.
 
 4. Liberty
 ==========
 
-Each file repeats its kit's header values (units, thresholds, derate, default_max_transition,
-nominal and operating conditions, voltage_map), and its first line names the command and
-commit that wrote it. Input pins carry capacitance, rise_capacitance, fall_capacitance and
-max_transition. The output pin carries its function, max_capacitance, max_transition and the
-timing groups, written in each kit's style.
+Each library is named after its kit library with the prefix ``faceff_`` and written to a file
+of the same name, so it can be read beside the kit's library (README section 4). The kit's
+library name is kept in the ``kit_library`` attribute. Each file repeats its kit's header values
+(units, thresholds, derate, default_max_transition, nominal and operating conditions,
+voltage_map), and its first line names the command and commit that wrote it. Input pins carry
+capacitance, rise_capacitance, fall_capacitance and max_transition. The output pin carries its
+function, max_capacitance, max_transition and the timing groups, written in each kit's style as
+the table below shows.
 
 ====  ======================================================================================
 kit   timing groups
@@ -132,13 +162,23 @@ hd    one group per related_pin and timing_sense, holding at each entry the slow
 hdll  one group per side state, with ``when`` and ``sdf_cond`` (none for a one-input cell)
 ====  ======================================================================================
 
+Every number is written with seven significant digits, without an exponent, and the columns of
+each table are aligned. The largest time in a table is below 10 ns, so the rounding error is
+below 0.0005 ps, a thousandth of the 0.5 ps refinement floor. OpenSTA holds table values in
+single precision, which carries about seven digits, so more digits would add nothing.
+
+faceff reads its own files back with its own reader rather than liberty-parser, because the
+reader accepts only the statements that faceff writes and names the line of every fault.
+liberty-parser reads the kit headers and serves the Boolean functions of the kits' cells.
+
 5. Checks
 =========
 
 signoff judges the written libraries (``signoff/hd.toml`` and ``signoff/hdll.toml``), and
 only SIGNOFF PASS is signed off. Its bounds come from the locked limits files. No
 configuration carries a wider bound or a ``[limits]`` table of its own. faceff's own tests
-cover what signoff does not simulate again. The table below lists them.
+cover what signoff does not simulate again, or simulates only roughly. The table below lists
+them.
 
 ==================================  ==========================================================
 figure                              second check
@@ -147,12 +187,20 @@ max_capacitance                     plain arc points at the slowest input: the w
                                     edge reach default_max_transition within 1% at
                                     max_capacitance, and every state stays below 75% of it at
                                     half the load (nand2_1, hd and hdll)
-input capacitance                   the pin charged from a step through 20 kohm reaches 50%
-                                    after R C ln 2 with C within 25% of the written value
-                                    (hd a21oi_1 B1, both edges)
+input capacitance                   a hand-written deck with an ammeter in series with the pin
+                                    gives every state's and edge's value within 1% (a21oi_1,
+                                    hd and hdll), a linear 2 fF capacitor placed at the pin
+                                    adds 2 fF within 1% to each value, and the pin charged
+                                    from a step through 20 kohm reaches 50% after R C ln 2
+                                    with C within 25% of the written value
+netlist form                        a planted fault (``tests/faults/hd_spice_form.patch``)
+                                    builds hd from its SPICE form, and signoff's arcs check
+                                    must fail on it
 written header                      read back with liberty-parser and compared field by field
                                     with the kit header
 Yosys mapping                       a small combinational design maps to every written library
+reading beside the kit              OpenSTA reads the kit's library and faceff's with no
+                                    warning, and times with the one read last
 ==================================  ==========================================================
 
 6. Parts not built yet

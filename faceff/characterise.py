@@ -12,22 +12,41 @@ from faceff.errors import CharacterisationError
 EDGES = ("rise", "fall")
 
 # grid rule
-START_POINTS = 8
-MAX_POINTS = 17
-REFINE_PCT = 2.0
-REFINE_PS = 0.5
-ACCEPT_PCT = 5.0
-ACCEPT_PS = 2.0
-FIRST_SLEW = 10e-12
-FIRST_LOAD = 0.5e-15
+START_POINTS     = 8
+MAX_POINTS       = 17
+REFINE_PCT       = 2.0
+REFINE_PS        = 0.5
+ACCEPT_PCT       = 5.0
+ACCEPT_PS        = 2.0
+FIRST_SLEW       = 10e-12
+FIRST_LOAD       = 0.5e-15
 
-# ngspice run shape
-RAMP_START = 10e-12
-POINTS_PER_DECK = 40
-SETTLE_SHARE = 0.05
-SEARCH_COUNT = 20
+# arc point window
+RAMP_START       = 10e-12
+POINTS_PER_DECK  = 40
+SETTLE_SHARE     = 0.05
+INTRINSIC_EDGE   = 20e-12         # output edge guessed at no load, 20/80
+SETTLE_EDGES     = 3.0            # full output edges run after the ramp ends
+STOP_MARGIN      = 100e-12
+RAMP_PER_EDGE    = 20.0           # the edge time is at least the ramp over this
+STEPS_PER_EDGE   = 40.0
+STEP_MIN         = 0.05e-12
+STEP_MAX         = 5e-12
+
+# max_capacitance search
+SEARCH_COUNT     = 20
 SEARCH_TOLERANCE = 1e-3
-PINCAP_SLEW = 100e-12
+SEARCH_LOW       = 10e-15
+SEARCH_HIGH      = 100e-15
+SEARCH_FLOOR     = 0.1e-15
+SEARCH_MARGIN    = 200e-12
+SEARCH_STEPS     = 200
+
+# input pin capacitance
+PINCAP_SLEW      = 100e-12        # measured between the slew thresholds, both libraries
+PINCAP_LOAD      = 0.5e-15
+PINCAP_SETTLE    = 2e-9
+PINCAP_STEPS     = 100            # time steps over the input ramp
 
 
 # -----------------------------------------------------------------------------
@@ -132,15 +151,16 @@ class Drive:
     seconds_per_farad: float
 
 
-def window(setup, drive, slew, load, edge_in):
+def window(setup, drive, slew, load, edge_in, edge_out):
     """Stop time and step of one point from a rough output edge estimate."""
     corner = setup.corner
     ramp = corner.ramp_seconds(slew, edge_in)
     load_farad = load * corner.cap_scale
-    output_full = (20e-12 + drive.seconds_per_farad * load_farad) / 0.6
-    stop = RAMP_START + ramp + 3.0 * output_full + 100e-12
-    edge_time = max(output_full, ramp / 20.0)
-    step = min(max(edge_time / 40.0, 0.05e-12), 5e-12)
+    output_full = ((INTRINSIC_EDGE + drive.seconds_per_farad * load_farad)
+                   / corner.slew_share(edge_out))
+    stop = RAMP_START + ramp + SETTLE_EDGES * output_full + STOP_MARGIN
+    edge_time = max(output_full, ramp / RAMP_PER_EDGE)
+    step = min(max(edge_time / STEPS_PER_EDGE, STEP_MIN), STEP_MAX)
     return ramp, stop, step
 
 
@@ -160,7 +180,7 @@ def settled(corner, edge, final):
 def point_fields(setup, state, edge, slew, load, drive, tag):
     corner = setup.corner
     edge_in = input_edge(state, edge)
-    ramp, stop, step = window(setup, drive, slew, load, edge_in)
+    ramp, stop, step = window(setup, drive, slew, load, edge_in, edge)
     vdd = corner.vdd
     v_start, v_end = (0.0, vdd) if edge_in == "rise" else (vdd, 0.0)
     first, second = corner.thresholds(edge)
@@ -288,6 +308,7 @@ class PinSweep:
 
     def run(self, slews, loads):
         for round_count in range(4 * MAX_POINTS):
+            # grid and interval midpoints
             slew_mids = [(a + b) / 2 for a, b in zip(slews, slews[1:])]
             load_mids = [(a + b) / 2 for a, b in zip(loads, loads[1:])]
             points = {(s, c) for s in slews for c in loads}
@@ -295,6 +316,7 @@ class PinSweep:
             points |= {(s, c) for s in slews for c in load_mids}
             self.simulate(points)
 
+            # split missing intervals
             slew_miss = self._misses(slews, loads, axis=0)
             load_miss = self._misses(slews, loads, axis=1)
             new_slews = self._choose(slews, slew_miss)
@@ -416,11 +438,6 @@ class PinSweep:
 # -----------------------------------------------------------------------------
 # max_capacitance
 # -----------------------------------------------------------------------------
-SEARCH_LOW = 10e-15
-SEARCH_HIGH = 100e-15
-SEARCH_FLOOR = 0.1e-15
-
-
 def input_sources(setup):
     return "\n".join(f"v_{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in setup.inputs)
 
@@ -469,8 +486,9 @@ def maxcap_deck(setup, states):
                 "load_floor": spice.number(SEARCH_FLOOR),
                 "count": SEARCH_COUNT,
                 "tolerance": spice.number(SEARCH_TOLERANCE),
-                "stop": spice.number(RAMP_START + ramp + 3 * output_full + 200e-12),
-                "step": spice.number(min(output_full / 200, 5e-12)),
+                "stop": spice.number(RAMP_START + ramp + SETTLE_EDGES * output_full
+                                     + SEARCH_MARGIN),
+                "step": spice.number(min(output_full / SEARCH_STEPS, STEP_MAX)),
                 "settled": settle_test(corner, edge),
                 "output": state.output.lower(),
                 "v_first": spice.number(first),
@@ -517,7 +535,33 @@ def max_capacitance(setup, states, runner):
 # -----------------------------------------------------------------------------
 # Input pin capacitance
 # -----------------------------------------------------------------------------
-def pincap_decks(setup, states, load):
+@dataclass
+class PinCapacitance:
+    """Charge over swing of one input pin, per side state and input edge."""
+    states: dict = field(default_factory=dict)       # state label -> {edge: library units}
+
+    def largest(self, edge):
+        return max(values[edge] for values in self.states.values())
+
+    @property
+    def rise(self):
+        return self.largest("rise")
+
+    @property
+    def fall(self):
+        return self.largest("fall")
+
+    @property
+    def mean(self):
+        return (self.rise + self.fall) / 2
+
+
+def pincap_ramp(corner, edge_in):
+    """Full-swing input ramp of the capacitance runs."""
+    return PINCAP_SLEW / corner.slew_share(edge_in)
+
+
+def pincap_decks(setup, states):
     """One deck per related pin and state, rise and fall input edges."""
     corner = setup.corner
     point_text = spice.template("pincap_point.sp")
@@ -525,7 +569,7 @@ def pincap_decks(setup, states, load):
     for state in states:
         blocks, tags = [], []
         for edge_in in EDGES:
-            ramp = corner.ramp_seconds(PINCAP_SLEW / corner.time_scale, edge_in)
+            ramp = pincap_ramp(corner, edge_in)
             v_start, v_end = (0.0, corner.vdd) if edge_in == "rise" else (corner.vdd, 0.0)
             tag = f"c{edge_in[0]}"
             tags.append(tag)
@@ -535,9 +579,9 @@ def pincap_decks(setup, states, load):
                 "v_end": spice.number(v_end),
                 "t_start": spice.number(RAMP_START),
                 "t_end": spice.number(RAMP_START + ramp),
-                "load": spice.number(load * corner.cap_scale),
-                "stop": spice.number(RAMP_START + ramp + 2e-9),
-                "step": spice.number(ramp / 100),
+                "load": spice.number(PINCAP_LOAD),
+                "stop": spice.number(RAMP_START + ramp + PINCAP_SETTLE),
+                "step": spice.number(ramp / PINCAP_STEPS),
                 "output": state.output.lower(),
             }))
         fields = deck_header(setup, state, f"{setup.cell} {state.label} capacitance")
@@ -550,27 +594,41 @@ def pincap_decks(setup, states, load):
     return decks
 
 
+def charge_capacitance(corner, edge_in, charge, label):
+    """Capacitance in library units from the source charge over one input edge.
+
+    ngspice counts a source's current positive into its plus node, so a rising
+    input that charges the pin draws negative charge. A charge of the other
+    sign means a swapped edge and fails.
+    """
+    drawn = -charge if edge_in == "rise" else charge
+    if not drawn > 0:
+        raise CharacterisationError(f"{label}: {edge_in} input drew {charge:.4g} C, "
+                                    f"not a charge into the pin")
+    return drawn / corner.vdd / corner.cap_scale
+
+
 def pin_capacitance(setup, states, runner):
-    """Rise and fall capacitance of every input pin, the largest over its states."""
+    """Capacitance of every input pin under every state and input edge."""
     corner = setup.corner
-    decks = pincap_decks(setup, states, FIRST_LOAD / corner.cap_scale)
-    results = runner.run_all(decks, label=f"{setup.cell} capacitance")
+    results = runner.run_all(pincap_decks(setup, states), label=f"{setup.cell} capacitance")
     capacitance = {}
     for state, result in zip(states, results):
+        label = f"{setup.cell} {state.label}"
+        measured_edges = {}
         for edge_in in EDGES:
             values = result[f"c{edge_in[0]}"]
+
+            # the output must switch, or the side state is not the one meant
             edge_out = edge_in if state.sense == "positive_unate" else \
                 ("fall" if edge_in == "rise" else "rise")
             if not settled(corner, edge_out, values["final"]):
                 raise CharacterisationError(
-                    f"{setup.cell} {state.label}: output did not switch in the capacitance run "
+                    f"{label}: output did not switch in the capacitance run "
                     f"({values['final']:.3g} V at the end)")
-            farad = abs(values["charge"]) / corner.vdd
-            pin = capacitance.setdefault(state.pin, {"rise": 0.0, "fall": 0.0})
-            pin[edge_in] = max(pin[edge_in], farad / corner.cap_scale)
-    for name, pin in capacitance.items():
-        if pin["rise"] <= 0 or pin["fall"] <= 0:
-            raise CharacterisationError(f"{setup.cell} {name}: no charge measured")
+            measured_edges[edge_in] = charge_capacitance(corner, edge_in, values["charge"], label)
+        pin = capacitance.setdefault(state.pin, PinCapacitance())
+        pin.states[state.label] = measured_edges
     return capacitance
 
 

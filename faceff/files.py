@@ -2,20 +2,23 @@
 # faceff/files.py  whole-file writes through a temporary file
 # =============================================================================
 import os
-import tempfile
+import secrets
 from pathlib import Path
 
 
-def replace_text(path, text):
+def replace_text(path, text, encoding=None):
     """Write text to path through a temporary file in the same folder."""
     path = Path(path)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    temporary = path.with_name(f".{path.name}.{secrets.token_hex(6)}.tmp")
+
+    # Created with 0o666 so the umask alone sets the mode, as for any other
+    # file the user writes.
+    descriptor = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
     try:
-        with os.fdopen(handle, "w") as out:
+        with os.fdopen(descriptor, "w", encoding=encoding) as out:
             out.write(text)
-        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
-        Path(temporary).unlink(missing_ok=True)
+        temporary.unlink(missing_ok=True)
         raise
     return path

@@ -10,10 +10,12 @@ import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
-from typing import NamedTuple
+from typing import Callable, NamedTuple
 
-from liberty.parser import parse_liberty
+from liberty.parser import parse_boolean_function, parse_liberty
 from liberty.types import EscapedString, WithUnit
+from sympy import Symbol
+from sympy.logic.boolalg import And, Boolean, BooleanFalse, BooleanTrue, Not, Or, Xor
 
 from faceff.errors import KitError
 from faceff.header import Header, OperatingConditions
@@ -24,17 +26,17 @@ CELLS = ("inv_1", "nand2_1", "a21oi_1", "clkbuf_8", "o21ai_4", "xor2_2",
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v44", "ff": "ff_100C_1v95"}
 
 
-# --- kit layout --------------------------------------------------------------
-
+# -----------------------------------------------------------------------------
+# Kit layout
+# -----------------------------------------------------------------------------
 _HD = "sky130A/libs.ref/sky130_fd_sc_hd"
 _HDLL = "sky130_fd_sc_hdll"
 
 _LAYOUT = {
     "hd": {
         "prefix":         "sky130_fd_sc_hd__",
-        "netlist":        f"{_HD}/spice/sky130_fd_sc_hd.spice",
-        "netlist_format": "spice",
-        "cdl":            f"{_HD}/cdl/sky130_fd_sc_hd.cdl",
+        "netlist":        f"{_HD}/cdl/sky130_fd_sc_hd.cdl",
+        "spice":          f"{_HD}/spice/sky130_fd_sc_hd.spice",
         "verilog":        f"{_HD}/verilog/sky130_fd_sc_hd.v",
         "lef":            f"{_HD}/lef/sky130_fd_sc_hd.lef",
         "liberty_folder": f"{_HD}/lib",
@@ -43,8 +45,7 @@ _LAYOUT = {
     "hdll": {
         "prefix":         "sky130_fd_sc_hdll__",
         "netlist":        f"{_HDLL}/cdl/sky130_fd_sc_hdll.cdl",
-        "netlist_format": "cdl",
-        "cdl":            f"{_HDLL}/cdl/sky130_fd_sc_hdll.cdl",
+        "spice":          None,
         "verilog":        f"{_HDLL}/verilog/sky130_fd_sc_hdll.v",
         "lef":            f"{_HDLL}/lef/sky130_fd_sc_hdll_merged.lef",
         "liberty_folder": f"{_HDLL}/nldm",
@@ -60,9 +61,8 @@ _MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 class Kit:
     library: str
     prefix: str
-    netlist: Path
-    netlist_format: str
-    cdl: Path
+    netlist: Path                # kit CDL, the form both libraries are simulated from
+    spice: Path | None           # hd SPICE form, read only by the stress-free check
     verilog: Path
     lef: Path
     tech_lef: Path
@@ -110,8 +110,7 @@ def kit(library):
         library=library,
         prefix=layout["prefix"],
         netlist=root / layout["netlist"],
-        netlist_format=layout["netlist_format"],
-        cdl=root / layout["cdl"],
+        spice=root / layout["spice"] if layout["spice"] else None,
         verilog=root / layout["verilog"],
         lef=root / layout["lef"],
         tech_lef=root / _TECH_LEF,
@@ -121,8 +120,9 @@ def kit(library):
     )
 
 
-# --- file reading ------------------------------------------------------------
-
+# -----------------------------------------------------------------------------
+# File reading
+# -----------------------------------------------------------------------------
 def _open_text(path):
     path = Path(path)
     if path.name.endswith(".gz"):
@@ -164,8 +164,9 @@ def _file_bytes(path):
         return mmap.mmap(handle.fileno(), 0, access=mmap.ACCESS_READ)
 
 
-# --- Liberty values ----------------------------------------------------------
-
+# -----------------------------------------------------------------------------
+# Liberty values
+# -----------------------------------------------------------------------------
 def _text(value):
     if isinstance(value, EscapedString):
         return value.value
@@ -184,8 +185,9 @@ def _number(value):
     return float(_text(value))
 
 
-# --- library header ----------------------------------------------------------
-
+# -----------------------------------------------------------------------------
+# Library header
+# -----------------------------------------------------------------------------
 _CELL_START = re.compile(r"^\s*cell\s*\(", re.M)
 
 _UNIT_FIELDS = ("delay_model", "time_unit", "voltage_unit", "current_unit",
@@ -290,8 +292,9 @@ def read_header(path):
                   **values)
 
 
-# --- kit cells ---------------------------------------------------------------
-
+# -----------------------------------------------------------------------------
+# Kit cells
+# -----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class PgPin:
     name: str
@@ -458,159 +461,83 @@ def cell_area(library, cell):
     return round(float(size.group(1)) * float(size.group(2)), 6)
 
 
-# --- Boolean functions -------------------------------------------------------
+# -----------------------------------------------------------------------------
+# Boolean functions
+# -----------------------------------------------------------------------------
+# liberty-parser reads a function into a sympy expression. Each expression is
+# turned once into Python closures, because sympy's own substitution costs
+# several hundred microseconds a truth-table row.
 
-# Liberty precedence is inversion, then XOR, then AND, then OR, left to right.
-
-_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*)|([01])|([!'&*|+^()]))")
-
-
-def _tokens(text):
-    tokens = []
-    position = 0
-    text = text.strip()
-    while position < len(text):
-        match = _TOKEN.match(text, position)
-        if not match:
-            raise KitError(f"garbled function {text!r}: unexpected {text[position:]!r}")
-        name, constant, symbol = match.groups()
-        if name:
-            tokens.append(("name", name))
-        elif constant:
-            tokens.append(("const", constant == "1"))
-        else:
-            tokens.append((symbol, symbol))
-        position = match.end()
-    return tokens
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")   # the names of the grammar (CNAME)
 
 
-class _Parser:
-    def __init__(self, text):
-        self.text = text
-        self.tokens = _tokens(text)
-        self.position = 0
+class BooleanFunction(NamedTuple):
+    text: str
+    expression: Boolean            # as parse_boolean_function returns it
+    names: tuple[str, ...]         # every name in the text, in order of first appearance
+    value: Callable[[dict], bool]  # of an assignment that gives every name
 
-    def fail(self, reason):
-        raise KitError(f"garbled function {self.text!r}: {reason}")
 
-    def peek(self):
-        if self.position < len(self.tokens):
-            return self.tokens[self.position][0]
-        return None
-
-    def take(self):
-        token = self.tokens[self.position]
-        self.position += 1
-        return token
-
-    def parse(self):
-        if not self.tokens:
-            self.fail("empty")
-        tree = self.either()
-        if self.peek() is not None:
-            self.fail(f"unexpected {self.tokens[self.position][1]!r}")
-        return tree
-
-    def either(self):
-        tree = self.both()
-        while self.peek() in ("|", "+"):
-            self.take()
-            tree = ("or", tree, self.both())
-        return tree
-
-    def both(self):
-        tree = self.exclusive()
-        while True:
-            kind = self.peek()
-            if kind in ("&", "*"):
-                self.take()
-            elif kind not in ("name", "const", "(", "!"):
-                return tree
-            tree = ("and", tree, self.exclusive())
-
-    def exclusive(self):
-        tree = self.unary()
-        while self.peek() == "^":
-            self.take()
-            tree = ("xor", tree, self.unary())
-        return tree
-
-    def unary(self):
-        if self.peek() == "!":
-            self.take()
-            return ("not", self.unary())
-        tree = self.primary()
-        while self.peek() == "'":
-            self.take()
-            tree = ("not", tree)
-        return tree
-
-    def primary(self):
-        kind = self.peek()
-        if kind is None:
-            self.fail("ends where an operand is expected")
-        kind, value = self.take()
-        if kind == "name":
-            return ("var", value)
-        if kind == "const":
-            return ("const", value)
-        if kind == "(":
-            tree = self.either()
-            if self.peek() != ")":
-                self.fail("unbalanced parentheses")
-            self.take()
-            return tree
-        self.fail(f"operator {value!r} where an operand is expected")
+def _closure(node, text):
+    if isinstance(node, Symbol):
+        name = str(node.name)
+        return lambda assignment: bool(assignment[name])
+    if isinstance(node, BooleanTrue):
+        return lambda assignment: True
+    if isinstance(node, BooleanFalse):
+        return lambda assignment: False
+    parts = [_closure(part, text) for part in node.args]
+    if isinstance(node, Not):
+        (part,) = parts
+        return lambda assignment: not part(assignment)
+    if isinstance(node, And):
+        return lambda assignment: all(part(assignment) for part in parts)
+    if isinstance(node, Or):
+        return lambda assignment: any(part(assignment) for part in parts)
+    if isinstance(node, Xor):
+        return lambda assignment: sum(part(assignment) for part in parts) % 2 == 1
+    raise KitError(f"function {text!r}: cannot evaluate {type(node).__name__}")
 
 
 @functools.lru_cache(maxsize=256)
 def parse_function(text):
     if not isinstance(text, str):
         raise KitError(f"garbled function {text!r}: not text")
-    return _Parser(text).parse()
+    try:
+        # the grammar skips spaces and tabs only; any white space used to do
+        expression = parse_boolean_function(re.sub(r"\s+", " ", text))
+    except Exception as error:  # noqa: BLE001  lark's errors, from within liberty-parser
+        reason = (str(error).strip() or type(error).__name__).splitlines()[0]
+        raise KitError(f"garbled function {text!r}: {reason}") from None
+    names = tuple(dict.fromkeys(_NAME.findall(text)))
+    return BooleanFunction(text, expression, names, _closure(expression, text))
+
+
+def _function(expr):
+    return expr if isinstance(expr, BooleanFunction) else parse_function(expr)
 
 
 def variables(expr):
-    tree = parse_function(expr) if isinstance(expr, str) else expr
-    found = []
+    """Names in the function, in order of first appearance in its text.
 
-    def walk(node):
-        if node[0] == "var":
-            if node[1] not in found:
-                found.append(node[1])
-        elif node[0] != "const":
-            for child in node[1:]:
-                walk(child)
-
-    walk(tree)
-    return found
+    A name the expression does not depend on, as A in "A&0", is still listed.
+    """
+    return list(_function(expr).names)
 
 
 def evaluate(expr, assignment):
-    tree = parse_function(expr) if isinstance(expr, str) else expr
-
-    def value(node):
-        kind = node[0]
-        if kind == "var":
-            if node[1] not in assignment:
-                raise KitError(f"function input {node[1]} has no value")
-            return bool(assignment[node[1]])
-        if kind == "const":
-            return node[1]
-        if kind == "not":
-            return not value(node[1])
-        left, right = value(node[1]), value(node[2])
-        if kind == "and":
-            return left and right
-        if kind == "or":
-            return left or right
-        return left != right
-
-    return value(tree)
+    """Value of the function when each name has the truth of assignment[name]."""
+    function = _function(expr)
+    missing = [name for name in function.names if name not in assignment]
+    if missing:
+        raise KitError(f"function {function.text!r}: input {', '.join(missing)} "
+                       f"has no value")
+    return function.value(assignment)
 
 
-# --- arcs from the function --------------------------------------------------
-
+# -----------------------------------------------------------------------------
+# Arcs from the function
+# -----------------------------------------------------------------------------
 POSITIVE = "positive_unate"
 NEGATIVE = "negative_unate"
 
@@ -822,8 +749,9 @@ def compare_arcs(library, kit_cell):
     return differences
 
 
-# --- presence ----------------------------------------------------------------
-
+# -----------------------------------------------------------------------------
+# Presence
+# -----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Presence:
     library: str
@@ -849,7 +777,7 @@ class Presence:
 
 def presence(library):
     source = kit(library)
-    missing = [path for path in (source.netlist, source.cdl, source.verilog, source.lef,
+    missing = [path for path in (source.netlist, source.verilog, source.lef,
                                  source.tech_lef, source.models)
                if not path.is_file()]
     missing += [source.liberty(corner) for corner in CORNERS.values()
@@ -882,8 +810,9 @@ def presence(library):
                     liberty=liberty, missing_files=tuple(dict.fromkeys(missing)))
 
 
-# --- faceff kits -------------------------------------------------------------
-
+# -----------------------------------------------------------------------------
+# faceff kits
+# -----------------------------------------------------------------------------
 def _table(rows, gap=2):
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     return "\n".join((" " * gap).join(cell.ljust(width) for cell, width in zip(row, widths))

@@ -5,12 +5,12 @@ import bisect
 import math
 import os
 import re
-import secrets
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from faceff.errors import LibertyError
+from faceff.files import replace_text
 from faceff.header import Header, OperatingConditions
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -37,10 +37,16 @@ UNITS = (
 NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
 INDENT  = "    "
 
+# Times written stay below 10 ns (1 ns unit), so seven digits put the rounding
+# error under 0.0005 ps, a thousandth of the 0.5 ps refinement floor. OpenSTA
+# holds table values in single precision (about seven digits), so more digits
+# buy nothing.
+SIGNIFICANT_DIGITS = 7
 
-# =============================================================================
+
+# -----------------------------------------------------------------------------
 # Data model
-# =============================================================================
+# -----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Table:
@@ -146,35 +152,26 @@ class Library:
         self.cells = list(self.cells)
 
 
-# =============================================================================
+# -----------------------------------------------------------------------------
 # Writer
-# =============================================================================
+# -----------------------------------------------------------------------------
 
 def write_liberty(library, path):
     path = os.fspath(path)
-    folder = os.path.dirname(os.path.abspath(path))
-    temporary = os.path.join(
-        folder, f".{os.path.basename(path)}.{secrets.token_hex(6)}.tmp")
+
+    # The whole text is built before the file is opened, so a library that
+    # cannot be written leaves the old file alone.
     try:
-        descriptor = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot write ({error.strerror})") from None
+        text = "".join(line + "\n" for line in _library_lines(library))
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
 
     try:
-        with os.fdopen(descriptor, "w", encoding="ascii") as handle:
-            for line in _library_lines(library):
-                handle.write(line + "\n")
-        os.replace(temporary, path)
-    except BaseException as error:
-        try:
-            os.unlink(temporary)
-        except FileNotFoundError:
-            pass
-        if isinstance(error, LibertyError):
-            raise LibertyError(f"{path}: {error}") from None
-        if isinstance(error, (OSError, UnicodeError)):
-            raise LibertyError(f"{path}: cannot write ({error})") from None
-        raise
+        replace_text(path, text, encoding="ascii")
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot write ({error.strerror})") from None
+    except UnicodeError as error:
+        raise LibertyError(f"{path}: cannot write ({error})") from None
 
 
 def _library_lines(library):
@@ -328,10 +325,18 @@ def _timing_lines(timing):
 
 def _table_lines(name, table):
     pad = INDENT * 5
-    rows = [_quoted(_sequence(row)) for row in table.values]
+    index_1 = _index(table.index_1, "index_1")
+    index_2 = _index(table.index_2, "index_2")
+
+    # columns right-aligned
+    texts = [[_number(value) for value in row] for row in table.values]
+    widths = [max(len(row[column]) for row in texts) for column in range(len(index_2))]
+    rows = [_quoted(", ".join(text.rjust(width) for text, width in zip(row, widths)))
+            for row in texts]
+
     yield f"{INDENT * 4}{name} ({_quoted(_template(*table.shape))}) {{"
-    yield f"{pad}index_1 ({_quoted(_sequence(table.index_1))});"
-    yield f"{pad}index_2 ({_quoted(_sequence(table.index_2))});"
+    yield f"{pad}index_1 ({_quoted(', '.join(index_1))});"
+    yield f"{pad}index_2 ({_quoted(', '.join(index_2))});"
     if len(rows) == 1:
         yield f"{pad}values ({rows[0]});"
     else:
@@ -351,16 +356,32 @@ def _counting(size):
 
 
 def _number(value):
-    # repr gives the shortest text that reads back to the same double, which
-    # is never fewer digits than OpenSTA's single precision needs.
     value = float(value)
     if not math.isfinite(value):
         raise LibertyError(f"value {value} is not finite")
-    return repr(value)
+    if value == 0:
+        return "0." + "0" * (SIGNIFICANT_DIGITS - 1)
+
+    # The e format rounds correctly and carries into the exponent (9.9999999
+    # gives 1.000000e+01), so only the point has to be placed.
+    mantissa, exponent = f"{value:.{SIGNIFICANT_DIGITS - 1}e}".split("e")
+    sign = "-" if value < 0 else ""
+    digits = mantissa.lstrip("-").replace(".", "")
+    exponent = int(exponent)
+    if exponent < 0:
+        return f"{sign}0.{'0' * (-exponent - 1)}{digits}"
+    if exponent >= SIGNIFICANT_DIGITS - 1:
+        return sign + digits + "0" * (exponent - SIGNIFICANT_DIGITS + 1)
+    return f"{sign}{digits[:exponent + 1]}.{digits[exponent + 1:]}"
 
 
-def _sequence(values):
-    return ", ".join(_number(value) for value in values)
+def _index(points, name):
+    texts = [_number(point) for point in points]
+    for lower, upper in zip(texts, texts[1:]):
+        if lower == upper:
+            raise LibertyError(
+                f"{name} points are equal at {SIGNIFICANT_DIGITS} digits ({lower})")
+    return texts
 
 
 def _quoted(text):
@@ -369,9 +390,9 @@ def _quoted(text):
     return f'"{text}"'
 
 
-# =============================================================================
+# -----------------------------------------------------------------------------
 # Reader
-# =============================================================================
+# -----------------------------------------------------------------------------
 
 @dataclass
 class _Simple:
@@ -725,9 +746,9 @@ def read_liberty(path):
     return _Reader(path).library(library, comment)
 
 
-# =============================================================================
+# -----------------------------------------------------------------------------
 # Lookup
-# =============================================================================
+# -----------------------------------------------------------------------------
 
 def _bracket(axis, value):
     if len(axis) == 1:
@@ -757,9 +778,9 @@ def lookup(table, x, y):
             + t * u * values[high_1][high_2])
 
 
-# =============================================================================
+# -----------------------------------------------------------------------------
 # hd merged groups
-# =============================================================================
+# -----------------------------------------------------------------------------
 
 def merge_slowest(states):
     states = list(states)

@@ -20,7 +20,9 @@ _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunp
                      re.I)
 
 
-# --- subcircuit blocks -------------------------------------------------------
+# -----------------------------------------------------------------------------
+# Subcircuit blocks
+# -----------------------------------------------------------------------------
 
 def _block(text, name, path, cell):
     start = re.search(rf"^\.subckt\s+{re.escape(name)}(?=\s|$)", text, re.M | re.I)
@@ -88,15 +90,16 @@ def _convert_device(line, words):
 
 
 def subckt_text(library, cell):
+    """The cell's kit CDL block converted to an ngspice subcircuit."""
+    return convert_cdl(_kit_block(library, cell, kits.kit(library).netlist))
+
+
+def spice_form_text(library, cell):
+    """The cell's block of the kit SPICE form, as shipped."""
     source = kits.kit(library)
-    block = _kit_block(library, cell, source.netlist)
-    if source.netlist_format == "cdl":
-        return convert_cdl(block)
-    return block
-
-
-def hd_from_cdl(cell):
-    return convert_cdl(_kit_block("hd", cell, kits.kit("hd").cdl))
+    if source.spice is None:
+        raise KitError(f"{library} ships no SPICE form of its cells")
+    return _kit_block(library, cell, source.spice)
 
 
 def ports(library, cell):
@@ -104,13 +107,13 @@ def ports(library, cell):
     return [word for word in header[2:] if "=" not in word]
 
 
-def write_subckt(library, cell, folder, source="kit"):
-    if source == "kit":
+def write_subckt(library, cell, folder, source="cdl"):
+    if source == "cdl":
         text = subckt_text(library, cell)
-    elif source == "cdl":
-        text = convert_cdl(_kit_block(library, cell, kits.kit(library).cdl))
+    elif source == "spice":
+        text = spice_form_text(library, cell)
     else:
-        raise KitError(f"unknown netlist source {source!r} (kit or cdl)")
+        raise KitError(f"unknown netlist source {source!r} (cdl or spice)")
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -118,7 +121,9 @@ def write_subckt(library, cell, folder, source="kit"):
     return replace_text(path, text)
 
 
-# --- device listing ----------------------------------------------------------
+# -----------------------------------------------------------------------------
+# Device listing
+# -----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Device:

@@ -146,12 +146,16 @@ def parse_output(deck, text, returncode):
     """Measures of every tag, or RunError on any sign of a failed run."""
     if returncode != 0:
         raise RunError(f"{deck.name}: ngspice exited with {returncode}")
+
+    # failure lines
     for line in text.splitlines():
         if line.startswith(TAG):
             continue
         for pattern in FAILURES:
             if pattern.search(line):
                 raise RunError(f"{deck.name}: ngspice said: {line.strip()}")
+
+    # tagged points
     results = {}
     for line in text.splitlines():
         if not line.startswith(TAG + " "):
@@ -171,6 +175,8 @@ def parse_output(deck, text, returncode):
         if tag in results:
             raise RunError(f"{deck.name}: point {tag} reported twice")
         results[tag] = values
+
+    # every expected point, nothing else
     for tag in deck.tags:
         if tag not in results:
             raise RunError(f"{deck.name}: point {tag} printed no measures")

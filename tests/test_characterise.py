@@ -206,22 +206,40 @@ def charge_result(rise, fall, final_rise=0.0, final_fall=1.8):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_pin_capacitance_is_the_largest_over_states(monkeypatch, order):
-    monkeypatch.setattr(characterise, "pincap_decks", lambda setup, states, load: [None, None])
+    monkeypatch.setattr(characterise, "pincap_decks", lambda setup, states: [None, None])
     setup = SimpleNamespace(cell="cell", corner=corner())
     results = [charge_result(2.1e-15, 1.7e-15), charge_result(1.9e-15, 2.3e-15)]
+    states = two_states()
     if order:
         results.reverse()
-    capacitance = characterise.pin_capacitance(setup, two_states(), Canned(results))
-    assert capacitance["B1"]["rise"] == pytest.approx(0.0021)
-    assert capacitance["B1"]["fall"] == pytest.approx(0.0023)
+        states.reverse()
+    capacitance = characterise.pin_capacitance(setup, states, Canned(results))["B1"]
+    assert capacitance.rise == pytest.approx(0.0021)
+    assert capacitance.fall == pytest.approx(0.0023)
+    assert capacitance.mean == pytest.approx(0.0022)
+    assert capacitance.states[states[order].label] == pytest.approx(
+        {"rise": 0.0021, "fall": 0.0017})
 
 
 def test_pin_capacitance_run_whose_output_did_not_switch_fails(monkeypatch):
-    monkeypatch.setattr(characterise, "pincap_decks", lambda setup, states, load: [None, None])
+    monkeypatch.setattr(characterise, "pincap_decks", lambda setup, states: [None, None])
     setup = SimpleNamespace(cell="cell", corner=corner())
     results = [charge_result(2.1e-15, 1.7e-15), charge_result(1.9e-15, 2.3e-15, final_rise=1.7)]
     with pytest.raises(CharacterisationError, match="did not switch"):
         characterise.pin_capacitance(setup, two_states(), Canned(results))
+
+
+@pytest.mark.parametrize("edge_in, charge", [("rise", 1e-18), ("fall", -1e-18),
+                                             ("rise", 0.0), ("fall", 0.0)])
+def test_charge_of_the_wrong_sign_fails(edge_in, charge):
+    with pytest.raises(CharacterisationError, match="not a charge into the pin"):
+        characterise.charge_capacitance(corner(), edge_in, charge, "B1")
+
+
+@pytest.mark.parametrize("edge_in, charge", [("rise", -1e-18), ("fall", 1e-18)])
+def test_charge_just_into_the_pin_is_a_capacitance(edge_in, charge):
+    value = characterise.charge_capacitance(corner(), edge_in, charge, "B1")
+    assert value == pytest.approx(1e-18 / 1.8 / 1e-12)
 
 
 @pytest.mark.parametrize("edge, final, good", [

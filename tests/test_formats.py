@@ -7,10 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from faceff import kits
+from faceff import build, kits
 
 ROOT = Path(__file__).resolve().parent.parent
-NAMES = ("sky130_fd_sc_hd__tt_025C_1v80.lib", "sky130_fd_sc_hdll__tt_025C_1v80.lib")
+NAMES = ("faceff_sky130_fd_sc_hd__tt_025C_1v80.lib", "faceff_sky130_fd_sc_hdll__tt_025C_1v80.lib")
 COMMITTED = [ROOT / "liberty" / name for name in NAMES]
 BUILT = ROOT / "build" / "lib" / "sample"
 DESIGN = ROOT / "tests" / "cases" / "small_design.v"
@@ -20,6 +20,10 @@ def written_libraries():
     # make check builds the sample before pytest; run `make sample` when testing alone
     return [pytest.param(path, id=f"committed-{path.stem}") for path in COMMITTED] + \
            [pytest.param(BUILT / name, id=f"built-{name[:-4]}") for name in NAMES]
+
+
+def library_of(path):
+    return "hdll" if "_hdll__" in path.name else "hd"
 
 
 # -----------------------------------------------------------------------------
@@ -49,7 +53,7 @@ def test_yosys_maps_small_design(liberty, tmp_path):
     result, log, netlist = yosys_map(liberty, tmp_path)
     assert result.returncode == 0, result.stderr + log[-2000:]
     text = netlist.read_text()
-    prefix = "sky130_fd_sc_hdll__" if "hdll" in liberty.name else "sky130_fd_sc_hd__"
+    prefix = kits.kit(library_of(liberty)).prefix
     cells = re.findall(r"^\s*(\S+)\s+\S+\s*\(", text, re.M)
     library_cells = [cell for cell in cells if cell.startswith(prefix)]
     generic = [cell for cell in cells if cell.startswith("\\$") or cell.startswith("$")]
@@ -69,8 +73,72 @@ def test_yosys_fails_on_a_library_it_cannot_use(tmp_path):
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("liberty", written_libraries())
 def test_written_header_equals_kit_header(liberty):
-    library = "hdll" if "hdll" in liberty.name else "hd"
-    kit_header = kits.read_header(kits.kit(library).liberty("tt"))
+    kit_header = kits.read_header(kits.kit(library_of(liberty)).liberty("tt"))
     written = kits.read_header(liberty)
+    assert written.library == build.LIBRARY_PREFIX + kit_header.library
     for field in kit_header.__dataclass_fields__:
-        assert getattr(written, field) == getattr(kit_header, field), field
+        if field != "library":
+            assert getattr(written, field) == getattr(kit_header, field), field
+
+
+# -----------------------------------------------------------------------------
+# Beside the kit library
+# -----------------------------------------------------------------------------
+def timed(tmp_path, libraries, cell, name):
+    """Linked library, table values and load of u1, an inverter driving another."""
+    netlist = tmp_path / f"{name}.v"
+    netlist.write_text(
+        "module top (in, out);\n"
+        "  input in;\n"
+        "  output out;\n"
+        "  wire mid;\n"
+        f"  {cell} u1 (.A(in), .Y(mid));\n"
+        f"  {cell} u2 (.A(mid), .Y(out));\n"
+        "endmodule\n")
+    script = tmp_path / f"{name}.tcl"
+    reads = "".join(f"read_liberty {path}\n" for path in libraries)
+    script.write_text(
+        reads +
+        f"read_verilog {netlist}\n"
+        "link_design top\n"
+        "set_input_transition 0.1 [get_ports in]\n"
+        "set_load 0.01 [get_ports out]\n"
+        "puts \"linked [get_full_name [get_lib_cells -of_objects [get_cells u1]]]\"\n"
+        "report_dcalc -from u1/A -to u1/Y -digits 6\n"
+        "report_net -digits 6 mid\n"
+        "exit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    linked = [line.split()[1] for line in log.splitlines() if line.startswith("linked ")]
+    values = [float(line.split("=")[1]) for line in log.splitlines()
+              if line.startswith("Table value")]
+    load = [line.split(":")[1].strip() for line in log.splitlines()
+            if line.strip().startswith("Pin capacitance:")]
+    assert len(linked) == 1 and len(values) == 4 and len(load) == 1, log
+    return log, linked[0].split("/")[0], (values, load[0])
+
+
+@pytest.mark.parametrize("liberty", written_libraries())
+def test_library_read_after_the_kit_times_its_cells(liberty, tmp_path):
+    source = kits.kit(library_of(liberty))
+    kit_file = source.liberty("tt")
+    cell = source.full_name("inv_1")
+    _, own_name, own = timed(tmp_path, [liberty], cell, "own")
+    _, kit_name, shipped = timed(tmp_path, [kit_file], cell, "kit")
+    assert own_name != kit_name
+
+    # the two libraries must differ here, or the runs below prove nothing
+    assert max(abs(a - b) / b for a, b in zip(own[0], shipped[0])) > 0.01
+    assert own[1] != shipped[1]
+
+    # OpenSTA links an instance to the first library read that has its cell, and
+    # times it with the cell of the last one read
+    log, linked, figures = timed(tmp_path, [kit_file, liberty], cell, "kit_first")
+    assert "Warning" not in log and "Error" not in log, log
+    assert (linked, figures) == (kit_name, own)
+
+    log, linked, figures = timed(tmp_path, [liberty, kit_file], cell, "faceff_first")
+    assert "Warning" not in log and "Error" not in log, log
+    assert (linked, figures) == (own_name, shipped)

@@ -2,6 +2,8 @@
 # tests/test_kits.py  kit files, headers, functions and arcs
 # =============================================================================
 import gzip
+import itertools
+import re
 
 import pytest
 
@@ -51,8 +53,9 @@ def _header(**changes):
     ]) + "\n"
 
 
-# --- kit files ---------------------------------------------------------------
-
+# -----------------------------------------------------------------------------
+# Kit files
+# -----------------------------------------------------------------------------
 def test_unknown_library_is_named():
     with pytest.raises(KitError, match="nokit"):
         kits.kit("nokit")
@@ -90,7 +93,8 @@ def test_liberty_paths_follow_corner_names():
     hd, hdll = kits.kit("hd"), kits.kit("hdll")
     assert hd.liberty("ss").name == "sky130_fd_sc_hd__ss_n40C_1v44.lib"
     assert hdll.liberty("ff_100C_1v95").name == "sky130_fd_sc_hdll__ff_100C_1v95.lib.gz"
-    assert hd.netlist_format == "spice" and hdll.netlist_format == "cdl"
+    assert hd.netlist.name == "sky130_fd_sc_hd.cdl" and hdll.netlist.name == "sky130_fd_sc_hdll.cdl"
+    assert hd.spice.name == "sky130_fd_sc_hd.spice" and hdll.spice is None
 
 
 def test_hd_ships_eighteen_corners_including_ccsnoise():
@@ -108,8 +112,9 @@ def test_lef_area_matches_kit_liberty_area():
                 kits.read_cell(library, "tt", cell).area)
 
 
-# --- headers -----------------------------------------------------------------
-
+# -----------------------------------------------------------------------------
+# Headers
+# -----------------------------------------------------------------------------
 def test_hd_tt_header():
     header = kits.read_header(kits.kit("hd").liberty("tt"))
     assert header.slew_derate_from_library == 1.0
@@ -160,8 +165,9 @@ def test_missing_header_field_names_file_and_field(tmp_path):
         kits.read_header(path)
 
 
-# --- Boolean functions -------------------------------------------------------
-
+# -----------------------------------------------------------------------------
+# Boolean functions
+# -----------------------------------------------------------------------------
 @pytest.mark.parametrize("text, expected", [
     ("A'", [1, 1, 0, 0]),
     ("!A B", [0, 1, 0, 0]),
@@ -172,20 +178,81 @@ def test_missing_header_field_names_file_and_field(tmp_path):
     ("A | B & 0", [0, 0, 1, 1]),
     ("!A ^ B", [1, 0, 0, 1]),
     ("A&1", [0, 0, 1, 1]),
+    # each operator form on its own: ! ' & * space | + ^ ( ) 0 1
+    ("!A", [1, 1, 0, 0]),
+    ("B'", [1, 0, 1, 0]),
+    ("A&B", [0, 0, 0, 1]),
+    ("A * B", [0, 0, 0, 1]),
+    ("A B", [0, 0, 0, 1]),
+    ("A|B", [0, 1, 1, 1]),
+    ("A + B", [0, 1, 1, 1]),
+    ("A ^ B", [0, 1, 1, 0]),
+    ("((A))", [0, 0, 1, 1]),
+    ("0", [0, 0, 0, 0]),
+    ("1", [1, 1, 1, 1]),
+    # the spellings of the kits
+    ("(!A) | (!B)", [1, 1, 1, 0]),
+    ("(A&!B) | (!A&B)", [0, 1, 1, 0]),
+    ("(B')", [1, 0, 1, 0]),
+    ("(A+B)", [0, 1, 1, 1]),
+    # precedence: inversion, then XOR, then AND, then OR
+    ("!A&B", [0, 1, 0, 0]),
+    ("!(A&B)", [1, 1, 1, 0]),
+    ("A B'", [0, 0, 1, 0]),
+    ("(A B)'", [1, 1, 1, 0]),
+    ("A&B ^ 1", [0, 0, 1, 0]),
+    ("A | B ^ 1", [1, 0, 1, 1]),
+    ("A' + B", [1, 1, 0, 1]),
+    ("A\n& B", [0, 0, 0, 1]),
 ])
 def test_function_syntax(text, expected):
     values = [kits.evaluate(text, {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)]
     assert values == [bool(value) for value in expected]
 
 
-@pytest.mark.parametrize("text", ["A &", "(A | B", "A | B)", "A $ B", "", "!", "A ! "])
-def test_garbled_function_raises(text):
-    with pytest.raises(KitError, match="garbled"):
+def test_three_input_precedence():
+    cases = {
+        "A & B ^ C": lambda a, b, c: a and (b != c),
+        "A | B ^ C": lambda a, b, c: a or (b != c),
+        "A | B & C": lambda a, b, c: a or (b and c),
+        "A + B C'": lambda a, b, c: a or (b and not c),
+        "!(A ^ B ^ C)": lambda a, b, c: not (a ^ b ^ c),
+    }
+    for text, truth in cases.items():
+        for a, b, c in itertools.product((0, 1), repeat=3):
+            assert kits.evaluate(text, {"A": a, "B": b, "C": c}) == bool(truth(a, b, c)), text
+
+
+def test_variables_in_order_of_first_appearance():
+    assert kits.variables("(!S&A1) | (S&A0) | A1") == ["S", "A1", "A0"]
+    assert kits.variables("(!A1&!B1) | (!A2&!B1)") == ["A1", "B1", "A2"]
+    assert kits.variables("A&0") == ["A"]
+    assert kits.variables("1") == []
+
+
+@pytest.mark.parametrize("text", ["A &", "(A | B", "A | B)", "A $ B", "", "!", "A ! ",
+                                  "A ^", "^ A", "A ++ B"])
+def test_garbled_function_raises_naming_it(text):
+    with pytest.raises(KitError, match="garbled function " + re.escape(repr(text))):
         kits.evaluate(text, {"A": 1, "B": 0})
 
 
-# --- side states and arcs ----------------------------------------------------
+def test_function_that_is_no_text_raises():
+    with pytest.raises(KitError, match="garbled function None"):
+        kits.evaluate(None, {"A": 1})
 
+
+def test_unset_input_raises_naming_function_and_input():
+    with pytest.raises(KitError, match=re.escape("function 'A & C': input C has no value")):
+        kits.evaluate("A & C", {"A": 1, "B": 0})
+    # an input the value does not depend on still needs one, as before
+    with pytest.raises(KitError, match=re.escape("function 'A | B & 0': input B")):
+        kits.evaluate("A | B & 0", {"A": 1})
+
+
+# -----------------------------------------------------------------------------
+# Side states and arcs
+# -----------------------------------------------------------------------------
 A21OI = "(!A1&!B1) | (!A2&!B1)"
 
 
@@ -270,8 +337,9 @@ def test_hdll_ebufn_sdf_cond_difference_is_reported():
     assert len(differences) == 1 and "TEB==1'b0" in differences[0]
 
 
-# --- faceff kits -------------------------------------------------------------
-
+# -----------------------------------------------------------------------------
+# faceff kits
+# -----------------------------------------------------------------------------
 def test_kits_command_passes_and_names_every_cell(capsys):
     assert cli.main(["kits"]) == 0
     output = capsys.readouterr().out
@@ -283,7 +351,7 @@ def test_kits_command_passes_and_names_every_cell(capsys):
 def test_kits_command_fails_on_an_empty_pdk(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert cli.main(["kits"]) != 0
-    assert "sky130_fd_sc_hd.spice" in capsys.readouterr().out
+    assert "sky130_fd_sc_hd.cdl" in capsys.readouterr().out
 
 
 def test_kits_command_rejects_unknown_library(capsys):

@@ -1,6 +1,8 @@
 # =============================================================================
 # tests/test_liberty.py  Liberty writer, reader, lookup and merge
 # =============================================================================
+import dataclasses
+import math
 import os
 import stat
 import subprocess
@@ -24,9 +26,9 @@ PG_PINS = [
 ]
 
 
-# =============================================================================
+# -----------------------------------------------------------------------------
 # Made-up libraries
-# =============================================================================
+# -----------------------------------------------------------------------------
 
 def make_header(library="test_lib__tt_025C_1v80", derate=0.75):
     typical = OperatingConditions("tt_025C_1v80", 1.0, 1.8, 25.0, "balanced_tree")
@@ -132,16 +134,52 @@ def three_state_library():
 LIBRARIES = {"two_cell": two_cell_library, "three_state": three_state_library}
 
 
-# =============================================================================
+def rounded(item):
+    """A copy of item with every float rounded to seven significant digits."""
+    if isinstance(item, float):
+        return float(f"{item:.7g}")
+    if isinstance(item, (tuple, list)):
+        return type(item)(rounded(part) for part in item)
+    if dataclasses.is_dataclass(item):
+        return dataclasses.replace(item, **{
+            field.name: rounded(getattr(item, field.name))
+            for field in dataclasses.fields(item)})
+    return item
+
+
+def half_unit(value):
+    """Half a unit in the seventh significant digit of value."""
+    return 0.5 * 10.0 ** (math.floor(math.log10(abs(value))) - 6)
+
+
+def values_rows(text):
+    """The quoted rows of every values group, one list per table."""
+    tables = []
+    rows = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("values ("):
+            rows = []
+            tables.append(rows)
+            line = line.removeprefix("values (")
+        if rows is not None:
+            rows.append(line.split('"')[1])
+            if line.endswith(");"):
+                rows = None
+    return tables
+
+
+# -----------------------------------------------------------------------------
 # Writer and reader
-# =============================================================================
+# -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("make", LIBRARIES.values(), ids=LIBRARIES.keys())
 def test_write_then_read_gives_equal_library(tmp_path, make):
     library = make()
     path = tmp_path / "out.lib"
     write_liberty(library, path)
-    assert read_liberty(path) == library
+    assert rounded(library) != library
+    assert read_liberty(path) == rounded(library)
 
 
 def test_first_line_is_the_comment(tmp_path):
@@ -172,9 +210,32 @@ def test_header_repeats_every_field(tmp_path):
     assert names == [conditions.name for conditions in header.operating_conditions]
     text = path.read_text()
     assert 'technology ("cmos");' in text
-    assert 'capacitive_load_unit (1.0, "pf");' in text
+    assert 'capacitive_load_unit (1.000000, "pf");' in text
+    assert "nom_temperature : 25.00000;" in text
+    assert "temperature : -40.00000;" in text
     for supply, voltage in header.voltage_map:
-        assert f'voltage_map ("{supply}", {voltage!r});' in text
+        written = {1.8: "1.800000", 0.0: "0.000000"}[voltage]
+        assert f'voltage_map ("{supply}", {written});' in text
+
+
+def test_independent_parser_reads_aligned_tables(tmp_path):
+    from liberty.parser import parse_liberty
+
+    path = tmp_path / "out.lib"
+    write_liberty(two_cell_library(), path)
+    parsed = parse_liberty(path.read_text())
+    ours = read_liberty(path)
+
+    compared = 0
+    for cell, cell_group in zip(ours.cells, parsed.get_groups("cell")):
+        for pin, pin_group in zip(cell.pins, cell_group.get_groups("pin")):
+            for timing, timing_group in zip(pin.timings, pin_group.get_groups("timing")):
+                for name, table in timing.tables().items():
+                    (group,) = timing_group.get_groups(name)
+                    assert np.array_equal(group.get_array("values"), table.array())
+                    assert np.array_equal(group.get_array("index_1")[0], table.index_1)
+                    compared += 1
+    assert compared == 20
 
 
 def test_one_template_per_table_size(tmp_path):
@@ -197,11 +258,42 @@ def test_one_template_per_table_size(tmp_path):
     assert 'cell_rise ("delay_template_17x17")' in text
 
 
-def test_numbers_keep_their_digits(tmp_path):
+@pytest.mark.parametrize("value, written", [
+    (0.0,                    "0.000000"),
+    (-0.0,                   "0.000000"),
+    (1e-5,                   "0.00001000000"),
+    (0.5,                    "0.5000000"),
+    (0.01,                   "0.01000000"),
+    (0.009999999999999998,   "0.01000000"),
+    (0.10056999999999999,    "0.1005700"),
+    (0.0022365166666666668,  "0.002236517"),
+    (1.0 / 3.0,              "0.3333333"),
+    (12.345678,              "12.34568"),
+    (9.9999999,              "10.00000"),
+    (9.9999994,              "9.999999"),
+    (0.99999996,             "1.000000"),
+    (-0.0123456789,          "-0.01234568"),
+    (-9.99999951,            "-10.00000"),
+    (-40.0,                  "-40.00000"),
+    (1234567.0,              "1234567"),
+    (99999999.0,             "100000000"),
+])
+def test_numbers_have_seven_significant_digits(value, written):
+    assert liberty._number(value) == written
+    assert abs(float(written) - value) <= half_unit(value or 1.0)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
+def test_number_that_is_not_finite_is_refused(value):
+    with pytest.raises(LibertyError, match="not finite"):
+        liberty._number(value)
+
+
+def test_long_numbers_read_back_within_half_a_unit(tmp_path):
     library = two_cell_library()
     odd = 0.012345678912345
-    pin = library.cells[0].pins[0]
-    pin.capacitance = odd
+    library.cells[0].pins[0].capacitance = odd
+    library.cells[0].area = 9.9999999
     timing = library.cells[0].pins[1].timings[0]
     values = timing.cell_rise.array()
     values[3, 4] = 1.0 / 3.0
@@ -209,10 +301,69 @@ def test_numbers_keep_their_digits(tmp_path):
     path = tmp_path / "out.lib"
     write_liberty(library, path)
 
-    assert "0.012345678912345" in path.read_text()
+    text = path.read_text()
+    assert "capacitance : 0.01234568;" in text
+    assert "area : 10.00000;" in text
     back = read_liberty(path)
-    assert back.cells[0].pins[0].capacitance == odd
-    assert back.cells[0].pins[1].timings[0].cell_rise.values[3][4] == 1.0 / 3.0
+    assert abs(back.cells[0].pins[0].capacitance - odd) <= half_unit(odd)
+    assert back.cells[0].pins[0].capacitance != odd
+    assert back.cells[0].area == 10.0
+    written = back.cells[0].pins[1].timings[0].cell_rise.values[3][4]
+    assert written == 0.3333333
+    assert abs(written - 1.0 / 3.0) <= half_unit(1.0 / 3.0)
+
+
+def test_table_columns_are_aligned(tmp_path):
+    library = three_state_library()
+    timing = library.cells[0].pins[2].timings[0]
+    timing.cell_rise = Table((0.1, 0.5), (0.001, 0.01, 0.1),
+                             ((0.0123456, 0.1234567, 1.5), (1.234567, 12.345678, 0.5)))
+    timing.rise_transition = timing.cell_rise
+    path = tmp_path / "out.lib"
+    write_liberty(library, path)
+
+    lines = path.read_text().splitlines()
+    start = lines.index('                cell_rise ("delay_template_2x3") {')
+    assert lines[start + 1:start + 5] == [
+        '                    index_1 ("0.1000000, 0.5000000");',
+        '                    index_2 ("0.001000000, 0.01000000, 0.1000000");',
+        '                    values ("0.01234560, 0.1234567,  1.500000", \\',
+        '                            "  1.234567,  12.34568, 0.5000000");',
+    ]
+
+
+def test_every_written_table_is_aligned(tmp_path):
+    path = tmp_path / "out.lib"
+    write_liberty(two_cell_library(), path)
+
+    tables = values_rows(path.read_text())
+    assert len(tables) == 20
+    for rows in tables:
+        commas = {tuple(i for i, mark in enumerate(row) if mark == ",") for row in rows}
+        assert len(commas) == 1, rows
+        assert len({len(row) for row in rows}) == 1, rows
+
+    # the OpenSTA and Yosys tests below see padded entries
+    assert any(row.startswith(" ") for rows in tables for row in rows)
+    assert any(",  " in row for rows in tables for row in rows)
+
+
+@pytest.mark.parametrize("upper, equal", [(1.0000006, False), (1.0000004, True)],
+                         ids=["distinct", "equal"])
+def test_index_points_equal_at_seven_digits_are_refused(tmp_path, upper, equal):
+    library = three_state_library()
+    timing = library.cells[0].pins[2].timings[2]
+    timing.rise_transition = Table((0.5, 0.6), (1.0, upper), ((0.07, 0.08), (0.09, 0.1)))
+    timing.cell_rise = timing.rise_transition
+    path = tmp_path / "out.lib"
+    if equal:
+        with pytest.raises(LibertyError, match="out.lib.*index_2 points are equal"):
+            write_liberty(library, path)
+        assert os.listdir(tmp_path) == []
+    else:
+        write_liberty(library, path)
+        assert read_liberty(path).cells[0].pins[2].timings[2].cell_rise.index_2 == (
+            1.0, 1.000001)
 
 
 def test_numpy_and_tuple_tables_are_equal():
@@ -262,12 +413,24 @@ def test_failed_write_keeps_the_old_file(tmp_path, monkeypatch):
     assert path.read_text() == before
 
 
-def test_written_file_has_the_usual_mode(tmp_path):
+@pytest.mark.parametrize("umask", [0o022, 0o002, 0o077])
+def test_written_file_has_the_usual_mode(tmp_path, umask):
     path = tmp_path / "out.lib"
-    write_liberty(two_cell_library(), path)
-    umask = os.umask(0)
-    os.umask(umask)
+    before = os.umask(umask)
+    try:
+        write_liberty(two_cell_library(), path)
+    finally:
+        os.umask(before)
     assert stat.S_IMODE(path.stat().st_mode) == 0o666 & ~umask
+
+
+def test_text_outside_ascii_is_an_error(tmp_path):
+    library = two_cell_library()
+    library.comment = "faceff characterise at 25\u00b0C"
+    path = tmp_path / "out.lib"
+    with pytest.raises(LibertyError, match="out.lib.*cannot write"):
+        write_liberty(library, path)
+    assert os.listdir(tmp_path) == []
 
 
 def test_missing_folder_is_an_error(tmp_path):
@@ -306,9 +469,9 @@ def test_unwritable_library_is_refused(tmp_path, change, message):
     assert os.listdir(tmp_path) == []
 
 
-# =============================================================================
+# -----------------------------------------------------------------------------
 # Broken files
-# =============================================================================
+# -----------------------------------------------------------------------------
 
 @pytest.fixture
 def written(tmp_path):
@@ -336,11 +499,11 @@ def test_file_without_closing_brace_is_an_error(written, tmp_path):
 @pytest.mark.parametrize("old, new", [
     ("capacitance : ", "capaci#ance : "),
     ("max_transition : ", "max_transiton : "),
-    ("area : 3.7536;", "area : 3.75x36;"),
-    ("area : 3.7536;", "area : 3.7536"),
+    ("area : 3.753600;", "area : 3.75x3600;"),
+    ("area : 3.753600;", "area : 3.753600"),
     ('related_pin : "A";', 'related_pin "A";'),
     ("values (\"", "values (\"0.5, "),
-    ("index_1 (\"0.01, ", "index_1 (\"0.01 "),
+    ("index_1 (\"0.01000000, ", "index_1 (\"0.01000000 "),
     ("index_2 (\"", "index_2 (\"nan, "),
     ('direction : "input";', 'direction : "sideways";'),
     ("time_unit", "tim_unit"),
@@ -362,9 +525,9 @@ def test_missing_file_is_an_error(tmp_path):
         read_liberty(tmp_path / "nothing.lib")
 
 
-# =============================================================================
+# -----------------------------------------------------------------------------
 # OpenSTA and Yosys
-# =============================================================================
+# -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("make", LIBRARIES.values(), ids=LIBRARIES.keys())
 def test_opensta_reads_without_warning(tmp_path, make):
@@ -411,9 +574,9 @@ def test_yosys_reads(tmp_path, make):
             assert f"{pin.direction} {pin.name};" in modules[cell.name]
 
 
-# =============================================================================
+# -----------------------------------------------------------------------------
 # Lookup
-# =============================================================================
+# -----------------------------------------------------------------------------
 
 INDEX_1 = (0.1, 0.4, 1.0)
 INDEX_2 = (0.01, 0.03, 0.07, 0.15)
@@ -474,8 +637,10 @@ def test_lookup_extrapolates_end_interval(table, x, y, cell):
     assert lookup(table, x, y) == pytest.approx(bilinear(x, y, *cell), rel=0, abs=1e-12)
 
 
-@pytest.mark.parametrize("transition, load", [(0.3, 0.05), (1.7, 0.2), (0.004, 0.0002)],
-                         ids=["inside", "beyond", "below"])
+# Every corner around the padded point is a padded entry in all four tables.
+@pytest.mark.parametrize("transition, load",
+                         [(0.3, 0.05), (1.7, 0.2), (0.004, 0.0002), (1.0, 0.003)],
+                         ids=["inside", "beyond", "below", "padded"])
 def test_lookup_matches_opensta(tmp_path, transition, load):
     library = two_cell_library()
     path = tmp_path / "out.lib"
@@ -504,7 +669,7 @@ def test_lookup_matches_opensta(tmp_path, transition, load):
                 if line.startswith("Table value")]
 
     # OpenSTA reports the falling output first, and holds tables in single precision
-    timing = library.cells[0].pins[1].timings[0]
+    timing = read_liberty(path).cells[0].pins[1].timings[0]
     expected = [lookup(getattr(timing, name), transition, load)
                 for name in ("cell_fall", "fall_transition", "cell_rise", "rise_transition")]
     assert reported == pytest.approx(expected, rel=1e-6), log
@@ -515,9 +680,9 @@ def test_lookup_refuses_nan(table):
         lookup(table, float("nan"), 0.05)
 
 
-# =============================================================================
+# -----------------------------------------------------------------------------
 # hd merged groups
-# =============================================================================
+# -----------------------------------------------------------------------------
 
 def state(delay_rise, transition_rise, delay_fall, transition_fall, when):
     index = ((0.1, 0.5), (0.002, 0.02))

@@ -19,10 +19,10 @@ def work(tmp_path_factory):
     return tmp_path_factory.mktemp("measure")
 
 
-def setup_of(library, cell, folder, source="kit"):
+def setup_of(library, cell, folder, source="cdl"):
     kit, corner = build.corner_of(library, "tt")
     kit_cell, setup = build.cell_setup(library, corner, cell, folder / "netlists")
-    if source != "kit":
+    if source != "cdl":
         setup.netlist = netlist.write_subckt(library, cell, folder / source, source=source)
     return setup
 
@@ -72,7 +72,7 @@ def test_pin_capacitance_matches_rc_charging_time(work, edge):
     capacitance = characterise.pin_capacitance(setup, setup.states, runner)
     state = next(state for state in setup.states if state.pin == "B1")
     corner = setup.corner
-    farad = capacitance["B1"][edge] * corner.cap_scale
+    farad = capacitance["B1"].largest(edge) * corner.cap_scale
 
     # step through 20 kohm: a linear capacitor reaches 50% after R C ln 2
     resistance = 20e3
@@ -81,7 +81,7 @@ def test_pin_capacitance_matches_rc_charging_time(work, edge):
         "v_start": 0.0 if edge == "rise" else corner.vdd,
         "v_end": corner.vdd if edge == "rise" else 0.0,
         "resistance": resistance,
-        "load": spice.number(characterise.FIRST_LOAD),
+        "load": spice.number(characterise.PINCAP_LOAD),
         "step": "0.05p", "stop": "2n",
         "v_half": corner.vdd / 2, "edge": edge,
     })
@@ -94,15 +94,89 @@ def test_pin_capacitance_matches_rc_charging_time(work, edge):
     assert equivalent == pytest.approx(farad, rel=0.25)
 
 
+def ammeter_capacitance(setup, state, edge_in, runner):
+    """Charge into the pin through a series ammeter over the input ramp, in library units."""
+    corner = setup.corner
+    ramp = characterise.pincap_ramp(corner, edge_in)
+    start = characterise.RAMP_START
+    fields = characterise.deck_header(setup, state, f"{state.label} {edge_in} ammeter")
+    fields.update({
+        "v_start": 0.0 if edge_in == "rise" else corner.vdd,
+        "v_end": corner.vdd if edge_in == "rise" else 0.0,
+        "t_start": spice.number(start),
+        "t_end": spice.number(start + ramp),
+        "load": spice.number(characterise.PINCAP_LOAD),
+        "step": spice.number(ramp / 400),
+        "stop": spice.number(start + ramp + 1e-9),
+    })
+    text = spice.render((DECKS / "pincap_ammeter.sp").read_text(), fields)
+    deck = spice.Deck(name=f"ammeter_{state.label}_{edge_in}", text=text, tags=("p0",),
+                      values=("q_start", "q_end"), inputs=(str(setup.netlist),),
+                      model=(str(corner.model_file), corner.section))
+    values = runner.run(deck)["p0"]
+    charge = values["q_end"] - values["q_start"]
+    sign = 1.0 if edge_in == "rise" else -1.0
+    return sign * charge / corner.vdd / corner.cap_scale
+
+
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_pin_capacitance_equals_an_ammeter_run_per_state_and_edge(work, library):
+    setup = setup_of(library, "a21oi_1", work / f"ammeter_{library}")
+    runner = spice.Runner(work / f"ammeter_runs_{library}", jobs=2, progress=False)
+    capacitance = characterise.pin_capacitance(setup, setup.states, runner)
+    for state in setup.states:
+        measured = capacitance[state.pin].states[state.label]
+        for edge_in in EDGES:
+            second = ammeter_capacitance(setup, state, edge_in, runner)
+            print(f"{library} {state.label} {edge_in}: {measured[edge_in] * 1e3:.4f} fF, "
+                  f"ammeter {second * 1e3:.4f} fF")
+            assert measured[edge_in] == pytest.approx(second, rel=0.01)
+
+    # B1's edges differ by more than the bound, so written rise and fall cannot trade places
+    b1 = capacitance["B1"]
+    assert abs(b1.rise - b1.fall) > 0.03 * b1.mean
+
+
+def with_capacitor_at_pin(path, pin, farad, folder):
+    lines = path.read_text().splitlines()
+    end = max(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    lines.insert(end, f"cfaceff_extra {pin} VGND {spice.number(farad)}")
+    folder.mkdir(parents=True, exist_ok=True)
+    extended = folder / path.name
+    extended.write_text("\n".join(lines) + "\n")
+    return extended
+
+
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_linear_capacitor_at_the_pin_adds_exactly_itself(work, library):
+    extra = 2e-15
+    setup = setup_of(library, "a21oi_1", work / f"plain_{library}")
+    runner = spice.Runner(work / f"extra_runs_{library}", jobs=2, progress=False)
+    plain = characterise.pin_capacitance(setup, setup.states, runner)
+    setup.netlist = with_capacitor_at_pin(setup.netlist, "B1", extra, work / f"extra_{library}")
+    loaded = characterise.pin_capacitance(setup, setup.states, runner)
+    added = extra / setup.corner.cap_scale
+    for state in setup.states:
+        for edge_in in EDGES:
+            moved = loaded[state.pin].states[state.label][edge_in] - \
+                plain[state.pin].states[state.label][edge_in]
+            expected = added if state.pin == "B1" else 0.0
+            assert moved == pytest.approx(expected, abs=0.01 * added), (state.label, edge_in)
+
+
 # -----------------------------------------------------------------------------
-# hd netlist from the CDL
+# Netlist form
 # -----------------------------------------------------------------------------
-def delay_at_one_point(setup, folder):
+def delays_at(setup, folder, slew, load):
+    """Output rise and fall delay of the first state at one point, library units."""
     runner = spice.Runner(folder, jobs=1, progress=False)
     state = setup.states[0]
     drive = characterise.Drive(seconds_per_farad=7e3)
-    decks = characterise.arc_decks(setup, state, "fall", [(0.1, 0.005)], drive)
-    return characterise.measured(setup, "fall", runner.run(decks[0])["p0"], "cdl")[0]
+    delays = {}
+    for edge in EDGES:
+        decks = characterise.arc_decks(setup, state, edge, [(slew, load)], drive)
+        delays[edge] = characterise.measured(setup, edge, runner.run(decks[0])["p0"], edge)[0]
+    return delays
 
 
 def strip_stress(path):
@@ -114,22 +188,27 @@ def strip_stress(path):
 
 
 def test_hd_cdl_without_stress_parameters_equals_spice_form(work):
-    spice_setup = setup_of("hd", "inv_1", work / "spice_form")
-    cdl_setup = setup_of("hd", "inv_1", work / "cdl_form", source="cdl")
+    spice_setup = setup_of("hd", "inv_1", work / "spice_form", source="spice")
+    cdl_setup = setup_of("hd", "inv_1", work / "cdl_form")
     strip_stress(cdl_setup.netlist)
-    reference = delay_at_one_point(spice_setup, work / "run_spice")
-    converted = delay_at_one_point(cdl_setup, work / "run_cdl")
-    assert converted == pytest.approx(reference, rel=1e-3)
+    reference = delays_at(spice_setup, work / "run_spice", 0.1, 0.005)
+    converted = delays_at(cdl_setup, work / "run_cdl", 0.1, 0.005)
+    for edge in EDGES:
+        assert converted[edge] == pytest.approx(reference[edge], rel=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss faceff:netlist:hd_cdl_stress on "
-                   "signoff/pending: the hd CDL carries sa, sb and sd, the hd SPICE form does not")
-def test_hd_cdl_form_equals_spice_form(work):
-    spice_setup = setup_of("hd", "inv_1", work / "spice_form2")
-    cdl_setup = setup_of("hd", "inv_1", work / "cdl_form2", source="cdl")
-    reference = delay_at_one_point(spice_setup, work / "run_spice2")
-    converted = delay_at_one_point(cdl_setup, work / "run_cdl2")
-    assert converted == pytest.approx(reference, rel=1e-3)
+def test_stress_parameters_move_the_hd_edges_apart(work):
+    # The stress effect speeds one edge and slows the other, which is why a twin
+    # comparison must take both libraries from the same netlist form.
+    spice_setup = setup_of("hd", "inv_1", work / "spice_form_edges", source="spice")
+    cdl_setup = setup_of("hd", "inv_1", work / "cdl_form_edges")
+    shipped = delays_at(spice_setup, work / "run_spice_edges", 0.1224, 0.00952)
+    converted = delays_at(cdl_setup, work / "run_cdl_edges", 0.1224, 0.00952)
+    print(f"hd inv_1 at 0.1224 ns, 9.52 fF: SPICE form rise {shipped['rise'] * 1e3:.1f} ps, "
+          f"fall {shipped['fall'] * 1e3:.1f} ps; CDL form rise {converted['rise'] * 1e3:.1f} ps, "
+          f"fall {converted['fall'] * 1e3:.1f} ps")
+    assert converted["rise"] < 0.95 * shipped["rise"]
+    assert converted["fall"] > 1.03 * shipped["fall"]
 
 
 # -----------------------------------------------------------------------------

@@ -11,7 +11,7 @@ from faceff.errors import KitError
 
 def _cdl_ports(library, cell):
     source = kits.kit(library)
-    text = kits.read_text(source.cdl)
+    text = kits.read_text(source.netlist)
     line = re.search(rf"^\.SUBCKT\s+{source.full_name(cell)}\s(.*)$", text, re.M | re.I)
     return line.group(1).split()
 
@@ -23,8 +23,9 @@ def _sizes(text):
                   for device in netlist.devices(text))
 
 
-def test_hdll_a21oi_converts_to_six_fet_instances():
-    text = netlist.subckt_text("hdll", "a21oi_1")
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_a21oi_converts_to_six_fet_instances(library):
+    text = netlist.subckt_text(library, "a21oi_1")
     devices = netlist.devices(text)
     assert len(devices) == 6
     assert all(device.name.startswith("XM") for device in devices)
@@ -33,24 +34,31 @@ def test_hdll_a21oi_converts_to_six_fet_instances():
     assert "*" not in text and "\n+" not in text
     assert all({"m", "w", "l", "mult", "sa", "sb", "sd"} <= set(device.parameters)
                for device in devices)
-    assert netlist.ports("hdll", "a21oi_1") == _cdl_ports("hdll", "a21oi_1")
+    assert netlist.ports(library, "a21oi_1") == _cdl_ports(library, "a21oi_1")
 
 
-def test_hdll_sizes_stay_in_kit_microns():
-    devices = netlist.devices(netlist.subckt_text("hdll", "inv_1"))
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_sizes_stay_in_kit_microns(library):
+    devices = netlist.devices(netlist.subckt_text(library, "inv_1"))
     assert {device.parameters["w"] for device in devices} <= {"0.65", "1.0"}
 
 
 def test_hd_cdl_form_has_the_spice_form_devices():
-    assert _sizes(netlist.hd_from_cdl("a21oi_1")) == _sizes(netlist.subckt_text("hd", "a21oi_1"))
+    assert _sizes(netlist.subckt_text("hd", "a21oi_1")) == \
+        _sizes(netlist.spice_form_text("hd", "a21oi_1"))
 
 
-def test_hd_subckt_is_the_kit_text():
-    text = netlist.subckt_text("hd", "a21oi_1")
+def test_hd_spice_form_is_the_kit_text():
+    text = netlist.spice_form_text("hd", "a21oi_1")
     assert text.startswith(".subckt sky130_fd_sc_hd__a21oi_1 ")
     assert text.rstrip().endswith(".ends")
-    assert text.rstrip() in kits.read_text(kits.kit("hd").netlist)
+    assert text.rstrip() in kits.read_text(kits.kit("hd").spice)
     assert "w=650000u" in text
+
+
+def test_hdll_has_no_spice_form():
+    with pytest.raises(KitError, match="hdll ships no SPICE form"):
+        netlist.spice_form_text("hdll", "inv_1")
 
 
 def test_ports_follow_the_subckt_line():
@@ -85,7 +93,9 @@ def test_write_subckt_places_the_file(tmp_path):
     path = netlist.write_subckt("hdll", "nand2_1", tmp_path)
     assert path == tmp_path / "sky130_fd_sc_hdll__nand2_1.spice"
     assert path.read_text() == netlist.subckt_text("hdll", "nand2_1")
-    cdl = netlist.write_subckt("hd", "nand2_1", tmp_path / "cdl", source="cdl")
-    assert cdl.read_text() == netlist.hd_from_cdl("nand2_1")
+    shipped = netlist.write_subckt("hd", "nand2_1", tmp_path / "spice", source="spice")
+    assert shipped.read_text() == netlist.spice_form_text("hd", "nand2_1")
     assert sorted(item.name for item in tmp_path.rglob("*")) == [
-        "cdl", "sky130_fd_sc_hd__nand2_1.spice", "sky130_fd_sc_hdll__nand2_1.spice"]
+        "sky130_fd_sc_hd__nand2_1.spice", "sky130_fd_sc_hdll__nand2_1.spice", "spice"]
+    with pytest.raises(KitError, match="unknown netlist source"):
+        netlist.write_subckt("hd", "nand2_1", tmp_path, source="nokit")
