@@ -40,7 +40,8 @@ stands on ``signoff/pending``.
      - CI builds the four-cell sample at tt in both libraries, and the full set is built
        by ``make report``.
      - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` took
-       8 min 34 s at commit 24c714f ("faceff benchmarks", section 2).
+       12 min 58 s at commit 2ef73ab, the planted fault included ("faceff benchmarks",
+       section 2).
    * - R3
      - The first ramp-input delay form tended to the wrong limits (a 1 ps pole under a
        250 ps ramp gave -15.7 ps against +1.0 ps).
@@ -246,7 +247,14 @@ table below gives each with the fix the project carries and what covers it.
        (the four delays above, printed by its run of 2026-12-20),
        ``test_hd_cdl_without_stress_parameters_equals_spice_form`` (both edges within
        0.1%), and the planted fault of F4 below. hd before and after, from signoff's
-       report of each run: @HD_FIGURES@
+       report of each run: reference
+       median 7.48% of 4684 entries before, 8.63% of 3588 after, and worst arcs item
+       1.21% (4.87 ps, a21oi_1 slew A1-Y fall between points) before, 1.79% (1.35 ps,
+       nand2_1 slew A-Y rise between points) after. The worst item is the distance from
+       the table value to the nearest ngspice value signoff lists. Before is a clone of
+       e66fd8e (SPICE form) built with ``make sample JOBS=4``, after is the sample of
+       2ef73ab, written by ``make sample`` at 43be6c2. Each was judged by
+       ``signoff run signoff/hd.toml`` on 2026-12-20.
    * - L2
      - The input charge was integrated to the end of the settle, so rise equalled fall
        and every side state gave the same value (hd a21oi_1 B1 2.056 fF). Over the input
@@ -261,7 +269,10 @@ table below gives each with the fix the project carries and what covers it.
        ``test_linear_capacitor_at_the_pin_adds_exactly_itself`` (2 fF within 1%, so a
        factor of 2 or a window short of the ramp fails). ``tests/test_characterise.py``:
        largest over states in both orders, and a charge of the wrong sign for its edge
-       fails. Written values: @PINCAP_FIGURES@
+       fails. Written values of a21oi_1 B1 at 2ef73ab (rise, fall, capacitance):
+       hd 2.081, 1.971, 2.026 fF against the kit's 2.477, 2.169, 2.323 fF, and hdll
+       2.253, 2.061, 2.157 fF against 2.548, 2.177, 2.362 fF. The hd fall values of the
+       three states are 1.971, 1.869 and 1.721 fF.
    * - L3
      - Twins compared by table index mix the two derates, so the inv_1 fall-delay order
        flips, and max_capacitance is set at different physical slews.
@@ -315,7 +326,9 @@ architecture", section 5). Its findings and their state in the project are given
        check notes "run with the configured schematic" for every cell.
      - The ``[[fault]]`` of ``signoff/hd.toml`` applies ``tests/faults/hd_spice_form.patch``,
        which builds the hd sample from the SPICE form, and signoff's arcs check must fail
-       on it. @F4_FIGURES@
+       on it. In the run at 2ef73ab named in L1 it was caught by
+       ``arcs:sky130_fd_sc_hd__inv_1/tt/delay/A-Y/fall`` (table 54.8 ps, ngspice 75.66 ps,
+       -27.6%).
    * - F5
      - A 10% path bound on a 17.6 ps path is tighter than the 2 ps arc floor.
      - low

@@ -29,7 +29,7 @@ The hd kit also ships a SPICE form, which has no stress parameters. The stress e
 a uniform scale: it speeds one output edge of hd inv_1 and slows the other, so a twin
 comparison between one library's SPICE form and the other's CDL would carry an artefact of
 the netlist form in every arc. The figures are given in the design review table (section 4,
-finding 1). The hd SPICE form is read only by one check, which shows that the converted hd
+L1). The hd SPICE form is read only by one check, which shows that the converted hd
 CDL with sa, sb and sd removed gives the SPICE form's delays
 (``tests/test_measurements.py::test_hd_cdl_without_stress_parameters_equals_spice_form``).
 
