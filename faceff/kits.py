@@ -504,7 +504,7 @@ def parse_function(text):
     if not isinstance(text, str):
         raise KitError(f"garbled function {text!r}: not text")
     try:
-        # the grammar skips spaces and tabs only; any white space used to do
+        # the grammar skips only spaces and tabs, so other white space is folded first
         expression = parse_boolean_function(re.sub(r"\s+", " ", text))
     except Exception as error:  # noqa: BLE001  lark's errors, from within liberty-parser
         reason = (str(error).strip() or type(error).__name__).splitlines()[0]
