@@ -257,8 +257,9 @@ table below gives each with the fix the project carries and what covers it.
        ``signoff run signoff/hd.toml`` on 2026-12-20.
    * - L2
      - The input charge was integrated to the end of the settle, so rise equalled fall
-       and every side state gave the same value (hd a21oi_1 B1 2.056 fF). Over the input
-       ramp alone the fall values differ by state.
+       and every side state gave the same value (hd a21oi_1 B1 2.056 fF in the finding,
+       2.057 fF written in the sample of e66fd8e). Over the input ramp alone the fall
+       values differ by state.
      - medium
      - The charge is integrated over the input ramp only, per edge and side state (method,
        section 3.4). rise_capacitance and fall_capacitance are the largest over the
@@ -387,8 +388,11 @@ given below.
        with liberty-parser's ``parse_boolean_function``.
      - ``tests/test_kits.py`` (every operator form, precedence, garbled text and an unset
        input each raise naming the function) and ``faceff kits``, which agrees with both
-       kits' arc lists as before. Before the old parser was removed, both parsers were run
-       on every ``function``, ``three_state`` and ``when`` string of both kits' tt files
-       (15,335 strings, 2,823 distinct per library and attribute) over every assignment of
-       their inputs: 172,890 truth-table rows and no disagreement. The count of 172,896
-       given with the finding was not reproduced, and how it was counted is not known.
+       kits' arc lists as before. In a run of 2026-12-20, before the old parser was
+       removed, the parser of e66fd8e and liberty-parser's were both evaluated on every
+       ``function``, ``three_state`` and ``when`` string of both kits' tt files (15,335
+       strings, 2,823 distinct per library and attribute) over every assignment of their
+       inputs: 172,890 truth-table rows and no disagreement. The script of that run was
+       not kept, because the old parser no longer exists to be compared with. The count
+       of 172,896 given with the finding was not reproduced, and how it was counted is
+       not known.
