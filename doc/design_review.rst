@@ -154,8 +154,8 @@ The points below were found while the characterisation was built. They change no
      - ngspice took 9.4 s to read ``.lib sky130.lib.spice tt`` and 0.46 s to read the
        same section's include lines, each timed on 2026-12-20 with ``ngspice -b`` on an hd
        inv_1 deck that ran no analysis.
-     - The section is expanded into its includes in each deck. The model file and section
-       stay in the cache key.
+     - The section is expanded into its includes in each deck. The section's text and
+       the content of every file it includes, at any depth, stay in the cache key.
    * - hd netlist from the CDL
      - hd inv_1 converted from the hd CDL gives 58.04 ps where its SPICE form gives
        54.07 ps (output fall, 100 ps input, 5 fF), because the CDL carries the stress

@@ -44,15 +44,31 @@ Decks are templates under ``decks/`` with ``{{field}}`` placeholders. A deck hol
 of one cell, related pin, side state and output edge. Each point is a ``tran`` in the control
 block followed by its measures and an ``echo`` of a ``FACEFF`` tag with every value, and the
 block ends with ``quit``. A run fails on a non-zero exit, an error line, a failed measure, a
-tag without all of its values, a tag printed twice or a tag that was not expected. The failure
-reaches the caller as an exception and never as a value.
+tag without all of its values, a value that is not a finite number (``nan``, ``inf``), a tag
+printed twice or a tag that was not expected. The failure reaches the caller as an exception
+and never as a value.
 
 Every run is one ngspice process with one thread in its worker's own folder under
 ``build/runs/``, which also holds the ``.spiceinit`` (``ngbehavior=hsa``, which the sky130
 models are written for). The ``.lib`` section of the model file is expanded into its include
 lines, because ngspice reads those many times faster than the ``.lib`` call (design review
-table, section 2). The result of a deck is cached under the SHA-256 of the deck text, the
-included netlists, the model file and section, the ``.spiceinit`` and the ngspice version.
+table, section 2).
+
+The measures of a deck are cached as one JSON entry, named by a SHA-256 of the deck's name
+and points, the ``.spiceinit``, the ngspice version and the deck text. In that text every
+included file is replaced by a digest of its content and of the files it includes, at any
+depth. No path enters the key, so a moved clone or kit keeps its cache, while a model file
+edited in place, at whatever depth, does not. Each entry carries a SHA-256 of its own
+content. It is answered from only when that checksum, its deck name and key, and its points
+and measures (finite numbers) all agree. An entry that fails this check is named, moved to
+``build/cache/damaged/``, and its deck is run again.
+
+The first failed run of a batch stops the batch. Decks not yet started are dropped, running
+ngspice processes are killed, and the failure is raised at once with the path of the run's
+log and its first error lines. Decks that finished stay cached. The deck and log of a failed
+run stay in the worker's folder, while those of a run that succeeded are removed once its
+measures are cached. A build holds a lock on its build folder, and a second build into the
+same folder is refused while the first runs.
 
 Each point sets its own stop time and step from an estimate of its output edge (the
 transition per unit load found by the max_capacitance search). The step is a fortieth of the

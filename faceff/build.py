@@ -7,6 +7,7 @@ import shlex
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from faceff import characterise, kits, liberty, netlist
@@ -100,7 +101,9 @@ def misses(pin_result, index):
             if pin_result.error[(index, edge)][0] > 1.0}
 
 
-def timing_groups(library, cell_result, output, left_out):
+def timing_groups(library, cell_result, output, left_out, written=None):
+    """Timing groups of one output; left-out and written arcs are appended to the lists."""
+    written = [] if written is None else written
     groups = []
     for pin_result in cell_result.pins:
         if pin_result.states[0].output != output:
@@ -112,6 +115,8 @@ def timing_groups(library, cell_result, output, left_out):
                     left_out.append((cell_result.cell, state.label, missed))
                     continue
                 groups.append(state_timing(pin_result, index))
+                written.append((cell_result.cell, state.label,
+                                {edge: pin_result.error[(index, edge)] for edge in EDGES}))
         else:
             senses = {}
             for index, state in enumerate(pin_result.states):
@@ -130,10 +135,23 @@ def timing_groups(library, cell_result, output, left_out):
                     continue
                 groups.append(liberty.merge_slowest(
                     [state_timing(pin_result, i, when=False) for i in members]))
+
+                # worst of the entries checked above, the merged surface's included
+                state = pin_result.states[members[0]]
+                label = state.label
+                if len(members) > 1:
+                    label = f"{state.pin}-{state.output}@slowest_{sense}"
+                errors = {}
+                for edge in EDGES:
+                    checked = [pin_result.error[(i, edge)] for i in members]
+                    if (sense, edge) in pin_result.error:
+                        checked.append(pin_result.error[(sense, edge)])
+                    errors[edge] = max(checked, key=lambda error: error[0])
+                written.append((cell_result.cell, label, errors))
     return groups
 
 
-def liberty_cell(library, corner, cell, kit_cell, setup, cell_result, left_out):
+def liberty_cell(library, corner, cell, kit_cell, setup, cell_result, left_out, written=None):
     max_transition = corner.header.default_max_transition
     pins = []
     for name in setup.inputs:
@@ -148,7 +166,7 @@ def liberty_cell(library, corner, cell, kit_cell, setup, cell_result, left_out):
             name=output.name, direction="output", function=output.function,
             three_state=output.three_state,
             max_capacitance=cell_result.max_capacitance, max_transition=max_transition,
-            timings=timing_groups(library, cell_result, output.name, left_out)))
+            timings=timing_groups(library, cell_result, output.name, left_out, written)))
     return liberty.Cell(name=setup.cell, area=kits.cell_area(library, cell),
                         pg_pins=[(pg.name, pg.pg_type, pg.voltage_name) for pg in kit_cell.pg_pins],
                         pins=pins)
@@ -185,22 +203,93 @@ def cell_report(cell_result):
             "points": sum(pin["points"] for pin in pins)}
 
 
+def error_fields(error):
+    ratio, pct, ps = error
+    return {"ratio": round(ratio, 4), "pct": round(pct, 3), "ps": round(ps, 3)}
+
+
+def arc_report(written, left_out):
+    """Written and left-out arc figures of one library."""
+    worst = None
+    for cell, label, errors in written:
+        for edge, error in errors.items():
+            if worst is None or error[0] > worst[3][0]:
+                worst = (cell, label, edge, error)
+    worst_written = None
+    if worst:
+        cell, label, edge, error = worst
+        worst_written = {"cell": cell, "state": label, "edge": edge, **error_fields(error)}
+    return {
+        "arcs_written": len(written),
+        "worst_written": worst_written,
+        "left_out": [{"cell": cell, "state": label,
+                      "edges": {edge: error_fields(error) for edge, error in edges.items()}}
+                     for cell, label, edges in left_out],
+    }
+
+
+def summary(reports):
+    """Lines of the closing table of a build, then one line per left-out arc."""
+    heads = ("library", "cells", "arcs written", "arcs left out", "worst / bound", "%", "ps",
+             "worst arc")
+    rows = []
+    for report in reports:
+        worst = report["worst_written"]
+        figures = ("-", "-", "-", "-") if worst is None else (
+            f"{worst['ratio']:.3f}", f"{worst['pct']:.2f}", f"{worst['ps']:.2f}",
+            f"{worst['cell']} {worst['state']} {worst['edge']}")
+        rows.append((report["library"], str(len(report["cells"])), str(report["arcs_written"]),
+                     str(len(report["left_out"])), *figures))
+    widths = [max(len(row[i]) for row in (heads, *rows)) for i in range(len(heads))]
+    lines = []
+    for row in (heads, *rows):
+        padded = [text.ljust(width) if i in (0, len(heads) - 1) else text.rjust(width)
+                  for i, (text, width) in enumerate(zip(row, widths))]
+        lines.append("  ".join(padded).rstrip())
+
+    # left-out arcs and their reasons
+    for report in reports:
+        for item in report["left_out"]:
+            edges = ", ".join(f"{edge} {error['pct']:.2f}% {error['ps']:.2f} ps"
+                              for edge, error in item["edges"].items())
+            lines.append(f"left out: {report['library']} {item['cell']} {item['state']} "
+                         f"misses 5% or 2 ps between points ({edges})")
+    return lines
+
+
 # -----------------------------------------------------------------------------
 # Library
 # -----------------------------------------------------------------------------
-def build_library(library, corner_name, cells, out_folder, runner):
-    """Characterise cells and write one Liberty file; returns the report."""
-    start = time.time()
-    kit, corner = corner_of(library, corner_name)
-    out_folder = Path(out_folder)
-    netlist_folder = runner.build / "netlists" / library
-    written, reports, left_out = [], [], []
+@dataclass
+class LibrarySetup:
+    library: str
+    corner: Corner
+    cells: list                 # (cell, kit cell, CellSetup) in build order
+
+
+def library_setup(library, corner_name, cells, netlist_folder):
+    """Kit cells and netlists of one library; nothing is simulated."""
+    _, corner = corner_of(library, corner_name)
+    setups = []
     for cell in cells:
-        print(f"{library} {corner_name} {cell}", file=sys.stderr)
         kit_cell, setup = cell_setup(library, corner, cell, netlist_folder)
+        setups.append((cell, kit_cell, setup))
+    return LibrarySetup(library=library, corner=corner, cells=setups)
+
+
+def build_library(prepared, out_folder, runner):
+    """Characterise the cells of one library and write its Liberty; returns the report."""
+    start = time.time()
+    library, corner = prepared.library, prepared.corner
+    counts = dict(runner.counts)
+    out_folder = Path(out_folder)
+    cells, reports, left_out, written = [], [], [], []
+    for cell, kit_cell, setup in prepared.cells:
+        print(f"{library} {corner.name} {cell}", file=sys.stderr)
         before, cell_start = child_seconds(), time.time()
         result = characterise.characterise_cell(setup, runner, merged=(library == "hd"))
-        written.append(liberty_cell(library, corner, cell, kit_cell, setup, result, left_out))
+        cells.append(liberty_cell(library, corner, cell, kit_cell, setup, result, left_out,
+                                  written))
         report = cell_report(result)
         report["wall_seconds"] = round(time.time() - cell_start, 2)
         report["ngspice_seconds"] = round(child_seconds() - before, 2)
@@ -210,17 +299,15 @@ def build_library(library, corner_name, cells, out_folder, runner):
     comment = f"Generated by {command_line()} at commit {commit()}; do not edit"
     out_folder.mkdir(parents=True, exist_ok=True)
     path = out_folder / f"{name}.lib"
-    liberty.write_liberty(liberty.Library(name=name, header=corner.header, cells=written,
+    liberty.write_liberty(liberty.Library(name=name, header=corner.header, cells=cells,
                                           comment=comment), path)
     report = {
-        "library": library, "corner": corner_name, "liberty": str(path), "command": command_line(),
+        "library": library, "corner": corner.name, "liberty": str(path), "command": command_line(),
         "commit": commit(), "ngspice": characterise.spice.ngspice_version(),
-        "seconds": round(time.time() - start, 1), "runs": dict(runner.counts),
+        "seconds": round(time.time() - start, 1),
+        "runs": {key: value - counts.get(key, 0) for key, value in runner.counts.items()},
         "cells": reports,
-        "left_out": [{"cell": cell, "state": label,
-                      "edges": {edge: {"pct": round(error[1], 2), "ps": round(error[2], 2)}
-                                for edge, error in edges.items()}}
-                     for cell, label, edges in left_out],
+        **arc_report(written, left_out),
     }
     replace_text(out_folder / f"{name}.json", json.dumps(report, indent=1) + "\n")
     return report

@@ -244,9 +244,7 @@ def arc_decks(setup, state, edge, points, drive):
         fields["points"] = "\n".join(blocks)
         name = f"{setup.cell}.{state.label}.{edge}.{start // POINTS_PER_DECK}"
         decks.append(spice.Deck(name=name, text=spice.render(body, fields), tags=tuple(tags),
-                                values=("delay", "first", "second", "final"),
-                                inputs=(str(setup.netlist),),
-                                model=(str(setup.corner.model_file), setup.corner.section)))
+                                values=("delay", "first", "second", "final")))
     return decks
 
 
@@ -507,9 +505,7 @@ def maxcap_deck(setup, states):
         "searches": "\n".join(blocks),
     }
     return spice.Deck(name=f"{setup.cell}.maxcap", text=spice.render(spice.template("maxcap.sp"), fields),
-                      tags=tuple(tags), values=("load", "transition", "found", "count"),
-                      inputs=(str(setup.netlist),),
-                      model=(str(corner.model_file), corner.section))
+                      tags=tuple(tags), values=("load", "transition", "found", "count"))
 
 
 def max_capacitance(setup, states, runner):
@@ -588,9 +584,7 @@ def pincap_decks(setup, states):
         fields["points"] = "\n".join(blocks)
         decks.append(spice.Deck(name=f"{setup.cell}.{state.label}.pincap",
                                 text=spice.render(spice.template("arc.sp"), fields),
-                                tags=tuple(tags), values=("charge", "final"),
-                                inputs=(str(setup.netlist),),
-                                model=(str(corner.model_file), corner.section)))
+                                tags=tuple(tags), values=("charge", "final")))
     return decks
 
 

@@ -46,18 +46,79 @@ def main(argv=None):
     except FaceffError as error:
         print(f"faceff: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        print(f"faceff: {error}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("faceff: interrupted", file=sys.stderr)
+        return 130
     return 0
+
+
+# -----------------------------------------------------------------------------
+# Build arguments
+# -----------------------------------------------------------------------------
+def name_list(names, option):
+    """Names of a repeated or comma-separated option; an empty or doubled name fails."""
+    names = [name.strip() for name in names]
+    if "" in names:
+        raise FaceffError(f"{option} holds an empty name")
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise FaceffError(f"{option} names {', '.join(doubled)} more than once")
+    return names
+
+
+def folder(text, option):
+    """A folder that is there or can be made; a file on its path fails."""
+    if not text:
+        raise FaceffError(f"{option} is empty")
+    path = Path(text)
+    for part in (path, *path.parents):
+        if part.exists():
+            if part == path and not part.is_dir():
+                raise FaceffError(f"{option} {text} is a file, not a folder")
+            if not part.is_dir():
+                raise FaceffError(f"{option} {text}: {part} is a file, not a folder")
+            break
+    return path
 
 
 def build_command(args):
     from faceff import build, kits, spice
 
-    libraries = args.library or list(kits.LIBRARIES)
-    cells = args.cells.split(",") if args.cells else list(build.SETS[args.set])
-    out = Path(args.out or Path(args.build) / "lib" / args.set)
-    runner = spice.Runner(Path(args.build), jobs=args.jobs)
-    for library in libraries:
-        report = build.build_library(library, args.corner, cells, out, runner)
-        print(f"{report['liberty']}: {len(cells)} cells in {report['seconds']} s, "
-              f"{len(report['left_out'])} states left out")
+    # every argument is checked before the first run
+    if args.jobs < 1:
+        raise FaceffError(f"-j must be 1 or more ngspice workers, not {args.jobs}")
+    if args.corner not in kits.CORNERS:
+        raise FaceffError(f"unknown corner {args.corner!r} (known: {', '.join(kits.CORNERS)})")
+    libraries = list(kits.LIBRARIES)
+    if args.library is not None:
+        libraries = name_list(args.library, "--library")
+        for library in libraries:
+            if library not in kits.LIBRARIES:
+                raise FaceffError(f"unknown library {library!r} "
+                                  f"(known: {', '.join(kits.LIBRARIES)})")
+    cells = list(build.SETS[args.set])
+    if args.cells is not None:
+        cells = name_list(args.cells.split(","), "--cells")
+    work = folder(args.build, "--build")
+    out = folder(args.out if args.out is not None else str(work / "lib" / args.set), "--out")
+
+    with spice.Runner(work, jobs=args.jobs) as runner:
+        # kit cells and netlists of every library before the first run
+        prepared = [build.library_setup(library, args.corner, cells,
+                                        runner.build / "netlists" / library)
+                    for library in libraries]
+
+        reports = []
+        for setup in prepared:
+            report = build.build_library(setup, out, runner)
+            runs = report["runs"]
+            print(f"{report['liberty']}: {len(cells)} cells in {report['seconds']} s, "
+                  f"{runs.get('runs', 0)} ngspice runs, {runs.get('hits', 0)} cache hits")
+            reports.append(report)
+
+    print()
+    print("\n".join(build.summary(reports)))
     return 0

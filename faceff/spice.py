@@ -1,15 +1,18 @@
 # =============================================================================
 # faceff/spice.py  deck rendering, ngspice runs, cache
 # =============================================================================
+import fcntl
 import hashlib
 import json
+import math
 import os
 import queue
 import re
+import signal
 import subprocess
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -33,7 +36,14 @@ FAILURES = (
     re.compile(r"\baborted\b", re.I),
     re.compile(r"singular matrix", re.I),
 )
+QUOTED_LINES = 3
 _FIELD = re.compile(r"\{\{(\w+)\}\}")
+
+# .include FILE, .inc FILE and .lib FILE SECTION; a .lib with one word opens a section
+_INCLUDE = re.compile(r"""^(\s*\.(include|inc|lib)\s+)("[^"]*"|'[^']*'|\S+)(.*)$""", re.I)
+
+CACHE_FORMAT = 2
+_ENTRY_FIELDS = {"format", "deck", "key", "values", "sha256"}
 
 
 # -----------------------------------------------------------------------------
@@ -120,6 +130,54 @@ def ngspice_version():
 
 
 # -----------------------------------------------------------------------------
+# Included files
+# -----------------------------------------------------------------------------
+def include_target(line):
+    """File named by an include line, or None for any other line."""
+    match = _INCLUDE.match(line)
+    if not match:
+        return None
+    if match.group(2).lower() == "lib" and not match.group(4).split():
+        return None
+    return match.group(3).strip("\"'")
+
+
+@lru_cache(maxsize=None)
+def _file_facts(path, size, modified, changed, inode):
+    """Digest of one file's bytes and the files it includes, resolved."""
+    data = Path(path).read_bytes()
+    includes = []
+    for line in data.decode("latin-1").splitlines():
+        target = include_target(line)
+        if target is not None:
+            includes.append(os.path.normpath(os.path.join(os.path.dirname(path), target)))
+    return hashlib.sha256(data).hexdigest(), tuple(includes)
+
+
+def content_digest(path, chain=()):
+    """SHA-256 of a file's content and of every file it includes, at any depth.
+
+    Paths do not enter the digest, so moving a kit or a clone keeps it.
+    """
+    path = os.path.normpath(os.path.abspath(path))
+    if path in chain:
+        raise RunError(f"{path} includes itself through {' -> '.join(chain)}")
+    try:
+        stat = os.stat(path)
+    except OSError:
+        where = f" (included by {chain[-1]})" if chain else ""
+        raise RunError(f"included file {path}{where} is missing") from None
+    digest, includes = _file_facts(path, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns,
+                                   stat.st_ino)
+    if not includes:
+        return digest
+    combined = hashlib.sha256(digest.encode())
+    for target in includes:
+        combined.update(b"\0" + content_digest(target, (*chain, path)).encode())
+    return combined.hexdigest()
+
+
+# -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
 @dataclass(frozen=True)
@@ -128,32 +186,56 @@ class Deck:
     text: str
     tags: tuple                  # expected point tags, in order
     values: tuple                # names each tag must carry
-    inputs: tuple = ()           # files the deck includes, hashed by content
-    model: tuple = ()            # (model file, section)
+
+    def keyed_text(self):
+        """Deck text with every included file named by its content digest."""
+        lines = []
+        for line in self.text.splitlines():
+            target = include_target(line)
+            if target is not None:
+                if not os.path.isabs(target):
+                    raise RunError(f"{self.name}: include {target} is not an absolute path")
+                match = _INCLUDE.match(line)
+                line = f"{match.group(1)}<{content_digest(target)}>{match.group(4)}"
+            lines.append(line)
+        return "\n".join(lines)
 
     def key(self):
         digest = hashlib.sha256()
-        for part in (self.text, SPICEINIT, ngspice_version(), *self.model):
+        for part in (f"faceff cache {CACHE_FORMAT}", self.name, " ".join(self.tags),
+                     " ".join(self.values), SPICEINIT, ngspice_version(), self.keyed_text()):
             digest.update(part.encode())
-            digest.update(b"\0")
-        for path in (*self.inputs, *(self.model[:1])):
-            digest.update(Path(path).read_bytes())
             digest.update(b"\0")
         return digest.hexdigest()
 
 
-def parse_output(deck, text, returncode):
-    """Measures of every tag, or RunError on any sign of a failed run."""
-    if returncode != 0:
-        raise RunError(f"{deck.name}: ngspice exited with {returncode}")
+def _failure_lines(text):
+    return [line.strip() for line in text.splitlines()
+            if not line.startswith(TAG) and any(pattern.search(line) for pattern in FAILURES)]
 
-    # failure lines
-    for line in text.splitlines():
-        if line.startswith(TAG):
-            continue
-        for pattern in FAILURES:
-            if pattern.search(line):
-                raise RunError(f"{deck.name}: ngspice said: {line.strip()}")
+
+def _quote(lines):
+    return "".join(f"\n    {line}" for line in lines[:QUOTED_LINES])
+
+
+def parse_output(deck, text, returncode, log=None):
+    """Measures of every tag, or RunError on any sign of a failed run."""
+    where = f" (log {log})" if log else ""
+
+    def fail(message, lines=()):
+        raise RunError(f"{deck.name}: {message}{where}{_quote(list(lines))}")
+
+    # exit status and failure lines
+    failures = _failure_lines(text)
+    if returncode != 0:
+        if returncode < 0:
+            reason = f"ngspice ended on signal {signal.Signals(-returncode).name}"
+        else:
+            reason = f"ngspice exited with {returncode}"
+        tail = [line.strip() for line in text.splitlines() if line.strip()][-QUOTED_LINES:]
+        fail(reason, failures or tail)
+    if failures:
+        fail(f"ngspice said: {failures[0]}", failures[1:])
 
     # tagged points
     results = {}
@@ -162,7 +244,7 @@ def parse_output(deck, text, returncode):
             continue
         words = line.split()
         if len(words) < 2:
-            raise RunError(f"{deck.name}: tag line without a tag: {line.strip()!r}")
+            fail(f"tag line without a tag: {line.strip()!r}")
         tag, pairs = words[1], words[2:]
         values = {}
         for pair in pairs:
@@ -170,39 +252,109 @@ def parse_output(deck, text, returncode):
             try:
                 values[name] = float(value)
             except ValueError:
-                raise RunError(f"{deck.name}: point {tag} has no value for {name}: "
-                               f"{line.strip()}") from None
+                fail(f"point {tag} has no value for {name}: {line.strip()}")
+            if not math.isfinite(values[name]):
+                fail(f"point {tag} gave {name} = {value}: {line.strip()}")
         if tag in results:
-            raise RunError(f"{deck.name}: point {tag} reported twice")
+            fail(f"point {tag} reported twice")
         results[tag] = values
 
     # every expected point, nothing else
     for tag in deck.tags:
         if tag not in results:
-            raise RunError(f"{deck.name}: point {tag} printed no measures")
+            fail(f"point {tag} printed no measures")
         missing = [name for name in deck.values if name not in results[tag]]
         if missing:
-            raise RunError(f"{deck.name}: point {tag} lacks {', '.join(missing)}")
+            fail(f"point {tag} lacks {', '.join(missing)}")
     extra = set(results) - set(deck.tags)
     if extra:
-        raise RunError(f"{deck.name}: unexpected points {sorted(extra)}")
+        fail(f"unexpected points {sorted(extra)}")
     return results
+
+
+# -----------------------------------------------------------------------------
+# Cache entries
+# -----------------------------------------------------------------------------
+class DamagedEntry(Exception):
+    """A cache entry that fails its own check."""
+
+
+def _checksum(body):
+    text = json.dumps(body, sort_keys=True, separators=(",", ":"))
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def entry_text(deck, key, values):
+    body = {"deck": deck.name, "key": key, "values": values}
+    return json.dumps({"format": CACHE_FORMAT, **body, "sha256": _checksum(body)}) + "\n"
+
+
+def read_entry(deck, key, path):
+    """Measures held by a cache entry, or DamagedEntry saying what is wrong."""
+    data = path.read_bytes()
+    if not data.strip():
+        raise DamagedEntry("it is empty")
+    try:
+        entry = json.loads(data.decode("utf-8"))
+    except UnicodeDecodeError:
+        raise DamagedEntry("it is not UTF-8 text") from None
+    except json.JSONDecodeError as error:
+        raise DamagedEntry(f"it is not JSON ({error})") from None
+
+    # envelope
+    if not isinstance(entry, dict) or set(entry) != _ENTRY_FIELDS:
+        raise DamagedEntry("its fields are not those of a cache entry")
+    if entry["format"] != CACHE_FORMAT:
+        raise DamagedEntry(f"it has format {entry['format']!r}, not {CACHE_FORMAT}")
+    if entry["key"] != key or entry["deck"] != deck.name:
+        raise DamagedEntry("it belongs to another deck")
+    body = {name: entry[name] for name in ("deck", "key", "values")}
+    if entry["sha256"] != _checksum(body):
+        raise DamagedEntry("its checksum does not match its content")
+
+    # points
+    values = entry["values"]
+    if not isinstance(values, dict) or list(values) != list(deck.tags):
+        raise DamagedEntry(f"its points are not {', '.join(deck.tags)}")
+    for tag, measures in values.items():
+        if not isinstance(measures, dict) or any(name not in measures for name in deck.values):
+            raise DamagedEntry(f"point {tag} lacks a measure")
+        for name, value in measures.items():
+            if type(value) is not float or not math.isfinite(value):
+                raise DamagedEntry(f"point {tag} has {name} = {value!r}")
+    return values
 
 
 # -----------------------------------------------------------------------------
 # Runner
 # -----------------------------------------------------------------------------
+class Cancelled(RunError):
+    """A run stopped because another run of the same batch failed."""
+
+
+def _file_name(deck):
+    return re.sub(r"[^\w.-]", "_", deck.name)
+
+
 @dataclass
 class Runner:
     build: Path
     jobs: int = 1
     progress: bool = True
-    counts: dict = field(default_factory=lambda: {"hits": 0, "runs": 0})
+    counts: dict = field(default_factory=lambda: {"hits": 0, "runs": 0, "damaged": 0})
 
     def __post_init__(self):
+        if type(self.jobs) is not int or self.jobs < 1:
+            raise RunError(f"ngspice workers must be a whole number of 1 or more, "
+                           f"not {self.jobs!r}")
         self.build = Path(self.build).resolve()
+        if self.build.exists() and not self.build.is_dir():
+            raise RunError(f"build folder {self.build} is a file")
+        self.build.mkdir(parents=True, exist_ok=True)
+        self._hold = self._take_build_folder()
+
         self.cache = self.build / "cache"
-        self.cache.mkdir(parents=True, exist_ok=True)
+        self.cache.mkdir(exist_ok=True)
         self._folders = queue.Queue()
         for index in range(self.jobs):
             folder = self.build / "runs" / f"worker{index}"
@@ -210,48 +362,149 @@ class Runner:
             (folder / ".spiceinit").write_text(SPICEINIT)
             self._folders.put(folder)
         self._lock = threading.Lock()
+        self._stop = threading.Event()
+        self._children = set()
 
+    # build folder lock
+    def _take_build_folder(self):
+        hold = open(self.build / "lock", "a+")
+        try:
+            fcntl.flock(hold, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            hold.seek(0)
+            holder = hold.read().strip() or "unknown"
+            hold.close()
+            raise RunError(f"build folder {self.build} is in use by another faceff build "
+                           f"(pid {holder}); wait for it to end or give another --build") from None
+        hold.seek(0)
+        hold.truncate()
+        hold.write(f"{os.getpid()}\n")
+        hold.flush()
+        return hold
+
+    def close(self):
+        if not self._hold.closed:
+            self._hold.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    # one deck
     def run(self, deck):
         key = deck.key()
         cached = self.cache / f"{key}.json"
-        if cached.is_file():
-            with self._lock:
-                self.counts["hits"] += 1
-            return json.loads(cached.read_text())
+        if cached.exists():
+            try:
+                values = read_entry(deck, key, cached)
+            except DamagedEntry as damage:
+                self._move_aside(deck, cached, damage)
+            else:
+                with self._lock:
+                    self.counts["hits"] += 1
+                return values
 
         folder = self._folders.get()
         try:
-            name = re.sub(r"[^\w.-]", "_", deck.name)
-            deck_path = folder / f"{name}.sp"
-            deck_path.write_text(deck.text)
-            environment = dict(os.environ, OMP_NUM_THREADS="1")
-            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                    capture_output=True, text=True,
-                                    stdin=subprocess.DEVNULL, env=environment)
-            output = result.stdout + result.stderr
-            (folder / f"{name}.log").write_text(output)
+            values = self._simulate(deck, folder)
         finally:
             self._folders.put(folder)
-
-        values = parse_output(deck, output, result.returncode)
-        replace_text(cached, json.dumps(values))
+        replace_text(cached, entry_text(deck, key, values))
         with self._lock:
             self.counts["runs"] += 1
         return values
 
+    def _move_aside(self, deck, path, damage):
+        aside = self.cache / "damaged"
+        aside.mkdir(exist_ok=True)
+        target, copy = aside / path.name, 1
+        while target.exists():
+            target, copy = aside / f"{path.stem}.{copy}.json", copy + 1
+        os.replace(path, target)
+        with self._lock:
+            self.counts["damaged"] += 1
+        print(f"faceff: cache entry {path} of {deck.name} is damaged ({damage}); "
+              f"moved to {target} and run again", file=sys.stderr)
+
+    def _simulate(self, deck, folder):
+        """Run one deck; its deck and log files are kept only if it fails."""
+        name = _file_name(deck)
+        deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+        deck_path.write_text(deck.text)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+        # A child of its own session does not see the terminal's Ctrl-C, so the
+        # runner alone decides when it is killed.
+        with self._lock:
+            if self._stop.is_set():
+                deck_path.unlink(missing_ok=True)
+                raise Cancelled(f"{deck.name}: cancelled")
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL, env=environment, text=True,
+                                       errors="replace", start_new_session=True)
+            self._children.add(process)
+        try:
+            output, _ = process.communicate()
+        except BaseException:
+            process.kill()
+            process.wait()
+            deck_path.unlink(missing_ok=True)
+            raise
+        finally:
+            with self._lock:
+                self._children.discard(process)
+
+        if self._stop.is_set():
+            deck_path.unlink(missing_ok=True)
+            raise Cancelled(f"{deck.name}: cancelled")
+        log_path.write_text(output)
+        values = parse_output(deck, output, process.returncode, log=log_path)
+        deck_path.unlink()
+        log_path.unlink()
+        return values
+
+    def cancel(self):
+        """Stop the batch: no new runs start and running children are killed."""
+        with self._lock:
+            self._stop.set()
+            for process in self._children:
+                process.kill()
+
+    # many decks
     def run_all(self, decks, label=""):
-        """Run decks on the pool; results in the order given."""
+        """Run decks on the pool; results in the order given.
+
+        The first failure cancels the decks not yet run and kills the running
+        ones, and is raised at once. Finished decks stay cached.
+        """
         decks = list(decks)
-        done = 0
         results = [None] * len(decks)
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            futures = {pool.submit(self.run, deck): index for index, deck in enumerate(decks)}
-            for future in futures:
+
+        # The failing worker stops the batch itself, before it can take the next deck.
+        def attempt(deck):
+            try:
+                return self.run(deck)
+            except BaseException:
+                self.cancel()
+                raise
+
+        pool = ThreadPoolExecutor(max_workers=self.jobs)
+        try:
+            futures = {pool.submit(attempt, deck): index for index, deck in enumerate(decks)}
+            for done, future in enumerate(as_completed(futures), 1):
                 results[futures[future]] = future.result()
-                done += 1
                 if self.progress and sys.stderr.isatty():
                     print(f"\r  {label}: {done}/{len(decks)} decks", end="", file=sys.stderr,
                           flush=True)
+        except BaseException:
+            self.cancel()
+            raise
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
+            self._stop.clear()
         if self.progress and decks:
             lead = "\r" if sys.stderr.isatty() else ""
             print(f"{lead}  {label}: {len(decks)} decks, {self.counts['runs']} runs and "

@@ -1,10 +1,14 @@
 # =============================================================================
-# tests/test_build.py  library build errors leave nothing written
+# tests/test_build.py  library build, left-out arcs, runs and closing table
 # =============================================================================
-import numpy as np
+import json
+from pathlib import Path
 
-from faceff import build, characterise, cli
-from faceff.characterise import EDGES, CellResult, PinResult, State
+import numpy as np
+import pytest
+
+from faceff import build, characterise, cli, spice
+from faceff.characterise import EDGES, CellResult, PinCapacitance, PinResult, State
 from faceff.errors import RunError
 
 
@@ -85,3 +89,137 @@ def test_hd_group_whose_merged_table_misses_is_left_out():
     assert build.timing_groups("hd", pin_result([0.5, 0.5], merged_ratio=1.001), "Y", left_out) == []
     assert [label for _, label, _ in left_out] == ["B1-Y@slowest_negative_unate"]
     assert len(build.timing_groups("hd", pin_result([0.5, 0.5], merged_ratio=0.999), "Y", [])) == 1
+
+
+# -----------------------------------------------------------------------------
+# Stand-ins for the runner and the characterisation
+# -----------------------------------------------------------------------------
+class StubRunner:
+    """Runner without ngspice; a deck that reaches it fails the test."""
+
+    def __init__(self, build_folder, jobs=1, progress=True):
+        self.build = Path(build_folder).resolve()
+        self.jobs = jobs
+        self.counts = {"hits": 0, "runs": 0, "damaged": 0}
+        self.closed = False
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def close(self):
+        self.closed = True
+
+    def run(self, deck):
+        raise AssertionError(f"ngspice run of {deck.name}")
+
+    def run_all(self, decks, label=""):
+        raise AssertionError(f"ngspice runs of {label}")
+
+
+def made_up_result(setup, ratio=0.5):
+    """Tables and errors of every state of a cell, with no simulation."""
+    slews, loads = [0.01, 0.1, 1.5], [0.001, 0.01, 0.05]
+    pins = []
+    for pin in dict.fromkeys(state.pin for state in setup.states):
+        states = [state for state in setup.states if state.pin == pin]
+        result = PinResult(pin=pin, states=states, slews=slews, loads=loads)
+        for index in range(len(states)):
+            for edge in EDGES:
+                grid = np.add.outer(np.array(slews), np.array(loads)) + 0.01 * (index + 1)
+                result.delay[(index, edge)] = grid
+                result.transition[(index, edge)] = grid * 2
+                result.error[(index, edge)] = (ratio, 5.0 * ratio, 2.0 * ratio)
+        pins.append(result)
+    capacitance = {name: PinCapacitance(states={"made_up": {"rise": 0.002, "fall": 0.0021}})
+                   for name in setup.inputs}
+    return CellResult(cell=setup.cell, max_capacitance=0.1, capacitance=capacitance, pins=pins)
+
+
+# -----------------------------------------------------------------------------
+# Runs of each library
+# -----------------------------------------------------------------------------
+def test_report_counts_the_runs_of_its_own_library(tmp_path, monkeypatch):
+    added = {"hd": {"hits": 1, "runs": 3, "damaged": 1}, "hdll": {"hits": 2, "runs": 5, "damaged": 0}}
+
+    def characterise_cell(setup, runner, merged):
+        for key, value in added[setup.corner.library].items():
+            runner.counts[key] += value
+        return made_up_result(setup)
+
+    monkeypatch.setattr(characterise, "characterise_cell", characterise_cell)
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "45")
+    runner = StubRunner(tmp_path / "work")
+    runner.counts.update(hits=10, runs=20, damaged=2)
+    reports = {}
+    for library in ("hd", "hdll"):
+        prepared = build.library_setup(library, "tt", ["inv_1"], runner.build / "netlists" / library)
+        reports[library] = build.build_library(prepared, tmp_path / "lib", runner)
+    assert reports["hd"]["runs"] == added["hd"]
+    assert reports["hdll"]["runs"] == added["hdll"]
+    written = json.loads((tmp_path / "lib" / "faceff_sky130_fd_sc_hdll__tt_025C_1v80.json").read_text())
+    assert written["runs"] == added["hdll"]
+    assert written["arcs_written"] == 1 and written["left_out"] == []
+
+
+# -----------------------------------------------------------------------------
+# Closing table
+# -----------------------------------------------------------------------------
+def library_report(library, cell_result):
+    left_out, written = [], []
+    build.timing_groups(library, cell_result, "Y", left_out, written)
+    return {"library": library, "cells": [cell_result.cell], **build.arc_report(written, left_out)}
+
+
+def table_row(lines, library):
+    rows = [line.split("  ") for line in lines if line.startswith(library + " ")]
+    assert len(rows) == 1
+    return [word.strip() for word in rows[0] if word.strip()]
+
+
+@pytest.mark.parametrize("worst", [0, 1])
+def test_table_gives_the_written_arc_of_greatest_ratio(worst):
+    cell_result = pin_result([0.5, 0.5, 1.5])
+    other = 1 - worst
+    errors = cell_result.pins[0].error
+
+    # the greatest percent and the greatest ps belong to other entries
+    errors[(worst, "rise")] = (0.9, 1.0, 0.2)
+    errors[(worst, "fall")] = (0.3, 4.0, 0.1)
+    errors[(other, "rise")] = (0.6, 2.0, 1.9)
+    errors[(other, "fall")] = (0.2, 0.5, 0.3)
+    errors[(2, "rise")] = (1.5, 7.5, 3.0)
+    report = library_report("hdll", cell_result)
+    assert report["arcs_written"] == 2
+    assert report["worst_written"] == {"cell": "sky130_fd_sc_hdll__test_1",
+                                       "state": f"B1-Y@A1{worst}", "edge": "rise",
+                                       "ratio": 0.9, "pct": 1.0, "ps": 0.2}
+
+    lines = build.summary([report])
+    assert table_row(lines, "hdll") == ["hdll", "1", "2", "1", "0.900", "1.00", "0.20",
+                                        f"sky130_fd_sc_hdll__test_1 B1-Y@A1{worst} rise"]
+    assert lines[-1] == ("left out: hdll sky130_fd_sc_hdll__test_1 B1-Y@A12 misses 5% or 2 ps "
+                         "between points (rise 7.50% 3.00 ps)")
+
+
+@pytest.mark.parametrize("merged_first", [True, False])
+def test_table_weighs_the_merged_surface_of_an_hd_group(merged_first):
+    high, low = (0.8, 4.0, 1.6), (0.4, 2.0, 0.8)
+    cell_result = pin_result([0.1, 0.1], merged_ratio=0.1)
+    errors = cell_result.pins[0].error
+    errors[("negative_unate", "fall")] = high if merged_first else low
+    errors[(1, "fall")] = low if merged_first else high
+    report = library_report("hd", cell_result)
+    assert report["arcs_written"] == 1 and report["left_out"] == []
+    assert report["worst_written"] == {"cell": "sky130_fd_sc_hdll__test_1",
+                                       "state": "B1-Y@slowest_negative_unate", "edge": "fall",
+                                       "ratio": 0.8, "pct": 4.0, "ps": 1.6}
+    assert table_row(build.summary([report]), "hd")[4:7] == ["0.800", "4.00", "1.60"]
+
+
+def test_table_of_a_library_with_no_written_arc():
+    report = library_report("hdll", pin_result([1.2]))
+    assert report["arcs_written"] == 0 and report["worst_written"] is None
+    assert table_row(build.summary([report]), "hdll") == ["hdll", "1", "0", "1", "-", "-", "-", "-"]

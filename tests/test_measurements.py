@@ -34,10 +34,10 @@ def test_max_capacitance_is_one_deck_and_one_cache_entry(work):
     setup = setup_of("hd", "inv_1", work)
     runner = spice.Runner(work / "maxcap", jobs=1, progress=False)
     characterise.max_capacitance(setup, setup.states, runner)
-    assert runner.counts == {"hits": 0, "runs": 1}
+    assert runner.counts == {"hits": 0, "runs": 1, "damaged": 0}
     assert len(list((work / "maxcap" / "cache").glob("*.json"))) == 1
     characterise.max_capacitance(setup, setup.states, runner)
-    assert runner.counts == {"hits": 1, "runs": 1}
+    assert runner.counts == {"hits": 1, "runs": 1, "damaged": 0}
 
 
 @pytest.mark.parametrize("library", ["hd", "hdll"])
@@ -86,8 +86,7 @@ def test_pin_capacitance_matches_rc_charging_time(work, edge):
         "v_half": corner.vdd / 2, "edge": edge,
     })
     text = spice.render((DECKS / "pin_rc.sp").read_text(), fields)
-    deck = spice.Deck(name=f"pin_rc_{edge}", text=text, tags=("p0",), values=("half",),
-                      inputs=(str(setup.netlist),))
+    deck = spice.Deck(name=f"pin_rc_{edge}", text=text, tags=("p0",), values=("half",))
     half = runner.run(deck)["p0"]["half"]
     equivalent = half / (resistance * math.log(2))
     print(f"B1 {edge}: charge over swing {farad * 1e15:.3f} fF, RC time gives {equivalent * 1e15:.3f} fF")
@@ -111,8 +110,7 @@ def ammeter_capacitance(setup, state, edge_in, runner):
     })
     text = spice.render((DECKS / "pincap_ammeter.sp").read_text(), fields)
     deck = spice.Deck(name=f"ammeter_{state.label}_{edge_in}", text=text, tags=("p0",),
-                      values=("q_start", "q_end"), inputs=(str(setup.netlist),),
-                      model=(str(corner.model_file), corner.section))
+                      values=("q_start", "q_end"))
     values = runner.run(deck)["p0"]
     charge = values["q_end"] - values["q_start"]
     sign = 1.0 if edge_in == "rise" else -1.0
@@ -169,13 +167,13 @@ def test_linear_capacitor_at_the_pin_adds_exactly_itself(work, library):
 # -----------------------------------------------------------------------------
 def delays_at(setup, folder, slew, load):
     """Output rise and fall delay of the first state at one point, library units."""
-    runner = spice.Runner(folder, jobs=1, progress=False)
     state = setup.states[0]
     drive = characterise.Drive(seconds_per_farad=7e3)
     delays = {}
-    for edge in EDGES:
-        decks = characterise.arc_decks(setup, state, edge, [(slew, load)], drive)
-        delays[edge] = characterise.measured(setup, edge, runner.run(decks[0])["p0"], edge)[0]
+    with spice.Runner(folder, jobs=1, progress=False) as runner:
+        for edge in EDGES:
+            decks = characterise.arc_decks(setup, state, edge, [(slew, load)], drive)
+            delays[edge] = characterise.measured(setup, edge, runner.run(decks[0])["p0"], edge)[0]
     return delays
 
 
@@ -235,8 +233,7 @@ def test_step_rule_agrees_with_a_fine_run(work, monkeypatch):
         deck = characterise.arc_decks(setup, state, edge, points, drive)[0]
         fine = runner.run(spice.Deck(name=deck.name + ".fine",
                                      text=deck.text.replace("reltol=1e-4", "reltol=1e-6"),
-                                     tags=deck.tags, values=deck.values, inputs=deck.inputs,
-                                     model=deck.model))
+                                     tags=deck.tags, values=deck.values))
         for tag in deck.tags:
             ours = characterise.measured(setup, edge, normal[edge][tag], tag)
             reference = characterise.measured(setup, edge, fine[tag], tag)

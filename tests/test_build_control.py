@@ -1,0 +1,95 @@
+# =============================================================================
+# tests/test_build_control.py  Ctrl-C and a second build on one folder
+# =============================================================================
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+POLLS = 6000
+
+
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
+def ngspice_in(folder):
+    """Process ids of ngspice runs whose working folder lies under folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "cmdline").read_bytes().split(b"\0")[0]
+            cwd = os.readlink(entry / "cwd")
+        except OSError:
+            continue
+        if command.endswith(b"ngspice") and cwd.startswith(str(folder)):
+            found.append(int(entry.name))
+    return found
+
+
+def start_build(work):
+    command = [sys.executable, "-m", "faceff", "build", "--library", "hd", "--cells", "inv_1",
+               "-j", "2", "--build", str(work / "build"), "--out", str(work / "lib")]
+    return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            text=True)
+
+
+def wait_for_runs(process, folder, count):
+    for _ in range(POLLS):
+        if len(ngspice_in(folder)) >= count:
+            return
+        if process.poll() is not None:
+            break
+        time.sleep(0.01)
+    process.kill()
+    pytest.fail(f"no {count} ngspice runs seen under {folder}: {process.communicate()}")
+
+
+def interrupt(process):
+    process.send_signal(signal.SIGINT)
+    out, err = process.communicate(timeout=120)
+    return process.returncode, err
+
+
+def assert_left_clean(work, err):
+    assert err.splitlines()[-1] == "faceff: interrupted"
+    assert "Traceback" not in err
+    assert ngspice_in(work) == []
+    assert not [path for path in work.rglob("*.tmp")]
+    assert not (work / "lib").exists() or not list((work / "lib").iterdir())
+
+
+# -----------------------------------------------------------------------------
+# Ctrl-C
+# -----------------------------------------------------------------------------
+@pytest.mark.ngspice
+def test_interrupt_during_a_single_run_exits_130_and_leaves_no_run(tmp_path):
+    build = start_build(tmp_path)
+    wait_for_runs(build, tmp_path, 1)
+
+    code, err = interrupt(build)
+    assert code == 130
+    assert_left_clean(tmp_path, err)
+
+
+@pytest.mark.ngspice
+def test_interrupt_during_a_batch_exits_130_and_a_second_build_is_refused(tmp_path):
+    build = start_build(tmp_path)
+    wait_for_runs(build, tmp_path, 2)
+
+    # a second build into the same folder, while the first runs
+    second = start_build(tmp_path)
+    out, err = second.communicate(timeout=120)
+    assert second.returncode == 2
+    assert f"in use by another faceff build (pid {build.pid})" in err
+    assert len(err.splitlines()) == 1
+
+    code, err = interrupt(build)
+    assert code == 130
+    assert_left_clean(tmp_path, err)

@@ -14,14 +14,61 @@ faceff into it before it runs.
 
 | command | does |
 |---|---|
-| `make report` | the main job: characterises the cells at tt in both libraries into `build/lib/full/` and prints the pending list |
+| `make report` | the main job: characterises the full set at tt in both libraries into `build/lib/full/` and prints the pending list |
 | `make check` | the test: builds the CI sample into `build/lib/sample/`, runs pytest, runs `signoff run` on `signoff/hd.toml` and `signoff/hdll.toml`, and prints the pending list |
 
 `.ci/run` checks the tools below and calls `make check`. Set `JOBS=N` to choose the number
 of ngspice workers (default: every core).
 
+The two cell sets hold the cells below.
+
+| set | cells |
+|---|---|
+| `sample` | inv_1, nand2_1, a21oi_1, clkbuf_8 |
+| `full` | the same four cells as the sample until o21ai_4, xor2_2, mux2i_2 and ebufn_2 are characterised, which stand on `signoff/pending` |
+
+The sample is judged by `signoff/hd.toml` and `signoff/hdll.toml`. The full build will be
+judged by `signoff/hd_full.toml` and `signoff/hdll_full.toml` once those exist. They do not
+exist yet, as the row `faceff:full:tt` of `signoff/pending` records.
+
 The package also has its own command line, `faceff kits` (kit files, headers and arcs),
 `faceff build` (characterisation and Liberty) and `faceff pending` (the list of unmet items).
+The options of `faceff build` are listed below.
+
+| option | default | meaning |
+|---|---|---|
+| `--set NAME` | `sample` | cell set, `sample` or `full` |
+| `--library NAME` | both | library to build, `hd` or `hdll`, given once for each library |
+| `--corner NAME` | `tt` | kit corner, one of `tt`, `ss` and `ff` (the make targets build tt only) |
+| `--cells LIST` | the set | comma-separated cells, in place of the set |
+| `--out FOLDER` | `build/lib/SET` | folder of the written Liberty and JSON reports |
+| `--build FOLDER` | `build` | work folder of the cache, runs, netlists and lock |
+| `-j N` | every core | ngspice workers, 1 or more |
+
+Every argument is checked before the first ngspice run. A build is refused when `-j` is
+below 1, when the corner or a library is unknown, when `--cells` or `--library` holds an
+empty or repeated name, or when `--out` or `--build` names a file. Every cell of every chosen
+library is read from the kit, and its netlist written, before any cell is characterised, so
+a cell missing from one kit stops the build before it starts. A refused build prints one
+line starting `faceff: ` and exits with 2. A failed ngspice run also exits with 2, and its
+message names the run's log and quotes its first error lines.
+
+A second build into the same build folder is refused while one runs, and the message names
+the folder and the process that holds it. Ctrl-C stops the running ngspice processes, prints
+`faceff: interrupted` and exits with 130. Every Liberty and JSON report is written to a
+temporary file and then renamed, so an interrupted build leaves either the old file or the
+new one.
+
+`faceff build` ends with a table on stdout, so `make sample` and the build step of `make
+report` end with it. The table has one row per library with its cells, the timing arcs
+written, the arcs left out and the worst between-points error of the written arcs. The
+error is the miss of a table at the midpoint between two grid points, against a bound of 5%
+of the midpoint value or 2 ps, whichever is larger. It is given as its ratio to that bound,
+in percent and in ps, with the arc and edge it belongs to. For a merged hd arc it is the
+worst of its side states and of the merged table. An arc whose ratio exceeds 1 is left out
+of the Liberty, and a merged hd arc is left out whole when one of its side states or its
+merged table exceeds 1. Every left-out state or merged table is then listed on a line of its
+own with the percent and ps of each edge that missed.
 
 ## 2. Tools
 
@@ -39,15 +86,46 @@ The kits are read through `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_
 
 ## 3. Outputs
 
+The build and the repository hold the outputs below.
+
 | path | contents |
 |---|---|
-| `build/lib/SET/` | the written Liberty of each library and corner (`faceff_sky130_fd_sc_hd__tt_025C_1v80.lib` and its hdll twin), with a JSON build report beside it |
-| `build/cache/` | measures of every ngspice deck, keyed by the SHA-256 of the deck, its netlists, the model file and section and the ngspice version |
-| `build/runs/` | one folder per ngspice worker, holding the last deck and log it ran |
+| `build/lib/SET/` | the written Liberty of each library and corner (`faceff_sky130_fd_sc_hd__tt_025C_1v80.lib` and its hdll twin), with a JSON build report of the same name beside it |
+| `build/cache/` | one JSON entry of measures per ngspice deck, keyed by a SHA-256 of the deck's text with every included file replaced by the digest of its content (the model files and the files they include, and the cell netlist), of the deck's name and expected points, of `.spiceinit` and of the ngspice version, so moving the clone or the kit keeps the cache |
+| `build/cache/damaged/` | cache entries found damaged, moved aside before their decks are run again |
+| `build/runs/` | one folder per ngspice worker (`workerN`), holding the deck (`NAME.sp`) and log (`NAME.log`) of every run that failed; those of runs that succeeded are removed once their measures are cached |
+| `build/netlists/` | the cell netlists converted from the kit CDL, one folder per library |
+| `build/lock` | the process id of the build that holds the folder, locked while that build runs |
 | `build/signoff/` | signoff's reports |
 | `liberty/` | the committed CI sample, generated by `faceff build --set sample` (the command and commit are on each file's first line) |
 | `reports/` | short committed reports, each naming the run that made it |
 | `doc/` | the method and the design review |
+
+The JSON build report of a library holds the fields below.
+
+| field | contents |
+|---|---|
+| `library`, `corner` | library (`hd` or `hdll`) and corner name |
+| `liberty` | path of the Liberty written |
+| `command`, `commit` | the faceff command line and the git commit of the clone (`-dirty` when it has changes) |
+| `ngspice` | ngspice version |
+| `seconds` | wall time of the library, from its first cell to its report |
+| `runs` | ngspice runs, cache hits and damaged cache entries of this library alone (`runs`, `hits`, `damaged`) |
+| `cells` | one entry per cell, with the fields of the next table |
+| `arcs_written` | timing groups written to the Liberty |
+| `worst_written` | the written arc of greatest between-points error (`cell`, `state`, `edge`, `ratio`, `pct`, `ps`), or null when no arc is written |
+| `left_out` | one entry per arc left out (`cell`, `state`, and per missed edge its `ratio`, `pct` and `ps`) |
+
+Each entry of `cells` holds the fields below.
+
+| field | contents |
+|---|---|
+| `cell` | full cell name |
+| `max_capacitance` | the least output load, over every side state and edge, at which the output transition reaches the header's `default_max_transition` |
+| `capacitance` | per input pin, the written `rise`, `fall` and `mean` capacitance and the rise and fall of each side state (`states`) |
+| `pins` | per related pin, the grid size (`slews`, `loads`), the refinement `rounds`, the simulated `points`, and per side state its `state`, `sense`, `when` and worst midpoint miss per edge (`ratio`, `pct`, `ps`) |
+| `points` | simulated points of the cell's tables |
+| `wall_seconds`, `ngspice_seconds` | wall time of the cell and CPU time of its ngspice processes |
 
 ## 4. Using faceff's cells in a design
 
