@@ -396,3 +396,180 @@ given below.
        not kept, because the old parser no longer exists to be compared with. The count
        of 172,896 given with the finding was not reproduced, and how it was counted is
        not known.
+
+7. Repair of failure handling
+=============================
+
+The build was tried with faults planted one at a time in a scratch clone, and with bad
+arguments, as a new user would meet them. The cases, their severity, the fix and the tests
+that now cover each are given below. Tests named without a file are in
+``tests/test_spice.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A valid cache entry whose value was changed (inv_1 max_capacitance load doubled)
+       was answered from, and the Liberty carried 0.2824 in place of 0.1412, exit 0.
+     - high
+     - Each entry carries a SHA-256 of its deck name, key and measures, and is checked
+       against it, its file name and the deck's points before it is answered from. An
+       entry that fails is named on stderr, moved to ``build/cache/damaged/`` and its deck
+       is run again (method, section 2).
+     - ``test_damaged_entry_is_named_moved_aside_and_run_again`` with a value doubled and
+       one byte changed, each beside the clean entry of another deck, which stays a hit.
+       ``test_clean_entry_passes_its_own_check``.
+   * - C2
+     - An entry whose delay was scaled by 1.3 left the only arc of inv_1 out, exit 0.
+     - high
+     - As C1.
+     - The same test with a value scaled by 1.3.
+   * - C3
+     - A truncated, empty or binary entry raised ``JSONDecodeError`` naming no file, and
+       every later build failed until the cache was removed.
+     - medium
+     - As C1. Nothing else in the cache is touched.
+     - The same test with a truncated, an empty, a binary and a JSON-list entry.
+   * - C4
+     - An entry missing one point raised ``KeyError``.
+     - medium
+     - As C1. The points must be exactly the deck's, each with every measure, each a
+       finite float.
+     - The same test with a point missing, a measure missing, a point added and text for
+       a number. ``test_entry_with_a_value_that_is_not_a_finite_float_is_damaged``
+       (NaN, Infinity, true and an integer).
+   * - C5
+     - A model file included by the tt section, edited in place, gave 42 cache hits and
+       stale tables, because only the top model file entered the key.
+     - high
+     - Every included file of the deck is replaced in the keyed text by a digest of its
+       content and of every file it includes, at any depth. A missing file at any depth, a
+       relative include in a deck and an include cycle are errors before any run.
+     - ``test_key_changes_with_a_file_included_at_any_depth``,
+       ``test_key_covers_a_file_nested_in_the_kit_tt_section`` (the files reached by the
+       hd tt section, copied with their layout, with one file two includes down edited),
+       ``test_bad_model_include_names_both_files_before_any_run``,
+       ``test_key_refuses_a_missing_or_relative_include``,
+       ``test_key_refuses_an_include_cycle``.
+   * - C6
+     - ``-j 0`` hung with a cold cache, and ``-j -1`` raised ``ValueError``.
+     - low
+     - The command line refuses a count below 1, and the runner refuses any count that is
+       not a whole number of 1 or more, before a worker folder is made.
+     - ``tests/test_cli.py::test_workers_below_one_are_refused``,
+       ``test_runner_refuses_a_worker_count_that_is_not_a_positive_whole_number``.
+   * - C7
+     - ``--corner nokit`` raised ``KeyError``.
+     - low
+     - One line naming the known corners.
+     - ``tests/test_cli.py::test_unknown_corner_names_the_known_ones``.
+   * - C8
+     - ``--cells ''`` built the whole sample, exit 0.
+     - low
+     - An empty or repeated name in ``--cells`` or ``--library`` is refused.
+     - ``tests/test_cli.py::test_cell_list_with_an_empty_or_doubled_name_is_refused``,
+       ``tests/test_cli.py::test_library_given_twice_is_refused``.
+   * - C9
+     - ``--cells a21oi_1,nokit`` characterised a21oi_1 before it failed.
+     - low
+     - Every cell of every chosen library is read from its kit, and its netlist written,
+       before the first run.
+     - ``tests/test_cli.py::test_every_cell_of_every_library_is_read_before_the_first_run``
+       (a cell in hd only, and ``nokit``).
+   * - C10
+     - ``--out`` naming a file raised ``FileExistsError``.
+     - low
+     - ``--out`` and ``--build`` naming a file, or lying below one, are refused before any
+       run. Any other operating-system error is one line, exit 2.
+     - ``tests/test_cli.py::test_folder_option_naming_a_file_is_refused``,
+       ``tests/test_cli.py::test_empty_folder_option_is_refused``,
+       ``tests/test_cli.py::test_build_folder_that_cannot_be_made_is_one_line``.
+   * - C11
+     - A bad model include or an unknown subckt gave "ngspice exited with 1" and nothing
+       more.
+     - medium
+     - The message names the run's log and quotes its first three error lines, or its last
+       three lines when none matches. A missing include is named before the run.
+     - ``test_failed_run_names_its_log_and_quotes_the_error`` (a real run with an unknown
+       subckt), ``test_bad_model_include_names_both_files_before_any_run``,
+       ``test_parse_output_names_the_log_and_quotes_three_error_lines``,
+       ``test_parse_output_quotes_the_last_lines_when_no_error_line_is_printed``.
+   * - C12
+     - One killed ngspice child was reported only after its batch drained, 15.9 s later.
+     - medium
+     - The failing worker stops the batch before it takes another deck. Decks not started
+       are dropped, running children are killed and the failure is raised at once. Decks
+       that finished stay cached.
+     - ``test_killed_child_cancels_the_batch_at_once`` and
+       ``test_decks_finished_before_a_failure_stay_cached``, where a real run of a deck
+       of tens of seconds is killed. Both check which decks were started, that no ngspice
+       process is left and what was cached.
+   * - C13
+     - Two builds into one build folder both ran every deck, and the last Liberty written
+       won, with no warning.
+     - medium
+     - The runner holds an exclusive lock on ``build/lock`` for its life. A second build
+       is refused with one line naming the folder and the holder's process id.
+     - ``tests/test_build_control.py::test_interrupt_during_a_batch_exits_130_and_a_second_build_is_refused``
+       (two real processes),
+       ``test_second_runner_on_a_build_folder_is_refused_until_the_first_closes``,
+       ``tests/test_cli.py::test_build_folder_held_by_another_build_is_refused``.
+   * - C14
+     - Ctrl-C gave a ``KeyboardInterrupt`` traceback.
+     - medium
+     - ngspice runs in a session of its own, so only faceff sees the terminal's
+       interrupt. faceff kills its children, prints ``faceff: interrupted`` and exits with
+       130. Every file is written through a temporary file and a rename.
+     - ``tests/test_build_control.py``, with SIGINT sent to a real build during a single
+       run and during a batch: exit 130, one line, no traceback, no ngspice left, no
+       temporary file and no Liberty. ``tests/test_cli.py::test_interrupt_prints_one_line_and_returns_130``.
+   * - C15
+     - The README said ``build/runs/`` kept the last deck and log. It kept every one (716
+       files, 12 MB).
+     - low
+     - The deck and log of a failed run are kept. Those of a run that succeeded are
+       removed once its measures are cached. README section 3 says so, and lists
+       ``build/netlists/``, ``build/lock`` and the fields of the JSON build report.
+     - ``test_pool_keeps_order_and_worker_folders`` (nothing left after success),
+       ``test_failed_run_names_its_log_and_quotes_the_error`` (both kept after a failure).
+   * - C16
+     - The README did not name the cells of each set, nor how the full build is judged.
+     - low
+     - README section 1 names them and says that ``signoff/hd_full.toml`` and
+       ``signoff/hdll_full.toml`` are not written yet (row ``faceff:full:tt``).
+     - No test. The text was read against ``faceff.build.SETS`` and ``signoff/``.
+   * - C17
+     - The hdll build report's ``runs`` counted hd's runs too.
+     - low
+     - Each report counts the difference over its own library.
+     - ``tests/test_build.py::test_report_counts_the_runs_of_its_own_library``.
+   * - C18
+     - Deck text held absolute paths to the netlists and the kit, so a moved clone or kit
+       lost the whole cache.
+     - low
+     - The keyed text names each included file by its content digest only.
+     - ``test_key_does_not_depend_on_where_the_files_lie`` (the same files copied to a
+       deeper folder give the same key, and one changed value gives another).
+   * - C19
+     - ``make report`` printed no accuracy figure.
+     - low
+     - ``faceff build`` ends with a table per library (cells, timing arcs written, arcs
+       left out and the worst between-points error of a written arc), then one line per
+       left-out arc with its edges' errors. The JSON report holds the same figures.
+     - ``tests/test_build.py::test_table_gives_the_written_arc_of_greatest_ratio`` (the
+       worst in both orders, with the largest percent and ps on other entries),
+       ``tests/test_build.py::test_table_weighs_the_merged_surface_of_an_hd_group``,
+       ``tests/test_build.py::test_table_of_a_library_with_no_written_arc``,
+       ``tests/test_cli.py::test_build_ends_with_the_table_of_both_libraries``. In the CI
+       run at ae4e931 the sample's table read 7 timing arcs written in hd and 9 in hdll,
+       none left out, and a worst ratio of 0.392 (1.96%, 1.50 ps, hd a21oi_1 A1 fall) and
+       0.396 (1.98%, 1.24 ps, hdll a21oi_1 A2 rise).
+
+An ngspice value of ``nan`` or ``inf`` now fails its run by name
+(``test_parse_output_refuses_a_value_that_is_not_finite``).
