@@ -6,19 +6,26 @@ let load_b = {{load_high}}
 let load = load_a
 let found = 0
 let count = 0
+let done = 0
 while count < {{count}}
   alter cload = $&load
   let stop = {{stop}}
   let tries = 0
-  while tries < 4
+  let done = 0
+  while tries < {{runs}}
     tran {{step}} $&stop 0 {{step}}
     let final = v({{output}})[length(v({{output}}))-1]
     if {{settled}}
+      let done = 1
       break
     end
     destroy all
-    let stop = stop * 4
+    let stop = stop * {{growth}}
     let tries = tries + 1
+  end
+  if done = 0
+    echo "error: search {{tag}} did not settle in {{runs}} runs, the last to {{last_stop}} s"
+    break
   end
   meas tran first when v({{output}})={{v_first}} {{out_edge}}=1
   meas tran second when v({{output}})={{v_second}} {{out_edge}}=1
@@ -51,4 +58,6 @@ while count < {{count}}
   end
   let count = count + 1
 end
-echo "FACEFF {{tag}} load=$&load transition=$&transition found=$&found count=$&count"
+if done
+  echo "FACEFF {{tag}} load=$&load transition=$&transition found=$&found count=$&count"
+end

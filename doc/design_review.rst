@@ -573,3 +573,165 @@ that now cover each are given below. Tests named without a file are in
 
 An ngspice value of ``nan`` or ``inf`` now fails its run by name
 (``test_parse_output_refuses_a_value_that_is_not_finite``).
+
+8. Mutants that the tests let through
+=====================================
+
+A mutation run planted 30 small changes into a scratch clone at e66fd8e, one at a time, and
+21 of them passed every test. Each survivor now has a test, given below. Each mutant was
+planted by hand once more in a scratch copy of the working tree on 2026-12-20, with the copy's
+package checked to be the one imported, and the test was run there with and without it. The
+mutants are not part of the product or of CI. Test files are under ``tests/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 40 25
+
+   * - id
+     - change
+     - test
+     - with the mutant
+   * - A
+     - the merged hd surface takes the fastest side state
+     - ``test_characterise.py::test_merged_surface_keeps_the_bump_of_the_slowest_state``
+       (the bump on state 0, then on state 1)
+     - 2 failed
+   * - B
+     - the final between-points error ignores the load axis
+     - ``test_characterise.py::test_final_error_sees_a_miss_between_two_loads``
+     - 1 failed
+   * - C
+     - the final error judges the delay only
+     - ``test_characterise.py::test_final_error_sees_a_miss_in_the_transition_alone``
+     - 1 failed
+   * - D
+     - the build report's pct field carries the ps figure (in the left-out list, and in
+       a state's worst midpoint)
+     - ``test_build.py::test_report_gives_percent_and_ps_of_a_left_out_arc`` (hd and hdll)
+     - 2 failed, each form
+   * - E
+     - rise_capacitance and fall_capacitance swapped in ``liberty_cell``
+     - ``test_build.py::test_written_pins_keep_rise_and_fall_apart_and_give_their_mean``,
+       ``test_measurements.py::test_written_pin_capacitance_equals_an_ammeter_run_per_edge``
+     - 1 failed each
+   * - F
+     - capacitance taken as the smaller of rise and fall
+     - ``test_build.py::test_written_pins_keep_rise_and_fall_apart_and_give_their_mean``
+     - 1 failed
+   * - G
+     - written max_capacitance doubled
+     - ``test_measurements.py::test_max_capacitance_gives_the_limit_transition_in_a_second_simulation``,
+       which now writes the search result through ``liberty_cell`` and the Liberty writer,
+       reads it back, and simulates at the written load
+     - 2 failed (0.320274 against 0.160137). With the equality check removed as well, the
+       second simulation alone still failed (transition 2.94 against the 1.5 limit).
+   * - H
+     - load axis ends at half of max_capacitance
+     - ``test_characterise.py::test_last_index_2_is_max_capacitance``
+     - 1 failed
+   * - I
+     - slew axis ends at half of default_max_transition
+     - ``test_characterise.py::test_last_index_1_is_default_max_transition``
+     - 1 failed
+   * - J
+     - four of the six ngspice failure patterns removed
+     - ``test_spice.py::test_parse_output_refuses_each_failure_line_alone`` (seven
+       outputs, each matching one pattern only)
+     - 5 failed. Each pattern removed alone fails at least one case.
+   * - J2
+     - the same, on real failed runs
+     - ``test_spice.py::test_real_failed_run_is_refused_on_its_failure_lines`` (five real
+       decks of ``tests/cases/decks/rc_failing.sp``, each exiting 0)
+     - 2 failed (timestep too small, singular matrix). "no such vector" and "aborted" never
+       appear alone on a real small deck: ngspice 45 prints them beside an ``Error:`` or
+       "timestep too small" line, so their garbled-output cases stand for them.
+   * - K
+     - ngspice version dropped from the cache key
+     - ``test_spice.py::test_key_changes_with_the_ngspice_version_and_the_deck_name``
+     - 1 failed
+   * - L
+     - model file content dropped from the cache key
+     - ``test_spice.py``: ``test_key_changes_with_a_file_included_at_any_depth``,
+       ``test_key_covers_a_file_nested_in_the_kit_tt_section``,
+       ``test_field_netlist_and_model_section_change_the_key``, and
+       ``test_key_changes_with_the_section_text_in_the_model_file`` for a ``.param`` line
+       changed inside the section
+     - Included digests dropped: 3 failed. Section text dropped: 1 or 2 failed. Nested
+       files dropped: 2 failed.
+   * - M
+     - a zero output transition accepted
+     - ``test_characterise.py::test_transition_must_be_above_zero`` (0 and 1e-16)
+     - 1 failed (the zero case)
+   * - N
+     - pct and ps swapped in the left-out list
+     - as D
+     - 2 failed, each form
+   * - S
+     - pin capacitance of the rise edge written as the fall edge's, at any of six places
+       from the deck tags to the writer
+     - ``test_measurements.py::test_written_pin_capacitance_equals_an_ammeter_run_per_edge``
+       (hd a21oi_1 B1 written 2.0808 fF rise and 1.9712 fF fall against 2.0808 and
+       1.9714 fF from the series ammeter, edges 5% apart against a 1% bound), and
+       ``test_liberty.py::test_independent_parser_reads_pin_figures`` for a swap in both
+       the writer and the reader
+     - 1 failed, each of the six forms
+   * - T
+     - the max_capacitance search driven by a ten times faster input ramp
+     - ``test_characterise.py::test_max_capacitance_search_ramps_at_the_slowest_table_slew``
+       (the search ramp is 2.5 ns, 1.5 ns between 20% and 80%)
+     - 1 failed. The mutant is not equivalent, because a faster ramp gives another load at
+       the limit.
+   * - X
+     - ``faceff pending`` ignores an accuracy gate on the list
+     - ``test_pending.py::test_gate_row_fails_the_command`` and
+       ``test_pending.py::test_gate_row_fails_the_command_line`` (``arcs`` and
+       ``reference`` rows)
+     - 4 failed
+   * - Y, Y2, Y3
+     - default_max_transition, nom_voltage and output_threshold_pct_rise each read as twice
+       the kit's
+     - ``test_kits.py::test_tt_header_matches_kit_text`` (every field of the header against
+       the kit's text read with plain regular expressions, hd and hdll)
+     - 2 failed, each. Every other numeric header field doubled fails it too.
+
+Two tests asserted too little. ``test_refinement_stops_at_seventeen_points`` now asserts a
+final ratio above 1, and ``test_sets_hold_the_sample`` became
+``test_build.py::test_sample_set_is_the_signoff_sample`` (the sample equals the cells of
+``signoff/hd.toml`` and ``signoff/hdll.toml``) and
+``test_build.py::test_every_cell_of_every_set_is_in_the_kit``, which fail with ``clkbuf_4`` in
+place of ``clkbuf_8`` and with a made-up cell in a set.
+
+The same run found the points below, each now an error with a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - case
+     - now
+     - test
+   * - ``faceff pending`` on the keys ``hd``, ``hd:``, ``hd::arcs``, ``hd;arcs`` and
+       ``HD:ARCS``
+     - one line naming the line of the list, exit 2. Gate rows are found in any case.
+     - ``test_pending.py::test_malformed_key_fails_naming_its_line`` (13 keys),
+       ``test_pending.py::test_well_formed_key_is_read``,
+       ``test_pending.py::test_malformed_key_is_one_line_from_the_command_line``
+   * - ``--build`` naming a missing folder, or one with no build report
+     - one line, exit 2
+     - ``test_pending.py::test_missing_build_folder_fails``,
+       ``test_pending.py::test_build_folder_without_report_fails``
+   * - a build report without ``left_out``, or with a garbled entry
+     - a problem line, exit 1
+     - ``test_pending.py::test_build_report_without_left_out_fails``,
+       ``test_pending.py::test_garbled_left_out_entry_fails``
+   * - ngspice values ``nan`` and ``inf``
+     - the run fails naming the point and measure
+     - ``test_spice.py::test_parse_output_refuses_a_value_that_is_not_finite``
+   * - a run without a bound on its work
+     - grid points, refinement rounds, search loads, retries of a point and transient steps
+       each have a named count (method, section 2), and running out fails by name
+     - ``test_characterise.py``: ``test_grid_past_max_points_fails``,
+       ``test_refinement_past_its_rounds_fails``, ``test_search_past_its_count_fails``,
+       ``test_point_past_its_settle_runs_fails``, ``test_search_past_its_settle_runs_fails``,
+       ``test_run_past_max_steps_fails``, ``test_deck_with_a_run_past_max_steps_fails``,
+       each at the bound and one past it

@@ -74,7 +74,18 @@ Each point sets its own stop time and step from an estimate of its output edge (
 transition per unit load found by the max_capacitance search). The step is a fortieth of the
 estimated edge time, between 0.05 ps and 5 ps. When the output has not settled within 5% of
 the rail at the stop time, the deck runs the point again with four times the stop time, at
-most four times in all. A point that still has not settled fails.
+most four times in all. A point that still has not settled prints an error line, and its run
+fails naming the point.
+
+Every run is bounded by counts and never by seconds. The last and longest run of a point
+may take at most 500,000 steps of its stop time over its step, which is checked when the deck
+is written. Over the 408 decks of the sample build (four cells, hd and hdll), written on
+2026-12-20 without running ngspice, the longest such run is 130,688 steps (the last retry of
+a clkbuf_8 arc point at 10.21 ns over 5 ps), so the bound leaves about four times that. The
+grid takes at most 17 points an axis and 68 refinement rounds, and the max_capacitance search
+at most 20 loads a state and edge. Running out of any of these fails by name. ngspice 45
+warns that ``itl5``, the transient iteration limit, is unsupported, and no other documented
+option bounds its accepted time points, so these bounds are faceff's own.
 
 The options are ``method=gear reltol=1e-4``. At five hd inv_1 points per edge, from 10 ps to
 1.5 ns table slews and 0.5 fF to 50 fF, these options with the step rule above stay within
@@ -122,7 +133,10 @@ After the last round the worst midpoint miss of each state and edge is kept, and
 that of each written slowest-state table. A state that misses 5% or 2 ps is left out of the
 written Liberty (hdll), or takes its whole merged group with it (hd), and so does an hd table
 that misses. Each must stand on ``signoff/pending`` under ``CELL/CORNER/STATE`` with its error.
-``faceff pending`` fails when such a state has no row.
+``faceff pending`` fails when such a state has no row, when a row names an accuracy gate
+(an ``arcs`` or ``reference`` check, in any case), when a key is neither signoff's
+``NAME:CHECK[:ITEM]`` nor ``CELL/CORNER/STATE``, and when the build folder holds no readable
+build report with a ``left_out`` list.
 
 3.3 max_capacitance
 -------------------

@@ -13,7 +13,8 @@ EDGES = ("rise", "fall")
 
 # grid rule
 START_POINTS     = 8
-MAX_POINTS       = 17
+MAX_POINTS       = 17             # per axis
+REFINE_ROUNDS    = 4 * MAX_POINTS
 REFINE_PCT       = 2.0
 REFINE_PS        = 0.5
 ACCEPT_PCT       = 5.0
@@ -32,6 +33,13 @@ RAMP_PER_EDGE    = 20.0           # the edge time is at least the ramp over this
 STEPS_PER_EDGE   = 40.0
 STEP_MIN         = 0.05e-12
 STEP_MAX         = 5e-12
+
+# transient runs
+SETTLE_RUNS      = 4              # runs of one point, each STOP_GROWTH times longer
+STOP_GROWTH      = 4
+# The longest run in the sample build's decks is 130,688 steps (the last retry of a
+# clkbuf_8 arc point or a nand2_1 search, 64 x 10.21 ns over 5 ps), so about 4x is left.
+MAX_STEPS        = 500_000        # stop over step of any single run
 
 # max_capacitance search
 SEARCH_COUNT     = 20
@@ -145,13 +153,27 @@ def side_sources(setup, state):
 # -----------------------------------------------------------------------------
 # Point estimates
 # -----------------------------------------------------------------------------
+def last_stop(stop, runs):
+    return stop * STOP_GROWTH ** (runs - 1)
+
+
+def check_steps(label, stop, step, runs):
+    """The last of `runs` runs, the longest, must keep within MAX_STEPS."""
+    last = last_stop(stop, runs)
+    steps = last / step
+    if not steps <= MAX_STEPS:
+        raise CharacterisationError(
+            f"{label}: a run to {last:.4g} s in {step:.4g} s steps takes {steps:.0f} steps, "
+            f"more than MAX_STEPS ({MAX_STEPS})")
+
+
 @dataclass(frozen=True)
 class Drive:
     """Transition per unit load of one state and edge, from the max_capacitance search."""
     seconds_per_farad: float
 
 
-def window(setup, drive, slew, load, edge_in, edge_out):
+def window(setup, drive, slew, load, edge_in, edge_out, label):
     """Stop time and step of one point from a rough output edge estimate."""
     corner = setup.corner
     ramp = corner.ramp_seconds(slew, edge_in)
@@ -161,6 +183,7 @@ def window(setup, drive, slew, load, edge_in, edge_out):
     stop = RAMP_START + ramp + SETTLE_EDGES * output_full + STOP_MARGIN
     edge_time = max(output_full, ramp / RAMP_PER_EDGE)
     step = min(max(edge_time / STEPS_PER_EDGE, STEP_MIN), STEP_MAX)
+    check_steps(f"{label} at slew {slew:.6g}, load {load:.6g}", stop, step, SETTLE_RUNS)
     return ramp, stop, step
 
 
@@ -180,7 +203,8 @@ def settled(corner, edge, final):
 def point_fields(setup, state, edge, slew, load, drive, tag):
     corner = setup.corner
     edge_in = input_edge(state, edge)
-    ramp, stop, step = window(setup, drive, slew, load, edge_in, edge)
+    label = f"{setup.cell} {state.label} {edge} point {tag}"
+    ramp, stop, step = window(setup, drive, slew, load, edge_in, edge, label)
     vdd = corner.vdd
     v_start, v_end = (0.0, vdd) if edge_in == "rise" else (vdd, 0.0)
     first, second = corner.thresholds(edge)
@@ -196,6 +220,9 @@ def point_fields(setup, state, edge, slew, load, drive, tag):
         "load": spice.number(load * corner.cap_scale),
         "stop": spice.number(stop),
         "step": spice.number(step),
+        "runs": SETTLE_RUNS,
+        "growth": STOP_GROWTH,
+        "last_stop": spice.number(last_stop(stop, SETTLE_RUNS)),
         "settled": settle_test(corner, edge),
         "pin": state.pin.lower(),
         "output": state.output.lower(),
@@ -305,7 +332,12 @@ class PinSweep:
         self.values = {}                   # (state index, edge, slew, load) -> (delay, transition)
 
     def run(self, slews, loads):
-        for round_count in range(4 * MAX_POINTS):
+        name = f"{self.setup.cell} {self.states[0].pin}"
+        for axis, values in (("slews", slews), ("loads", loads)):
+            if len(values) > MAX_POINTS:
+                raise CharacterisationError(
+                    f"{name}: {len(values)} {axis} is more than MAX_POINTS ({MAX_POINTS})")
+        for round_count in range(REFINE_ROUNDS):
             # grid and interval midpoints
             slew_mids = [(a + b) / 2 for a, b in zip(slews, slews[1:])]
             load_mids = [(a + b) / 2 for a, b in zip(loads, loads[1:])]
@@ -324,7 +356,8 @@ class PinSweep:
             slews = sorted(slews + new_slews)
             loads = sorted(loads + new_loads)
         else:
-            raise CharacterisationError(f"{self.setup.cell}: grid refinement did not end")
+            raise CharacterisationError(
+                f"{name}: grid refinement did not end within REFINE_ROUNDS ({REFINE_ROUNDS})")
         return self._result(slews, loads, round_count + 1)
 
     def simulate(self, points):
@@ -475,6 +508,10 @@ def maxcap_deck(setup, states):
             first, second = corner.thresholds(edge)
             tag = f"s{index}{edge[0]}"
             tags.append(tag)
+            stop = RAMP_START + ramp + SETTLE_EDGES * output_full + SEARCH_MARGIN
+            step = min(output_full / SEARCH_STEPS, STEP_MAX)
+            check_steps(f"{setup.cell} {state.label} {edge} max_capacitance search",
+                        stop, step, SETTLE_RUNS)
             blocks.append(spice.render(search_text, {
                 "tag": tag,
                 "alters": search_alters(setup, state, edge_in, ramp),
@@ -484,9 +521,11 @@ def maxcap_deck(setup, states):
                 "load_floor": spice.number(SEARCH_FLOOR),
                 "count": SEARCH_COUNT,
                 "tolerance": spice.number(SEARCH_TOLERANCE),
-                "stop": spice.number(RAMP_START + ramp + SETTLE_EDGES * output_full
-                                     + SEARCH_MARGIN),
-                "step": spice.number(min(output_full / SEARCH_STEPS, STEP_MAX)),
+                "stop": spice.number(stop),
+                "step": spice.number(step),
+                "runs": SETTLE_RUNS,
+                "growth": STOP_GROWTH,
+                "last_stop": spice.number(last_stop(stop, SETTLE_RUNS)),
                 "settled": settle_test(corner, edge),
                 "output": state.output.lower(),
                 "v_first": spice.number(first),
@@ -519,7 +558,7 @@ def max_capacitance(setup, states, runner):
             if values["found"] != 1:
                 raise CharacterisationError(
                     f"{setup.cell} {state.label} {edge}: max_capacitance search did not converge "
-                    f"in {SEARCH_COUNT} steps")
+                    f"within SEARCH_COUNT ({SEARCH_COUNT}) loads")
             if values["load"] <= 0:
                 raise CharacterisationError(f"{setup.cell} {state.label} {edge}: "
                                             f"max_capacitance search gave {values['load']:.3g} F")
@@ -569,6 +608,8 @@ def pincap_decks(setup, states):
             v_start, v_end = (0.0, corner.vdd) if edge_in == "rise" else (corner.vdd, 0.0)
             tag = f"c{edge_in[0]}"
             tags.append(tag)
+            stop, step = RAMP_START + ramp + PINCAP_SETTLE, ramp / PINCAP_STEPS
+            check_steps(f"{setup.cell} {state.label} {edge_in} capacitance run", stop, step, 1)
             blocks.append(spice.render(point_text, {
                 "tag": tag,
                 "v_start": spice.number(v_start),
@@ -576,8 +617,8 @@ def pincap_decks(setup, states):
                 "t_start": spice.number(RAMP_START),
                 "t_end": spice.number(RAMP_START + ramp),
                 "load": spice.number(PINCAP_LOAD),
-                "stop": spice.number(RAMP_START + ramp + PINCAP_SETTLE),
-                "step": spice.number(ramp / PINCAP_STEPS),
+                "stop": spice.number(stop),
+                "step": spice.number(step),
                 "output": state.output.lower(),
             }))
         fields = deck_header(setup, state, f"{setup.cell} {state.label} capacitance")

@@ -16,7 +16,19 @@ GATE_NAMES = ("drive_accuracy", "path_accuracy", "far_end_slew", "regress_accura
 
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
+# Keys are NAME:CHECK or NAME:CHECK:ITEM as signoff reads them (* may stand in NAME and ITEM, and
+# NAME-VARIANT narrows a NAME), the project's own rows under the name faceff, and CELL/CORNER/STATE
+# for an arc left out of the Liberty. Arc keys are matched exactly and take no *. NAME and CHECK
+# are lower case only, as signoff names its checks, to refuse a key such as HD:ARCS.
+KEY = re.compile(r"""
+      [a-z*][a-z0-9_*-]* : [a-z][a-z0-9_]* (: [\w.@/*\[\]-]+)?     # NAME:CHECK[:ITEM]
+    | (?P<arc> [a-z0-9_]+ / [a-z0-9_]+ / \w+-\w+ (@\w+)? )         # CELL/CORNER/STATE
+""", re.VERBOSE | re.ASCII)
 
+
+# -----------------------------------------------------------------------------
+# List
+# -----------------------------------------------------------------------------
 def read(path=PENDING):
     path = Path(path)
     if not path.is_file():
@@ -28,6 +40,9 @@ def read(path=PENDING):
         match = _ROW.match(line)
         if not match:
             raise FaceffError(f"{path}:{number}: a row needs a key and a reason: {line!r}")
+        if not KEY.fullmatch(match.group(1)):
+            raise FaceffError(f"{path}:{number}: malformed key {match.group(1)!r} (a key is "
+                              f"NAME:CHECK, NAME:CHECK:ITEM or CELL/CORNER/STATE)")
         rows.append((match.group(1), match.group(2).strip()))
     keys = [key for key, _ in rows]
     doubled = sorted({key for key in keys if keys.count(key) > 1})
@@ -37,41 +52,85 @@ def read(path=PENDING):
 
 
 def gate_rows(rows):
-    """Rows whose key names an accuracy gate."""
+    """Rows whose key names an accuracy gate, in any case."""
     found = []
-    for key, reason in rows:
-        parts = key.split(":")
+    for key, _ in rows:
+        folded = key.lower()
+        parts = folded.split(":")
         if len(parts) > 1 and parts[1] in GATE_CHECKS:
             found.append(key)
-        elif any(name in key for name in GATE_NAMES):
+        elif any(name in folded for name in GATE_NAMES):
             found.append(key)
     return found
 
 
-def left_out_keys(report):
-    return [f"{item['cell']}/{report['corner']}/{item['state']}" for item in report["left_out"]]
+# -----------------------------------------------------------------------------
+# Build reports
+# -----------------------------------------------------------------------------
+def read_report(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise FaceffError(f"{path}: unreadable build report ({error})") from None
 
 
-def unlisted(rows, reports):
-    """Left-out arcs of the build reports that have no row."""
+def arc_key(corner, item):
+    """CELL/CORNER/STATE of one left-out entry, or None for a garbled entry."""
+    if not isinstance(item, dict):
+        return None
+    fields = (item.get("cell"), corner, item.get("state"))
+    if not all(isinstance(field, str) for field in fields):
+        return None
+    key = "/".join(fields)
+    match = KEY.fullmatch(key)
+    return key if match and match.group("arc") else None
+
+
+def left_out_keys(report, source="build report"):
+    """Keys of the arcs that one build report leaves out; a garbled entry fails."""
+    if not isinstance(report, dict) or not isinstance(report.get("left_out"), list):
+        raise FaceffError(f"{source}: no left_out list")
+    keys = []
+    for number, item in enumerate(report["left_out"], 1):
+        key = arc_key(report.get("corner"), item)
+        if key is None:
+            raise FaceffError(f"{source}: left_out entry {number} is garbled: {item!r}")
+        keys.append(key)
+    return keys
+
+
+def unlisted(rows, left_out):
+    """Left-out arcs that have no row."""
     keys = {key for key, _ in rows}
-    return [key for report in reports for key in left_out_keys(report) if key not in keys]
+    return [key for key in left_out if key not in keys]
 
 
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
 def command(args):
-    rows = read(args.pending)
-    print(f"signoff/pending: {len(rows)} rows")
+    path = Path(args.pending)
+    rows = read(path)
+    build = Path(args.build)
+    if not build.is_dir():
+        raise FaceffError(f"--build {build} is not a folder")
+    report_paths = sorted(build.glob("lib/*/*.json"))
+    if not report_paths:
+        raise FaceffError(f"--build {build} holds no build report (lib/*/*.json)")
+
+    print(f"{path}: {len(rows)} rows")
     width = max((len(key) for key, _ in rows), default=0)
     for key, reason in rows:
         print(f"  {key:<{width}}  {reason}")
+
     problems = [f"accuracy gate on the pending list: {key}" for key in gate_rows(rows)]
-    reports = []
-    for path in sorted(Path(args.build).glob("lib/*/*.json")):
+    left_out = []
+    for report_path in report_paths:
         try:
-            reports.append(json.loads(path.read_text()))
-        except (OSError, json.JSONDecodeError) as error:
-            problems.append(f"{path}: unreadable build report ({error})")
-    problems += [f"left out of the Liberty but not listed: {key}" for key in unlisted(rows, reports)]
+            left_out += left_out_keys(read_report(report_path), report_path)
+        except FaceffError as error:
+            problems.append(str(error))
+    problems += [f"left out of the Liberty but not listed: {key}" for key in unlisted(rows, left_out)]
     for problem in problems:
         print(f"pending: {problem}", file=sys.stderr)
     return 1 if problems else 0

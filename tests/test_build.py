@@ -2,14 +2,17 @@
 # tests/test_build.py  library build, left-out arcs, runs and closing table
 # =============================================================================
 import json
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from faceff import build, characterise, cli, spice
+from faceff import build, characterise, cli, kits, liberty, netlist, spice
 from faceff.characterise import EDGES, CellResult, PinCapacitance, PinResult, State
 from faceff.errors import RunError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def run_build(tmp_path, *words):
@@ -44,8 +47,22 @@ def test_failed_ngspice_run_fails_and_writes_nothing(tmp_path, monkeypatch, caps
     assert not out.exists() or not any(out.iterdir())
 
 
-def test_sets_hold_the_sample():
-    assert build.SETS["sample"] == ("inv_1", "nand2_1", "a21oi_1", "clkbuf_8")
+def test_sample_set_is_the_signoff_sample():
+    for library in kits.LIBRARIES:
+        listed = tomllib.loads((ROOT / "signoff" / f"{library}.toml").read_text())
+        prefix = kits.kit(library).prefix
+        assert all(name.startswith(prefix) for name in listed["library"]["cells"])
+        cells = tuple(name.removeprefix(prefix) for name in listed["library"]["cells"])
+        assert build.SETS["sample"] == cells, library
+
+
+@pytest.mark.parametrize("library", kits.LIBRARIES)
+def test_every_cell_of_every_set_is_in_the_kit(library):
+    for name, cells in build.SETS.items():
+        for cell in cells:
+            assert kits.read_cell(library, kits.CORNERS["tt"], cell).name == cell, name
+            assert netlist.ports(library, cell), name
+            assert kits.cell_area(library, cell) > 0, name
 
 
 # -----------------------------------------------------------------------------
@@ -139,6 +156,36 @@ def made_up_result(setup, ratio=0.5):
 
 
 # -----------------------------------------------------------------------------
+# Input pin capacitance of the written cell
+# -----------------------------------------------------------------------------
+def test_written_pins_keep_rise_and_fall_apart_and_give_their_mean(tmp_path):
+    prepared = build.library_setup("hd", "tt", ["nand2_1"], tmp_path / "netlists")
+    (cell, kit_cell, setup), = prepared.cells
+
+    # rise is the greater on A and fall on B, each the largest of two states
+    capacitance = {
+        "A": PinCapacitance(states={"s0": {"rise": 0.0021, "fall": 0.0013},
+                                    "s1": {"rise": 0.0015, "fall": 0.0017}}),
+        "B": PinCapacitance(states={"s0": {"rise": 0.0016, "fall": 0.0024},
+                                    "s1": {"rise": 0.0012, "fall": 0.0019}}),
+    }
+    expected = {"A": (0.0021, 0.0017, 0.0019), "B": (0.0016, 0.0024, 0.002)}
+    result = CellResult(cell=setup.cell, max_capacitance=0.1, capacitance=capacitance, pins=[])
+    made = build.liberty_cell("hd", prepared.corner, cell, kit_cell, setup, result, [])
+
+    path = tmp_path / "cell.lib"
+    liberty.write_liberty(liberty.Library(name="faceff_test", header=prepared.corner.header,
+                                          cells=[made], comment="faceff test"), path)
+    (written,) = liberty.read_liberty(path).cells
+    for pins in (made.pins, written.pins):
+        figures = {pin.name: (pin.rise_capacitance, pin.fall_capacitance, pin.capacitance)
+                   for pin in pins if pin.direction == "input"}
+        assert figures.keys() == expected.keys()
+        for name, values in expected.items():
+            assert figures[name] == pytest.approx(values, rel=1e-6), name
+
+
+# -----------------------------------------------------------------------------
 # Runs of each library
 # -----------------------------------------------------------------------------
 def test_report_counts_the_runs_of_its_own_library(tmp_path, monkeypatch):
@@ -162,6 +209,35 @@ def test_report_counts_the_runs_of_its_own_library(tmp_path, monkeypatch):
     written = json.loads((tmp_path / "lib" / "faceff_sky130_fd_sc_hdll__tt_025C_1v80.json").read_text())
     assert written["runs"] == added["hdll"]
     assert written["arcs_written"] == 1 and written["left_out"] == []
+
+
+@pytest.mark.parametrize("library", kits.LIBRARIES)
+def test_report_gives_percent_and_ps_of_a_left_out_arc(tmp_path, monkeypatch, library):
+    # percent and ps differ on each edge, and from one edge to the other
+    misses = {"rise": (1.25, 6.25, 2.5), "fall": (1.1, 5.5, 4.4)}
+
+    def characterise_cell(setup, runner, merged):
+        result = made_up_result(setup)
+        for edge, error in misses.items():
+            result.pins[0].error[(0, edge)] = error
+        return result
+
+    monkeypatch.setattr(characterise, "characterise_cell", characterise_cell)
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "45")
+    runner = StubRunner(tmp_path / "work")
+    prepared = build.library_setup(library, "tt", ["inv_1"], runner.build / "netlists")
+    report = build.build_library(prepared, tmp_path / "lib", runner)
+    path = Path(report["liberty"]).with_suffix(".json")
+    written = json.loads(path.read_text())
+
+    edges = {edge: {"ratio": ratio, "pct": pct, "ps": ps}
+             for edge, (ratio, pct, ps) in misses.items()}
+    cell = f"sky130_fd_sc_{library}__inv_1"
+    assert written["left_out"] == [{"cell": cell, "state": "A-Y", "edges": edges}]
+    assert written["cells"][0]["pins"][0]["states"][0]["worst_midpoint"] == edges
+    assert build.summary([written])[-1] == (
+        f"left out: {library} {cell} A-Y misses 5% or 2 ps between points "
+        "(rise 6.25% 2.50 ps, fall 5.50% 4.40 ps)")
 
 
 # -----------------------------------------------------------------------------

@@ -2,13 +2,14 @@
 # tests/test_characterise.py  grid refinement and searches
 # =============================================================================
 import math
+import re
 from types import SimpleNamespace
 
 import pytest
 
-from faceff import characterise
-from faceff.characterise import EDGES, MAX_POINTS, PinSweep, State
-from faceff.errors import CharacterisationError
+from faceff import characterise, spice
+from faceff.characterise import EDGES, MAX_POINTS, MAX_STEPS, Drive, PinSweep, State
+from faceff.errors import CharacterisationError, RunError
 
 
 # -----------------------------------------------------------------------------
@@ -89,7 +90,7 @@ def test_refinement_stops_at_seventeen_points():
     assert len(result.slews) == MAX_POINTS
     assert len(result.loads) == MAX_POINTS
     # still missing at the cap, so the final error is reported, not hidden
-    assert max(result.error[(0, edge)][0] for edge in EDGES) > 0
+    assert max(result.error[(0, edge)][0] for edge in EDGES) > 1
 
 
 @pytest.mark.parametrize("worse", [0, 1])
@@ -102,6 +103,62 @@ def test_full_axis_takes_the_worst_interval_first(worse):
     chosen = sweep._choose(axis, misses)
     expected = 3 if worse == 0 else 9
     assert chosen == [(axis[expected] + axis[expected + 1]) / 2]
+
+
+@pytest.mark.parametrize("axis", ["slews", "loads"])
+@pytest.mark.parametrize("count", [MAX_POINTS, MAX_POINTS + 1])
+def test_grid_past_max_points_fails(axis, count):
+    grid = {"slews": list(SLEWS), "loads": list(LOADS)}
+    grid[axis] = [0.01 * (k + 1) for k in range(count)]
+    sweep = Surface(lambda *args: (1.0, 1.0))
+    if count > MAX_POINTS:
+        with pytest.raises(CharacterisationError,
+                           match=rf"test_cell A: {count} {axis} is more than MAX_POINTS"):
+            sweep.run(**grid)
+    else:
+        assert getattr(sweep.run(**grid), axis) == grid[axis]
+
+
+@pytest.mark.parametrize("rounds", [2, 1])
+def test_refinement_past_its_rounds_fails(monkeypatch, rounds):
+    # one split, then a round that finds nothing more to split
+    monkeypatch.setattr(characterise, "REFINE_ROUNDS", rounds)
+    sweep = Surface(bumped(1.0, [(midpoint(1), 0.0205)]))
+    if rounds == 2:
+        assert sweep.run(list(SLEWS), list(LOADS)).rounds == 2
+    else:
+        with pytest.raises(CharacterisationError, match=r"test_cell A: .* REFINE_ROUNDS \(1\)"):
+            sweep.run(list(SLEWS), list(LOADS))
+
+
+# -----------------------------------------------------------------------------
+# Axis ends
+# -----------------------------------------------------------------------------
+class Flat(PinSweep):
+    def simulate(self, points):
+        for index in range(len(self.states)):
+            for edge in EDGES:
+                for point in points:
+                    self.values[(index, edge, *point)] = (1.0, 1.0)
+
+
+def swept_pin(monkeypatch):
+    monkeypatch.setattr(characterise, "max_capacitance",
+                        lambda setup, states, runner: (0.048, {(0, edge): None for edge in EDGES}))
+    monkeypatch.setattr(characterise, "pin_capacitance", lambda setup, states, runner: {})
+    monkeypatch.setattr(characterise, "PinSweep", Flat)
+    corner = SimpleNamespace(time_scale=1e-9, cap_scale=1e-12,
+                             header=SimpleNamespace(default_max_transition=1.5))
+    setup = SimpleNamespace(cell="cell", corner=corner, states=[State("A", "Y", (), "negative_unate")])
+    return characterise.characterise_cell(setup, runner=None, merged=False).pins[0]
+
+
+def test_last_index_2_is_max_capacitance(monkeypatch):
+    assert swept_pin(monkeypatch).loads[-1] == 0.048
+
+
+def test_last_index_1_is_default_max_transition(monkeypatch):
+    assert swept_pin(monkeypatch).slews[-1] == 1.5
 
 
 # -----------------------------------------------------------------------------
@@ -121,6 +178,20 @@ def test_merged_surface_refines_where_the_slowest_state_changes():
     assert ("negative_unate", "rise") not in plain.error
 
 
+@pytest.mark.parametrize("slowest", [0, 1])
+def test_merged_surface_keeps_the_bump_of_the_slowest_state(slowest):
+    # the slower state alone has a bump, at one slew midpoint
+    def function(index, edge, slew, load):
+        if index != slowest:
+            return (1.0, 1.0)
+        bump = 0.1 if math.isclose(slew, midpoint(2)) else 0.0
+        return (1.5 + bump, 1.5 + bump)
+    result = Surface(function, states=2, merged=True).run(list(SLEWS), list(LOADS))
+    merged = result.error[("negative_unate", "rise")]
+    assert merged[0] > 0.5
+    assert merged == result.error[(slowest, "rise")]
+
+
 # -----------------------------------------------------------------------------
 # Final error figure
 # -----------------------------------------------------------------------------
@@ -134,6 +205,34 @@ def test_final_error_is_the_worst_midpoint_against_five_percent():
     assert percent == pytest.approx(100 * bump / 1.06)
     assert picoseconds == pytest.approx(bump * 1000)
     assert ratio == pytest.approx((bump / 1.06) / 0.05)
+
+
+def final_error(function):
+    """Final error of state 0, rise, on SLEWS by LOADS."""
+    sweep = Surface(function)
+    slew_midpoints = [midpoint(i) for i in range(len(SLEWS) - 1)]
+    load_midpoints = [(a + b) / 2 for a, b in zip(LOADS, LOADS[1:])]
+    sweep.simulate({(s, c) for s in SLEWS + slew_midpoints for c in LOADS})
+    sweep.simulate({(s, c) for s in SLEWS for c in load_midpoints})
+    return sweep._final_error(lambda s, c: sweep.values[(0, "rise", s, c)], SLEWS, LOADS)
+
+
+def test_final_error_sees_a_miss_between_two_loads():
+    def function(index, edge, slew, load):
+        bump = 0.06 if math.isclose(load, (LOADS[1] + LOADS[2]) / 2) else 0.0
+        return (1.0 + bump, 1.0)
+    _, percent, picoseconds = final_error(function)
+    assert percent == pytest.approx(100 * 0.06 / 1.06)
+    assert picoseconds == pytest.approx(60.0)
+
+
+def test_final_error_sees_a_miss_in_the_transition_alone():
+    def function(index, edge, slew, load):
+        bump = 0.07 if math.isclose(slew, midpoint(3)) else 0.0
+        return (1.0, 1.0 + bump)
+    _, percent, picoseconds = final_error(function)
+    assert percent == pytest.approx(100 * 0.07 / 1.07)
+    assert picoseconds == pytest.approx(70.0)
 
 
 # -----------------------------------------------------------------------------
@@ -265,6 +364,18 @@ def test_point_with_reversed_crossings_fails():
         characterise.measured(setup, "rise", values, "point")
 
 
+@pytest.mark.parametrize("gap", [0.0, 1e-16])
+def test_transition_must_be_above_zero(gap):
+    setup = SimpleNamespace(corner=corner())
+    values = {"delay": 5e-11, "first": 1.0e-10, "second": 1.0e-10 + gap, "final": 1.8}
+    if gap:
+        transition = characterise.measured(setup, "rise", values, "point")[1]
+        assert transition == pytest.approx(gap / 0.75 / 1e-9, rel=1e-3)
+    else:
+        with pytest.raises(CharacterisationError, match="point: transition 0 is not positive"):
+            characterise.measured(setup, "rise", values, "point")
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_final_error_takes_the_larger_of_two_misses(order):
     bumps = [(midpoint(1), 0.03), (midpoint(4), 0.07)]
@@ -276,3 +387,125 @@ def test_final_error_takes_the_larger_of_two_misses(order):
     sweep.simulate({(s, c) for s in SLEWS for c in load_midpoints})
     _, percent, _ = sweep._final_error(lambda s, c: sweep.values[(0, "fall", s, c)], SLEWS, LOADS)
     assert percent == pytest.approx(100 * 0.07 / 1.07)
+
+
+# -----------------------------------------------------------------------------
+# Decks of a switch and resistor cell
+# -----------------------------------------------------------------------------
+SWITCH_CELL = """.subckt switch_rc a y vgnd vnb vpb vpwr
+bsw x vgnd v = v(vpwr) * (1 + tanh(50 * (v(a) - v(vpwr) / 2))) / 2
+rout x y {resistance}
+.ends
+"""
+
+
+def switch_setup(folder, resistance):
+    """Positive unate cell whose output edge is R C, behind a sharp switch at half supply."""
+    models = folder / "models.lib"
+    models.write_text(".lib tt\n.endl tt\n")
+    netlist = folder / "switch_rc.spice"
+    netlist.write_text(SWITCH_CELL.format(resistance=resistance))
+    header = SimpleNamespace(slew_derate_from_library=1.0, time_scale=1e-9,
+                             capacitance_scale=1e-12, default_max_transition=1.5)
+    for edge in EDGES:
+        for name, percent in (("slew_lower_threshold", 20.0), ("slew_upper_threshold", 80.0),
+                              ("input_threshold", 50.0), ("output_threshold", 50.0)):
+            setattr(header, f"{name}_pct_{edge}", percent)
+    corner = characterise.Corner(library="switch", name="tt", header=header, model_file=models,
+                                 section="tt", vdd=1.8, temp=25.0)
+    return characterise.CellSetup(corner=corner, cell="switch_rc", netlist=netlist,
+                                  ports=["A", "Y", "VGND", "VNB", "VPB", "VPWR"], inputs=["A"],
+                                  states=[State("A", "Y", (), "positive_unate")])
+
+
+def test_max_capacitance_search_ramps_at_the_slowest_table_slew(tmp_path):
+    setup = switch_setup(tmp_path, 20e3)
+    deck = characterise.maxcap_deck(setup, setup.states)
+    ramps = [line.split() for line in deck.text.splitlines() if line.startswith("alter @v_a[pwl]")]
+    assert len(ramps) == 2
+
+    # 1.5 ns between 20% and 80%, so 2.5 ns rail to rail
+    for words in ramps:
+        assert float(words[8]) - float(words[6]) == pytest.approx(2.5e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("runs", [1, 4])
+@pytest.mark.parametrize("steps", [MAX_STEPS, MAX_STEPS + 1])
+def test_run_past_max_steps_fails(runs, steps):
+    # binary fractions keep stop over step exact
+    step = 2.0 ** -40
+    stop = steps * step / 4 ** (runs - 1)
+    if steps > MAX_STEPS:
+        with pytest.raises(CharacterisationError, match=rf"point: .* {steps} steps, more than MAX_STEPS"):
+            characterise.check_steps("point", stop, step, runs)
+    else:
+        characterise.check_steps("point", stop, step, runs)
+
+
+@pytest.mark.parametrize("kind, name", [
+    ("arc", "switch_rc A-Y fall point p0 at slew 0.01, load 0.01"),
+    ("maxcap", "switch_rc A-Y rise max_capacitance search"),
+    ("pincap", "switch_rc A-Y rise capacitance run")])
+def test_deck_with_a_run_past_max_steps_fails(tmp_path, monkeypatch, kind, name):
+    setup = switch_setup(tmp_path, 20e3)
+    write = {
+        "arc": lambda: characterise.arc_decks(setup, setup.states[0], "fall", [(0.01, 0.01)],
+                                              Drive(0.0)),
+        "maxcap": lambda: characterise.maxcap_deck(setup, setup.states),
+        "pincap": lambda: characterise.pincap_decks(setup, setup.states),
+    }[kind]
+    write()
+    monkeypatch.setattr(characterise, "MAX_STEPS", 1000)
+    with pytest.raises(CharacterisationError, match=re.escape(name)):
+        write()
+
+
+# -----------------------------------------------------------------------------
+# Run bounds in ngspice
+# -----------------------------------------------------------------------------
+@pytest.mark.ngspice
+@pytest.mark.parametrize("runs", [4, 3])
+def test_point_past_its_settle_runs_fails(tmp_path, monkeypatch, runs):
+    # 3 ns R C settles by 9 ns, in the fourth run (0.23, 0.91, 3.6, then 14.5 ns)
+    monkeypatch.setattr(characterise, "SETTLE_RUNS", runs)
+    setup = switch_setup(tmp_path, 300e3)
+    deck = characterise.arc_decks(setup, setup.states[0], "rise", [(0.01, 0.01)], Drive(0.0))[0]
+    runner = spice.Runner(tmp_path / "build", progress=False)
+    if runs == 4:
+        values = runner.run(deck)["p0"]
+        transition = characterise.measured(setup, "rise", values, "p0")[1]
+        assert transition == pytest.approx(3.0 * math.log(4), rel=0.02)
+    else:
+        with pytest.raises(RunError, match=r"switch_rc\.A-Y\.rise\.0: .* p0 did not settle in 3 runs"):
+            runner.run(deck)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("count", [3, 2])
+def test_search_past_its_count_fails(tmp_path, monkeypatch, count):
+    # a linear cell: two loads, then the secant load hits the target
+    monkeypatch.setattr(characterise, "SEARCH_COUNT", count)
+    setup = switch_setup(tmp_path, 20e3)
+    runner = spice.Runner(tmp_path / "build", progress=False)
+    if count == 3:
+        max_cap, _ = characterise.max_capacitance(setup, setup.states, runner)
+        assert max_cap == pytest.approx(1.5e-9 / math.log(4) / 20e3 / 1e-12, rel=0.01)
+    else:
+        with pytest.raises(CharacterisationError,
+                           match=r"switch_rc A-Y rise: .* within SEARCH_COUNT \(2\)"):
+            characterise.max_capacitance(setup, setup.states, runner)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("runs", [2, 1])
+def test_search_past_its_settle_runs_fails(tmp_path, monkeypatch, runs):
+    # at 100 fF the 4 ns R C settles by 13.3 ns, in the second run (10.2, then 40.8 ns)
+    monkeypatch.setattr(characterise, "SETTLE_RUNS", runs)
+    setup = switch_setup(tmp_path, 40e3)
+    runner = spice.Runner(tmp_path / "build", progress=False)
+    if runs == 2:
+        max_cap, _ = characterise.max_capacitance(setup, setup.states, runner)
+        assert max_cap == pytest.approx(1.5e-9 / math.log(4) / 40e3 / 1e-12, rel=0.01)
+    else:
+        with pytest.raises(RunError, match=r"switch_rc\.maxcap: .* s0r did not settle in 1 runs"):
+            characterise.max_capacitance(setup, setup.states, runner)

@@ -1,6 +1,7 @@
 # =============================================================================
 # tests/test_kits.py  kit files, headers, functions and arcs
 # =============================================================================
+import dataclasses
 import gzip
 import itertools
 import re
@@ -9,6 +10,7 @@ import pytest
 
 from faceff import cli, kits
 from faceff.errors import KitError
+from faceff.header import Header
 
 
 def _header(**changes):
@@ -138,6 +140,62 @@ def test_hdll_tt_header_from_gzip():
     assert header.slew_upper_threshold_pct_rise == 80
     assert header.input_threshold_pct_fall == 50
     assert header.voltage_map == (("VPWR", 1.8), ("VGND", 0.0), ("VNB", 0.0), ("VPB", 1.8))
+
+
+_ATTRIBUTE = r'^\s*{}\s*:\s*(?:"([^"]*)"|([-+.\w]+))\s*;'
+_NUMBER = r"[-+.\deE]+"
+
+
+def _kit_header_text(path):
+    opener = gzip.open if path.name.endswith(".gz") else open
+    lines = []
+    with opener(path, "rt", encoding="latin-1") as handle:
+        for line in handle:
+            if re.match(r"\s*cell\s*\(", line):
+                return "".join(lines)
+            lines.append(line)
+    raise AssertionError(f"{path}: no cell group")
+
+
+def _kit_header_values(text):
+    def one(pattern, within=text):
+        found = re.findall(pattern, within, re.M)
+        assert len(found) == 1, f"{pattern} found {len(found)} times"
+        return found[0]
+
+    def attribute(name, within=text):
+        quoted, number = one(_ATTRIBUTE.format(name), within)
+        return float(number) if number else quoted
+
+    # plain attributes, every Header field not read from a group
+    grouped = ("library", "capacitive_load_unit", "operating_conditions", "voltage_map")
+    values = {field.name: attribute(field.name)
+              for field in dataclasses.fields(Header) if field.name not in grouped}
+    values["library"] = one(r'^library\s*\(\s*"([^"]+)"\s*\)')
+    number, unit = one(rf'^\s*capacitive_load_unit\s*\(\s*({_NUMBER})\s*,\s*"(\w+)"\s*\)')
+    values["capacitive_load_unit"] = (float(number), unit)
+
+    # operating conditions and voltage map
+    groups = re.findall(r'^\s*operating_conditions\s*\(\s*"([^"]+)"\s*\)\s*\{(.*?)\}',
+                        text, re.M | re.S)
+    values["operating_conditions"] = tuple(
+        {"name": name, **{key: attribute(key, body)
+                          for key in ("process", "voltage", "temperature", "tree_type")}}
+        for name, body in groups)
+    values["voltage_map"] = tuple(
+        (name, float(voltage)) for name, voltage in
+        re.findall(rf'^\s*voltage_map\s*\(\s*"(\w+)"\s*,\s*({_NUMBER})\s*\)', text, re.M))
+    assert values["operating_conditions"] and values["voltage_map"]
+    return values
+
+
+@pytest.mark.parametrize("library", kits.LIBRARIES)
+def test_tt_header_matches_kit_text(library):
+    # The expected values come from plain patterns over the kit text, so a
+    # header field the reader scales or swaps cannot agree with them.
+    path = kits.kit(library).liberty("tt")
+    expected = _kit_header_values(_kit_header_text(path))
+    assert dataclasses.asdict(kits.read_header(path)) == expected
 
 
 def test_small_header_reads_every_field(tmp_path):

@@ -238,6 +238,31 @@ def test_independent_parser_reads_aligned_tables(tmp_path):
     assert compared == 20
 
 
+def test_independent_parser_reads_pin_figures(tmp_path):
+    from liberty.parser import parse_liberty
+
+    library = two_cell_library()
+    path = tmp_path / "out.lib"
+    write_liberty(library, path)
+    parsed = parse_liberty(path.read_text())
+
+    # input pins carry unequal rise and fall figures
+    names = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
+             "max_transition")
+    compared = 0
+    for cell, cell_group in zip(library.cells, parsed.get_groups("cell"), strict=True):
+        for pin, pin_group in zip(cell.pins, cell_group.get_groups("pin"), strict=True):
+            assert pin_group.args[0].value == pin.name
+            for name in names:
+                value = getattr(pin, name)
+                if value is None:
+                    assert pin_group[name] is None, (cell.name, pin.name, name)
+                    continue
+                assert float(pin_group[name]) == pytest.approx(value, rel=1e-6), (pin.name, name)
+                compared += 1
+    assert compared == 16
+
+
 def test_one_template_per_table_size(tmp_path):
     library = two_cell_library()
     path = tmp_path / "out.lib"

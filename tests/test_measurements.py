@@ -7,11 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from faceff import build, characterise, netlist, spice
-from faceff.characterise import EDGES
+from faceff import build, characterise, kits, liberty, netlist, spice
+from faceff.characterise import EDGES, CellResult, PinCapacitance
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "tests" / "cases" / "decks"
+
+# every test here runs ngspice
+pytestmark = pytest.mark.ngspice
 
 
 @pytest.fixture(scope="module")
@@ -25,6 +28,18 @@ def setup_of(library, cell, folder, source="cdl"):
     if source != "cdl":
         setup.netlist = netlist.write_subckt(library, cell, folder / source, source=source)
     return setup
+
+
+def written_pins(library, cell, setup, result, folder):
+    """Pins of the cell as the build writes them to Liberty, read back."""
+    kit_cell = kits.read_cell(library, kits.CORNERS["tt"], cell)
+    made = build.liberty_cell(library, setup.corner, cell, kit_cell, setup, result, [])
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell}.lib"
+    liberty.write_liberty(liberty.Library(name=f"faceff_{library}_test", header=setup.corner.header,
+                                          cells=[made], comment="faceff test"), path)
+    (written,) = liberty.read_liberty(path).cells
+    return {pin.name: pin for pin in written.pins}
 
 
 # -----------------------------------------------------------------------------
@@ -47,11 +62,19 @@ def test_max_capacitance_gives_the_limit_transition_in_a_second_simulation(work,
     limit = setup.corner.header.default_max_transition
     max_cap, drives = characterise.max_capacitance(setup, setup.states, runner)
 
+    # load as written to Liberty, with placeholder input capacitances
+    placeholder = {name: PinCapacitance(states={"none": {"rise": 0.001, "fall": 0.001}})
+                   for name in setup.inputs}
+    result = CellResult(cell=setup.cell, max_capacitance=max_cap, capacitance=placeholder, pins=[])
+    pins = written_pins(library, "nand2_1", setup, result, work / f"limit_{library}_lib")
+    load = pins["Y"].max_capacitance
+    assert load == pytest.approx(max_cap, rel=1e-6)
+
     # plain arc decks at the slowest input: the worst state and edge reach the limit
     worst = 0.0
     for index, state in enumerate(setup.states):
         for edge in EDGES:
-            decks = characterise.arc_decks(setup, state, edge, [(limit, max_cap), (limit, max_cap / 2)],
+            decks = characterise.arc_decks(setup, state, edge, [(limit, load), (limit, load / 2)],
                                            drives[(index, edge)])
             values = runner.run(decks[0])
             full = characterise.measured(setup, edge, values["p0"], "full")[1]
@@ -133,6 +156,28 @@ def test_pin_capacitance_equals_an_ammeter_run_per_state_and_edge(work, library)
     # B1's edges differ by more than the bound, so written rise and fall cannot trade places
     b1 = capacitance["B1"]
     assert abs(b1.rise - b1.fall) > 0.03 * b1.mean
+
+
+def test_written_pin_capacitance_equals_an_ammeter_run_per_edge(work):
+    setup = setup_of("hd", "a21oi_1", work / "written_pincap")
+    runner = spice.Runner(work / "written_pincap_runs", jobs=2, progress=False)
+    capacitance = characterise.pin_capacitance(setup, setup.states, runner)
+    result = CellResult(cell=setup.cell, max_capacitance=0.1, capacitance=capacitance, pins=[])
+    pin = written_pins("hd", "a21oi_1", setup, result, work / "written_pincap_lib")["B1"]
+
+    # largest of B1's states per input edge, through a series ammeter
+    reference = {edge_in: max(ammeter_capacitance(setup, state, edge_in, runner)
+                              for state in setup.states if state.pin == "B1")
+                 for edge_in in EDGES}
+    print(f"hd B1 written rise {pin.rise_capacitance * 1e3:.4f} fF, fall "
+          f"{pin.fall_capacitance * 1e3:.4f} fF; ammeter rise {reference['rise'] * 1e3:.4f} fF, "
+          f"fall {reference['fall'] * 1e3:.4f} fF")
+
+    # A swap of the edges must fail the 1% bound, which needs them 3% apart.
+    assert abs(reference["rise"] - reference["fall"]) > 0.03 * max(reference.values())
+    assert pin.rise_capacitance == pytest.approx(reference["rise"], rel=0.01)
+    assert pin.fall_capacitance == pytest.approx(reference["fall"], rel=0.01)
+    assert pin.capacitance == pytest.approx(sum(reference.values()) / 2, rel=0.01)
 
 
 def with_capacitor_at_pin(path, pin, farad, folder):

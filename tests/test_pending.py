@@ -8,7 +8,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from faceff import pending
+from faceff import cli, pending
+from faceff.characterise import State
 from faceff.errors import FaceffError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,14 +46,71 @@ def test_key_listed_twice_fails(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Key grammar
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("key", [
+    "hd", "hd:", "hd::arcs", "hd;arcs", "HD:ARCS", "Hd:arcs", "hd:Arcs", "hd:arcs:",
+    "hd:arcs:a:b", "hd:*", "sky130_fd_sc_hd__inv_1/tt", "sky130_fd_sc_hd__inv_1/tt/*",
+    "sky130_fd_sc_hd__inv_1/tt/A-Y/rise"])
+def test_malformed_key_fails_naming_its_line(tmp_path, key):
+    with pytest.raises(FaceffError, match=r"pending:2: malformed key"):
+        pending.read(write(tmp_path, f"faceff:case1:driver  not built yet\n{key}  reason\n"))
+
+
+@pytest.mark.parametrize("key", [
+    "hd:liberty:sky130_fd_sc_hd__o21ai_4/tt/present", "hdll:liberty:tt/present", "*:liberty:*",
+    "hd-dense:liberty:sky130_fd_sc_hd__inv_1/tt/present", "hd_full:goals:area_um2",
+    "faceff:corners:ss_n40C_1v44", "sky130_fd_sc_hd__inv_1/tt/A-Y",
+    "sky130_fd_sc_hd__a21oi_1/tt/B1-Y@slowest_negative_unate"])
+def test_well_formed_key_is_read(tmp_path, key):
+    assert pending.read(write(tmp_path, f"{key}  reason\n")) == [(key, "reason")]
+
+
+def test_every_left_out_key_is_a_key_of_the_list(tmp_path):
+    labels = [State("A", "Y", (), "negative_unate").label,
+              State("B1_N", "X", (("A1", 1), ("A2", 0)), "positive_unate").label,
+              "B1-Y@slowest_negative_unate"]
+    report = {"corner": "tt", "left_out": [{"cell": "sky130_fd_sc_hd__a21bo_1", "state": label}
+                                           for label in labels]}
+    keys = pending.left_out_keys(report)
+    listed = write(tmp_path, "".join(f"{key}  misses between points\n" for key in keys))
+    assert [key for key, _ in pending.read(listed)] == keys
+
+
+def test_malformed_key_is_one_line_from_the_command_line(tmp_path, capsys):
+    build = build_report(tmp_path, [])
+    listed = write(tmp_path, "HD:ARCS  reason\n")
+    assert cli.main(["pending", "--pending", str(listed), "--build", str(build)]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "pending:1: malformed key 'HD:ARCS'" in error
+
+
+# -----------------------------------------------------------------------------
 # Gates may not be pending
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("key", [
     "hd:arcs", "hdll:arcs:sky130_fd_sc_hdll__inv_1/tt/delay/A-Y/rise", "hd:reference",
-    "faceff:drive_accuracy:a21oi_1", "faceff:path_accuracy", "faceff:far_end_slew",
-    "faceff:regress_accuracy:hd"])
+    "*:arcs:*", "HD:ARCS", "hdll:Reference", "faceff:drive_accuracy:a21oi_1",
+    "faceff:path_accuracy", "faceff:far_end_slew", "faceff:regress_accuracy:hd",
+    "faceff:Far_End_Slew"])
 def test_gate_keys_are_refused(key):
     assert pending.gate_rows([(key, "reason")]) == [key]
+
+
+@pytest.mark.parametrize("key", ["hd:arcs", "hdll:reference:*"])
+def test_gate_row_fails_the_command(tmp_path, capsys, key):
+    build = build_report(tmp_path, [])
+    listed = write(tmp_path, f"faceff:case1:driver  not built yet\n{key}  reason\n")
+    assert pending.command(SimpleNamespace(pending=listed, build=build)) == 1
+    assert capsys.readouterr().err == f"pending: accuracy gate on the pending list: {key}\n"
+
+
+@pytest.mark.parametrize("key", ["hd:arcs", "hdll:reference:*"])
+def test_gate_row_fails_the_command_line(tmp_path, capsys, key):
+    build = build_report(tmp_path, [])
+    listed = write(tmp_path, f"{key}  reason\n")
+    assert cli.main(["pending", "--pending", str(listed), "--build", str(build)]) == 1
+    assert key in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("key", ["hd:liberty:sky130_fd_sc_hd__o21ai_4/tt/present",
@@ -64,10 +122,10 @@ def test_other_keys_are_allowed(key):
 # -----------------------------------------------------------------------------
 # Left-out arcs must be listed
 # -----------------------------------------------------------------------------
-def build_report(tmp_path, left_out):
+def build_report(tmp_path, left_out, report=None):
     folder = tmp_path / "build" / "lib" / "sample"
     folder.mkdir(parents=True)
-    report = {"corner": "tt", "left_out": left_out}
+    report = {"corner": "tt", "left_out": left_out} if report is None else report
     (folder / "lib.json").write_text(json.dumps(report))
     return tmp_path / "build"
 
@@ -93,6 +151,50 @@ def test_garbled_build_report_fails(tmp_path):
     (folder / "lib.json").write_text("{")
     listed = write(tmp_path, "faceff:case1:driver  not built yet\n")
     assert pending.command(SimpleNamespace(pending=listed, build=tmp_path / "build")) == 1
+
+
+@pytest.mark.parametrize("report", [{"corner": "tt"}, {"corner": "tt", "left_out": {}}, []])
+def test_build_report_without_left_out_fails(tmp_path, capsys, report):
+    build = build_report(tmp_path, None, report)
+    listed = write(tmp_path, "faceff:case1:driver  not built yet\n")
+    assert cli.main(["pending", "--pending", str(listed), "--build", str(build)]) == 1
+    assert capsys.readouterr().err == f"pending: {build}/lib/sample/lib.json: no left_out list\n"
+
+
+@pytest.mark.parametrize("entry", [
+    {"cell": "sky130_fd_sc_hd__inv_1"}, {"state": "A-Y"}, "sky130_fd_sc_hd__inv_1/tt/A-Y",
+    {"cell": 5, "state": "A-Y"}, {"cell": "sky130_fd_sc_hd__inv_1", "state": ""},
+    {"cell": "sky130_fd_sc_hd__inv_1", "state": "A-Y rise"},
+    {"cell": "sky130_fd_sc_hd__inv_1", "state": "A-Y/rise"},
+    {"cell": "hd:liberty:sky130_fd_sc_hd__inv_1", "state": "A-Y"}])
+def test_garbled_left_out_entry_fails(tmp_path, capsys, entry):
+    build = build_report(tmp_path, [entry])
+    listed = write(tmp_path, "faceff:case1:driver  not built yet\n")
+    assert cli.main(["pending", "--pending", str(listed), "--build", str(build)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "left_out entry 1 is garbled" in error
+
+
+def test_left_out_entry_without_corner_fails(tmp_path):
+    entry = {"cell": "sky130_fd_sc_hd__inv_1", "state": "A-Y"}
+    with pytest.raises(FaceffError, match="garbled"):
+        pending.left_out_keys({"left_out": [entry]})
+
+
+def test_missing_build_folder_fails(tmp_path, capsys):
+    listed = write(tmp_path, "faceff:case1:driver  not built yet\n")
+    with pytest.raises(FaceffError, match="not a folder"):
+        pending.command(SimpleNamespace(pending=listed, build=tmp_path / "build"))
+    assert cli.main(["pending", "--pending", str(listed), "--build", str(tmp_path / "build")]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "not a folder" in error
+
+
+def test_build_folder_without_report_fails(tmp_path):
+    (tmp_path / "build" / "lib" / "sample").mkdir(parents=True)
+    listed = write(tmp_path, "faceff:case1:driver  not built yet\n")
+    with pytest.raises(FaceffError, match="no build report"):
+        pending.command(SimpleNamespace(pending=listed, build=tmp_path / "build"))
 
 
 # -----------------------------------------------------------------------------

@@ -19,6 +19,7 @@ CASES = Path(__file__).parent / "cases" / "decks"
 BODY = (CASES / "rc.sp").read_text()
 POINT = (CASES / "rc_point.sp").read_text()
 SLOW_POINT = (CASES / "rc_slow_point.sp").read_text()
+FAILING = (CASES / "rc_failing.sp").read_text()
 VALUES = ("cross", "final")
 
 NETLIST = """\
@@ -231,6 +232,20 @@ def test_key_changes_with_a_file_included_at_any_depth(tmp_path):
     assert _deck(netlist, (0.5,), model=(models, "tt")).key() != key
 
 
+def test_key_changes_with_the_section_text_in_the_model_file(tmp_path):
+    netlist = _netlist(tmp_path)
+    models = _models(tmp_path)
+
+    def key():
+        spice.model_section.cache_clear()
+        return _deck(netlist, (0.5,), model=(str(models), "tt")).key()
+
+    # a parameter line of the tt section, includes unchanged
+    before = key()
+    models.write_text(models.read_text().replace(".param corner=0", ".param corner=2"))
+    assert key() != before
+
+
 def test_key_does_not_depend_on_where_the_files_lie(tmp_path):
     first = tmp_path / "clone_a"
     first.mkdir()
@@ -425,6 +440,45 @@ def test_missing_include_names_the_file_before_any_run(tmp_path):
     assert _run_files(runner) == []
 
 
+# Every run below exits with 0 and prints fixed point values, and only its failure
+# lines can refuse it. Node x has no solution once v(in) passes 0.25. Node f1 has
+# no DC path, and with gmin and source stepping off the singular matrix warning is
+# the only sign of it. The quoted texts are those of ngspice 45.
+FAULTS = {
+    "error line":         ("", "let slope = v(nowhere)", ['Error: RHS "v(nowhere)" invalid']),
+    "failed measure":     ("", "meas tran cross when v(out)=1.5 rise=1",
+                           ["out of interval", "rise=1 failed!"]),
+    "no such vector":     ("", "meas tran slope find v(nowhere) at=1n",
+                           ["no such vector as v(nowhere)"]),
+    "timestep too small": ("b1 x 0 v = v(x) > 0.5 ? 0 : 2*v(in)\nr3 x 0 1k", "",
+                           ["Timestep too small; time = ", "tran simulation(s) aborted"]),
+    "singular matrix":    (".option gminsteps=0 srcsteps=0\nc2 out f1 1p", "",
+                           ["singular matrix:  check node f1"]),
+}
+
+
+def _failing_deck(title, fault="", commands=""):
+    text = spice.render(FAILING, {"title": title, "fault": fault, "commands": commands})
+    return spice.Deck(name="rc_failing", text=text, tags=("rc_0",), values=VALUES)
+
+
+@pytest.mark.ngspice
+def test_failing_deck_without_a_fault_runs_clean(tmp_path):
+    assert _runner(tmp_path).run(_failing_deck("clean")) == {
+        "rc_0": {"cross": 1e-09, "final": 1.0}}
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("way", FAULTS)
+def test_real_failed_run_is_refused_on_its_failure_lines(tmp_path, way):
+    fault, commands, quoted = FAULTS[way]
+    runner = _runner(tmp_path)
+    with pytest.raises(RunError, match="rc_failing: ngspice said: ") as failure:
+        runner.run(_failing_deck(way, fault, commands))
+    assert all(text in str(failure.value) for text in quoted)
+    assert not list(runner.cache.glob("*.json"))
+
+
 def test_parse_output_names_the_log_and_quotes_three_error_lines():
     text = GOOD + "".join(f"Error: line {index}\n" for index in range(5))
     with pytest.raises(RunError) as failure:
@@ -611,6 +665,29 @@ def test_parse_output_reads_every_tag():
 def test_parse_output_rejects_bad_output(case):
     with pytest.raises(RunError, match="parse"):
         spice.parse_output(_parse_deck(), GARBLED[case], 0)
+
+
+# ngspice prints its vector and variable messages after "Error:"; the prefix is
+# dropped here so that each line meets one pattern only.
+FAILURE_LINES = {
+    "error line":         "Error: measure  cross  when(WHEN) : out of interval",
+    "failed measure":     " meas tran cross when v(out)=1.5 rise=1 failed!",
+    "timestep too small": "doAnalyses: TRAN:  Timestep too small; time = 2.5e-12, "
+                          'timestep = 1.25e-23: trouble with node "x"',
+    "no such vector":     "meas tran slope find v(nowhere) at=1n: no such vector as v(nowhere).",
+    "no such variable":   "echo: &cross: no such variable.",
+    "aborted":            "tran simulation(s) aborted",
+    "singular matrix":    "Warning: singular matrix:  check node f1",
+}
+
+
+@pytest.mark.parametrize("case", FAILURE_LINES)
+def test_parse_output_refuses_each_failure_line_alone(case):
+    line = FAILURE_LINES[case]
+    text = GOOD.replace("ngspice-45 done", f"{line}\nngspice-45 done")
+    with pytest.raises(RunError, match="parse: ngspice said: ") as failure:
+        spice.parse_output(_parse_deck(), text, 0)
+    assert line.strip() in str(failure.value)
 
 
 def test_parse_output_rejects_nonzero_exit():
