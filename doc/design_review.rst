@@ -692,7 +692,10 @@ mutants are not part of the product or of CI. Test files are under ``tests/``.
        the kit's
      - ``test_kits.py::test_tt_header_matches_kit_text`` (every field of the header against
        the kit's text read with plain regular expressions, hd and hdll)
-     - 2 failed, each. Every other numeric header field doubled fails it too.
+     - 2 failed, each. Every other numeric header field doubled fails it too. The kits
+       give rise and fall equal thresholds, so a swap of the two is caught instead by
+       ``test_kits.py::test_header_numbers_that_all_differ_keep_their_fields`` (1 failed
+       with the upper slew thresholds swapped, the only test to fail).
 
 Two tests asserted too little. ``test_refinement_stops_at_seventeen_points`` now asserts a
 final ratio above 1, and ``test_sets_hold_the_sample`` became

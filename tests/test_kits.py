@@ -198,6 +198,18 @@ def test_tt_header_matches_kit_text(library):
     assert dataclasses.asdict(kits.read_header(path)) == expected
 
 
+def test_header_numbers_that_all_differ_keep_their_fields(tmp_path):
+    # The kits give rise and fall equal thresholds, so a swap of the two is seen
+    # only on a header whose numbers all differ.
+    numbers = {name: str(41 + index) for index, name in enumerate(kits._NUMBER_FIELDS)}
+    path = tmp_path / "distinct.lib.gz"
+    with gzip.open(path, "wt") as handle:
+        handle.write(_header(**numbers))
+    header = dataclasses.asdict(kits.read_header(path))
+    assert {name: header[name] for name in numbers} == {name: float(value)
+                                                        for name, value in numbers.items()}
+
+
 def test_small_header_reads_every_field(tmp_path):
     path = tmp_path / "small.lib.gz"
     with gzip.open(path, "wt") as handle:
