@@ -18,6 +18,9 @@ $(VENV)/installed: pyproject.toml
 # main job
 report: $(VENV)/installed
 	$(FACEFF) build --set full -j $(JOBS)
+	FACEFF_SETS=full $(VENV)/bin/python -m pytest -q tests/test_formats.py
+	signoff run signoff/hd_full.toml
+	signoff run signoff/hdll_full.toml
 	$(FACEFF) pending
 
 # CI sample

@@ -172,6 +172,167 @@ rise_capacitance and fall_capacitance are the largest values over the states of 
 edge, and ``capacitance`` is their mean, as the kits write it. A charge of the wrong sign for
 its edge fails the run. The build report beside each Liberty file gives every state's value.
 
+3.5 Three-state arcs
+--------------------
+
+A three-state output such as Z of ebufn_2 (``function : "(A)"``, ``three_state : "(TE_B)"``)
+is driven from A while TE_B is low and floats while TE_B is high. Its states are derived from
+the function and the three_state attribute of the kit cell, and those of ebufn_2 are listed in
+the table below.
+
+========================  ========================  ==============  =========  ================
+state                     timing_type               timing_sense    TE_B       Z
+========================  ========================  ==============  =========  ================
+A-Z@TE_B0                 combinational             positive_unate  held low   both edges
+TE_B-Z@A1_enable_rise     three_state_enable_rise   negative_unate  falls      0 to 1
+TE_B-Z@A0_enable_fall     three_state_enable_fall   negative_unate  falls      1 to 0
+TE_B-Z@A0_disable_rise    three_state_disable_rise  positive_unate  rises      0 to floating
+TE_B-Z@A1_disable_fall    three_state_disable_fall  positive_unate  rises      1 to floating
+========================  ========================  ==============  =========  ================
+
+Each three-state state has one output edge. Its timing_sense ties the edge of TE_B to the
+enable or the release, whichever way Z then moves, so TE_B falls in every enable run and rises
+in every disable run. The TE_B states share one grid, which is refined by the rule of section
+3.2, and only the delay of a disable state is judged there. The max_capacitance search runs on
+the combinational states alone, and an enable point sets its window from the slowest
+combinational drive of its output edge.
+
+3.5.1 Enable arcs
+~~~~~~~~~~~~~~~~~
+
+Z starts at the rail opposite to the level that A drives it to, which is also the start that
+signoff's arcs check simulates. The deck holds Z at that rail with ``.ic`` while TE_B is high.
+ngspice applies ``.ic`` to the operating point only, so Z floats on its load from the first
+time point until the driver turns on. Delay and transition are then measured as for a
+combinational arc (section 3.1).
+
+3.5.2 Disable arcs
+~~~~~~~~~~~~~~~~~~
+
+When TE_B rises, the driver lets go of Z and a pull resistor moves Z toward the other rail.
+The conditions are listed in the table below.
+
+=================  ============================================================================
+condition          value
+=================  ============================================================================
+pull resistor      50 kohm from Z to the supply (disable_rise) or to ground (disable_fall)
+driven level       Z at the operating point, with TE_B low and the resistor in place
+delay              from TE_B at its input threshold to Z having moved 10% of the supply (0.18 V
+                   at tt) from the driven level toward the pull rail
+run length         the ramp and three release times, where a release time is 20 ps plus
+                   R C ln(1 / 0.9), run again four times longer while Z has not moved by 10%
+transition         none, written as a scalar 0
+=================  ============================================================================
+
+The pull-up of ebufn_2 is two hvt PMOS devices in series and is the weaker side of the
+driver. At tt it holds Z at 1.42 V (hdll) and 1.45 V (hd) against 20 kohm, about 20% below
+the supply, and at 1.647 V and 1.659 V against 50 kohm
+(``tests/test_measurements.py::test_drivers_hold_z_within_ten_percent_from_fifty_kohm``).
+50 kohm is the smallest value of the 1, 2, 5 series at which both drivers keep Z within 10%
+of its rail, so a disable run starts from a driven output rather than from a contest between
+driver and resistor. A larger resistor would only lengthen the R C part of the delay, which
+grows by 5.4 ps (disable_rise) to 5.8 ps (disable_fall) per fF of load at 50 kohm.
+
+The 10% is counted from the driven level, so the drop that the resistor causes there does not
+enter the delay. It keeps the R C part near 0.11 R C, a sixth of the 0.69 R C of a 50% point,
+so the table follows the release of the cell more than the resistor. A smaller share would be
+reached during the TE_B ramp itself, because the pull-up that TE_B gates weakens as TE_B
+rises. Even at 10% the disable_fall delay is negative at slow TE_B edges and light loads, since
+Z has sagged by 0.18 V before TE_B reaches its threshold. In the ebufn_2 tables built at tt
+(``faceff build --cells ebufn_2``) it is -251 ps in hd and -203 ps in hdll at 1.5 ns and
+0.5 fF.
+
+A released output floats, so a disable arc has no output transition. Both kits write that
+transition as a scalar table of 0, which OpenSTA and signoff read, and faceff writes the same
+(``rise_transition ("scalar") { values ("0.000000"); }``).
+
+3.5.3 Output capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The capacitance of Z is taken with the driver off (TE_B high) by the charge-over-swing method
+of section 3.4. A source drives Z through the ramp of section 3.4 under each level of A, for
+a rising and a falling edge, and no load is placed. The rise and fall values are the largest
+over the A states. The kits write only ``capacitance`` on a three-state output, and faceff
+writes the mean of the two values there. A driver that is on pulls against the source at one
+rail or the other, so a run in which the source carries more than 1 uA at its first or its
+last point fails. In the ebufn_2 runs at tt the source carries at most 41 nA at those points
+with the driver off, while the node between Z and the off device settles, and 330 uA in a
+run of hd with TE_B low
+(``tests/test_measurements.py::test_output_capacitance_run_with_the_driver_on_fails``).
+
+TE_B's own input capacitance is measured under the enable states (A = 1 and A = 0). After
+either edge of TE_B, Z must end at its enabled level, to which it is driven after a fall and
+at which it floats after a rise.
+
+3.5.4 Bad input
+~~~~~~~~~~~~~~~
+
+The cases below are errors of their arc and never give a value.
+
+=====================================================  ========================================
+case                                                   how it fails
+=====================================================  ========================================
+enable under a side state that does not switch Z       the point does not settle in 4 runs
+disable under a side state that does not drive Z       Z starts short of the slew threshold
+                                                       next to its rail (20% or 80%)
+three-state output that never releases                 Z does not move by 10% of the supply
+                                                       in 4 runs
+measure that fails                                     ngspice reports it and the run fails
+driver on during an output capacitance run             more than 1 uA at the first or last point
+=====================================================  ========================================
+
+3.5.5 Liberty
+~~~~~~~~~~~~~
+
+The groups on a three-state output are written in each kit's style, as the table below shows.
+Z keeps ``three_state : "(TE_B)"``. An arc that misses 5% or 2 ps between points is left out
+and listed as in section 3.2, and in hd it takes its whole group with it.
+
+====  ==========================================================================================
+kit   groups on Z
+====  ==========================================================================================
+hd    The A arc is one ``combinational`` positive_unate group. TE_B has one
+      ``three_state_enable`` negative_unate group, whose cell_rise and rise_transition come from
+      A = 1 and cell_fall and fall_transition from A = 0, and one ``three_state_disable``
+      positive_unate group, whose cell_rise comes from A = 0 and cell_fall from A = 1, with
+      scalar transitions. No group has a ``when``.
+hdll  The A arc is one ``combinational`` positive_unate group with ``when : "(!TE_B)"``. TE_B
+      has one group per timing type, each with ``when`` and ``sdf_cond``. These are
+      ``three_state_enable_rise`` (cell_rise, rise_transition), ``three_state_enable_fall``
+      (cell_fall, fall_transition), ``three_state_disable_rise`` (cell_rise, scalar
+      rise_transition) and ``three_state_disable_fall`` (cell_fall, scalar fall_transition).
+====  ==========================================================================================
+
+3.5.6 Checks
+~~~~~~~~~~~~
+
+signoff simulates the enable arcs, but neither the disable arcs nor the output capacitance.
+faceff's own tests check those as listed below.
+
+==================  ===========================================================================
+figure              second check
+==================  ===========================================================================
+disable delay       a hand-written deck (``tests/cases/decks/disable_hand.sp``) gives both edges
+                    within 1% at 0.1 ns and 20 fF (hd and hdll), and the delay grows with load
+                    by R ln(g / (g - 0.18 V)) within 5%, where g is the distance of the driven
+                    level from the pull rail
+switched resistor   a cell driven through a resistor that opens at half the supply gives the
+                    disable delay R C ln(g / (g - 0.18 V)) within 1% on both edges
+output capacitance  a series ammeter (``tests/cases/decks/output_ammeter.sp``) gives each A
+                    state and edge within 1% (hd and hdll), and a linear 2 fF capacitor at Z
+                    adds 2 fF to each value within 1% (hd)
+written groups      OpenSTA reads an ebufn_2 library of each kit style with no warning, and its
+                    delay calculation from TE_B finds each three-state delay of made-up tables
+                    and a slew of 0 after each disable
+==================  ===========================================================================
+
+3.5.7 Later use cases
+~~~~~~~~~~~~~~~~~~~~~
+
+Disable arcs are left out of the later use cases 1, 2, 4 and 5 (driver timing with Ceff, sink
+metrics, regression and the twin report), because their transition is 0 and a capacitor-only
+reference has no pull resistor (design review finding R8).
+
 4. Liberty
 ==========
 

@@ -16,7 +16,7 @@ from faceff.errors import FaceffError
 from faceff.files import replace_text
 
 SAMPLE = ("inv_1", "nand2_1", "a21oi_1", "clkbuf_8")
-SETS = {"sample": SAMPLE, "full": SAMPLE}
+SETS = {"sample": SAMPLE, "full": SAMPLE + ("o21ai_4", "xor2_2", "mux2i_2", "ebufn_2")}
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 # A written library may be read beside the kit's, so it carries a name of its own.
@@ -62,9 +62,10 @@ def cell_setup(library, corner, cell, netlist_folder):
     full_name = kits.kit(library).full_name(cell)
     kit_cell = kits.read_cell(library, kits.CORNERS[corner.name], cell)
     states = [State(pin=arc.related_pin, output=arc.output, side=arc.side,
-                    sense=arc.timing_sense, when=arc.when, sdf_cond=arc.sdf_cond)
-              for arc in kits.derived_arcs(kit_cell) if arc.timing_type == "combinational"]
-    if not states:
+                    sense=arc.timing_sense, when=arc.when, sdf_cond=arc.sdf_cond,
+                    timing_type=arc.timing_type)
+              for arc in kits.derived_arcs(kit_cell)]
+    if not any(state.kind == "combinational" for state in states):
         raise FaceffError(f"{full_name}: no combinational arc derived from its function")
     path = netlist.write_subckt(library, cell, netlist_folder).resolve()
     ports = netlist.ports(library, cell)
@@ -82,22 +83,41 @@ def cell_setup(library, corner, cell, netlist_folder):
 # Liberty groups
 # -----------------------------------------------------------------------------
 def state_timing(pin_result, index, when=True):
+    """Group of one state; a disable arc's output floats, so its transition is a scalar 0."""
     state = pin_result.states[index]
-
-    def table(figures, edge):
-        return liberty.Table(pin_result.slews, pin_result.loads, figures[(index, edge)])
-
+    tables = {}
+    for edge in state.edges:
+        tables[f"cell_{edge}"] = liberty.Table(pin_result.slews, pin_result.loads,
+                                               pin_result.delay[(index, edge)])
+        if state.kind == "disable":
+            tables[f"{edge}_transition"] = liberty.Scalar(0.0)
+        else:
+            tables[f"{edge}_transition"] = liberty.Table(pin_result.slews, pin_result.loads,
+                                                         pin_result.transition[(index, edge)])
     return liberty.Timing(
-        related_pin=state.pin, timing_sense=state.sense,
-        when=state.when if when else None, sdf_cond=state.sdf_cond if when else None,
-        cell_rise=table(pin_result.delay, "rise"), cell_fall=table(pin_result.delay, "fall"),
-        rise_transition=table(pin_result.transition, "rise"),
-        fall_transition=table(pin_result.transition, "fall"))
+        related_pin=state.pin, timing_sense=state.sense, timing_type=state.timing_type,
+        when=state.when if when else None, sdf_cond=state.sdf_cond if when else None, **tables)
+
+
+def hd_timing(pin_result, members):
+    """One hd group: the slowest state at each entry, each edge from the states that have it."""
+    states = [pin_result.states[i] for i in members]
+    if states[0].kind == "combinational":
+        return liberty.merge_slowest([state_timing(pin_result, i, when=False) for i in members])
+    tables = {}
+    for edge in EDGES:
+        sharing = [i for i in members if edge in pin_result.states[i].edges]
+        if sharing:
+            merged = liberty.merge_slowest([state_timing(pin_result, i, when=False)
+                                            for i in sharing])
+            tables.update(merged.tables())
+    return liberty.Timing(related_pin=states[0].pin, timing_sense=states[0].sense,
+                          timing_type=states[0].base_type, **tables)
 
 
 def misses(pin_result, index):
     """Edges of one state whose worst midpoint misses 5% or 2 ps."""
-    return {edge: pin_result.error[(index, edge)] for edge in EDGES
+    return {edge: pin_result.error[(index, edge)] for edge in pin_result.states[index].edges
             if pin_result.error[(index, edge)][0] > 1.0}
 
 
@@ -116,37 +136,39 @@ def timing_groups(library, cell_result, output, left_out, written=None):
                     continue
                 groups.append(state_timing(pin_result, index))
                 written.append((cell_result.cell, state.label,
-                                {edge: pin_result.error[(index, edge)] for edge in EDGES}))
+                                {edge: pin_result.error[(index, edge)] for edge in state.edges}))
         else:
-            senses = {}
+            families = {}
             for index, state in enumerate(pin_result.states):
-                senses.setdefault(state.sense, []).append(index)
-            for sense, members in senses.items():
+                families.setdefault(state.group, []).append(index)
+            for family, members in families.items():
+                state = pin_result.states[members[0]]
                 missed = {pin_result.states[i].label: misses(pin_result, i) for i in members}
-                merged = {edge: pin_result.error[(sense, edge)] for edge in EDGES
-                          if pin_result.error.get((sense, edge), (0.0,))[0] > 1.0}
+                merged = {edge: pin_result.error[(family, edge)] for edge in EDGES
+                          if pin_result.error.get((family, edge), (0.0,))[0] > 1.0}
                 if merged:
-                    state = pin_result.states[members[0]]
-                    missed[f"{state.pin}-{state.output}@slowest_{sense}"] = merged
+                    missed[f"{state.pin}-{state.output}@slowest_{family}"] = merged
                 missed = {label: edges for label, edges in missed.items() if edges}
                 if missed:
                     for label, edges in missed.items():
                         left_out.append((cell_result.cell, label, edges))
                     continue
-                groups.append(liberty.merge_slowest(
-                    [state_timing(pin_result, i, when=False) for i in members]))
+                groups.append(hd_timing(pin_result, members))
 
                 # worst of the entries checked above, the merged surface's included
-                state = pin_result.states[members[0]]
                 label = state.label
-                if len(members) > 1:
-                    label = f"{state.pin}-{state.output}@slowest_{sense}"
+                if state.kind != "combinational":
+                    label = f"{state.pin}-{state.output}@{state.base_type}"
+                elif len(members) > 1:
+                    label = f"{state.pin}-{state.output}@slowest_{family}"
                 errors = {}
                 for edge in EDGES:
-                    checked = [pin_result.error[(i, edge)] for i in members]
-                    if (sense, edge) in pin_result.error:
-                        checked.append(pin_result.error[(sense, edge)])
-                    errors[edge] = max(checked, key=lambda error: error[0])
+                    checked = [pin_result.error[(i, edge)] for i in members
+                               if edge in pin_result.states[i].edges]
+                    if (family, edge) in pin_result.error:
+                        checked.append(pin_result.error[(family, edge)])
+                    if checked:
+                        errors[edge] = max(checked, key=lambda error: error[0])
                 written.append((cell_result.cell, label, errors))
     return groups
 
@@ -162,9 +184,16 @@ def liberty_cell(library, corner, cell, kit_cell, setup, cell_result, left_out, 
             rise_capacitance=capacitance.rise, fall_capacitance=capacitance.fall,
             max_transition=max_transition))
     for output in kit_cell.outputs:
+        # the kits give a three-state output its capacitance with the driver off
+        capacitance = None
+        if output.three_state is not None:
+            if output.name not in cell_result.output_capacitance:
+                raise FaceffError(f"{setup.cell}: three-state output {output.name} has no "
+                                  f"capacitance with its driver off")
+            capacitance = cell_result.output_capacitance[output.name].mean
         pins.append(liberty.Pin(
-            name=output.name, direction="output", function=output.function,
-            three_state=output.three_state,
+            name=output.name, direction="output", capacitance=capacitance,
+            function=output.function, three_state=output.three_state,
             max_capacitance=cell_result.max_capacitance, max_transition=max_transition,
             timings=timing_groups(library, cell_result, output.name, left_out, written)))
     return liberty.Cell(name=setup.cell, area=kits.cell_area(library, cell),
@@ -186,19 +215,25 @@ def cell_report(cell_result):
         states = []
         for index, state in enumerate(pin_result.states):
             states.append({
-                "state": state.label, "sense": state.sense, "when": state.when,
+                "state": state.label, "timing_type": state.timing_type, "sense": state.sense,
+                "when": state.when,
                 "worst_midpoint": {edge: {"ratio": round(pin_result.error[(index, edge)][0], 4),
                                           "pct": round(pin_result.error[(index, edge)][1], 3),
                                           "ps": round(pin_result.error[(index, edge)][2], 3)}
-                                   for edge in EDGES},
+                                   for edge in state.edges},
             })
         pins.append({"pin": pin_result.pin, "slews": len(pin_result.slews),
                      "loads": len(pin_result.loads), "rounds": pin_result.rounds,
                      "points": pin_result.points, "states": states})
+
+    def figures(capacitance):
+        return {pin: {"rise": value.rise, "fall": value.fall, "mean": value.mean,
+                      "states": value.states}
+                for pin, value in capacitance.items()}
+
     return {"cell": cell_result.cell, "max_capacitance": cell_result.max_capacitance,
-            "capacitance": {pin: {"rise": value.rise, "fall": value.fall, "mean": value.mean,
-                                  "states": value.states}
-                            for pin, value in cell_result.capacitance.items()},
+            "capacitance": figures(cell_result.capacitance),
+            "output_capacitance": figures(cell_result.output_capacitance),
             "pins": pins,
             "points": sum(pin["points"] for pin in pins)}
 

@@ -1,6 +1,8 @@
 # =============================================================================
 # faceff/characterise.py  NLDM sweeps, grid refinement, capacitances
 # =============================================================================
+import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -56,10 +58,18 @@ PINCAP_LOAD      = 0.5e-15
 PINCAP_SETTLE    = 2e-9
 PINCAP_STEPS     = 100            # time steps over the input ramp
 
+# three-state arcs
+PULL_RESISTANCE  = 50e3           # disable runs, Z to the rail it is released toward
+RELEASE_SHARE    = 0.10           # of the supply, moved from the driven level
+OFF_CURRENT      = 1e-6           # largest current into Z with its driver off
+
 
 # -----------------------------------------------------------------------------
 # Corner and cell set-up
 # -----------------------------------------------------------------------------
+_THREE_STATE = re.compile(r"three_state_(enable|disable)_(rise|fall)")
+
+
 @dataclass(frozen=True)
 class State:
     """One related pin under one assignment of the other inputs."""
@@ -69,10 +79,43 @@ class State:
     sense: str
     when: str | None = None
     sdf_cond: str | None = None
+    timing_type: str = "combinational"
+
+    def __post_init__(self):
+        if self.timing_type != "combinational" and not _THREE_STATE.fullmatch(self.timing_type):
+            raise CharacterisationError(f"{self.pin}-{self.output}: timing_type "
+                                        f"{self.timing_type!r} is not characterised")
+
+    @property
+    def kind(self):
+        """combinational, enable or disable"""
+        match = _THREE_STATE.fullmatch(self.timing_type)
+        return match.group(1) if match else "combinational"
+
+    @property
+    def edges(self):
+        """Output edges of the state; a three-state arc has one."""
+        match = _THREE_STATE.fullmatch(self.timing_type)
+        return (match.group(2),) if match else EDGES
+
+    @property
+    def base_type(self):
+        """timing_type without its edge, as hd writes it"""
+        match = _THREE_STATE.fullmatch(self.timing_type)
+        return f"three_state_{match.group(1)}" if match else self.timing_type
+
+    @property
+    def group(self):
+        """Name of the hd timing group that holds the state."""
+        if self.kind == "combinational":
+            return self.sense
+        return f"{self.base_type}_{self.sense}"
 
     @property
     def label(self):
         side = "".join(f"{name}{value}" for name, value in self.side)
+        if self.kind != "combinational":
+            side += ("_" if side else "") + f"{self.kind}_{self.edges[0]}"
         return f"{self.pin}-{self.output}" + (f"@{side}" if side else "")
 
 
@@ -135,6 +178,10 @@ class CellSetup:
 
 
 def input_edge(state, output_edge):
+    # The sense of a three-state arc ties the pin's edge to the enable or the
+    # release, whichever way the output then moves.
+    if state.kind != "combinational":
+        return "rise" if state.sense == "positive_unate" else "fall"
     if state.sense == "positive_unate":
         return output_edge
     if state.sense == "negative_unate":
@@ -143,8 +190,12 @@ def input_edge(state, output_edge):
 
 
 def side_sources(setup, state):
+    return level_sources(setup, state.side)
+
+
+def level_sources(setup, side):
     lines = []
-    for name, value in state.side:
+    for name, value in side:
         level = setup.corner.vdd if value else 0.0
         lines.append(f"v_{name.lower()} {name.lower()} 0 {spice.number(level)}")
     return "\n".join(lines)
@@ -182,6 +233,19 @@ def window(setup, drive, slew, load, edge_in, edge_out, label):
                    / corner.slew_share(edge_out))
     stop = RAMP_START + ramp + SETTLE_EDGES * output_full + STOP_MARGIN
     edge_time = max(output_full, ramp / RAMP_PER_EDGE)
+    step = min(max(edge_time / STEPS_PER_EDGE, STEP_MIN), STEP_MAX)
+    check_steps(f"{label} at slew {slew:.6g}, load {load:.6g}", stop, step, SETTLE_RUNS)
+    return ramp, stop, step
+
+
+def release_window(setup, slew, load, edge_in, label):
+    """Stop time and step of one disable point from the pull resistor's R C."""
+    corner = setup.corner
+    ramp = corner.ramp_seconds(slew, edge_in)
+    moved = -math.log(1 - RELEASE_SHARE)
+    release = INTRINSIC_EDGE + PULL_RESISTANCE * load * corner.cap_scale * moved
+    stop = RAMP_START + ramp + SETTLE_EDGES * release + STOP_MARGIN
+    edge_time = max(release, ramp / RAMP_PER_EDGE)
     step = min(max(edge_time / STEPS_PER_EDGE, STEP_MIN), STEP_MAX)
     check_steps(f"{label} at slew {slew:.6g}, load {load:.6g}", stop, step, SETTLE_RUNS)
     return ramp, stop, step
@@ -235,6 +299,36 @@ def point_fields(setup, state, edge, slew, load, drive, tag):
     }
 
 
+def release_fields(setup, state, edge, slew, load, tag):
+    corner = setup.corner
+    edge_in = input_edge(state, edge)
+    label = f"{setup.cell} {state.label} {edge} point {tag}"
+    ramp, stop, step = release_window(setup, slew, load, edge_in, label)
+    vdd = corner.vdd
+    v_start, v_end = (0.0, vdd) if edge_in == "rise" else (vdd, 0.0)
+    in_mid = getattr(corner.header, f"input_threshold_pct_{edge_in}") / 100.0 * vdd
+    return {
+        "tag": tag,
+        "v_start": spice.number(v_start),
+        "v_end": spice.number(v_end),
+        "t_start": spice.number(RAMP_START),
+        "t_end": spice.number(RAMP_START + ramp),
+        "load": spice.number(load * corner.cap_scale),
+        "stop": spice.number(stop),
+        "step": spice.number(step),
+        "runs": SETTLE_RUNS,
+        "growth": STOP_GROWTH,
+        "last_stop": spice.number(last_stop(stop, SETTLE_RUNS)),
+        "sign": 1 if edge == "rise" else -1,
+        "v_share": spice.number(RELEASE_SHARE * vdd),
+        "pin": state.pin.lower(),
+        "output": state.output.lower(),
+        "v_in_mid": spice.number(in_mid),
+        "in_edge": edge_in,
+        "out_edge": edge,
+    }
+
+
 def deck_header(setup, state, title):
     corner = setup.corner
     return {
@@ -255,8 +349,14 @@ def deck_header(setup, state, title):
 # -----------------------------------------------------------------------------
 def arc_decks(setup, state, edge, points, drive):
     """Decks for (slew, load) points of one state and output edge."""
-    body = spice.template("arc.sp")
-    point_text = spice.template("arc_point.sp")
+    if edge not in state.edges:
+        raise CharacterisationError(f"{setup.cell} {state.label} has no {edge} output edge")
+    kind = state.kind
+    body = spice.template({"combinational": "arc.sp", "enable": "enable.sp",
+                           "disable": "disable.sp"}[kind])
+    point_text = spice.template("disable_point.sp" if kind == "disable" else "arc_point.sp")
+    values = ("delay", "driven", "final") if kind == "disable" else \
+        ("delay", "first", "second", "final")
     decks = []
     for start in range(0, len(points), POINTS_PER_DECK):
         chunk = points[start:start + POINTS_PER_DECK]
@@ -264,15 +364,30 @@ def arc_decks(setup, state, edge, points, drive):
         for index, (slew, load) in enumerate(chunk):
             tag = f"p{index}"
             tags.append(tag)
-            blocks.append(spice.render(point_text, point_fields(
-                setup, state, edge, slew, load, drive, tag)))
+            if kind == "disable":
+                fields = release_fields(setup, state, edge, slew, load, tag)
+            else:
+                fields = point_fields(setup, state, edge, slew, load, drive, tag)
+            blocks.append(spice.render(point_text, fields))
         title = f"{setup.cell} {state.label} {edge}"
         fields = deck_header(setup, state, title)
         fields["points"] = "\n".join(blocks)
+        fields.update(three_state_fields(setup, edge, kind))
         name = f"{setup.cell}.{state.label}.{edge}.{start // POINTS_PER_DECK}"
         decks.append(spice.Deck(name=name, text=spice.render(body, fields), tags=tuple(tags),
-                                values=("delay", "first", "second", "final")))
+                                values=values))
     return decks
+
+
+def three_state_fields(setup, edge, kind):
+    """Start level of an enabled output, or the pull resistor of a released one."""
+    vdd = setup.corner.vdd
+    if kind == "enable":
+        return {"v_other": spice.number(0.0 if edge == "rise" else vdd)}
+    if kind == "disable":
+        return {"resistance": spice.number(PULL_RESISTANCE),
+                "v_pull": spice.number(vdd if edge == "rise" else 0.0)}
+    return {}
 
 
 def measured(setup, edge, values, label):
@@ -285,6 +400,34 @@ def measured(setup, edge, values, label):
     if transition <= 0:
         raise CharacterisationError(f"{label}: transition {transition:.3g} is not positive")
     return values["delay"] / corner.time_scale, transition
+
+
+def released(setup, edge, values, label):
+    """Delay of one disable point, in library time units; it has no transition.
+
+    The driver must hold the output past the slew threshold next to its rail
+    against the pull resistor, or the side state does not drive it.
+    """
+    corner = setup.corner
+    driven = values["driven"]
+    first = corner.thresholds(edge)[0]
+    held = driven < first if edge == "rise" else driven > first
+    if not held:
+        level = "low" if edge == "rise" else "high"
+        raise CharacterisationError(f"{label}: output starts at {driven:.3g} V, not driven "
+                                    f"{level} past {first:.3g} V against the pull resistor")
+    return values["delay"] / corner.time_scale, None
+
+
+def point_figures(setup, state, edge, values, label):
+    if state.kind == "disable":
+        return released(setup, edge, values, label)
+    return measured(setup, edge, values, label)
+
+
+def judged(state):
+    """Figures of a point that the grid judges: delay and transition, or delay alone."""
+    return (0,) if state.kind == "disable" else (0, 1)
 
 
 # -----------------------------------------------------------------------------
@@ -362,8 +505,8 @@ class PinSweep:
 
     def simulate(self, points):
         pending = {}
-        for index in range(len(self.states)):
-            for edge in EDGES:
+        for index, state in enumerate(self.states):
+            for edge in state.edges:
                 pending[(index, edge)] = sorted(
                     {p for p in points if (index, edge, *p) not in self.values})
         jobs = []
@@ -380,34 +523,38 @@ class PinSweep:
             start = int(deck.name.rsplit(".", 1)[1]) * POINTS_PER_DECK
             for tag, values in result.items():
                 point = pending[(index, edge)][start + int(tag[1:])]
-                self.values[(index, edge, *point)] = measured(
-                    self.setup, edge, values, f"{deck.name} {tag}")
+                self.values[(index, edge, *point)] = point_figures(
+                    self.setup, self.states[index], edge, values, f"{deck.name} {tag}")
 
     def _surfaces(self):
-        """Delay and transition getters of each state and edge, then the merged ones."""
+        """Getters of each state and edge, then the merged ones, with the figures judged."""
         surfaces = []
-        for index in range(len(self.states)):
-            for edge in EDGES:
-                surfaces.append(((index, edge), lambda s, c, i=index, e=edge: self.values[(i, e, s, c)]))
+        for index, state in enumerate(self.states):
+            for edge in state.edges:
+                surfaces.append(((index, edge),
+                                 lambda s, c, i=index, e=edge: self.values[(i, e, s, c)],
+                                 judged(state)))
         if self.merged and len(self.states) > 1:
-            senses = {}
+            groups = {}
             for index, state in enumerate(self.states):
-                senses.setdefault(state.sense, []).append(index)
-            for sense, members in senses.items():
-                if len(members) < 2:
-                    continue
+                groups.setdefault(state.group, []).append(index)
+            for group, members in groups.items():
                 for edge in EDGES:
-                    def slowest(s, c, members=members, edge=edge):
+                    sharing = [i for i in members if edge in self.states[i].edges]
+                    if len(sharing) < 2:
+                        continue
+
+                    def slowest(s, c, members=sharing, edge=edge):
                         return max((self.values[(i, edge, s, c)] for i in members),
                                    key=lambda pair: pair[0])
-                    surfaces.append(((sense, edge), slowest))
+                    surfaces.append(((group, edge), slowest, judged(self.states[sharing[0]])))
         return surfaces
 
     def _misses(self, slews, loads, axis):
-        """Worst miss ratio of each interval's midpoint, over states, edges and both figures."""
+        """Worst miss ratio of each interval's midpoint, over states, edges and figures."""
         axis_values = slews if axis == 0 else loads
         worst = [0.0] * (len(axis_values) - 1)
-        for _, surface in self._surfaces():
+        for _, surface, figures in self._surfaces():
             for i in range(len(axis_values) - 1):
                 mid = (axis_values[i] + axis_values[i + 1]) / 2
                 across = loads if axis == 0 else slews
@@ -416,7 +563,7 @@ class PinSweep:
                         low, high, middle = surface(slews[i], other), surface(slews[i + 1], other), surface(mid, other)
                     else:
                         low, high, middle = surface(other, loads[i]), surface(other, loads[i + 1]), surface(other, mid)
-                    for figure in (0, 1):
+                    for figure in figures:
                         interpolated = (low[figure] + high[figure]) / 2
                         ratio = abs(interpolated - middle[figure]) / miss_limit(
                             middle[figure], REFINE_PCT, REFINE_PS, self.setup.corner.time_scale)
@@ -433,18 +580,20 @@ class PinSweep:
     def _result(self, slews, loads, rounds):
         result = PinResult(pin=self.states[0].pin, states=self.states, slews=slews, loads=loads,
                            rounds=rounds, points=len(self.values))
-        for index in range(len(self.states)):
-            for edge in EDGES:
-                grid = np.array([[self.values[(index, edge, s, c)] for c in loads] for s in slews])
-                result.delay[(index, edge)] = grid[:, :, 0]
-                result.transition[(index, edge)] = grid[:, :, 1]
+        for index, state in enumerate(self.states):
+            for edge in state.edges:
+                grid = [[self.values[(index, edge, s, c)] for c in loads] for s in slews]
+                result.delay[(index, edge)] = np.array([[pair[0] for pair in row] for row in grid])
+                if state.kind != "disable":
+                    result.transition[(index, edge)] = np.array(
+                        [[pair[1] for pair in row] for row in grid])
 
         # the merged hd surfaces are what gets written, so they are judged too
-        for key, surface in self._surfaces():
-            result.error[key] = self._final_error(surface, slews, loads)
+        for key, surface, figures in self._surfaces():
+            result.error[key] = self._final_error(surface, slews, loads, figures)
         return result
 
-    def _final_error(self, surface, slews, loads):
+    def _final_error(self, surface, slews, loads, figures=(0, 1)):
         """Worst midpoint miss of the final grid as (ratio to 5% or 2 ps, percent, ps)."""
         triples = []
         for i in range(len(slews) - 1):
@@ -457,7 +606,7 @@ class PinSweep:
         worst = (0.0, 0.0, 0.0)
         for a, b, m in triples:
             low, high, middle = surface(*a), surface(*b), surface(*m)
-            for figure in (0, 1):
+            for figure in figures:
                 miss = abs((low[figure] + high[figure]) / 2 - middle[figure])
                 limit = miss_limit(middle[figure], ACCEPT_PCT, ACCEPT_PS, time_scale)
                 if miss / limit > worst[0]:
@@ -596,6 +745,15 @@ def pincap_ramp(corner, edge_in):
     return PINCAP_SLEW / corner.slew_share(edge_in)
 
 
+def capacitance_states(states):
+    """States of the input capacitance runs.
+
+    A three-state control pin is run under its enable states alone, because
+    each disable state repeats the side inputs of one of them.
+    """
+    return [state for state in states if state.kind in ("combinational", "enable")]
+
+
 def pincap_decks(setup, states):
     """One deck per related pin and state, rise and fall input edges."""
     corner = setup.corner
@@ -646,6 +804,7 @@ def charge_capacitance(corner, edge_in, charge, label):
 def pin_capacitance(setup, states, runner):
     """Capacitance of every input pin under every state and input edge."""
     corner = setup.corner
+    states = capacitance_states(states)
     results = runner.run_all(pincap_decks(setup, states), label=f"{setup.cell} capacitance")
     capacitance = {}
     for state, result in zip(states, results):
@@ -654,9 +813,12 @@ def pin_capacitance(setup, states, runner):
         for edge_in in EDGES:
             values = result[f"c{edge_in[0]}"]
 
-            # the output must switch, or the side state is not the one meant
+            # The output must switch, or the side state is not the one meant. A
+            # three-state output ends at its enabled level after either control edge.
             edge_out = edge_in if state.sense == "positive_unate" else \
                 ("fall" if edge_in == "rise" else "rise")
+            if state.kind == "enable":
+                edge_out = state.edges[0]
             if not settled(corner, edge_out, values["final"]):
                 raise CharacterisationError(
                     f"{label}: output did not switch in the capacitance run "
@@ -664,6 +826,95 @@ def pin_capacitance(setup, states, runner):
             measured_edges[edge_in] = charge_capacitance(corner, edge_in, values["charge"], label)
         pin = capacitance.setdefault(state.pin, PinCapacitance())
         pin.states[state.label] = measured_edges
+    return capacitance
+
+
+# -----------------------------------------------------------------------------
+# Three-state output capacitance
+# -----------------------------------------------------------------------------
+def off_sides(setup, states):
+    """(output, side inputs) with the driver off, one per enable state, in input order."""
+    found = []
+    for state in states:
+        if state.kind != "enable":
+            continue
+        levels = dict(state.side)
+        levels[state.pin] = 1 if input_edge(state, state.edges[0]) == "fall" else 0
+        side = tuple((name, levels[name]) for name in setup.inputs if name in levels)
+        if (state.output, side) not in found:
+            found.append((state.output, side))
+    return found
+
+
+def off_label(output, side):
+    return f"{output}@" + "".join(f"{name}{value}" for name, value in side)
+
+
+def output_cap_decks(setup, sides):
+    """One deck per output and side state, the output driven up and down by a source."""
+    corner = setup.corner
+    point_text = spice.template("output_cap_point.sp")
+    decks = []
+    for output, side in sides:
+        label = off_label(output, side)
+        blocks, tags = [], []
+        for edge in EDGES:
+            ramp = pincap_ramp(corner, edge)
+            v_start, v_end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+            tag = f"c{edge[0]}"
+            tags.append(tag)
+            stop, step = RAMP_START + ramp + PINCAP_SETTLE, ramp / PINCAP_STEPS
+            check_steps(f"{setup.cell} {label} {edge} capacitance run", stop, step, 1)
+            blocks.append(spice.render(point_text, {
+                "tag": tag,
+                "v_start": spice.number(v_start),
+                "v_end": spice.number(v_end),
+                "t_start": spice.number(RAMP_START),
+                "t_end": spice.number(RAMP_START + ramp),
+                "stop": spice.number(stop),
+                "step": spice.number(step),
+            }))
+        fields = {
+            "title": f"{setup.cell} {label} capacitance",
+            "models": corner.models(),
+            "netlist": str(setup.netlist),
+            "temp": spice.number(corner.temp),
+            "instance": setup.instance(),
+            "vdd": spice.number(corner.vdd),
+            "sides": level_sources(setup, side),
+            "output": output.lower(),
+            "points": "\n".join(blocks),
+        }
+        decks.append(spice.Deck(name=f"{setup.cell}.{label}.outcap",
+                                text=spice.render(spice.template("output_cap.sp"), fields),
+                                tags=tuple(tags), values=("charge", "first", "last")))
+    return decks
+
+
+def output_capacitance(setup, states, runner):
+    """Capacitance of every three-state output with its driver off, per side state and edge."""
+    corner = setup.corner
+    sides = off_sides(setup, states)
+    if not sides:
+        return {}
+    results = runner.run_all(output_cap_decks(setup, sides),
+                             label=f"{setup.cell} output capacitance")
+    capacitance = {}
+    for (output, side), result in zip(sides, results):
+        label = f"{setup.cell} {off_label(output, side)}"
+        measured_edges = {}
+        for edge in EDGES:
+            values = result[f"c{edge[0]}"]
+
+            # a driver that is on pulls against the source at one rail or the other
+            for moment in ("first", "last"):
+                if not abs(values[moment]) <= OFF_CURRENT:
+                    raise CharacterisationError(
+                        f"{label}: {edge} run drew {values[moment]:.3g} A at its {moment} "
+                        f"point, more than OFF_CURRENT ({OFF_CURRENT:g} A), so the driver is on")
+            measured_edges[edge] = charge_capacitance(corner, edge, values["charge"], label)
+        pin = capacitance.setdefault(output, PinCapacitance())
+        pin.states[off_label(output, side)] = measured_edges
     return capacitance
 
 
@@ -676,19 +927,53 @@ class CellResult:
     max_capacitance: float
     capacitance: dict
     pins: list                  # PinResult per related pin
+    output_capacitance: dict = field(default_factory=dict)     # three-state outputs only
+
+
+def state_drives(states, combinational, found):
+    """Drive estimate of every state and edge.
+
+    An enable arc takes the slowest combinational drive of its output and
+    edge. A disable arc has none, because its window comes from the pull
+    resistor.
+    """
+    drives = {}
+    for index, state in enumerate(states):
+        for edge in state.edges:
+            if state.kind == "combinational":
+                position = next(k for k, other in enumerate(combinational) if other is state)
+                drives[(index, edge)] = found[(position, edge)]
+            elif state.kind == "enable":
+                same = [found[(k, edge)] for k, other in enumerate(combinational)
+                        if other.output == state.output]
+                if not same:
+                    raise CharacterisationError(f"{state.label}: no combinational arc drives "
+                                                f"{state.output}")
+                drives[(index, edge)] = max(same, key=lambda drive: drive.seconds_per_farad)
+            else:
+                drives[(index, edge)] = None
+    return drives
 
 
 def characterise_cell(setup, runner, merged):
     states = setup.states
-    max_cap, drives = max_capacitance(setup, states, runner)
+    combinational = [state for state in states if state.kind == "combinational"]
+    if not combinational:
+        raise CharacterisationError(f"{setup.cell}: no combinational state for the "
+                                    f"max_capacitance search")
+    max_cap, found = max_capacitance(setup, combinational, runner)
+    drives = state_drives(states, combinational, found)
     capacitance = pin_capacitance(setup, states, runner)
+    outputs = output_capacitance(setup, states, runner)
     slews = initial_slews(setup.corner)
     loads = initial_loads(setup.corner, max_cap)
     pins = []
     for pin in dict.fromkeys(state.pin for state in states):
         members = [i for i, state in enumerate(states) if state.pin == pin]
         pin_states = [states[i] for i in members]
-        pin_drives = {(k, edge): drives[(i, edge)] for k, i in enumerate(members) for edge in EDGES}
+        pin_drives = {(k, edge): drives[(i, edge)] for k, i in enumerate(members)
+                      for edge in states[i].edges}
         sweep = PinSweep(setup, pin_states, pin_drives, runner, merged)
         pins.append(sweep.run(list(slews), list(loads)))
-    return CellResult(cell=setup.cell, max_capacitance=max_cap, capacitance=capacitance, pins=pins)
+    return CellResult(cell=setup.cell, max_capacitance=max_cap, capacitance=capacitance, pins=pins,
+                      output_capacitance=outputs)

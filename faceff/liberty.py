@@ -81,6 +81,21 @@ class Table:
         return np.array(self.values, dtype=float)
 
 
+@dataclass(frozen=True)
+class Scalar:
+    """A table of one value with no index, written with the built-in scalar template."""
+    value: float
+
+    def __post_init__(self):
+        try:
+            value = float(self.value)
+        except (TypeError, ValueError) as error:
+            raise LibertyError(f"scalar table value is not a number ({error})") from None
+        if not math.isfinite(value):
+            raise LibertyError(f"scalar table value {value} is not finite")
+        object.__setattr__(self, "value", value)
+
+
 def _axis(points, name):
     try:
         array = np.asarray(points, dtype=float)
@@ -104,8 +119,8 @@ class Timing:
     sdf_cond: str | None = None
     cell_rise: Table | None = None
     cell_fall: Table | None = None
-    rise_transition: Table | None = None
-    fall_transition: Table | None = None
+    rise_transition: Table | Scalar | None = None
+    fall_transition: Table | Scalar | None = None
 
     def tables(self):
         return {name: getattr(self, name) for name in TABLE_NAMES
@@ -224,7 +239,7 @@ def _library_lines(library):
                     for cell in library.cells
                     for pin in cell.pins
                     for timing in pin.timings
-                    for table in timing.tables().values()})
+                    for table in timing.tables().values() if isinstance(table, Table)})
     for rows, columns in sizes:
         yield f"{INDENT}lu_table_template ({_quoted(_template(rows, columns))}) {{"
         yield f"{INDENT * 2}variable_1 : input_net_transition;"
@@ -307,6 +322,13 @@ def _timing_lines(timing):
     if timing.timing_sense not in SENSES:
         raise LibertyError(f"timing_sense {timing.timing_sense!r} is not known")
 
+    # A released output floats, so only a disable arc's transition may be a scalar.
+    for name, table in tables.items():
+        if isinstance(table, Scalar) and not (
+                name.endswith("_transition")
+                and timing.timing_type.startswith("three_state_disable")):
+            raise LibertyError(f"{name} of a {timing.timing_type} arc cannot be a scalar")
+
     yield f"{INDENT * 3}timing () {{"
     yield f"{INDENT * 4}related_pin : {_quoted(timing.related_pin)};"
     yield f"{INDENT * 4}timing_sense : {_quoted(timing.timing_sense)};"
@@ -325,6 +347,11 @@ def _timing_lines(timing):
 
 def _table_lines(name, table):
     pad = INDENT * 5
+    if isinstance(table, Scalar):
+        yield f'{INDENT * 4}{name} ("scalar") {{'
+        yield f"{pad}values ({_quoted(_number(table.value))});"
+        yield f"{INDENT * 4}}}"
+        return
     index_1 = _index(table.index_1, "index_1")
     index_2 = _index(table.index_2, "index_2")
 
@@ -703,6 +730,18 @@ class _Reader:
 
     def table(self, group):
         (template,) = self.arguments(group, 1)
+        if template == "scalar":
+            contents = _Contents(self, group, complex=("values",))
+            nodes = contents.complex.get("values")
+            if nodes is None:
+                self.fail(group, f"{group.name} lacks values")
+            if len(nodes) > 1:
+                self.fail(nodes[1], "values given twice")
+            (row,) = self.arguments(nodes[0], 1)
+            values = self.numbers(nodes[0], row)
+            if len(values) != 1:
+                self.fail(nodes[0], f"scalar {group.name} holds {len(values)} values")
+            return Scalar(values[0])
         if template not in self.templates:
             self.fail(group, f"{group.name} uses unknown template {template}")
         contents = _Contents(self, group, complex=("index_1", "index_2", "values"))
@@ -767,6 +806,8 @@ def lookup(table, x, y):
     x, y = float(x), float(y)
     if not (math.isfinite(x) and math.isfinite(y)):
         raise ValueError(f"lookup point ({x}, {y}) is not finite")
+    if isinstance(table, Scalar):
+        return table.value
 
     # Outside the grid the end interval is carried on linearly, as OpenSTA does.
     low_1, high_1, t = _bracket(table.index_1, x)
@@ -804,8 +845,26 @@ def merge_slowest(states):
         if not all(present):
             raise LibertyError(
                 f"{delay_name} and {transition_name} must be given in every side state")
+        if any(isinstance(table, Scalar) for table in delays):
+            raise LibertyError(f"{delay_name} of {first.related_pin} cannot be a scalar")
         index = (delays[0].index_1, delays[0].index_2)
-        if any((table.index_1, table.index_2) != index for table in delays + transitions):
+        if any((table.index_1, table.index_2) != index for table in delays):
+            raise LibertyError(
+                f"{delay_name} side states of {first.related_pin} do not share "
+                "index_1 and index_2")
+
+        # A disable arc's scalar transition is the same in every state, so the
+        # slowest delay alone is taken.
+        scalars = [table for table in transitions if isinstance(table, Scalar)]
+        if scalars:
+            if len(scalars) != len(transitions) or len(set(scalars)) != 1:
+                raise LibertyError(f"{transition_name} side states of {first.related_pin} "
+                                   "mix tables and scalars, or scalars that differ")
+            delay = np.array([table.values for table in delays])
+            merged[delay_name] = Table(*index, delay.max(axis=0))
+            merged[transition_name] = scalars[0]
+            continue
+        if any((table.index_1, table.index_2) != index for table in transitions):
             raise LibertyError(
                 f"{delay_name} side states of {first.related_pin} do not share "
                 "index_1 and index_2")

@@ -2,15 +2,16 @@
 # tests/test_build.py  library build, left-out arcs, runs and closing table
 # =============================================================================
 import json
+import subprocess
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from faceff import build, characterise, cli, kits, liberty, netlist, spice
+from faceff import build, characterise, cli, kits, liberty, netlist, pending, spice
 from faceff.characterise import EDGES, CellResult, PinCapacitance, PinResult, State
-from faceff.errors import RunError
+from faceff.errors import FaceffError, RunError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -299,3 +300,229 @@ def test_table_of_a_library_with_no_written_arc():
     report = library_report("hdll", pin_result([1.2]))
     assert report["arcs_written"] == 0 and report["worst_written"] is None
     assert table_row(build.summary([report]), "hdll") == ["hdll", "1", "0", "1", "-", "-", "-", "-"]
+
+
+# -----------------------------------------------------------------------------
+# Three-state arcs of ebufn_2
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("library", kits.LIBRARIES)
+def test_ebufn_states_are_the_a_arc_and_four_single_edge_control_arcs(library, tmp_path):
+    prepared = build.library_setup(library, "tt", ["ebufn_2"], tmp_path / "netlists")
+    (_, _, setup), = prepared.cells
+    found = [(state.label, state.timing_type, state.sense, state.edges, state.when)
+             for state in setup.states]
+    assert found == [
+        ("A-Z@TE_B0", "combinational", "positive_unate", EDGES, "(!TE_B)"),
+        ("TE_B-Z@A1_enable_rise", "three_state_enable_rise", "negative_unate", ("rise",), "(A)"),
+        ("TE_B-Z@A0_enable_fall", "three_state_enable_fall", "negative_unate", ("fall",), "(!A)"),
+        ("TE_B-Z@A0_disable_rise", "three_state_disable_rise", "positive_unate", ("rise",), "(!A)"),
+        ("TE_B-Z@A1_disable_fall", "three_state_disable_fall", "positive_unate", ("fall",), "(A)"),
+    ]
+    assert all(pending.KEY.fullmatch(f"ebufn_2/tt/{state.label}") for state in setup.states)
+
+
+# every state and edge has its own offset, so a swapped edge, state or type shows
+OFFSETS = {("A-Z@TE_B0", "rise"): 0.001, ("A-Z@TE_B0", "fall"): 0.002,
+           ("TE_B-Z@A1_enable_rise", "rise"): 0.003, ("TE_B-Z@A0_enable_fall", "fall"): 0.004,
+           ("TE_B-Z@A0_disable_rise", "rise"): 0.005, ("TE_B-Z@A1_disable_fall", "fall"): 0.006}
+
+
+def ebufn_result(setup, errors=None):
+    """Made-up ebufn_2 result; a transition is its delay plus 0.1."""
+    slews, loads = [0.01, 0.1, 1.5], [0.001, 0.01, 0.05]
+    base = np.add.outer(np.array(slews), np.array(loads))
+    pins = []
+    for pin in dict.fromkeys(state.pin for state in setup.states):
+        states = [state for state in setup.states if state.pin == pin]
+        result = PinResult(pin=pin, states=states, slews=slews, loads=loads)
+        for index, state in enumerate(states):
+            for edge in state.edges:
+                result.delay[(index, edge)] = base + OFFSETS[(state.label, edge)]
+                if state.kind != "disable":
+                    result.transition[(index, edge)] = base + OFFSETS[(state.label, edge)] + 0.1
+                result.error[(index, edge)] = (errors or {}).get((state.label, edge),
+                                                                 (0.5, 2.5, 1.0))
+        pins.append(result)
+    capacitance = {name: PinCapacitance(states={"made_up": {"rise": 0.002, "fall": 0.0021}})
+                   for name in setup.inputs}
+    output = PinCapacitance(states={"Z@A1TE_B1": {"rise": 0.0031, "fall": 0.0027},
+                                    "Z@A0TE_B1": {"rise": 0.0024, "fall": 0.0029}})
+    return CellResult(cell=setup.cell, max_capacitance=0.1, capacitance=capacitance, pins=pins,
+                      output_capacitance={"Z": output})
+
+
+def written_ebufn(library, folder, errors=None):
+    prepared = build.library_setup(library, "tt", ["ebufn_2"], folder / "netlists")
+    (cell, kit_cell, setup), = prepared.cells
+    left_out = []
+    made = build.liberty_cell(library, prepared.corner, cell, kit_cell, setup,
+                              ebufn_result(setup, errors), left_out)
+    path = folder / f"{library}.lib"
+    liberty.write_liberty(liberty.Library(name=f"faceff_{library}_ebufn",
+                                          header=prepared.corner.header, cells=[made],
+                                          comment="faceff test"), path)
+    return path, left_out
+
+
+def described(timing):
+    """Each table of a group as the state and edge whose offset it carries, or a scalar."""
+    tables = {}
+    for name, table in timing.tables().items():
+        if isinstance(table, liberty.Scalar):
+            tables[name] = f"scalar {table.value}"
+            continue
+        offset = table.values[0][0] - 0.011 - (0.1 if name.endswith("transition") else 0.0)
+        (key,) = [key for key, value in OFFSETS.items() if abs(value - offset) < 1e-6]
+        tables[name] = "/".join(key)
+    return (timing.related_pin, timing.timing_type, timing.timing_sense, timing.when,
+            timing.sdf_cond, tables)
+
+
+HDLL_GROUPS = [
+    ("A", "combinational", "positive_unate", "(!TE_B)", "TE_B==1'b0",
+     {"cell_rise": "A-Z@TE_B0/rise", "rise_transition": "A-Z@TE_B0/rise",
+      "cell_fall": "A-Z@TE_B0/fall", "fall_transition": "A-Z@TE_B0/fall"}),
+    ("TE_B", "three_state_enable_rise", "negative_unate", "(A)", "A==1'b1",
+     {"cell_rise": "TE_B-Z@A1_enable_rise/rise", "rise_transition": "TE_B-Z@A1_enable_rise/rise"}),
+    ("TE_B", "three_state_enable_fall", "negative_unate", "(!A)", "A==1'b0",
+     {"cell_fall": "TE_B-Z@A0_enable_fall/fall", "fall_transition": "TE_B-Z@A0_enable_fall/fall"}),
+    ("TE_B", "three_state_disable_rise", "positive_unate", "(!A)", "A==1'b0",
+     {"cell_rise": "TE_B-Z@A0_disable_rise/rise", "rise_transition": "scalar 0.0"}),
+    ("TE_B", "three_state_disable_fall", "positive_unate", "(A)", "A==1'b1",
+     {"cell_fall": "TE_B-Z@A1_disable_fall/fall", "fall_transition": "scalar 0.0"}),
+]
+HD_GROUPS = [
+    ("A", "combinational", "positive_unate", None, None,
+     {"cell_rise": "A-Z@TE_B0/rise", "rise_transition": "A-Z@TE_B0/rise",
+      "cell_fall": "A-Z@TE_B0/fall", "fall_transition": "A-Z@TE_B0/fall"}),
+    ("TE_B", "three_state_enable", "negative_unate", None, None,
+     {"cell_rise": "TE_B-Z@A1_enable_rise/rise", "rise_transition": "TE_B-Z@A1_enable_rise/rise",
+      "cell_fall": "TE_B-Z@A0_enable_fall/fall", "fall_transition": "TE_B-Z@A0_enable_fall/fall"}),
+    ("TE_B", "three_state_disable", "positive_unate", None, None,
+     {"cell_rise": "TE_B-Z@A0_disable_rise/rise", "rise_transition": "scalar 0.0",
+      "cell_fall": "TE_B-Z@A1_disable_fall/fall", "fall_transition": "scalar 0.0"}),
+]
+
+
+@pytest.mark.parametrize("library, groups", [("hdll", HDLL_GROUPS), ("hd", HD_GROUPS)])
+def test_ebufn_groups_in_the_kit_style(tmp_path, library, groups):
+    path, left_out = written_ebufn(library, tmp_path)
+    assert left_out == []
+    (cell,) = liberty.read_liberty(path).cells
+    z = {pin.name: pin for pin in cell.pins}["Z"]
+    assert [described(timing) for timing in z.timings] == groups
+
+    # largest rise 3.1 fF and largest fall 2.9 fF, from different A states
+    assert z.three_state == "(TE_B)"
+    assert z.capacitance == pytest.approx(0.0030)
+    assert z.rise_capacitance is None and z.fall_capacitance is None
+
+
+def test_three_state_output_without_its_capacitance_fails(tmp_path):
+    prepared = build.library_setup("hd", "tt", ["ebufn_2"], tmp_path / "netlists")
+    (cell, kit_cell, setup), = prepared.cells
+    result = ebufn_result(setup)
+    result.output_capacitance = {}
+    with pytest.raises(FaceffError, match="three-state output Z has no capacitance"):
+        build.liberty_cell("hd", prepared.corner, cell, kit_cell, setup, result, [])
+
+
+@pytest.mark.parametrize("library, label, kept", [
+    ("hdll", "TE_B-Z@A1_disable_fall", ["combinational", "three_state_enable_rise",
+                                        "three_state_enable_fall", "three_state_disable_rise"]),
+    ("hdll", "TE_B-Z@A0_enable_fall", ["combinational", "three_state_enable_rise",
+                                       "three_state_disable_rise", "three_state_disable_fall"]),
+    ("hd", "TE_B-Z@A1_disable_fall", ["combinational", "three_state_enable"]),
+    ("hd", "TE_B-Z@A0_enable_fall", ["combinational", "three_state_disable"]),
+])
+def test_three_state_state_just_past_the_bound_is_left_out(tmp_path, library, label, kept):
+    edge = "fall"
+    errors = {(label, edge): (1.001, 5.005, 2.0),
+              ("TE_B-Z@A1_enable_rise", "rise"): (0.999, 4.995, 1.9)}
+    path, left_out = written_ebufn(library, tmp_path, errors)
+    assert [(item[1], item[2]) for item in left_out] == [(label, {edge: (1.001, 5.005, 2.0)})]
+    assert pending.KEY.fullmatch(f"ebufn_2/tt/{label}")
+    (cell,) = liberty.read_liberty(path).cells
+    z = {pin.name: pin for pin in cell.pins}["Z"]
+    assert [timing.timing_type for timing in z.timings] == kept
+
+
+@pytest.mark.parametrize("library", kits.LIBRARIES)
+def test_report_of_a_three_state_cell_gives_each_state_its_own_edge(tmp_path, library):
+    prepared = build.library_setup(library, "tt", ["ebufn_2"], tmp_path / "netlists")
+    (cell, kit_cell, setup), = prepared.cells
+    result = ebufn_result(setup, {("TE_B-Z@A0_disable_rise", "rise"): (0.9, 4.5, 1.5)})
+    report = build.cell_report(result)
+    states = {state["state"]: state for pin in report["pins"] for state in pin["states"]}
+    assert set(states["TE_B-Z@A0_disable_rise"]["worst_midpoint"]) == {"rise"}
+    assert set(states["A-Z@TE_B0"]["worst_midpoint"]) == {"rise", "fall"}
+    assert states["TE_B-Z@A1_enable_rise"]["timing_type"] == "three_state_enable_rise"
+    assert report["output_capacitance"]["Z"]["mean"] == pytest.approx(0.0030)
+
+    written, left_out = [], []
+    build.timing_groups(library, result, "Z", left_out, written)
+    worst = build.arc_report(written, left_out)["worst_written"]
+    expected = "TE_B-Z@A0_disable_rise" if library == "hdll" else "TE_B-Z@three_state_disable"
+    assert (worst["state"], worst["edge"], worst["ratio"]) == (expected, "rise", 0.9)
+
+
+@pytest.mark.parametrize("library", kits.LIBRARIES)
+def test_opensta_reads_a_written_ebufn_library_without_warning(tmp_path, library):
+    path, _ = written_ebufn(library, tmp_path)
+    netlist = tmp_path / "top.v"
+    cell = kits.kit(library).full_name("ebufn_2")
+    netlist.write_text(
+        "module top (a, en_b, z);\n"
+        "  input a, en_b;\n"
+        "  output z;\n"
+        f"  {cell} u1 (.A(a), .TE_B(en_b), .Z(z));\n"
+        "endmodule\n")
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_liberty {path}\n"
+        f"read_verilog {netlist}\n"
+        "link_design top\n"
+        "set_input_transition 0.1 [all_inputs]\n"
+        "set_load 0.01 [get_ports z]\n"
+        "report_dcalc -from u1/TE_B -to u1/Z -digits 6\n"
+        "exit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "Warning" not in log and "Error" not in log, log
+
+    # 0.1 ns and 13 fF (the load and Z's own 3 fF) give each state's offset plus 0.113
+    types = {line.split(":")[1].strip() for line in log.splitlines()
+             if line.startswith("Arc type:")}
+    delays = sorted(float(line.split("=")[1]) for line in log.splitlines()
+                    if line.startswith("Delay ="))
+    assert types == {"tristate enable", "tristate disable"}, log
+    assert delays == pytest.approx([0.116, 0.117, 0.118, 0.119], abs=1e-6), log
+    assert log.count("Table value constant = 0.000000") == 2, log
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_hd_three_state_group_takes_the_slowest_of_states_sharing_an_edge(order):
+    # two made-up disable_fall states, each the slower at two of the four entries
+    states = [State("TE_B", "Z", (("A", 1), ("B", value)), "positive_unate",
+                    timing_type="three_state_disable_fall") for value in (0, 1)]
+    delays = [np.array([[0.30, 0.40], [0.60, 0.90]]), np.array([[0.25, 0.45], [0.65, 0.85]])]
+    if order:
+        states.reverse()
+        delays.reverse()
+    result = PinResult(pin="TE_B", states=states, slews=[0.1, 0.5], loads=[0.002, 0.02])
+    for index, delay in enumerate(delays):
+        result.delay[(index, "fall")] = delay
+        result.error[(index, "fall")] = (0.5, 2.5, 1.0)
+    result.error[("three_state_disable_positive_unate", "fall")] = (0.7, 3.5, 1.4)
+    cell = CellResult(cell="sky130_fd_sc_hd__test_1", max_capacitance=0.05, capacitance={},
+                      pins=[result])
+    written = []
+    (group,) = build.timing_groups("hd", cell, "Z", [], written)
+    assert group.timing_type == "three_state_disable" and group.when is None
+    assert group.cell_fall.values == ((0.30, 0.45), (0.65, 0.90))
+    assert group.fall_transition == liberty.Scalar(0.0)
+    assert group.cell_rise is None
+    assert written == [("sky130_fd_sc_hd__test_1", "TE_B-Z@three_state_disable",
+                        {"fall": (0.7, 3.5, 1.4)})]

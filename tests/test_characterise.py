@@ -509,3 +509,359 @@ def test_search_past_its_settle_runs_fails(tmp_path, monkeypatch, runs):
     else:
         with pytest.raises(RunError, match=r"switch_rc\.maxcap: .* s0r did not settle in 1 runs"):
             characterise.max_capacitance(setup, setup.states, runner)
+
+
+# -----------------------------------------------------------------------------
+# Three-state states
+# -----------------------------------------------------------------------------
+def three_state(timing_type, value):
+    sense = "negative_unate" if "enable" in timing_type else "positive_unate"
+    return State("TE_B", "Z", (("A", value),), sense, timing_type=timing_type)
+
+
+ENABLE_RISE = three_state("three_state_enable_rise", 1)
+ENABLE_FALL = three_state("three_state_enable_fall", 0)
+DISABLE_RISE = three_state("three_state_disable_rise", 0)
+DISABLE_FALL = three_state("three_state_disable_fall", 1)
+
+
+def test_three_state_states_have_one_edge_and_their_own_label():
+    states = [ENABLE_RISE, ENABLE_FALL, DISABLE_RISE, DISABLE_FALL]
+    assert [state.edges for state in states] == [("rise",), ("fall",), ("rise",), ("fall",)]
+    assert [state.kind for state in states] == ["enable", "enable", "disable", "disable"]
+    assert [state.label for state in states] == [
+        "TE_B-Z@A1_enable_rise", "TE_B-Z@A0_enable_fall",
+        "TE_B-Z@A0_disable_rise", "TE_B-Z@A1_disable_fall"]
+
+    # the control pin falls to enable and rises to release, whichever way Z moves
+    assert [characterise.input_edge(state, state.edges[0]) for state in states] == [
+        "fall", "fall", "rise", "rise"]
+    plain = State("A", "Z", (("TE_B", 0),), "positive_unate")
+    assert plain.edges == EDGES and plain.label == "A-Z@TE_B0"
+
+
+@pytest.mark.parametrize("timing_type", ["three_state_enable", "three_state_enable_up",
+                                         "rising_edge", ""])
+def test_state_of_an_unknown_timing_type_fails(timing_type):
+    with pytest.raises(CharacterisationError, match="is not characterised"):
+        State("TE_B", "Z", (("A", 1),), "negative_unate", timing_type=timing_type)
+
+
+class ThreeStateSurface(PinSweep):
+    """PinSweep of three-state states whose points come from a function."""
+
+    def __init__(self, function, states, merged=False):
+        setup = SimpleNamespace(cell="test_cell", corner=SimpleNamespace(time_scale=1e-9))
+        super().__init__(setup, states, drives={}, runner=None, merged=merged)
+        self.function = function
+
+    def simulate(self, points):
+        for index, state in enumerate(self.states):
+            for edge in state.edges:
+                for slew, load in points:
+                    delay, transition = self.function(index, edge, slew, load)
+                    if state.kind == "disable":
+                        transition = None
+                    self.values[(index, edge, slew, load)] = (delay, transition)
+
+
+def test_disable_delay_alone_is_judged():
+    # the enable bump is in its transition, the disable one in its delay
+    def function(index, edge, slew, load):
+        bump = 0.0205 if math.isclose(slew, midpoint(1 if index == 0 else 4)) else 0.0
+        return (1.0, 1.0 + bump) if index == 0 else (1.0 + bump, 5.0)
+    result = ThreeStateSurface(function, [ENABLE_RISE, DISABLE_FALL]).run(list(SLEWS), list(LOADS))
+    assert sorted(set(result.slews) - set(SLEWS)) == [midpoint(1), midpoint(4)]
+    assert set(result.error) == {(0, "rise"), (1, "fall")}
+    assert set(result.delay) == {(0, "rise"), (1, "fall")}
+    assert set(result.transition) == {(0, "rise")}
+
+
+@pytest.mark.parametrize("slowest", [0, 1])
+def test_merged_three_state_surface_takes_the_slowest_of_one_edge(slowest):
+    other = three_state("three_state_disable_fall", 0)
+    def function(index, edge, slew, load):
+        if index != slowest:
+            return (1.0, 0.0)
+        bump = 0.1 if math.isclose(slew, midpoint(2)) else 0.0
+        return (1.5 + bump, 0.0)
+    result = ThreeStateSurface(function, [DISABLE_FALL, other], merged=True).run(
+        list(SLEWS), list(LOADS))
+    merged = result.error[("three_state_disable_positive_unate", "fall")]
+    assert merged[0] > 0.5
+    assert merged == result.error[(slowest, "fall")]
+
+
+def test_three_state_states_of_two_edges_are_not_merged():
+    result = ThreeStateSurface(lambda *args: (1.0, 1.0), [ENABLE_RISE, ENABLE_FALL],
+                               merged=True).run(list(SLEWS), list(LOADS))
+    assert set(result.error) == {(0, "rise"), (1, "fall")}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_enable_arc_takes_the_slowest_combinational_drive_of_its_edge(order):
+    plain = [State("A", "Z", (("TE_B", 0), ("B", value)), "positive_unate") for value in (0, 1)]
+    found = {(0, "rise"): Drive(9e3), (0, "fall"): Drive(3e3),
+             (1, "rise"): Drive(7e3), (1, "fall"): Drive(4e3)}
+    if order:
+        plain.reverse()
+        found = {(1 - index, edge): drive for (index, edge), drive in found.items()}
+    states = [*plain, ENABLE_RISE, ENABLE_FALL, DISABLE_RISE]
+    drives = characterise.state_drives(states, plain, found)
+    assert drives[(2, "rise")] == Drive(9e3)
+    assert drives[(3, "fall")] == Drive(4e3)
+    assert drives[(4, "rise")] is None
+    assert (2, "fall") not in drives and (4, "fall") not in drives
+    assert drives[(order, "rise")] == Drive(9e3)
+
+
+@pytest.mark.parametrize("edge, driven, good", [
+    ("rise", 0.2 * 1.8 - 1e-6, True), ("rise", 0.2 * 1.8 + 1e-6, False),
+    ("fall", 0.8 * 1.8 + 1e-6, True), ("fall", 0.8 * 1.8 - 1e-6, False)])
+def test_disable_point_must_start_driven_past_the_slew_threshold(edge, driven, good):
+    header = SimpleNamespace(slew_lower_threshold_pct_rise=20.0, slew_upper_threshold_pct_rise=80.0,
+                             slew_lower_threshold_pct_fall=20.0, slew_upper_threshold_pct_fall=80.0,
+                             time_scale=1e-9)
+    setup = SimpleNamespace(corner=characterise.Corner(
+        library="test", name="tt", header=header, model_file=None, section="tt", vdd=1.8,
+        temp=25.0))
+    values = {"delay": 7e-11, "driven": driven, "final": 0.9}
+    if good:
+        assert characterise.released(setup, edge, values, "point") == (pytest.approx(0.07), None)
+    else:
+        with pytest.raises(CharacterisationError, match="point: output starts at .* not driven"):
+            characterise.released(setup, edge, values, "point")
+
+
+# -----------------------------------------------------------------------------
+# Three-state capacitances with a stand-in runner
+# -----------------------------------------------------------------------------
+def off_result(rise, fall, first=1e-12, last=-1e-12):
+    return {"cr": {"charge": -rise * 1.8, "first": first, "last": last},
+            "cf": {"charge": fall * 1.8, "first": last, "last": first}}
+
+
+def ebufn_setup():
+    return SimpleNamespace(cell="ebufn", corner=corner(), inputs=["A", "TE_B"])
+
+
+def test_output_capacitance_is_taken_with_the_driver_off(monkeypatch):
+    taken = []
+    monkeypatch.setattr(characterise, "output_cap_decks",
+                        lambda setup, sides: taken.extend(sides) or [None] * len(sides))
+    states = [State("A", "Z", (("TE_B", 0),), "positive_unate"), ENABLE_RISE, ENABLE_FALL,
+              DISABLE_RISE, DISABLE_FALL]
+    results = [off_result(3.0e-15, 2.9e-15), off_result(2.4e-15, 2.5e-15)]
+    capacitance = characterise.output_capacitance(ebufn_setup(), states, Canned(results))
+    assert taken == [("Z", (("A", 1), ("TE_B", 1))), ("Z", (("A", 0), ("TE_B", 1)))]
+    assert set(capacitance["Z"].states) == {"Z@A1TE_B1", "Z@A0TE_B1"}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_output_capacitance_is_the_largest_over_states_per_edge(monkeypatch, order):
+    monkeypatch.setattr(characterise, "output_cap_decks", lambda setup, sides: [None, None])
+    results = [off_result(3.0e-15, 2.4e-15), off_result(2.6e-15, 2.8e-15)]
+    states = [ENABLE_RISE, ENABLE_FALL]
+    if order:
+        results.reverse()
+        states.reverse()
+    capacitance = characterise.output_capacitance(ebufn_setup(), states, Canned(results))["Z"]
+    assert capacitance.rise == pytest.approx(0.0030)
+    assert capacitance.fall == pytest.approx(0.0028)
+    assert capacitance.mean == pytest.approx(0.0029)
+
+
+@pytest.mark.parametrize("moment", ["first", "last"])
+@pytest.mark.parametrize("current, good", [(1e-6, True), (1.0001e-6, False), (-1.0001e-6, False)])
+def test_output_capacitance_run_with_the_driver_on_fails(monkeypatch, moment, current, good):
+    monkeypatch.setattr(characterise, "output_cap_decks", lambda setup, sides: [None])
+    result = off_result(3.0e-15, 2.9e-15)
+    result["cf"][moment] = current
+    runner = Canned([result])
+    if good:
+        capacitance = characterise.output_capacitance(ebufn_setup(), [ENABLE_RISE], runner)
+        assert capacitance["Z"].fall == pytest.approx(0.0029)
+    else:
+        with pytest.raises(CharacterisationError, match=f"fall run drew .* at its {moment} point"):
+            characterise.output_capacitance(ebufn_setup(), [ENABLE_RISE], runner)
+
+
+def test_cell_without_three_state_output_runs_no_output_capacitance():
+    states = [State("A", "Y", (), "negative_unate")]
+    assert characterise.output_capacitance(ebufn_setup(), states, runner=None) == {}
+
+
+@pytest.mark.parametrize("state, final, good", [
+    (ENABLE_RISE, 1.8 * 0.951, True), (ENABLE_RISE, 1.8 * 0.949, False),
+    (ENABLE_FALL, 1.8 * 0.049, True), (ENABLE_FALL, 1.8 * 0.051, False)])
+def test_control_pin_capacitance_needs_the_enabled_level_after_either_edge(
+        monkeypatch, state, final, good):
+    taken = []
+    monkeypatch.setattr(characterise, "pincap_decks",
+                        lambda setup, states: taken.extend(states) or [None] * len(states))
+    setup = SimpleNamespace(cell="cell", corner=corner())
+    result = {"cr": {"charge": -3.3e-15 * 1.8, "final": final},
+              "cf": {"charge": 3.2e-15 * 1.8, "final": final}}
+    states = [state, DISABLE_FALL if state is ENABLE_RISE else DISABLE_RISE]
+    if good:
+        capacitance = characterise.pin_capacitance(setup, states, Canned([result]))
+        expected = {"rise": 0.0033, "fall": 0.0032}
+        assert capacitance["TE_B"].states == {state.label: pytest.approx(expected)}
+        assert taken == [state]
+    else:
+        with pytest.raises(CharacterisationError, match="did not switch"):
+            characterise.pin_capacitance(setup, states, Canned([result]))
+
+
+# -----------------------------------------------------------------------------
+# Three-state decks of a switched resistor cell
+# -----------------------------------------------------------------------------
+TRI_CELL = """.subckt tri_rc a te_b vgnd vnb vpb vpwr z
+bdrive x vgnd v = v(a)
+bpass x z i = v(x, z) / {resistance} * {release}
+.ends
+"""
+RELEASING = "(1 - tanh(50 * (v(te_b) - v(vpwr) / 2))) / 2"
+
+
+def tri_setup(folder, states, resistance=1e3, release=RELEASING, input_pct=50.0):
+    """Three-state cell: Z follows A through a resistor that opens sharply at half supply."""
+    models = folder / "models.lib"
+    models.write_text(".lib tt\n.endl tt\n")
+    netlist = folder / "tri_rc.spice"
+    netlist.write_text(TRI_CELL.format(resistance=resistance, release=release))
+    header = SimpleNamespace(slew_derate_from_library=1.0, time_scale=1e-9,
+                             capacitance_scale=1e-12, default_max_transition=1.5)
+    for edge in EDGES:
+        for name, percent in (("slew_lower_threshold", 20.0), ("slew_upper_threshold", 80.0),
+                              ("input_threshold", input_pct), ("output_threshold", 50.0)):
+            setattr(header, f"{name}_pct_{edge}", percent)
+    corner = characterise.Corner(library="tri", name="tt", header=header, model_file=models,
+                                 section="tt", vdd=1.8, temp=25.0)
+    return characterise.CellSetup(corner=corner, cell="tri_rc", netlist=netlist,
+                                  ports=["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"],
+                                  inputs=["A", "TE_B"], states=states)
+
+
+def test_enable_deck_starts_the_output_at_the_other_rail(tmp_path):
+    setup = tri_setup(tmp_path, [ENABLE_RISE, ENABLE_FALL])
+    for state, other in ((ENABLE_RISE, "0"), (ENABLE_FALL, "1.8")):
+        (edge,) = state.edges
+        text = characterise.arc_decks(setup, state, edge, [(0.06, 0.01)], Drive(1e3))[0].text
+        assert f".ic v(z)={other}\n" in text
+        assert "rpull" not in text
+        assert "alter @vin[pwl] = [ 0 1.8 1e-11 1.8 1.1e-10 0 1 0 ]" in text
+
+
+def test_disable_deck_pulls_the_output_to_the_rail_it_moves_to(tmp_path):
+    setup = tri_setup(tmp_path, [DISABLE_RISE, DISABLE_FALL])
+    for state, rail, sign in ((DISABLE_RISE, "1.8", "1"), (DISABLE_FALL, "0", "-1")):
+        (edge,) = state.edges
+        text = characterise.arc_decks(setup, state, edge, [(0.06, 0.01)], None)[0].text
+        assert "rpull z pull 50000\n" in text
+        assert f"vpull pull 0 {rail}\n" in text
+        assert f"let target = driven + {sign} * 0.18\n" in text
+        assert ".ic" not in text
+        assert "alter @vin[pwl] = [ 0 0 1e-11 0 1.1e-10 1.8 1 1.8 ]" in text
+
+
+@pytest.mark.parametrize("state, edge", [(ENABLE_RISE, "fall"), (DISABLE_FALL, "rise")])
+def test_deck_of_the_other_edge_of_a_three_state_arc_fails(tmp_path, state, edge):
+    setup = tri_setup(tmp_path, [state])
+    with pytest.raises(CharacterisationError, match=f"{state.label} has no {edge} output edge"):
+        characterise.arc_decks(setup, state, edge, [(0.1, 0.01)], Drive(1e3))
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("state", [DISABLE_RISE, DISABLE_FALL])
+def test_disable_delay_of_a_switched_resistor_is_r_c_log(tmp_path, state):
+    # The switch opens when TE_B crosses half supply, and Z then moves from the
+    # divider level toward the pull rail with time constant R C.
+    load = 0.02
+    setup = tri_setup(tmp_path, [state])
+    (edge,) = state.edges
+    deck = characterise.arc_decks(setup, state, edge, [(0.05, load)], None)[0]
+    values = spice.Runner(tmp_path / "build", progress=False).run(deck)["p0"]
+    delay, transition = characterise.released(setup, edge, values, "p0")
+
+    pull, drive = characterise.PULL_RESISTANCE, 1e3
+    share = characterise.RELEASE_SHARE * 1.8
+    gap = 1.8 * pull / (pull + drive)                  # driven level from the pull rail
+    expected = pull * load * 1e-12 * math.log(gap / (gap - share)) / 1e-9
+    assert values["driven"] == pytest.approx(1.8 - gap if edge == "rise" else gap, abs=1e-4)
+    assert transition is None
+    assert delay == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_enable_under_a_side_state_that_does_not_switch_fails(tmp_path):
+    wrong = State("TE_B", "Z", (("A", 0),), "negative_unate",
+                  timing_type="three_state_enable_rise")
+    setup = tri_setup(tmp_path, [wrong])
+    deck = characterise.arc_decks(setup, wrong, "rise", [(0.05, 0.01)], Drive(1e3))[0]
+    with pytest.raises(RunError, match=r"p0 did not settle in 4 runs"):
+        spice.Runner(tmp_path / "build", progress=False).run(deck)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("state", [DISABLE_RISE, DISABLE_FALL])
+def test_output_that_never_releases_fails(tmp_path, state):
+    setup = tri_setup(tmp_path, [state], release="1")
+    (edge,) = state.edges
+    deck = characterise.arc_decks(setup, state, edge, [(0.05, 0.01)], None)[0]
+    with pytest.raises(RunError, match=r"p0 did not release z by 0.18 V in 4 runs"):
+        spice.Runner(tmp_path / "build", progress=False).run(deck)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("state", [ENABLE_FALL, DISABLE_FALL])
+def test_three_state_point_whose_measure_fails_is_an_error(tmp_path, state):
+    # an input threshold past the rail is never crossed, so the delay measure fails
+    setup = tri_setup(tmp_path, [state], input_pct=110.0)
+    (edge,) = state.edges
+    deck = characterise.arc_decks(setup, state, edge, [(0.05, 0.01)], Drive(1e3))[0]
+    with pytest.raises(RunError, match="failed"):
+        spice.Runner(tmp_path / "build", progress=False).run(deck)
+
+
+# -----------------------------------------------------------------------------
+# Whole three-state cell with stand-ins
+# -----------------------------------------------------------------------------
+def recorded_cell(monkeypatch, states):
+    """Searched states and per-pin sweeps of characterise_cell, nothing simulated."""
+    searched, swept = [], []
+
+    def search(setup, chosen, runner):
+        searched.extend(chosen)
+        return 0.05, {(k, edge): Drive(5e3 + k) for k in range(len(chosen)) for edge in EDGES}
+
+    class Recorded(PinSweep):
+        def run(self, slews, loads):
+            swept.append((self.states, self.drives))
+
+    monkeypatch.setattr(characterise, "max_capacitance", search)
+    monkeypatch.setattr(characterise, "pin_capacitance", lambda setup, states, runner: {})
+    monkeypatch.setattr(characterise, "output_capacitance", lambda setup, states, runner: {})
+    monkeypatch.setattr(characterise, "PinSweep", Recorded)
+    corner = SimpleNamespace(time_scale=1e-9, cap_scale=1e-12,
+                             header=SimpleNamespace(default_max_transition=1.5))
+    setup = SimpleNamespace(cell="cell", corner=corner, states=states)
+    characterise.characterise_cell(setup, runner=None, merged=True)
+    return searched, swept
+
+
+def test_max_capacitance_search_runs_on_the_combinational_states_alone(monkeypatch):
+    plain = State("A", "Z", (("TE_B", 0),), "positive_unate")
+    states = [plain, ENABLE_RISE, ENABLE_FALL, DISABLE_RISE, DISABLE_FALL]
+    searched, swept = recorded_cell(monkeypatch, states)
+    assert searched == [plain]
+    (a_states, a_drives), (te_b_states, te_b_drives) = swept
+    assert a_states == [plain] and set(a_drives) == {(0, "rise"), (0, "fall")}
+    assert te_b_states == states[1:]
+    assert te_b_drives == {(0, "rise"): Drive(5e3), (1, "fall"): Drive(5e3),
+                           (2, "rise"): None, (3, "fall"): None}
+
+
+def test_cell_with_no_combinational_state_fails(monkeypatch):
+    with pytest.raises(CharacterisationError, match="no combinational state"):
+        recorded_cell(monkeypatch, [ENABLE_RISE, DISABLE_FALL])

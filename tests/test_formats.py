@@ -1,6 +1,7 @@
 # =============================================================================
 # tests/test_formats.py  written Liberty read by Yosys and the kit reader
 # =============================================================================
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -12,14 +13,17 @@ from faceff import build, kits
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = ("faceff_sky130_fd_sc_hd__tt_025C_1v80.lib", "faceff_sky130_fd_sc_hdll__tt_025C_1v80.lib")
 COMMITTED = [ROOT / "liberty" / name for name in NAMES]
-BUILT = ROOT / "build" / "lib" / "sample"
+# make report reads its full build through FACEFF_SETS=full
+BUILT_SETS = os.environ.get("FACEFF_SETS", "sample").split(",")
 DESIGN = ROOT / "tests" / "cases" / "small_design.v"
 
 
 def written_libraries():
     # make check builds the sample before pytest; run `make sample` when testing alone
-    return [pytest.param(path, id=f"committed-{path.stem}") for path in COMMITTED] + \
-           [pytest.param(BUILT / name, id=f"built-{name[:-4]}") for name in NAMES]
+    built = [pytest.param(ROOT / "build" / "lib" / name_set / name,
+                          id=f"built-{name_set}-{name[:-4]}")
+             for name_set in BUILT_SETS for name in NAMES]
+    return [pytest.param(path, id=f"committed-{path.stem}") for path in COMMITTED] + built
 
 
 def library_of(path):

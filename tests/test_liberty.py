@@ -14,7 +14,7 @@ from faceff import liberty
 from faceff.errors import LibertyError
 from faceff.header import Header, OperatingConditions
 from faceff.liberty import (
-    Cell, Library, Pin, Table, Timing, lookup, merge_slowest, read_liberty,
+    Cell, Library, Pin, Scalar, Table, Timing, lookup, merge_slowest, read_liberty,
     write_liberty,
 )
 
@@ -131,7 +131,45 @@ def three_state_library():
                    "faceff characterise --library test --cell ebufn_2 (commit 89abcde)")
 
 
-LIBRARIES = {"two_cell": two_cell_library, "three_state": three_state_library}
+def kit_style_three_state_library():
+    """ebufn_2 in the hd style and in the hdll style, with scalar disable transitions."""
+    def one_edge(edge, timing_type, sense, base, when, scalar=False):
+        transition = Scalar(0.0) if scalar else grid_table(9, 7, base + 0.002, 8.3)
+        return Timing("TE_B", sense, timing_type=timing_type, when=when,
+                      sdf_cond=None if when is None else f"A==1'b{int(when == '(A)')}",
+                      **{f"cell_{edge}": grid_table(9, 7, base, 5.9),
+                         f"{edge}_transition": transition})
+
+    hd_enable = Timing("TE_B", "negative_unate", timing_type="three_state_enable",
+                       cell_rise=grid_table(9, 7, 0.041, 6.1),
+                       rise_transition=grid_table(9, 7, 0.012, 9.4),
+                       cell_fall=grid_table(9, 7, 0.037, 4.8),
+                       fall_transition=grid_table(9, 7, 0.009, 5.5))
+    hd_disable = Timing("TE_B", "positive_unate", timing_type="three_state_disable",
+                        cell_rise=grid_table(9, 7, 0.052, 5.4), rise_transition=Scalar(0.0),
+                        cell_fall=grid_table(9, 7, 0.047, 5.7), fall_transition=Scalar(0.0))
+    hdll_arcs = [
+        arc("A", "positive_unate", (9, 7), 0.03, when="(!TE_B)", sdf_cond="TE_B==1'b0"),
+        one_edge("rise", "three_state_enable_rise", "negative_unate", 0.043, "(A)"),
+        one_edge("fall", "three_state_enable_fall", "negative_unate", 0.036, "(!A)"),
+        one_edge("rise", "three_state_disable_rise", "positive_unate", 0.051, "(!A)", True),
+        one_edge("fall", "three_state_disable_fall", "positive_unate", 0.046, "(A)", True),
+    ]
+    cells = []
+    for name, timings in (("test_hd__ebufn_2", [arc("A", "positive_unate", (9, 7), 0.031),
+                                                hd_enable, hd_disable]),
+                          ("test_hdll__ebufn_2", hdll_arcs)):
+        cells.append(Cell(name, 11.2608, PG_PINS, [
+            input_pin("A", 0.0013063),
+            input_pin("TE_B", 0.0032903),
+            Pin("Z", "output", capacitance=0.0030109, function="(A)", three_state="(TE_B)",
+                max_capacitance=0.158, max_transition=1.5, timings=timings)]))
+    return Library("faceff_test_lib__tt_025C_1v80", make_header(derate=1.0), cells,
+                   "faceff build --cells ebufn_2 (commit 0f1e2d3)")
+
+
+LIBRARIES = {"two_cell": two_cell_library, "three_state": three_state_library,
+             "kit_style_three_state": kit_style_three_state_library}
 
 
 def rounded(item):
@@ -782,3 +820,110 @@ def test_merge_refuses_missing_table():
     other.rise_transition = None
     with pytest.raises(LibertyError, match="rise_transition"):
         merge_slowest([STATE_A, other])
+
+
+# -----------------------------------------------------------------------------
+# Scalar disable transitions
+# -----------------------------------------------------------------------------
+
+def test_disable_transition_is_written_as_a_scalar_zero(tmp_path):
+    path = tmp_path / "out.lib"
+    write_liberty(kit_style_three_state_library(), path)
+    text = path.read_text()
+    assert text.count('_transition ("scalar") {') == 4
+    assert text.count('values ("0.000000");') == 4
+    assert "scalar" not in [line.split('"')[1] for line in text.splitlines()
+                            if line.strip().startswith("lu_table_template")]
+    hdll = read_liberty(path).cells[1].pins[2].timings
+    assert [timing.timing_type for timing in hdll] == [
+        "combinational", "three_state_enable_rise", "three_state_enable_fall",
+        "three_state_disable_rise", "three_state_disable_fall"]
+    assert hdll[3].rise_transition == Scalar(0.0) and hdll[3].cell_fall is None
+    assert hdll[4].fall_transition == Scalar(0.0) and hdll[4].cell_rise is None
+    assert lookup(hdll[4].fall_transition, 0.3, 0.05) == 0.0
+
+
+def scalar_on(library, cell, timing, name):
+    found = library.cells[cell].pins[2].timings[timing]
+    setattr(found, name, Scalar(0.0))
+
+
+@pytest.mark.parametrize("cell, timing, name, good", [
+    (0, 2, "rise_transition", True),
+    (0, 1, "rise_transition", False),
+    (0, 2, "cell_rise", False),
+    (1, 4, "fall_transition", True),
+    (1, 2, "fall_transition", False),
+    (1, 0, "fall_transition", False),
+], ids=["hd_disable", "hd_enable", "hd_disable_delay", "hdll_disable", "hdll_enable",
+        "combinational"])
+def test_only_a_disable_transition_may_be_a_scalar(tmp_path, cell, timing, name, good):
+    library = kit_style_three_state_library()
+    scalar_on(library, cell, timing, name)
+    path = tmp_path / "out.lib"
+    if good:
+        write_liberty(library, path)
+        assert getattr(read_liberty(path).cells[cell].pins[2].timings[timing], name) == Scalar(0.0)
+    else:
+        with pytest.raises(LibertyError, match=f"{name} of a .* arc cannot be a scalar"):
+            write_liberty(library, path)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "zero"])
+def test_scalar_that_is_not_a_finite_number_is_refused(value):
+    with pytest.raises(LibertyError, match="scalar table value"):
+        Scalar(value)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('values ("0.000000");', 'values ("0.000000, 0.000000");'),
+    ('values ("0.000000");', 'values ("zero");'),
+    ('values ("0.000000");', 'index_1 ("0.5"); values ("0.000000");'),
+    ('values ("0.000000");', ''),
+])
+def test_garbled_scalar_table_is_an_error(tmp_path, old, new):
+    path = tmp_path / "good.lib"
+    write_liberty(kit_style_three_state_library(), path)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(LibertyError, match="garbled.lib"):
+        read_liberty(garbled)
+
+
+def disable_state(delay_fall, when, transition=None):
+    index = ((0.1, 0.5), (0.002, 0.02))
+    return Timing("TE_B", "positive_unate", timing_type="three_state_disable_fall", when=when,
+                  cell_fall=Table(*index, delay_fall),
+                  fall_transition=Scalar(0.0) if transition is None else transition)
+
+
+# The first state is slower at (0, 0) and (1, 1), the second at (0, 1) and (1, 0).
+DISABLE_A = disable_state([[0.30, 0.40], [0.60, 0.90]], "A&B")
+DISABLE_B = disable_state([[0.25, 0.45], [0.65, 0.85]], "A&!B")
+
+
+@pytest.mark.parametrize("states", [[DISABLE_A, DISABLE_B], [DISABLE_B, DISABLE_A]],
+                         ids=["a_first", "b_first"])
+def test_merge_of_disable_states_takes_the_slowest_delay_and_keeps_the_scalar(states):
+    merged = merge_slowest(states)
+    assert merged.timing_type == "three_state_disable_fall" and merged.when is None
+    assert merged.cell_fall.values == ((0.30, 0.45), (0.65, 0.90))
+    assert merged.fall_transition == Scalar(0.0)
+    assert merged.cell_rise is None and merged.rise_transition is None
+
+
+@pytest.mark.parametrize("other", [
+    disable_state([[0.3, 0.4], [0.6, 0.9]], "!A", Scalar(0.001)),
+    disable_state([[0.3, 0.4], [0.6, 0.9]], "!A",
+                  Table((0.1, 0.5), (0.002, 0.02), [[0.1, 0.1], [0.1, 0.1]])),
+], ids=["other_scalar", "table"])
+def test_merge_refuses_scalars_that_differ_or_mix_with_tables(other):
+    with pytest.raises(LibertyError, match="fall_transition side states"):
+        merge_slowest([DISABLE_A, other])
+
+
+def test_merge_refuses_a_scalar_delay():
+    other = disable_state([[0.3, 0.4], [0.6, 0.9]], "!A")
+    other.cell_fall = Scalar(0.2)
+    with pytest.raises(LibertyError, match="cell_fall of TE_B cannot be a scalar"):
+        merge_slowest([DISABLE_A, other])

@@ -9,6 +9,7 @@ import pytest
 
 from faceff import build, characterise, kits, liberty, netlist, spice
 from faceff.characterise import EDGES, CellResult, PinCapacitance
+from faceff.errors import CharacterisationError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "tests" / "cases" / "decks"
@@ -289,3 +290,167 @@ def test_step_rule_agrees_with_a_fine_run(work, monkeypatch):
     print(f"step rule against a 0.05 ps step: worst {worst:.3f} ps, "
           f"{worst_share:.2f} of 0.5% or 0.1 ps")
     assert worst_share <= 1.0
+
+
+# -----------------------------------------------------------------------------
+# Three-state disable arcs
+# -----------------------------------------------------------------------------
+# the method's figures (doc/method.rst, section 3.5), written out here on purpose
+PULL = 50e3
+MOVE = 0.18
+
+
+def hand_release(setup, state, slew, load, runner):
+    """Disable delay of one point from the hand-written deck, in library units."""
+    corner = setup.corner
+    header = corner.header
+    rising = state.edges == ("rise",)
+    share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
+    ramp = slew * 1e-9 * header.slew_derate_from_library / share
+    fields = characterise.deck_header(setup, state, f"{state.label} by hand")
+    fields.update({
+        "t_start": "10p", "t_end": spice.number(10e-12 + ramp),
+        "load": spice.number(load * 1e-12), "resistance": spice.number(PULL),
+        "v_rail": corner.vdd if rising else 0.0,
+        "step": "0.1p", "stop": "3n",
+        "v_half": corner.vdd * header.input_threshold_pct_rise / 100,
+        "toward": "+" if rising else "-", "v_move": MOVE,
+    })
+    text = spice.render((DECKS / "disable_hand.sp").read_text(), fields)
+    deck = spice.Deck(name=f"hand_{state.label}_{slew}_{load}", text=text, tags=("p0",),
+                      values=("held", "delay"))
+    return runner.run(deck)["p0"]
+
+
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_disable_delay_equals_a_hand_written_deck(work, library):
+    setup = setup_of(library, "ebufn_2", work / f"disable_{library}")
+    runner = spice.Runner(work / f"disable_runs_{library}", jobs=2, progress=False)
+    disables = [state for state in setup.states if state.kind == "disable"]
+    assert [state.edges for state in disables] == [("rise",), ("fall",)]
+    slew, load = 0.1, 0.02
+    delays = {}
+    for state in disables:
+        (edge,) = state.edges
+        deck = characterise.arc_decks(setup, state, edge, [(slew, load), (slew, 0.06),
+                                                           (slew, 0.1)], None)[0]
+        values = runner.run(deck)
+        ours = [characterise.released(setup, edge, values[tag], tag)[0] for tag in deck.tags]
+        hand = hand_release(setup, state, slew, load, runner)
+        delays[edge] = ours[0]
+        print(f"{library} {state.label} at {slew} ns, {load * 1e3:g} fF: {ours[0] * 1e3:.3f} ps, "
+              f"by hand {hand['delay'] * 1e12:.3f} ps, held at {hand['held']:.4f} V")
+        assert ours[0] * 1e-9 == pytest.approx(hand["delay"], rel=0.01, abs=1e-12)
+        assert values["p0"]["driven"] == pytest.approx(hand["held"], abs=1e-3)
+
+        # Once released, Z leaves its held level as R C toward the pull rail, so the
+        # delay grows with load by R ln(gap / (gap - 0.18 V)).
+        rail = setup.corner.vdd if edge == "rise" else 0.0
+        gap = abs(rail - hand["held"])
+        slope = (ours[2] - ours[1]) * 1e-9 / ((0.1 - 0.06) * 1e-12)
+        expected = PULL * math.log(gap / (gap - MOVE))
+        print(f"  {edge}: {slope * 1e-3:.4g} ps/fF against R ln(gap / (gap - 0.18 V)), "
+              f"{expected * 1e-3:.4g} ps/fF")
+        assert slope == pytest.approx(expected, rel=0.05)
+
+    # rise and fall must be far enough apart that a swapped edge fails the 1% bound
+    assert abs(delays["rise"] - delays["fall"]) > 0.1 * max(delays.values())
+
+
+# -----------------------------------------------------------------------------
+# Three-state output capacitance
+# -----------------------------------------------------------------------------
+def output_ammeter(setup, a, edge, runner):
+    """Charge into Z through a series ammeter over its ramp, TE_B high, in library units."""
+    corner = setup.corner
+    ramp = characterise.pincap_ramp(corner, edge)
+    start = characterise.RAMP_START
+    fields = {
+        "title": f"Z with A={a} {edge}", "models": corner.models(), "netlist": str(setup.netlist),
+        "temp": spice.number(corner.temp), "instance": setup.instance(),
+        "vdd": spice.number(corner.vdd), "output": "z",
+        "v_a": corner.vdd if a else 0.0, "v_te_b": corner.vdd,
+        "v_start": 0.0 if edge == "rise" else corner.vdd,
+        "v_end": corner.vdd if edge == "rise" else 0.0,
+        "t_start": spice.number(start), "t_end": spice.number(start + ramp),
+        "step": spice.number(ramp / 400), "stop": spice.number(start + ramp + 1e-9),
+    }
+    text = spice.render((DECKS / "output_ammeter.sp").read_text(), fields)
+    deck = spice.Deck(name=f"output_ammeter_{a}_{edge}", text=text, tags=("p0",),
+                      values=("q_start", "q_end"))
+    values = runner.run(deck)["p0"]
+    sign = 1.0 if edge == "rise" else -1.0
+    return sign * (values["q_end"] - values["q_start"]) / corner.vdd / corner.cap_scale
+
+
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_output_capacitance_equals_an_ammeter_run_per_state_and_edge(work, library):
+    setup = setup_of(library, "ebufn_2", work / f"output_{library}")
+    runner = spice.Runner(work / f"output_runs_{library}", jobs=2, progress=False)
+    capacitance = characterise.output_capacitance(setup, setup.states, runner)["Z"]
+    assert set(capacitance.states) == {"Z@A1TE_B1", "Z@A0TE_B1"}
+    reference = {}
+    for a in (1, 0):
+        for edge in EDGES:
+            reference[(a, edge)] = output_ammeter(setup, a, edge, runner)
+            ours = capacitance.states[f"Z@A{a}TE_B1"][edge]
+            print(f"{library} Z A={a} {edge}: {ours * 1e3:.4f} fF, "
+                  f"ammeter {reference[(a, edge)] * 1e3:.4f} fF")
+            assert ours == pytest.approx(reference[(a, edge)], rel=0.01)
+
+    # written value: the mean of the largest rise and the largest fall
+    result = CellResult(cell=setup.cell, max_capacitance=0.1, capacitance={
+        name: PinCapacitance(states={"none": {"rise": 0.001, "fall": 0.001}})
+        for name in setup.inputs}, pins=[], output_capacitance={"Z": capacitance})
+    written = written_pins(library, "ebufn_2", setup, result, work / f"output_lib_{library}")["Z"]
+    expected = (max(reference[(a, "rise")] for a in (1, 0))
+                + max(reference[(a, "fall")] for a in (1, 0))) / 2
+    assert written.capacitance == pytest.approx(expected, rel=0.01)
+
+    # the A states differ by more than the bound, so a state mix-up cannot pass
+    assert abs(reference[(1, "rise")] - reference[(0, "rise")]) > 0.03 * expected
+
+
+def test_linear_capacitor_at_the_output_adds_exactly_itself(work):
+    extra = 2e-15
+    setup = setup_of("hd", "ebufn_2", work / "output_plain")
+    runner = spice.Runner(work / "output_extra_runs", jobs=2, progress=False)
+    plain = characterise.output_capacitance(setup, setup.states, runner)["Z"]
+    setup.netlist = with_capacitor_at_pin(setup.netlist, "Z", extra, work / "output_extra")
+    loaded = characterise.output_capacitance(setup, setup.states, runner)["Z"]
+    added = extra / setup.corner.cap_scale
+    for label, edges in plain.states.items():
+        for edge in EDGES:
+            moved = loaded.states[label][edge] - edges[edge]
+            assert moved == pytest.approx(added, abs=0.01 * added), (label, edge)
+
+
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_drivers_hold_z_within_ten_percent_from_fifty_kohm(work, library, monkeypatch):
+    setup = setup_of(library, "ebufn_2", work / f"pull_{library}")
+    runner = spice.Runner(work / f"pull_runs_{library}", jobs=2, progress=False)
+    vdd = setup.corner.vdd
+    worst = {}
+    for resistance in (20e3, 50e3):
+        monkeypatch.setattr(characterise, "PULL_RESISTANCE", resistance)
+        drops = []
+        for state in (state for state in setup.states if state.kind == "disable"):
+            (edge,) = state.edges
+            deck = characterise.arc_decks(setup, state, edge, [(0.1, 0.02)], None)[0]
+            driven = runner.run(deck)["p0"]["driven"]
+            drops.append(driven / vdd if edge == "rise" else 1 - driven / vdd)
+            print(f"{library} {state.label} against {resistance / 1e3:g} kohm: held at "
+                  f"{driven:.4f} V")
+        worst[resistance] = max(drops)
+    assert worst[20e3] > 0.1
+    assert worst[50e3] < 0.1
+
+
+def test_output_capacitance_run_with_the_driver_on_fails(work, monkeypatch):
+    setup = setup_of("hd", "ebufn_2", work / "driver_on")
+    runner = spice.Runner(work / "driver_on_runs", jobs=2, progress=False)
+    monkeypatch.setattr(characterise, "off_sides",
+                        lambda setup, states: [("Z", (("A", 0), ("TE_B", 0)))])
+    with pytest.raises(CharacterisationError, match=r"Z@A0TE_B0: rise run drew -0.000\d+ A at "
+                                                    r"its last point.* so the driver is on"):
+        characterise.output_capacitance(setup, setup.states, runner)

@@ -1,0 +1,24 @@
+* faceff three-state enable {{title}}
+{{models}}
+.include "{{netlist}}"
+.temp {{temp}}
+.option noinit klu method=gear reltol=1e-4
+
+xdut {{instance}}
+vvgnd vgnd 0 0
+vvnb  vnb  0 0
+vvpb  vpb  0 {{vdd}}
+vvpwr vpwr 0 {{vdd}}
+{{sides}}
+vin {{pin}} 0 pwl(0 0 1 0)
+cload {{output}} 0 1f
+
+* The output is held at the other rail for the operating point only and
+* floats from the first time point until the driver turns on.
+.ic v({{output}})={{v_other}}
+
+.control
+{{points}}
+quit
+.endc
+.end
