@@ -62,7 +62,8 @@ def cell_setup(library, corner, cell, netlist_folder):
     full_name = kits.kit(library).full_name(cell)
     kit_cell = kits.read_cell(library, kits.CORNERS[corner.name], cell)
     states = [State(pin=arc.related_pin, output=arc.output, side=arc.side,
-                    sense=arc.timing_sense, when=arc.when, sdf_cond=arc.sdf_cond,
+                    sense=arc.timing_sense, when=arc.when,
+                    sdf_cond=kits.kit_sdf_cond(kit_cell, arc),
                     timing_type=arc.timing_type)
               for arc in kits.derived_arcs(kit_cell)]
     if not any(state.kind == "combinational" for state in states):

@@ -718,6 +718,25 @@ def _describe(arc):
     return text
 
 
+def kit_sdf_cond(kit_cell, arc):
+    """sdf_cond of the kit's timing group that matches a derived arc, else the derived one.
+
+    OpenSTA pairs a cell's timing groups across two libraries by their sdf_cond text, and an
+    SDF file written against the kit's library names the kit's text. Where the kit's text is
+    not the derived one (hdll ebufn_2 A -> Z names TEB, no port of the cell), the kit's is
+    kept, and faceff kits reports the difference.
+    """
+    inputs = kit_cell.inputs
+    key = (arc.related_pin, arc.output, arc.timing_type, arc.timing_sense,
+           _condition_key(arc, inputs))
+    for item in kit_cell.arcs:
+        found = (item.related_pin, item.output, item.timing_type, item.timing_sense,
+                 _condition_key(item, inputs))
+        if found == key and item.sdf_cond is not None:
+            return item.sdf_cond
+    return arc.sdf_cond
+
+
 def compare_arcs(library, kit_cell):
     derived = kit_style_arcs(library, derived_arcs(kit_cell))
     inputs = kit_cell.inputs

@@ -94,3 +94,23 @@ def test_hdll_groups_keep_each_state_table(tmp_path, cell):
             assert np.allclose(np.array(group.cell_rise.values), pin_result.delay[(index, "rise")])
             assert np.allclose(np.array(group.fall_transition.values),
                                pin_result.transition[(index, "fall")])
+
+
+# -----------------------------------------------------------------------------
+# sdf_cond as the kit writes it
+# -----------------------------------------------------------------------------
+def test_kit_sdf_cond_is_kept_where_it_differs_from_the_derived_one(tmp_path):
+    _, corner = build.corner_of("hdll", "tt")
+    _, setup = build.cell_setup("hdll", corner, "ebufn_2", tmp_path)
+    conditions = {(state.pin, state.timing_type): state.sdf_cond for state in setup.states}
+    # the kit names TEB, which is no port of the cell
+    assert conditions[("A", "combinational")] == "TEB==1'b0"
+    assert conditions[("TE_B", "three_state_enable_rise")] == "A==1'b1"
+
+
+def test_derived_sdf_cond_stands_where_the_kit_has_none():
+    kit_cell = kits.read_cell("hd", kits.CORNERS["tt"], "xor2_2")
+    derived = kits.derived_arcs(kit_cell)
+    assert all(arc.sdf_cond for arc in derived)
+    assert [kits.kit_sdf_cond(kit_cell, arc) for arc in derived] == \
+        [arc.sdf_cond for arc in derived]

@@ -14,7 +14,7 @@ faceff into it before it runs.
 
 | command | does |
 |---|---|
-| `make report` | the main job: characterises the full set at tt in both libraries into `build/lib/full/` and prints the pending list |
+| `make report` | the main job: characterises the full set at tt in both libraries into `build/lib/full/`, has Yosys and OpenSTA read it (`tests/test_formats.py` with `FACEFF_SETS=full`), runs `signoff run` on `signoff/hd_full.toml` and `signoff/hdll_full.toml`, and prints the pending list |
 | `make check` | the test: builds the CI sample into `build/lib/sample/`, runs pytest, runs `signoff run` on `signoff/hd.toml` and `signoff/hdll.toml`, and prints the pending list |
 
 `.ci/run` checks the tools below and calls `make check`. Set `JOBS=N` to choose the number
@@ -25,11 +25,11 @@ The two cell sets hold the cells below.
 | set | cells |
 |---|---|
 | `sample` | inv_1, nand2_1, a21oi_1, clkbuf_8 |
-| `full` | the same four cells as the sample until o21ai_4, xor2_2, mux2i_2 and ebufn_2 are characterised, which stand on `signoff/pending` |
+| `full` | the sample, o21ai_4, xor2_2, mux2i_2 and ebufn_2 |
 
-The sample is judged by `signoff/hd.toml` and `signoff/hdll.toml`. The full build will be
-judged by `signoff/hd_full.toml` and `signoff/hdll_full.toml` once those exist. They do not
-exist yet, as the row `faceff:full:tt` of `signoff/pending` records.
+The sample is judged by `signoff/hd.toml` and `signoff/hdll.toml`, and the full build by
+`signoff/hd_full.toml` and `signoff/hdll_full.toml`. The full build is not committed; its
+figures are in `reports/characterisation.md`, with the run that made them.
 
 The package also has its own command line, `faceff kits` (kit files, headers and arcs),
 `faceff build` (characterisation and Liberty) and `faceff pending` (the list of unmet items).
@@ -123,7 +123,8 @@ Each entry of `cells` holds the fields below.
 | `cell` | full cell name |
 | `max_capacitance` | the least output load, over every side state and edge, at which the output transition reaches the header's `default_max_transition` |
 | `capacitance` | per input pin, the written `rise`, `fall` and `mean` capacitance and the rise and fall of each side state (`states`) |
-| `pins` | per related pin, the grid size (`slews`, `loads`), the refinement `rounds`, the simulated `points`, and per side state its `state`, `sense`, `when` and worst midpoint miss per edge (`ratio`, `pct`, `ps`) |
+| `output_capacitance` | per three-state output, the same figures with its driver off |
+| `pins` | per related pin, the grid size (`slews`, `loads`), the refinement `rounds`, the simulated `points`, and per side state its `state`, `timing_type`, `sense`, `when` and worst midpoint miss per edge (`ratio`, `pct`, `ps`) |
 | `points` | simulated points of the cell's tables |
 | `wall_seconds`, `ngspice_seconds` | wall time of the cell and CPU time of its ngspice processes |
 
