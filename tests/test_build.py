@@ -378,8 +378,9 @@ def described(timing):
             timing.sdf_cond, tables)
 
 
+# the A arc keeps the kit's sdf_cond text, which names TEB
 HDLL_GROUPS = [
-    ("A", "combinational", "positive_unate", "(!TE_B)", "TE_B==1'b0",
+    ("A", "combinational", "positive_unate", "(!TE_B)", "TEB==1'b0",
      {"cell_rise": "A-Z@TE_B0/rise", "rise_transition": "A-Z@TE_B0/rise",
       "cell_fall": "A-Z@TE_B0/fall", "fall_transition": "A-Z@TE_B0/fall"}),
     ("TE_B", "three_state_enable_rise", "negative_unate", "(A)", "A==1'b1",
