@@ -31,8 +31,16 @@ stands on ``signoff/pending``.
        entries, both list orders, slow state's transition kept) and
        ``tests/test_characterise.py::test_merged_surface_refines_where_the_slowest_state_changes``.
        signoff's arcs check on the CI sample pairs the hd a21oi_1 B1 groups with the slowest
-       state (section 2). Reference half (hd reference runs every side state): not built
-       yet, it comes with case 1.
+       state (section 2). For the non-unate and many-state cells of the full set,
+       ``tests/test_twin_groups.py``: ``test_written_groups_are_the_kit_arcs`` (related
+       pin, sense and ``when`` of every written group equal each kit's list, for every
+       combinational cell of the full set in hd and hdll),
+       ``test_non_unate_pin_has_a_group_per_sense`` (xor2_2 A and B, mux2i_2 S),
+       ``test_merged_hd_group_takes_the_slowest_state_at_every_entry`` (mux2i_2 A0 and A1,
+       o21ai_4 B1, the slowest state first and last) and
+       ``test_hdll_groups_keep_each_state_table``. signoff's arcs check of the full build
+       passed 177 items in hd and 225 in hdll (``reports/characterisation.md``). Reference
+       half (hd reference runs every side state): not built yet, it comes with case 1.
    * - R2
      - Rebuilding every library in CI took about four hours on two cores against a
        60-minute limit.
@@ -84,7 +92,15 @@ stands on ``signoff/pending``.
      - medium
      - Disable arcs are left out of cases 1, 2, 4 and 5, and a ramp of zero or negative
        transition raises.
-     - Not built yet (ebufn_2 and case 1).
+     - ebufn_2 writes its disable arcs with scalar 0 transitions, as both kits do, and the
+       reason they are left out of cases 1, 2, 4 and 5 is written in the method (section
+       3.5.7). signoff does not simulate disable arcs, so
+       ``tests/test_measurements.py::test_disable_delay_equals_a_hand_written_deck`` (both
+       edges within 1%, hd and hdll) and
+       ``tests/test_characterise.py::test_disable_delay_of_a_switched_resistor_is_r_c_log``
+       stand in. ``tests/test_liberty.py::test_only_a_disable_transition_may_be_a_scalar``
+       refuses a scalar anywhere else. The raise on a ramp of zero or negative transition
+       is not built yet (case 1).
    * - R9
      - OpenSTA prints its near capacitance as C2 and its far one as C1, which read by
        name looks like the planted swap.
@@ -579,9 +595,10 @@ An ngspice value of ``nan`` or ``inf`` now fails its run by name
 
 A mutation run planted 30 small changes into a scratch clone at e66fd8e, one at a time, and
 21 of them passed every test. Each survivor now has a test, given below. Each mutant was
-planted by hand once more in a scratch copy of the working tree on 2026-12-20, with the copy's
-package checked to be the one imported, and the test was run there with and without it. The
-mutants are not part of the product or of CI. Test files are under ``tests/``.
+planted once more, as a direct edit, in a scratch copy of the working tree on 2026-12-20,
+with the copy's package checked to be the one imported, and the test was run there with and
+without it. The mutants are not part of the product or of CI. Test files are under
+``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -738,3 +755,59 @@ The same run found the points below, each now an error with a test.
        ``test_point_past_its_settle_runs_fails``, ``test_search_past_its_settle_runs_fails``,
        ``test_run_past_max_steps_fails``, ``test_deck_with_a_run_past_max_steps_fails``,
        each at the bound and one past it
+
+9. Remaining twins at tt
+========================
+
+o21ai_4, xor2_2, mux2i_2 and ebufn_2 were added to the full set, with the three-state arcs
+and the Z capacitance of ebufn_2. The points below were found on the way, and the tests for
+R1 and R8 are named in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - id
+     - finding
+     - severity
+     - action
+     - covered by
+   * - T1
+     - With the derived ``sdf_cond`` on the A arc of hdll ebufn_2 (``TE_B==1'b0``),
+       OpenSTA printed Warning 1111 ("timing group combinational not found") in both
+       directions when faceff's library was read after the kit's, because the kit's text
+       is ``TEB==1'b0``. This happened in the first ``make report`` run of the full set at
+       8803348.
+     - medium
+     - An hdll group keeps the kit's ``sdf_cond`` text where the kit gives one
+       (``kits.kit_sdf_cond``). ``faceff kits`` still reports the difference.
+     - ``tests/test_twin_groups.py::test_kit_sdf_cond_is_kept_where_it_differs_from_the_derived_one``,
+       ``tests/test_twin_groups.py::test_derived_sdf_cond_stands_where_the_kit_has_none``, and
+       ``tests/test_formats.py::test_library_read_after_the_kit_times_its_cells`` on the full
+       build in ``make report`` (13 passed in the run at 2ca6cd9).
+   * - T2
+     - OpenSTA adds the 3 fF of Z to the load of its net, while faceff indexes the Z tables by
+       the external load that signoff's arcs check simulates. Both kits start the Z index_2
+       at 0.5 fF plus the Z capacitance.
+     - low
+     - None yet. It is written in the method (section 3.5.3).
+     - Row ``faceff:cells:ebufn_2_z_load`` of ``signoff/pending``.
+   * - T3
+     - The disable tables follow faceff's stated definition (50 kohm pull resistor, 10% of
+       the supply from the driven level). They grow by 5.4 to 5.8 ps per fF of load, where
+       the kits' tables are nearly flat, and at mid-grid they are 2 to 4 times the kit's.
+       signoff compares neither.
+     - low
+     - The definition and its reasons are in the method (section 3.5.2). The disable arcs
+       are left out of the later use cases (R8).
+     - ``tests/test_measurements.py::test_disable_delay_equals_a_hand_written_deck``, and
+       ``tests/test_measurements.py::test_drivers_hold_z_within_ten_percent_from_fifty_kohm``
+       for the resistor value.
+   * - T4
+     - The reference median of the full build is 13.87% (hd) and 16.36% (hdll), against
+       8.63% and 9.93% for the sample. clkbuf_8, o21ai_4, xor2_2 and mux2i_2 lie about a
+       fifth below the kit's tables.
+     - low
+     - None. The plain bound is 25% and is met. The per-cell split is in
+       ``reports/characterisation.md`` section 3.
+     - signoff's reference check of the full build (run at 2ca6cd9).

@@ -238,9 +238,9 @@ enter the delay. It keeps the R C part near 0.11 R C, a sixth of the 0.69 R C of
 so the table follows the release of the cell more than the resistor. A smaller share would be
 reached during the TE_B ramp itself, because the pull-up that TE_B gates weakens as TE_B
 rises. Even at 10% the disable_fall delay is negative at slow TE_B edges and light loads, since
-Z has sagged by 0.18 V before TE_B reaches its threshold. In the ebufn_2 tables built at tt
-(``faceff build --cells ebufn_2``) it is -251 ps in hd and -203 ps in hdll at 1.5 ns and
-0.5 fF.
+Z has sagged by 0.18 V before TE_B reaches its threshold. In the full build of the
+``make report`` run at 2ca6cd9 (``reports/characterisation.md``) it is -251 ps in hd and
+-203 ps in hdll at 1.5 ns and 0.5 fF.
 
 A released output floats, so a disable arc has no output transition. Both kits write that
 transition as a scalar table of 0, which OpenSTA and signoff read, and faceff writes the same
@@ -255,10 +255,15 @@ a rising and a falling edge, and no load is placed. The rise and fall values are
 over the A states. The kits write only ``capacitance`` on a three-state output, and faceff
 writes the mean of the two values there. A driver that is on pulls against the source at one
 rail or the other, so a run in which the source carries more than 1 uA at its first or its
-last point fails. In the ebufn_2 runs at tt the source carries at most 41 nA at those points
-with the driver off, while the node between Z and the off device settles, and 330 uA in a
-run of hd with TE_B low
-(``tests/test_measurements.py::test_output_capacitance_run_with_the_driver_on_fails``).
+last point fails. With TE_B low, a run of hd draws between 0.1 and 1 mA there
+(``tests/test_measurements.py::test_output_capacitance_run_with_the_driver_on_fails``). With
+the driver off, no run of the full build reached the limit.
+
+OpenSTA adds the capacitance of a driving pin to the load of its net, so it looks the Z tables
+up about 3 fF heavier than faceff simulated them, because faceff indexes them by the external
+load, as signoff's arcs check simulates them. Both kits instead start the Z index_2 at 0.5 fF
+plus the Z capacitance. This stays open, as the row ``faceff:cells:ebufn_2_z_load`` of
+``signoff/pending``.
 
 TE_B's own input capacitance is measured under the enable states (A = 1 and A = 0). After
 either edge of TE_B, Z must end at its enabled level, to which it is driven after a fall and
@@ -287,6 +292,13 @@ driver on during an output capacitance run             more than 1 uA at the fir
 The groups on a three-state output are written in each kit's style, as the table below shows.
 Z keeps ``three_state : "(TE_B)"``. An arc that misses 5% or 2 ps between points is left out
 and listed as in section 3.2, and in hd it takes its whole group with it.
+
+An hdll group carries the kit's ``sdf_cond`` text where the kit gives one, and the derived
+text elsewhere. The two differ once: the kit's A arc of ebufn_2 reads ``TEB==1'b0``, which
+names no port, and ``faceff kits`` reports it. OpenSTA pairs the groups of a cell across two
+libraries by this text, and with the derived text it printed Warning 1111 for that arc when
+faceff's library was read after the kit's, in the first ``make report`` run of the full set
+on 2026-12-20 (commit 8803348).
 
 ====  ==========================================================================================
 kit   groups on Z

@@ -754,29 +754,36 @@ def capacitance_states(states):
     return [state for state in states if state.kind in ("combinational", "enable")]
 
 
+def charge_fields(setup, edge, label):
+    """Ramp, stop and step of one charge-over-swing run at a pin."""
+    corner = setup.corner
+    ramp = pincap_ramp(corner, edge)
+    v_start, v_end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+    stop, step = RAMP_START + ramp + PINCAP_SETTLE, ramp / PINCAP_STEPS
+    check_steps(f"{setup.cell} {label} {edge} capacitance run", stop, step, 1)
+    return {
+        "tag": f"c{edge[0]}",
+        "v_start": spice.number(v_start),
+        "v_end": spice.number(v_end),
+        "t_start": spice.number(RAMP_START),
+        "t_end": spice.number(RAMP_START + ramp),
+        "stop": spice.number(stop),
+        "step": spice.number(step),
+    }
+
+
 def pincap_decks(setup, states):
     """One deck per related pin and state, rise and fall input edges."""
-    corner = setup.corner
     point_text = spice.template("pincap_point.sp")
     decks = []
     for state in states:
         blocks, tags = [], []
         for edge_in in EDGES:
-            ramp = pincap_ramp(corner, edge_in)
-            v_start, v_end = (0.0, corner.vdd) if edge_in == "rise" else (corner.vdd, 0.0)
-            tag = f"c{edge_in[0]}"
-            tags.append(tag)
-            stop, step = RAMP_START + ramp + PINCAP_SETTLE, ramp / PINCAP_STEPS
-            check_steps(f"{setup.cell} {state.label} {edge_in} capacitance run", stop, step, 1)
+            fields = charge_fields(setup, edge_in, state.label)
+            tags.append(fields["tag"])
             blocks.append(spice.render(point_text, {
-                "tag": tag,
-                "v_start": spice.number(v_start),
-                "v_end": spice.number(v_end),
-                "t_start": spice.number(RAMP_START),
-                "t_end": spice.number(RAMP_START + ramp),
+                **fields,
                 "load": spice.number(PINCAP_LOAD),
-                "stop": spice.number(stop),
-                "step": spice.number(step),
                 "output": state.output.lower(),
             }))
         fields = deck_header(setup, state, f"{setup.cell} {state.label} capacitance")
@@ -859,21 +866,9 @@ def output_cap_decks(setup, sides):
         label = off_label(output, side)
         blocks, tags = [], []
         for edge in EDGES:
-            ramp = pincap_ramp(corner, edge)
-            v_start, v_end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
-            tag = f"c{edge[0]}"
-            tags.append(tag)
-            stop, step = RAMP_START + ramp + PINCAP_SETTLE, ramp / PINCAP_STEPS
-            check_steps(f"{setup.cell} {label} {edge} capacitance run", stop, step, 1)
-            blocks.append(spice.render(point_text, {
-                "tag": tag,
-                "v_start": spice.number(v_start),
-                "v_end": spice.number(v_end),
-                "t_start": spice.number(RAMP_START),
-                "t_end": spice.number(RAMP_START + ramp),
-                "stop": spice.number(stop),
-                "step": spice.number(step),
-            }))
+            fields = charge_fields(setup, edge, label)
+            tags.append(fields["tag"])
+            blocks.append(spice.render(point_text, fields))
         fields = {
             "title": f"{setup.cell} {label} capacitance",
             "models": corner.models(),

@@ -1,7 +1,6 @@
 # =============================================================================
 # tests/test_build_control.py  Ctrl-C and a second build on one folder
 # =============================================================================
-import os
 import signal
 import subprocess
 import sys
@@ -10,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from ngspice_processes import ngspice_in
+
 ROOT = Path(__file__).resolve().parent.parent
 POLLS = 6000
 
@@ -17,22 +18,6 @@ POLLS = 6000
 # -----------------------------------------------------------------------------
 # Helpers
 # -----------------------------------------------------------------------------
-def ngspice_in(folder):
-    """Process ids of ngspice runs whose working folder lies under folder."""
-    found = []
-    for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            command = (entry / "cmdline").read_bytes().split(b"\0")[0]
-            cwd = os.readlink(entry / "cwd")
-        except OSError:
-            continue
-        if command.endswith(b"ngspice") and cwd.startswith(str(folder)):
-            found.append(int(entry.name))
-    return found
-
-
 def start_build(work):
     command = [sys.executable, "-m", "faceff", "build", "--library", "hd", "--cells", "inv_1",
                "-j", "2", "--build", str(work / "build"), "--out", str(work / "lib")]

@@ -307,7 +307,7 @@ def hand_release(setup, state, slew, load, runner):
     rising = state.edges == ("rise",)
     share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
     ramp = slew * 1e-9 * header.slew_derate_from_library / share
-    fields = characterise.deck_header(setup, state, f"{state.label} by hand")
+    fields = characterise.deck_header(setup, state, f"{state.label} second deck")
     fields.update({
         "t_start": "10p", "t_end": spice.number(10e-12 + ramp),
         "load": spice.number(load * 1e-12), "resistance": spice.number(PULL),
@@ -339,7 +339,7 @@ def test_disable_delay_equals_a_hand_written_deck(work, library):
         hand = hand_release(setup, state, slew, load, runner)
         delays[edge] = ours[0]
         print(f"{library} {state.label} at {slew} ns, {load * 1e3:g} fF: {ours[0] * 1e3:.3f} ps, "
-              f"by hand {hand['delay'] * 1e12:.3f} ps, held at {hand['held']:.4f} V")
+              f"second deck {hand['delay'] * 1e12:.3f} ps, held at {hand['held']:.4f} V")
         assert ours[0] * 1e-9 == pytest.approx(hand["delay"], rel=0.01, abs=1e-12)
         assert values["p0"]["driven"] == pytest.approx(hand["held"], abs=1e-3)
 

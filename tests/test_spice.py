@@ -14,6 +14,7 @@ import pytest
 
 from faceff import spice
 from faceff.errors import RunError
+from ngspice_processes import ngspice_in
 
 CASES = Path(__file__).parent / "cases" / "decks"
 BODY = (CASES / "rc.sp").read_text()
@@ -84,22 +85,6 @@ def _runner(tmp_path, jobs=1):
 def _run_files(runner):
     return sorted(path.name for path in (runner.build / "runs").rglob("*") if path.is_file()
                   and path.name != ".spiceinit")
-
-
-def _ngspice_in(folder):
-    """Process ids of ngspice runs whose working folder lies under folder."""
-    found = []
-    for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            command = (entry / "cmdline").read_bytes().split(b"\0")[0]
-            cwd = os.readlink(entry / "cwd")
-        except OSError:
-            continue
-        if command.endswith(b"ngspice") and cwd.startswith(str(folder)):
-            found.append(int(entry.name))
-    return found
 
 
 def _refuse(*args, **kwargs):
@@ -543,7 +528,7 @@ def _kill_when_running(folder, deck_file, polls=3000):
     """Kill the ngspice run of deck_file under folder once it is seen."""
     def watch():
         for _ in range(polls):
-            for pid in _ngspice_in(folder):
+            for pid in ngspice_in(folder):
                 try:
                     command = Path(f"/proc/{pid}/cmdline").read_bytes()
                 except OSError:
@@ -573,7 +558,7 @@ def test_killed_child_cancels_the_batch_at_once(tmp_path, monkeypatch):
 
     # the running deck was killed, the pending one never started
     assert sorted(started) == ["rc_running.sp", "rc_victim.sp"]
-    assert _ngspice_in(runner.build) == []
+    assert ngspice_in(runner.build) == []
     assert runner.counts["runs"] == 0 and not list(runner.cache.glob("*.json"))
     assert _run_files(runner) == ["rc_victim.log", "rc_victim.sp"]
 

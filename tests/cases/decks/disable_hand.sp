@@ -1,4 +1,4 @@
-* faceff three-state release by hand {{title}}
+* faceff three-state release, second deck {{title}}
 {{models}}
 .include "{{netlist}}"
 .temp {{temp}}

@@ -58,3 +58,31 @@ hd merged arc it lists the range over the side states).
 |---|---|---|---|---|
 | hd | 56 delay and slew | nand2_1 slew A-Y rise, between points | 1.79% (1.35 ps) | 8.63% of 3588 entries |
 | hdll | 72 delay and slew | a21oi_1 delay B1-Y@(A1&!A2) fall, between points | 2.21% (2.94 ps) | 9.93% of 3848 entries |
+
+## 5. Full build
+
+The `make report` run at 2ca6cd9 named in `reports/characterisation.md` built the full set of
+both libraries from an empty cache with `faceff build --set full -j 8` on 8 cores. The hd
+build took 259.5 s and the hdll build 225.4 s of wall time, and `make report` 9 min 47 s in
+all. The table below gives each cell's points and ngspice time, counted as in section 3. A
+point of o21ai_4 took 53.2 ms (hd) and 51.3 ms (hdll), so it is not the slowest cell a
+point. xor2_2, mux2i_2 and ebufn_2 took longer, and the cause was not measured.
+
+| library | cell | points | ngspice s | ms per point | wall s | grid (pin: slews x loads) |
+|---|---|---|---|---|---|---|
+| hd | inv_1 | 1202 | 40.9 | 34.0 | 8.5 | A 14x15 |
+| hd | nand2_1 | 1562 | 74.4 | 47.6 | 17.2 | A 12x12, B 12x11 |
+| hd | a21oi_1 | 4504 | 252.7 | 56.1 | 48.8 | A1 11x8, A2 10x8, B1 16x13 |
+| hd | clkbuf_8 | 450 | 23.4 | 52.0 | 6.9 | A 9x9 |
+| hd | o21ai_4 | 4326 | 230.2 | 53.2 | 45.5 | A1 11x9, A2 13x12, B1 13x13 |
+| hd | xor2_2 | 2204 | 194.1 | 88.0 | 39.6 | A 10x8, B 13x9 |
+| hd | mux2i_2 | 4152 | 360.6 | 86.8 | 66.5 | A0 12x12, A1 12x12, S 10x8 |
+| hd | ebufn_2 | 2124 | 148.3 | 69.8 | 26.3 | A 8x8, TE_B 13x12 |
+| hdll | inv_1 | 1120 | 33.0 | 29.5 | 7.4 | A 14x14 |
+| hdll | nand2_1 | 1316 | 57.6 | 43.8 | 13.3 | A 13x10, B 13x8 |
+| hdll | a21oi_1 | 3002 | 169.8 | 56.6 | 36.1 | A1 12x8, A2 10x8, B1 15x8 |
+| hdll | clkbuf_8 | 398 | 20.8 | 52.3 | 7.0 | A 9x8 |
+| hdll | o21ai_4 | 4256 | 218.4 | 51.3 | 45.1 | A1 10x8, A2 13x10, B1 15x12 |
+| hdll | xor2_2 | 2052 | 173.0 | 84.3 | 33.5 | A 11x8, B 12x8 |
+| hdll | mux2i_2 | 3400 | 278.1 | 81.8 | 54.7 | A0 14x8, A1 14x8, S 10x8 |
+| hdll | ebufn_2 | 1936 | 136.5 | 70.5 | 28.3 | A 10x8, TE_B 12x11 |
