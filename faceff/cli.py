@@ -33,6 +33,28 @@ def main(argv=None):
     pending.add_argument("--pending", default="signoff/pending")
     pending.add_argument("--build", default="build")
 
+    nets = commands.add_parser("nets", help="write a generated set of RC nets as SPEF and Verilog")
+    nets.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
+                      help="net set")
+    nets.add_argument("--library", action="append",
+                      help="library of the cells (hd, hdll); default both")
+    nets.add_argument("--seed", help="seed of the draws (default: the set's own; unseen needs one)")
+    nets.add_argument("--liberty", help="faceff Liberty of the cells "
+                                        "(default: the committed sample of the library)")
+    nets.add_argument("--out", default=None, help="output folder (default tests/cases/nets)")
+
+    drive = commands.add_parser("drive", help="driver-pin delay on a net set, faceff beside ngspice")
+    drive.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
+                       help="net set under --nets")
+    drive.add_argument("--library", action="append", choices=("hd", "hdll"),
+                       help="library (hd, hdll); default both")
+    drive.add_argument("--slews", help="comma-separated table slews in ns (default 0.03,0.2,0.9)")
+    drive.add_argument("--lib", default="build/lib/sample", help="folder of faceff's Liberty")
+    drive.add_argument("--nets", default="tests/cases/nets", help="folder of the net sets")
+    drive.add_argument("--build", default="build", help="work folder (default build)")
+    drive.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                       help="ngspice workers (default: every core)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "kits":
@@ -40,6 +62,12 @@ def main(argv=None):
             return kits_module.command(args)
         if args.command == "build":
             return build_command(args)
+        if args.command == "drive":
+            from faceff import netdelay
+            return netdelay.command(args)
+        if args.command == "nets":
+            from faceff import nets as nets_module
+            return nets_module.command(args)
         if args.command == "pending":
             from faceff import pending as pending_module
             return pending_module.command(args)

@@ -1,0 +1,257 @@
+# =============================================================================
+# faceff/netdelay.py  driver-pin delay on RC nets against ngspice
+# =============================================================================
+import dataclasses
+import math
+from dataclasses import dataclass
+
+from faceff import ceff, drive, kits, liberty, moments
+from faceff.errors import FaceffError
+
+# gate of case 1
+BOUND_PCT = 5.0
+BOUND_PS  = 2.0
+
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+class NetDelayError(FaceffError):
+    """A net or arc that cannot be timed."""
+
+
+# -----------------------------------------------------------------------------
+# Written arcs
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Arc:
+    """One written timing group and output edge of a cell."""
+    library: str
+    cell: str                    # short name, such as inv_1
+    pin: str
+    edge: str                    # output edge
+    sense: str
+    when: str | None             # the hdll state; None for an hd group
+    delay: liberty.Table
+    transition: liberty.Table
+
+    @property
+    def label(self):
+        state = f"@{self.when}" if self.when else f"~{self.sense}"
+        return f"{self.library} {self.cell} {self.pin}{state} {self.edge}"
+
+
+@dataclass
+class Library:
+    """A written Liberty with its header, read once."""
+    library: str
+    path: str
+    header: object
+    cells: dict                  # full cell name -> liberty.Cell
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise NetDelayError(f"{self.path}: no cell {name}")
+        return self.cells[name]
+
+
+def read_library(library, path):
+    written = liberty.read_liberty(path)
+    return Library(library=library, path=str(path), header=kits.read_header(path),
+                   cells={cell.name: cell for cell in written.cells})
+
+
+def written_arcs(written, cell):
+    """Combinational arcs of a cell, an arc an output edge; three-state arcs are left out."""
+    arcs = []
+    prefix = kits.kit(written.library).prefix
+    if not cell.startswith(prefix):
+        raise NetDelayError(f"{cell} is not a cell of {written.library}")
+    short = cell[len(prefix):]
+    for pin in written.cell(cell).pins:
+        for timing in pin.timings:
+            if timing.timing_type != "combinational":
+                continue
+            for edge, (delay, transition) in EDGE_TABLES.items():
+                arcs.append(Arc(library=written.library, cell=short, pin=timing.related_pin,
+                                edge=edge, sense=timing.timing_sense, when=timing.when,
+                                delay=getattr(timing, delay),
+                                transition=getattr(timing, transition)))
+    return arcs
+
+
+# -----------------------------------------------------------------------------
+# Loads
+# -----------------------------------------------------------------------------
+def pin_capacitance(written, net, edge):
+    """Sink node -> input pin capacitance in farads for an output edge of the driver."""
+    scale = written.header.capacitance_scale
+    found = {}
+    for node, (instance, pin) in net.sinks.items():
+        if instance is None:
+            raise NetDelayError(f"{net.name}: sink {node} is a port, which has no pin "
+                                f"capacitance in the Liberty")
+        if instance not in net.cells:
+            raise NetDelayError(f"{net.name}: the cell of instance {instance} is not named")
+        cell = written.cell(net.cells[instance])
+        pins = {item.name: item for item in cell.pins}
+        if pin not in pins:
+            raise NetDelayError(f"{net.name}: {cell.name} has no pin {pin}")
+        value = getattr(pins[pin], f"{edge}_capacitance")
+        if value is None:
+            raise NetDelayError(f"{net.name}: {cell.name} {pin} has no {edge}_capacitance")
+        found[node] = value * scale
+    return found
+
+
+def loaded(written, net, edge):
+    """The net with faceff's own pin capacitance at each sink, for one output edge.
+
+    The wire net holds wire capacitance only, as its SPEF does, so the rising or
+    falling capacitance of each sink pin is added here.
+    """
+    capacitors = dict(net.capacitors)
+    for node, farads in pin_capacitance(written, net, edge).items():
+        capacitors[node] = capacitors.get(node, 0.0) + farads
+    return dataclasses.replace(net, capacitors=capacitors)
+
+
+# -----------------------------------------------------------------------------
+# faceff and ngspice figures
+# -----------------------------------------------------------------------------
+def faceff_timing(written, arc, slew, net):
+    """Delay and transition at the driver pin from the pi model, Ceff and the written tables.
+
+    slew is a table slew in library units, and the net already carries its pin loads.
+    """
+    header = written.header
+    model = moments.reduce(net)
+    lookup = ceff.table_lookup(arc.delay, arc.transition, slew * header.time_scale, header)
+    return ceff.driver_timing(net.name, model, lookup, ceff.Thresholds.from_header(header, arc.edge))
+
+
+def reference_timing(arc, slew, net, runner):
+    """ngspice figures of the arc's transistor netlist driving the full net."""
+    sense = arc.sense if arc.when is None else None
+    return drive.reference(arc.library, arc.cell, arc.pin, arc.edge, slew, net, runner,
+                           sense=sense, when=arc.when)
+
+
+@dataclass(frozen=True)
+class Point:
+    arc: Arc
+    net: str
+    slew: float                  # library units
+    ours: float                  # driver-pin delay, library units
+    ngspice: float
+    ours_transition: float
+    ngspice_transition: float
+    ceff: float                  # farads
+    total: float                 # farads
+    state: str                   # the state that ngspice found slowest
+
+    @property
+    def miss(self):
+        return abs(self.ours - self.ngspice)
+
+    @property
+    def pct(self):
+        return 100 * self.miss / abs(self.ngspice)
+
+    def ratio(self, time_scale):
+        limit = max(BOUND_PCT / 100 * abs(self.ngspice), BOUND_PS * 1e-12 / time_scale)
+        return self.miss / limit
+
+
+def compare(written, arc, slew, wire_net, runner):
+    """faceff's driver-pin delay beside ngspice's for one arc, slew and net."""
+    net = loaded(written, wire_net, arc.edge)
+    ours = faceff_timing(written, arc, slew, net)
+    reference = reference_timing(arc, slew, net, runner)
+    scale = written.header.time_scale
+    return Point(arc=arc, net=net.name, slew=slew, ours=ours.delay / scale,
+                 ngspice=reference.figures.delay, ours_transition=ours.transition / scale,
+                 ngspice_transition=reference.figures.transition, ceff=ours.delay_ceff,
+                 total=net.total_capacitance(), state=reference.state.label)
+
+
+def driver_cell(net):
+    """Full name of the cell that drives a net, from the net's own cell names."""
+    instance = net.driver.split(":", 1)[0]
+    if instance not in net.cells:
+        raise NetDelayError(f"{net.name}: the cell of driver {net.driver} is not named")
+    return net.cells[instance]
+
+
+# -----------------------------------------------------------------------------
+# Net sets
+# -----------------------------------------------------------------------------
+DEFAULT_SLEWS = (0.03, 0.2, 0.9)
+
+
+def compare_set(written, nets, slews, runner, progress=None):
+    """Every written arc of each net's driver at every slew, on each net of a set."""
+    points = []
+    for net in nets:
+        for arc in written_arcs(written, driver_cell(net)):
+            for slew in slews:
+                point = compare(written, arc, slew, net, runner)
+                points.append(point)
+                if progress:
+                    progress(point)
+    return points
+
+
+def point_line(point, time_scale):
+    return (f"{point.arc.label:<36} {point.net:<6} {point.slew:6.3f} {point.ours * 1e3:9.2f} "
+            f"{point.ngspice * 1e3:9.2f} {point.pct:7.2f} {point.ratio(time_scale):6.2f} "
+            f"{point.ceff / point.total:6.3f}")
+
+
+POINT_HEAD = (f"{'arc':<36} {'net':<6} {'slew':>6} {'faceff':>9} {'ngspice':>9} {'%':>7} "
+              f"{'ratio':>6} {'Ce/Ct':>6}")
+
+
+def summary(library, points, time_scale):
+    """Lines of one library's figures: points, misses, worst and median error."""
+    if not points:
+        raise NetDelayError(f"{library}: no point was compared")
+    ordered = sorted(points, key=lambda point: point.pct)
+    worst = max(points, key=lambda point: point.ratio(time_scale))
+    missed = [point for point in points if point.ratio(time_scale) > 1]
+    median = ordered[len(ordered) // 2].pct if len(ordered) % 2 else \
+        (ordered[len(ordered) // 2 - 1].pct + ordered[len(ordered) // 2].pct) / 2
+    return [f"{library}: {len(points)} points, {len(missed)} past 5% or 2 ps, median error "
+            f"{median:.2f}%, worst {worst.pct:.2f}% ({worst.miss * time_scale * 1e12:.2f} ps, "
+            f"ratio {worst.ratio(time_scale):.2f}) at {worst.arc.label} on {worst.net}, "
+            f"slew {worst.slew:g}"]
+
+
+def command(args):
+    from pathlib import Path
+
+    from faceff import spef, spice
+
+    libraries = args.library or ["hd", "hdll"]
+    slews = DEFAULT_SLEWS
+    if args.slews is not None:
+        try:
+            slews = [float(text) for text in args.slews.split(",")]
+        except ValueError:
+            slews = []
+        if not slews or any(not (slew > 0 and math.isfinite(slew)) for slew in slews):
+            raise NetDelayError(f"--slews must be positive table slews in ns, not {args.slews!r}")
+    lines = []
+    with spice.Runner(Path(args.build), jobs=args.jobs, progress=False) as runner:
+        for library in libraries:
+            written = read_library(library, Path(args.lib) /
+                                   f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib")
+            nets = spef.read_spef(Path(args.nets) / f"{args.set}_{library}.spef")
+            print(POINT_HEAD)
+            scale = written.header.time_scale
+            points = compare_set(written, nets, slews, runner,
+                                 progress=lambda point: print(point_line(point, scale),
+                                                              flush=True))
+            lines += summary(library, points, scale)
+    print()
+    print("\n".join(lines))
+    return 0

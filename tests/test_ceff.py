@@ -1,0 +1,316 @@
+# =============================================================================
+# tests/test_ceff.py  ramp charge and iterative Ceff
+# =============================================================================
+import math
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
+
+from faceff import ceff
+from faceff.ceff import (
+    CeffError, Thresholds, driver_timing, effective_capacitance, match_ceff, ramp_charge,
+    table_lookup,
+)
+from faceff.header import Header, OperatingConditions
+from faceff.liberty import Scalar, Table
+from faceff.moments import PiModel, reduce
+from faceff.rcnet import Net
+
+HALF = Thresholds(delay=0.5, lower=0.2, upper=0.8, derate=1.0)
+RESISTIVE = PiModel(near=10e-15, resistance=2e3, far=90e-15)
+
+
+def linear_lookup(capacitance):
+    """A driver of about 4 kohm with 20 ps of its own edge."""
+    return 15e-12 + 2.5e3 * capacitance, 20e-12 + 4e3 * capacitance
+
+
+def make_header(derate=1.0):
+    typical = OperatingConditions("tt_025C_1v80", 1.0, 1.8, 25.0, "balanced_tree")
+    return Header(
+        library="nokit__tt_025C_1v80", delay_model="table_lookup", time_unit="1ns",
+        voltage_unit="1V", current_unit="1mA", pulling_resistance_unit="1kohm",
+        leakage_power_unit="1nW", capacitive_load_unit=(1.0, "pf"),
+        input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0,
+        output_threshold_pct_rise=40.0, output_threshold_pct_fall=55.0,
+        slew_lower_threshold_pct_rise=10.0, slew_lower_threshold_pct_fall=30.0,
+        slew_upper_threshold_pct_rise=90.0, slew_upper_threshold_pct_fall=75.0,
+        slew_derate_from_library=derate, default_max_transition=1.5, nom_process=1.0,
+        nom_temperature=25.0, nom_voltage=1.8, default_operating_conditions="tt_025C_1v80",
+        operating_conditions=(typical,), voltage_map=(("VPWR", 1.8), ("VGND", 0.0)))
+
+
+# -----------------------------------------------------------------------------
+# Ramp charge
+# -----------------------------------------------------------------------------
+
+def integrated_charge(model, ramp_time, times, swing):
+    """Charge of the same ramp into C1 || (R + C2) by ODE, in ps and fF."""
+    tau = model.resistance * model.far * 1e12
+    ramp = ramp_time * 1e12
+
+    def far_voltage(t, v):
+        return [(swing * min(t / ramp, 1.0) - v[0]) / tau]
+
+    solution = solve_ivp(far_voltage, (0.0, ramp), [0.0], method="Radau", rtol=1e-11,
+                         atol=1e-14, t_eval=np.asarray(times) * 1e12)
+    assert solution.success
+    source = swing * solution.t / ramp
+    return (model.near * source + model.far * solution.y[0])
+
+
+@pytest.mark.parametrize("resistance", [50.0, 2e3, 40e3])
+def test_ramp_charge_equals_integrated_circuit(resistance):
+    model = PiModel(near=10e-15, resistance=resistance, far=90e-15)
+    ramp_time, swing = 150e-12, 1.8
+    times = np.linspace(0.0, ramp_time, 13)
+    expected = integrated_charge(model, ramp_time, times, swing)
+    closed = [ramp_charge(model, ramp_time, t, swing) for t in times]
+    np.testing.assert_allclose(closed, expected, rtol=1e-7, atol=1e-9 * swing * 100e-15)
+
+
+def test_ramp_charge_of_a_lumped_load():
+    model = PiModel(near=12e-15, resistance=0.0, far=0.0)
+    assert ramp_charge(model, 100e-12, 30e-12, 1.8) == pytest.approx(12e-15 * 1.8 * 0.3)
+
+
+def test_charge_at_half_swing_by_hand():
+    # tau = T: Ceff = C1 + C2 (1 - 2 (1 - exp(-1/2)))
+    model = PiModel(near=10e-15, resistance=1e3, far=100e-15)
+    expected = 10e-15 + 100e-15 * (1 - 2 * (1 - math.exp(-0.5)))
+    assert effective_capacitance(model, 100e-12, 0.5) == pytest.approx(expected, rel=1e-12)
+
+
+def test_series_and_closed_form_meet():
+    below = ceff.SERIES_BELOW * (1 - 1e-9)
+    above = ceff.SERIES_BELOW * (1 + 1e-9)
+    assert ceff._shielding(below) == pytest.approx(ceff._shielding(above), rel=1e-8)
+    assert ceff._shielding(1e-12) == pytest.approx(0.5e-12, rel=1e-9)
+    assert ceff._shielding(1e6) == pytest.approx(1 - 1e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("ramp_time, time", [(0.0, 0.0), (-1e-12, 0.0), (math.nan, 0.0),
+                                             (100e-12, -1e-15), (100e-12, 100.001e-12)])
+def test_ramp_charge_outside_the_ramp_is_refused(ramp_time, time):
+    with pytest.raises(ValueError):
+        ramp_charge(RESISTIVE, ramp_time, time)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, -0.5, 1.5])
+def test_fraction_outside_the_swing_is_refused(fraction):
+    with pytest.raises(ValueError, match="swing fraction"):
+        effective_capacitance(RESISTIVE, 100e-12, fraction)
+
+
+# -----------------------------------------------------------------------------
+# Iteration
+# -----------------------------------------------------------------------------
+
+def test_small_resistance_gives_total_capacitance():
+    model = PiModel(near=10e-15, resistance=1e-3, far=90e-15)
+    timing = driver_timing("short", model, linear_lookup, HALF)
+    assert timing.delay_ceff == pytest.approx(100e-15, rel=1e-6)
+    assert timing.transition_ceff == pytest.approx(100e-15, rel=1e-6)
+    assert timing.delay == pytest.approx(linear_lookup(timing.delay_ceff)[0])
+
+
+def test_large_resistance_gives_near_capacitance():
+    model = PiModel(near=10e-15, resistance=1e9, far=90e-15)
+    timing = driver_timing("far", model, linear_lookup, HALF)
+    assert timing.delay_ceff == pytest.approx(10e-15, rel=1e-2)
+    assert timing.delay_ceff > 10e-15
+
+
+def test_ceff_is_a_fixed_point_between_its_limits():
+    timing = driver_timing("mid", RESISTIVE, linear_lookup, HALF)
+    assert RESISTIVE.near < timing.delay_ceff < timing.transition_ceff < RESISTIVE.total
+    for matched, fraction in [(timing.delay_ceff, 0.5), (timing.transition_ceff, 0.8)]:
+        ramp = HALF.ramp_time(linear_lookup(matched)[1])
+        assert effective_capacitance(RESISTIVE, ramp, fraction) == pytest.approx(matched,
+                                                                                rel=1e-3)
+    settled = brentq(lambda c: effective_capacitance(
+        RESISTIVE, HALF.ramp_time(linear_lookup(c)[1]), 0.5) - c, RESISTIVE.near, RESISTIVE.total,
+        xtol=1e-22)
+    assert timing.delay_ceff == pytest.approx(settled, rel=2e-3)
+    assert timing.delay == linear_lookup(timing.delay_ceff)[0]
+    assert timing.transition == linear_lookup(timing.transition_ceff)[1]
+
+
+def test_uniform_line_ceff_lies_between_near_and_total():
+    nodes = ["u1:Y"] + [f"n1:{k}" for k in range(1, 40)] + ["u2:A"]
+    net = Net("line", "u1:Y", [(nodes[k], nodes[k + 1], 25.0) for k in range(40)],
+              {node: 2.5e-15 for node in nodes})
+    model = reduce(net)
+    timing = driver_timing(net.name, model, linear_lookup, HALF)
+    assert model.near < timing.delay_ceff < net.total_capacitance()
+
+
+def test_oscillating_lookup_exhausts_the_count():
+    def jumping(capacitance):
+        return 50e-12, (5e-12 if capacitance > 55e-15 else 5e-9)
+    with pytest.raises(CeffError, match="wobble.*did not settle in 30 iterations"):
+        driver_timing("wobble", RESISTIVE, jumping, HALF)
+
+
+def test_count_of_one_is_exhausted():
+    with pytest.raises(CeffError, match="mid.*did not settle in 1 iterations"):
+        driver_timing("mid", RESISTIVE, linear_lookup, HALF, iterations=1)
+
+
+def test_count_just_past_the_limit():
+    _, needed = match_ceff("mid", RESISTIVE, linear_lookup, HALF, 0.5)
+    assert needed >= 2
+    assert match_ceff("mid", RESISTIVE, linear_lookup, HALF, 0.5, iterations=needed)[1] == needed
+    with pytest.raises(CeffError, match="did not settle"):
+        match_ceff("mid", RESISTIVE, linear_lookup, HALF, 0.5, iterations=needed - 1)
+
+
+@pytest.mark.parametrize("iterations", [0, -3, 2.5])
+def test_bad_iteration_count_is_refused(iterations):
+    with pytest.raises(ValueError, match="iteration count"):
+        match_ceff("mid", RESISTIVE, linear_lookup, HALF, 0.5, iterations=iterations)
+
+
+@pytest.mark.parametrize("tolerance", [0.0, -1e-3, 1.0, math.nan])
+def test_bad_tolerance_is_refused(tolerance):
+    with pytest.raises(ValueError, match="tolerance"):
+        match_ceff("mid", RESISTIVE, linear_lookup, HALF, 0.5, tolerance=tolerance)
+
+
+def test_error_inside_the_lookup_is_not_hidden():
+    def broken(capacitance):
+        raise KeyError("no arc")
+    with pytest.raises(KeyError):
+        driver_timing("mid", RESISTIVE, broken, HALF)
+
+
+@pytest.mark.parametrize("transition", [0.0, -1e-12])
+@pytest.mark.parametrize("model", [RESISTIVE, PiModel(20e-15, 0.0, 0.0)], ids=["pi", "lumped"])
+def test_ramp_without_positive_transition_is_refused(transition, model):
+    with pytest.raises(CeffError, match="disabled.*transition of .* ps, which is no ramp"):
+        driver_timing("disabled", model, lambda c: (30e-12, transition), HALF)
+
+
+@pytest.mark.parametrize("result", [(math.nan, 20e-12), (30e-12, math.inf), 30e-12,
+                                    (30e-12,), ("fast", 20e-12), None])
+def test_garbled_lookup_is_refused(result):
+    with pytest.raises(CeffError, match="garbled"):
+        driver_timing("garbled", RESISTIVE, lambda c: result, HALF)
+
+
+def test_lumped_net_takes_total_capacitance():
+    model = reduce(Net("merged", "u1:Y", [], {"u1:Y": 20e-15}))
+    seen = []
+
+    def recording(capacitance):
+        seen.append(capacitance)
+        return linear_lookup(capacitance)
+    timing = driver_timing("merged", model, recording, HALF)
+    assert timing.delay_ceff == timing.transition_ceff == 20e-15
+    assert timing.delay_iterations == timing.transition_iterations == 0
+    assert seen == [20e-15, 20e-15]
+    assert timing.delay == linear_lookup(20e-15)[0]
+
+
+# -----------------------------------------------------------------------------
+# Thresholds
+# -----------------------------------------------------------------------------
+
+def test_thresholds_from_header_per_edge():
+    header = make_header(derate=0.75)
+    rise = Thresholds.from_header(header, "rise")
+    fall = Thresholds.from_header(header, "fall")
+    # a falling output crosses its 75% voltage at a quarter of the swing
+    assert ((rise.delay, rise.lower, rise.upper, rise.derate)
+            == pytest.approx((0.4, 0.1, 0.9, 0.75)))
+    assert ((fall.delay, fall.lower, fall.upper, fall.derate)
+            == pytest.approx((0.45, 0.25, 0.7, 0.75)))
+    with pytest.raises(ValueError, match="edge"):
+        Thresholds.from_header(header, "both")
+
+
+def test_ramp_time_carries_derate_and_thresholds():
+    assert HALF.ramp_time(60e-12) == pytest.approx(100e-12)
+    derated = Thresholds(delay=0.5, lower=0.2, upper=0.8, derate=0.75)
+    assert derated.ramp_time(80e-12) == pytest.approx(100e-12)
+
+
+def test_upper_threshold_sets_the_transition_ceff():
+    # derate equal to the slew span keeps the same ramp in both
+    low = Thresholds(delay=0.5, lower=0.2, upper=0.6, derate=0.4)
+    high = Thresholds(delay=0.5, lower=0.2, upper=0.9, derate=0.7)
+    assert low.ramp_time(50e-12) == pytest.approx(high.ramp_time(50e-12))
+    assert (driver_timing("mid", RESISTIVE, linear_lookup, low).transition_ceff
+            < driver_timing("mid", RESISTIVE, linear_lookup, high).transition_ceff)
+
+
+@pytest.mark.parametrize("fields, message", [
+    ((0.5, 0.8, 0.2, 1.0), "rising order"),
+    ((0.5, 0.5, 0.5, 1.0), "rising order"),
+    ((0.0, 0.2, 0.8, 1.0), "delay"),
+    ((1.0, 0.2, 0.8, 1.0), "delay"),
+    ((0.5, 0.0, 0.8, 1.0), "lower"),
+    ((0.5, 0.2, 1.0, 1.0), "upper"),
+    ((0.5, 0.2, 0.8, 0.0), "derate"),
+    ((0.5, 0.2, 0.8, -0.75), "derate"),
+    ((0.5, 0.2, math.nan, 1.0), "upper"),
+    ((50, 20, 80, 1.0), "delay"),
+    (("0.5", 0.2, 0.8, 1.0), "delay"),
+])
+def test_bad_thresholds_are_refused(fields, message):
+    with pytest.raises(ValueError, match=message):
+        Thresholds(*fields)
+
+
+def test_slew_thresholds_in_order_are_taken():
+    assert Thresholds(0.5, 0.2, 0.8, 1.0).upper == 0.8
+    assert Thresholds(0.5, 0.79, 0.8, 1.0).lower == 0.79
+
+
+# -----------------------------------------------------------------------------
+# NLDM tables
+# -----------------------------------------------------------------------------
+
+def test_table_lookup_converts_library_units():
+    header = make_header()
+    delay = Table((0.01, 0.1), (0.001, 0.1), ((0.02, 0.42), (0.05, 0.45)))
+    transition = Table((0.01, 0.1), (0.001, 0.1), ((0.01, 0.81), (0.03, 0.83)))
+    lookup = table_lookup(delay, transition, 10e-12, header)
+    got_delay, got_transition = lookup(50.5e-15)
+    assert got_delay == pytest.approx(0.22e-9, rel=1e-12)
+    assert got_transition == pytest.approx(0.41e-9, rel=1e-12)
+
+
+def test_disable_arc_scalar_transition_is_refused():
+    header = make_header()
+    delay = Table((0.01, 0.1), (0.001, 0.1), ((0.02, 0.42), (0.05, 0.45)))
+    lookup = table_lookup(delay, Scalar(0.0), 10e-12, header)
+    with pytest.raises(CeffError, match="no ramp"):
+        driver_timing("u9/Z", RESISTIVE, lookup, HALF)
+
+
+# -----------------------------------------------------------------------------
+# Second review case 1
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("resistance, delay_ceff, transition_ceff, delay, transition", [
+    (1e3,   38.72e-15, 54.51e-15, 26.84e-12, 75.56e-12),
+    (200.0, 87.34e-15, 92.51e-15, 60.54e-12, 128.25e-12),
+])
+def test_linear_driver_of_the_second_review(resistance, delay_ceff, transition_ceff, delay,
+                                            transition):
+    # 1 kohm linear driver under a step: ln 2 R C delay, ln 4 R C 20/80 transition
+    def linear(capacitance):
+        return math.log(2) * 1e3 * capacitance, math.log(4) * 1e3 * capacitance
+    model = PiModel(near=20e-15, resistance=resistance, far=80e-15)
+    settled = driver_timing("review", model, linear, HALF, tolerance=1e-12, iterations=200)
+    assert settled.delay_ceff == pytest.approx(delay_ceff, abs=0.005e-15)
+    assert settled.transition_ceff == pytest.approx(transition_ceff, abs=0.005e-15)
+    assert settled.delay == pytest.approx(delay, abs=0.005e-12)
+    assert settled.transition == pytest.approx(transition, abs=0.005e-12)
+
+    stopped = driver_timing("review", model, linear, HALF)
+    assert stopped.delay_ceff == pytest.approx(delay_ceff, rel=1e-3)
+    assert stopped.transition_ceff == pytest.approx(transition_ceff, rel=1e-3)

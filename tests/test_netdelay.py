@@ -1,0 +1,179 @@
+# =============================================================================
+# tests/test_netdelay.py  driver-pin delay on RC nets, faceff beside ngspice
+# =============================================================================
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from faceff import cli, liberty, netdelay, spef, spice
+from faceff.rcnet import Net
+
+ROOT = Path(__file__).resolve().parent.parent
+NETS = ROOT / "tests" / "cases" / "nets"
+COMMITTED = ROOT / "liberty"
+
+
+@pytest.fixture(scope="module")
+def written():
+    return {library: netdelay.read_library(
+                library, COMMITTED / f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib")
+            for library in ("hd", "hdll")}
+
+
+def far_end(library):
+    return spef.read_spef(NETS / f"far_end_{library}.spef")[0]
+
+
+def pin_value(library, cell, pin, name):
+    """One pin figure read from the committed Liberty text with a plain pattern."""
+    text = (COMMITTED / f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib").read_text()
+    body = text[text.index(f'cell ("sky130_fd_sc_{library}__{cell}")'):]
+    body = body[body.index(f'pin ("{pin}")'):]
+    return float(re.search(rf"\b{name} : ([0-9.]+)\s*;", body).group(1))
+
+
+# -----------------------------------------------------------------------------
+# Pin loads
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_sink_pins_take_the_capacitance_of_their_edge(written, edge):
+    net = far_end("hd")
+    loads = netdelay.pin_capacitance(written["hd"], net, edge)
+    assert loads == {
+        "s1_1:A": pytest.approx(pin_value("hd", "inv_1", "A", f"{edge}_capacitance") * 1e-12),
+        "s1_2:A": pytest.approx(pin_value("hd", "nand2_1", "A", f"{edge}_capacitance") * 1e-12),
+    }
+
+
+def test_loaded_net_adds_pins_to_the_wire_and_nothing_else(written):
+    net = far_end("hdll")
+    loaded = netdelay.loaded(written["hdll"], net, "rise")
+    pins = netdelay.pin_capacitance(written["hdll"], net, "rise")
+    for node, farads in net.capacitors.items():
+        assert loaded.capacitors[node] == pytest.approx(farads + pins.get(node, 0.0))
+    assert loaded.total_capacitance() == pytest.approx(net.total_capacitance() + sum(pins.values()))
+    assert loaded.resistors == net.resistors
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda net: net.cells.pop("s1_2"), "s1_2 is not named"),
+    (lambda net: net.sinks.update({"out": (None, "out")}), "port"),
+    (lambda net: net.cells.update({"s1_2": "sky130_fd_sc_hd__nokit_1"}), "no cell"),
+    (lambda net: net.sinks.update({"s1_2:A": ("s1_2", "Q")}), "no pin Q"),
+])
+def test_sink_without_a_known_pin_fails(written, change, message):
+    net = far_end("hd")
+    change(net)
+    with pytest.raises(netdelay.NetDelayError, match=message):
+        netdelay.pin_capacitance(written["hd"], net, "rise")
+
+
+# -----------------------------------------------------------------------------
+# faceff's figure
+# -----------------------------------------------------------------------------
+def arc_of(written, library, cell, pin, edge):
+    return next(arc for arc in netdelay.written_arcs(written[library],
+                                                      f"sky130_fd_sc_{library}__{cell}")
+                if arc.pin == pin and arc.edge == edge)
+
+
+@pytest.mark.parametrize("net", [
+    Net("lumped", "d:Y", [], {"d:Y": 15e-15}),
+    Net("short", "d:Y", [("d:Y", "s:A", 1e-3)], {"d:Y": 4e-15, "s:A": 11e-15}),
+], ids=["capacitive", "one_milliohm"])
+def test_unshielded_load_is_the_table_at_total_capacitance(written, net):
+    arc = arc_of(written, "hd", "nand2_1", "B", "fall")
+    timing = netdelay.faceff_timing(written["hd"], arc, 0.37, net)
+    assert timing.delay == pytest.approx(liberty.lookup(arc.delay, 0.37, 0.015) * 1e-9, rel=1e-4)
+    assert timing.transition == pytest.approx(
+        liberty.lookup(arc.transition, 0.37, 0.015) * 1e-9, rel=1e-4)
+
+
+def test_written_arcs_are_every_combinational_group_and_edge(written):
+    arcs = netdelay.written_arcs(written["hdll"], "sky130_fd_sc_hdll__a21oi_1")
+    assert len(arcs) == 2 * 5
+    assert {(arc.pin, arc.when) for arc in arcs} == {
+        ("A1", "(A2&!B1)"), ("A2", "(A1&!B1)"), ("B1", "(!A1&!A2)"), ("B1", "(!A1&A2)"),
+        ("B1", "(A1&!A2)")}
+    with pytest.raises(netdelay.NetDelayError, match="not a cell of hd"):
+        netdelay.written_arcs(written["hd"], "sky130_fd_sc_hdll__a21oi_1")
+
+
+def test_three_state_groups_are_left_out():
+    table = liberty.Table((0.1, 1.0), (0.01, 0.1), ((1.0, 2.0), (3.0, 4.0)))
+    groups = [liberty.Timing(related_pin="A", timing_sense="positive_unate", cell_rise=table,
+                             cell_fall=table, rise_transition=table, fall_transition=table),
+              liberty.Timing(related_pin="TE_B", timing_sense="negative_unate",
+                             timing_type="three_state_enable", cell_rise=table, cell_fall=table,
+                             rise_transition=table, fall_transition=table)]
+    cell = liberty.Cell(name="sky130_fd_sc_hd__ebufn_2", area=1.0, pg_pins=[],
+                        pins=[liberty.Pin(name="Z", direction="output", timings=groups)])
+    written = netdelay.Library("hd", "made-up", None, {cell.name: cell})
+    assert [(arc.pin, arc.edge) for arc in netdelay.written_arcs(written, cell.name)] == \
+        [("A", "rise"), ("A", "fall")]
+
+
+def test_driver_cell_comes_from_the_net():
+    net = far_end("hd")
+    assert netdelay.driver_cell(net) == "sky130_fd_sc_hd__inv_1"
+    net.cells.pop("d1")
+    with pytest.raises(netdelay.NetDelayError, match="driver d1:Y"):
+        netdelay.driver_cell(net)
+
+
+# -----------------------------------------------------------------------------
+# Bound and summary
+# -----------------------------------------------------------------------------
+def point(ours, ngspice, label="hd inv_1 A rise", net="n1"):
+    arc = SimpleNamespace(label=label)
+    return netdelay.Point(arc=arc, net=net, slew=0.1, ours=ours, ngspice=ngspice,
+                          ours_transition=0.0, ngspice_transition=0.0, ceff=1.0, total=2.0,
+                          state="s")
+
+
+@pytest.mark.parametrize("ours, ngspice, past", [
+    (1.0501, 1.0, True), (1.0499, 1.0, False),           # 5% binds
+    (0.02201, 0.020, True), (0.02199, 0.020, False),     # 2 ps binds
+])
+def test_bound_is_five_percent_or_two_ps(ours, ngspice, past):
+    assert (point(ours, ngspice).ratio(1e-9) > 1) is past
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_worst_ratio_in_either_order(order):
+    points = [point(0.104, 0.100, net="n1"), point(0.0126, 0.0100, net="n2"),
+              point(1.03, 1.00, net="n3")][::order]
+    line = netdelay.summary("hd", points, 1e-9)[0]
+    # n2 misses most against its bound (2.6 ps on 2 ps), though n1 misses more ps
+    assert "on n2" in line and "ratio 1.30" in line and "1 past 5% or 2 ps" in line
+    assert "median error 4.00%" in line
+
+
+def test_summary_of_no_point_fails():
+    with pytest.raises(netdelay.NetDelayError, match="no point"):
+        netdelay.summary("hd", [], 1e-9)
+
+
+@pytest.mark.parametrize("slews", ["", "0,0.2", "-0.1", "fast", "nan"])
+def test_drive_command_refuses_bad_slews(tmp_path, capsys, slews):
+    code = cli.main(["drive", "--set", "far_end", "--slews", slews, "--build", str(tmp_path)])
+    assert code == 2
+    assert "--slews" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Against ngspice
+# -----------------------------------------------------------------------------
+@pytest.mark.ngspice
+def test_met2_net_agrees_with_ngspice(written, tmp_path):
+    # n2 of the development set is 22 um of met2, so Ceff is nearly all of Ctotal
+    net = next(net for net in spef.read_spef(NETS / "development_hd.spef") if net.name == "n2")
+    arc = arc_of(written, "hd", "nand2_1", "A", "rise")
+    with spice.Runner(tmp_path / "build", jobs=2, progress=False) as runner:
+        found = netdelay.compare(written["hd"], arc, 0.2, net, runner)
+    print(f"n2 nand2_1 A rise: faceff {found.ours * 1e3:.2f} ps, ngspice "
+          f"{found.ngspice * 1e3:.2f} ps, Ceff/Ctotal {found.ceff / found.total:.3f}")
+    assert found.ceff / found.total > 0.95
+    assert found.ratio(1e-9) <= 1
