@@ -3,8 +3,8 @@ faceff derivations
 ==================
 
 faceff times RC nets from the moments of the net's linear response. The formulas below are
-derived again from their matching conditions, because the reference paper was read by machine
-and several of its formulas are damaged. Every quantity is in SI units, and the moments follow
+derived again from their matching conditions, because the printed formulas of the reference
+paper are damaged in places. Every quantity is in SI units, and the moments follow
 the circuit convention of the paper, in which the transfer to a node is expanded in powers of
 ``s`` and the Elmore delay is -m1.
 

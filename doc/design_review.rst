@@ -811,3 +811,44 @@ R1 and R8 are named in section 1.
      - None. The plain bound is 25% and is met. The per-cell split is in
        ``reports/characterisation.md`` section 3.
      - signoff's reference check of the full build (run at 2ca6cd9).
+
+10. Case 1 before its gate
+==========================
+
+The parts of case 1 were built and tested one by one: SPEF in and out, node and admittance
+moments, the pi model, Ceff by charge matching under a ramp, generated sky130 nets and the
+ngspice reference of a driver on a net. Before the unseen set was made, the method was run
+on the development nets, and it does not yet meet the gate there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - id
+     - finding
+     - severity
+     - action
+     - covered by
+   * - D1
+     - With the driver pin modelled as a ramp, the charge-matched Ceff gives driver-pin
+       delays that miss 5% or 2 ps at 19 of 114 hd points and 20 of 138 hdll points of the
+       development set (3 slews, every written arc of each net's driver). Every miss is on
+       the two li1 nets n7 (9.9 kohm) and n9 (26 kohm), and faceff's delay is below
+       ngspice's at 56 of the 60 points on those two nets. The worst is hdll a21oi_1
+       A1@(A2&!B1) fall on n7 at 0.03 ns, 82.48 ps against 103.97 ps (20.7%, 4.14 times the
+       bound), and the largest share is hdll inv_1 A fall on n9 at 0.03 ns (27.2%). The
+       median error is 0.92% (hd) and 1.16% (hdll). These figures come from
+       ``faceff drive --set development --lib liberty -j 8`` at a0b156c on 2026-12-20. On
+       the resistive far-end net, ``faceff drive --set far_end --lib liberty --slews 0.03``
+       on the same code read 51.14 ps against 41.36 ps for hd inv_1 A fall. ngspice is
+       there below the table's own delay at C1 alone (46.9 ps, a lookup of the same table),
+       so no single Ceff between C1 and Ctotal can match it.
+     - high
+     - None yet. The unseen set, the gate ``tests/test_drive_accuracy.py``, the planted faults
+       and ``reports/drive.md`` wait for a driver model that passes on the development set
+       (for example a ramp behind a resistance fitted to the tables, as the sink timing
+       needs, design review S1). No bound is eased, and no arc is left out of the sample for
+       this, because the gate has not been run.
+     - Row ``faceff:case1:driver`` of ``signoff/pending``.
+       ``tests/test_netdelay.py::test_met2_net_agrees_with_ngspice`` holds the method on a
+       net with little resistance.

@@ -409,8 +409,13 @@ reading beside the kit              OpenSTA reads the kit's library and faceff's
 6. Parts not built yet
 ======================
 
-The driver and sink timing (cases 1 and 2 of the plan) and the full-set report are not built
-yet. When they are built they must follow the rules that the second review of the plan
+The sink timing (case 2 of the plan) and the full-set report are not built yet. Of the
+driver timing (case 1), SPEF in and out, the moments, the pi model, Ceff by charge matching
+(``doc/derivations.rst``), the generated nets (``tests/cases/nets/README.md``) and the
+ngspice reference of a driver on a net are built, and ``faceff drive`` sets faceff's
+driver-pin delay beside ngspice's on a net set. Its gate is not built, because the method
+misses 5% or 2 ps on the resistive development nets (design review finding D1). When the
+remaining parts are built they must follow the rules that the second review of the plan
 established, which "Second review cases" (sections 1, 3 and 4) gives with their tests. Path
 delay and sink slew come from a ramp source with a series resistance fitted to the NLDM tables.
 The sink slew under a ramp comes from the convolved lognormal step response, never from a sum

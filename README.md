@@ -32,8 +32,10 @@ The sample is judged by `signoff/hd.toml` and `signoff/hdll.toml`, and the full 
 figures are in `reports/characterisation.md`, with the run that made them.
 
 The package also has its own command line, `faceff kits` (kit files, headers and arcs),
-`faceff build` (characterisation and Liberty) and `faceff pending` (the list of unmet items).
-The options of `faceff build` are listed below.
+`faceff build` (characterisation and Liberty), `faceff pending` (the list of unmet items),
+`faceff nets` (generated sky130 RC nets as SPEF and Verilog, `tests/cases/nets/README.md`) and
+`faceff drive` (faceff's driver-pin delay on a net set beside ngspice's). The options of
+`faceff build` are listed below.
 
 | option | default | meaning |
 |---|---|---|
