@@ -146,8 +146,8 @@ bracket is taken from its series u/2 - u^2/6 + u^3/24 - u^4/120, because the clo
 subtracts two nearly equal numbers there. ``ceff.ramp_charge`` is checked against an ODE
 integration of the same circuit to 1e-7 at R of 50 ohm, 2 kohm and 40 kohm.
 
-5. Iterative Ceff
-=================
+5. Iterative Ceff with a ramp at the pin
+========================================
 
 The library gives the output transition S as a table value, and S times slew_derate_from_library
 is the time between the slew thresholds. The thresholds are taken as fractions of the swing
@@ -158,24 +158,18 @@ linear ramp between fractions l and h,
 
    T = \frac{S \cdot \mathrm{derate}}{h - l} .
 
-``ceff.match_ceff`` starts at C1 + C2, looks up the transition at the current Ceff, forms the
-ramp and sets Ceff to C_eff(x). It stops when Ceff moves by less than 0.1% and allows 30 steps.
-A lookup that gives a transition of zero or less is an error, because there is no ramp to match
-(design review table, R8). So is a count exhausted, and the message names the net. A larger
-Ceff gives a longer transition and a longer ramp shields less of C2, so the map is increasing
-and the sequence falls monotonically from C1 + C2 to its fixed point. Only a lookup that is not
-monotonic can make it oscillate.
-
-The driver-pin delay is the table delay at Ceff matched at the delay threshold (x of 0.5 in both
-kits), and the driver-pin transition is the table transition at a second Ceff matched at the
-upper slew threshold (x of 0.8). A purely capacitive net takes its total capacitance for both
-and needs no iteration.
+With the ramp at the pin, the iteration starts at C1 + C2, looks up the transition at the
+current Ceff, forms the ramp and sets Ceff to C_eff(x). A larger Ceff gives a longer transition
+and a longer ramp shields less of C2, so the map is increasing and the sequence falls
+monotonically from C1 + C2 to its fixed point. This is the iteration of section 8 with the
+source resistance held at 0 (``resistance=0`` in ``ceff.driver_timing``). faceff no longer
+times nets this way, but the case is kept as the limit that section 8 must reach.
 
 The linear driver of the second review's case 1 ("Second review cases", section 1) is a check
 on the whole chain. Its table is ln 2 R_d C for delay and ln 4 R_d C for the 20/80 transition,
-with R_d = 1 kohm. The fixed points for C1 = 20 fF and C2 = 80 fF are given in the table below,
-and ``tests/test_ceff.py`` holds them. The 0.1% stop lands within 0.1% of each Ceff (9 and 8
-steps at 1 kohm, 4 and 3 at 200 ohm).
+with R_d = 1 kohm. The fixed points with the ramp at the pin for C1 = 20 fF and C2 = 80 fF are
+given in the table below, and ``tests/test_ceff.py`` holds them. The 0.1% stop lands within
+0.1% of each Ceff (9 and 8 steps at 1 kohm, 4 and 3 at 200 ohm).
 
 =========  =============  =============  ===============  ==================
 R          Ceff at 50%    Ceff at 80%    pin delay        pin transition
@@ -183,3 +177,172 @@ R          Ceff at 50%    Ceff at 80%    pin delay        pin transition
 1 kohm     38.72 fF       54.51 fF       26.84 ps         75.56 ps
 200 ohm    87.34 fF       92.51 fF       60.54 ps         128.25 ps
 =========  =============  =============  ===============  ==================
+
+
+6. Thevenin driver
+==================
+
+The driver is a voltage source behind a resistance Rd. The source rises from 0 to the full
+swing along a ramp that starts at t0 and lasts dt, and then holds. Times are counted from the
+input threshold crossing, as the table delay is, and voltages are fractions of the swing.
+
+A saturated ramp is the difference of two unit ramps dt apart, divided by dt. One pole of time
+constant tau answers a unit ramp with t - tau (1 - e^{-t/tau}), so a source that starts at 0
+gives
+
+.. math::
+
+   v_\tau(t) =
+   \begin{cases}
+   \dfrac{t - \tau \left( 1 - e^{-t/\tau} \right)}{\Delta t}, & 0 \le t \le \Delta t, \\[2ex]
+   1 - \dfrac{\tau}{\Delta t} \left( 1 - e^{-\Delta t/\tau} \right) e^{-(t - \Delta t)/\tau},
+   & t \ge \Delta t,
+   \end{cases}
+
+which is 1 - e^{-t/tau} for a step (dt = 0) and the ramp itself for tau = 0. On the ramp the
+numerator is taken as t times the bracket of section 4 with u = t/tau, for the same reason of
+cancellation. Into a lumped capacitance C the source gives v_tau with tau = Rd C.
+
+The resistance is taken from the table. A step through Rd into C crosses the fraction f at
+Rd C ln(1/(1 - f)), so its table transition is
+
+.. math::
+
+   S = \frac{R_d\, C}{\mathrm{derate}} \ln \frac{1 - l}{1 - h},
+   \qquad
+   R_d = \mathrm{derate}\, \frac{\partial S}{\partial C} \Big/ \ln \frac{1 - l}{1 - h} .
+
+``ceff.drive_resistance`` forms the slope as a central difference over 5% of the load either
+side of the current Ceff. A slope of zero gives Rd = 0, and a slope below zero is an error,
+because a transition that falls with load has no drive resistance. Note that a ramp longer
+than tau gives a transition that grows more slowly with C than a step does, so this Rd is the
+smallest resistance that matches the slope.
+
+``ceff.fit_source`` then fits the ramp at the current Ceff. The time between the slew
+thresholds of v_tau grows with dt from tau ln((1 - l)/(1 - h)) at a step towards (h - l) dt,
+and dt is the root at which it equals S times the derate. The start t0 is the table delay less
+the time at which v_tau reaches the delay threshold, so the source into Ceff gives back the
+table's delay and transition exactly. With Rd = 0 this is the ramp of section 5,
+dt = S derate / (h - l) and t0 = D - x dt.
+
+Two cases need care. A table transition no longer than the step value cannot be met by any ramp
+behind Rd, and it is met instead by a step behind the resistance S derate / (C ln((1 - l)/(1 -
+h))). While the lower threshold is crossed after the ramp has ended, every threshold sees a
+delayed step response, and the transition stays at the step value until dt reaches 0.464 tau
+for l = 0.2. A transition just above the step value therefore fits a ramp of about half a time
+constant, and one exactly at it fits a step. A transition within 1e-9 of the step value is
+taken as the step, so that rounding in a linear table cannot make the fit alternate between the
+two.
+
+7. Pin response into the pi model
+=================================
+
+The source drives the pin through Rd, C1 sits at the pin, and R leads to C2. With
+p = Rd C1, q = Rd C2 and r = R C2, the transfer from the source to the pin is
+
+.. math::
+
+   H(s) = \frac{1}{1 + R_d Y_\pi(s)}
+        = \frac{1 + s r}{1 + s (p + q + r) + s^2 p r}
+        = \frac{1 + s r}{(1 + s \tau_1)(1 + s \tau_2)} .
+
+The time constants are the roots of tau^2 - (p + q + r) tau + p r = 0,
+
+.. math::
+
+   \tau_{1,2} = \frac{p + q + r \pm d}{2}, \qquad
+   d^2 = (p + q + r)^2 - 4 p r = (p - r)^2 + q^2 + 2 q (p + r),
+
+so they are real and distinct whenever Rd C2 is positive. tau2 is taken as p r / tau1, which
+does not cancel. In partial fractions,
+
+.. math::
+
+   H(s) = \frac{k_1}{1 + s \tau_1} + \frac{k_2}{1 + s \tau_2}, \qquad
+   k_1 = \frac{\tau_1 - r}{d}, \quad k_2 = \frac{r - \tau_2}{d},
+
+since k1 + k2 = 1 and k1 tau2 + k2 tau1 = r. The product (tau1 - r)(r - tau2) equals q r, and
+the two factors add up to d, so both shares are at least 0 and tau2 <= r <= tau1. The factor that
+does not cancel is formed from its sum, tau1 - r = (p + q - r + d)/2 when p + q >= r and
+r - tau2 = (r - p - q + d)/2 otherwise, and the other factor is q r divided by it.
+
+The pin voltage is therefore a weighted sum of the single-pole responses of section 6, and the
+voltage on C2 follows from V2/Vs = H(s)/(1 + s r):
+
+.. math::
+
+   v(t) = k_1 v_{\tau_1}(t - t_0) + k_2 v_{\tau_2}(t - t_0), \qquad
+   v_2(t) = \frac{\tau_1 v_{\tau_1}(t - t_0) - \tau_2 v_{\tau_2}(t - t_0)}{d} .
+
+The charge drawn from the source per volt of swing is Q(t) = C1 v(t) + C2 v2(t). Both weights of
+v are at least 0 and each v_tau rises, so the pin rises monotonically and crosses each threshold
+once. The crossing lies before dt + tau1 ln(1/(1 - x)), which bounds the search (Brent's
+method, relative tolerance 1e-12).
+
+The limits are those expected. With Rd = 0, tau1 = r, tau2 = 0 and k2 = 1, so the pin follows
+the ramp and C2 sees the ramp through R C2, as in section 4. With C1 = 0, tau2 = 0 and the share
+r/(q + r) appears at the pin at once, the divider of Rd and R. With R near zero the pin sees
+C1 + C2 behind Rd. ``tests/test_ceff.py`` compares v, v2 and Q with a Radau integration of the
+same circuit for four loads and sources, one of them a step and one a 25 kohm wire, and they
+agree to 1e-7 of the swing.
+
+8. Ceff behind the Thevenin driver
+==================================
+
+The source is fitted at the current Ceff as in section 6. Its pin into the pi model reaches the
+fraction x at t_x, and the new Ceff is
+
+.. math::
+
+   C_\mathrm{eff}(x) = \frac{Q(t_x)}{x} = C_1 + C_2 \frac{v_2(t_x)}{x} .
+
+A lumped capacitance C fed by the same source holds C x V when its own pin reaches x. Ceff is
+therefore the lumped capacitance that draws the same charge from the source as the pi model up
+to the time the pin reaches the threshold. Because v2 never exceeds v, Ceff lies between C1 and
+C1 + C2. It tends to C1 + C2 as R goes to 0 and to C1 as R grows without bound. With Rd = 0 both
+pins follow the ramp, t_x = t0 + x dt, and Ceff is C_eff(x) of section 4. Equating the charges
+of the two loads at one instant (the crossing of either load) was also run on the development
+set. It missed the driver-pin gate at more points than the ramp at the pin did, so it is not
+used.
+
+``ceff.match_ceff`` starts at C1 + C2. Each step looks up the delay and transition at the
+current Ceff, takes Rd from the transition slope there, fits the source and sets Ceff to
+C_eff(x). It stops when Ceff moves by less than 0.1% and allows 30 steps. Rd and dt both change
+with Ceff, so the sequence can overshoot its fixed point before it settles. Every arc of the
+development set and the far-end net settled within 9 steps. The errors are listed in the table
+below, and each message names the net.
+
+=============================================  ==========================================
+condition                                      result
+=============================================  ==========================================
+count of steps used up                         error
+lookup transition of 0 or less                 error, no ramp to fit (design review, R8)
+lookup not a finite delay and transition       error
+transition falling with load                   error, no drive resistance
+no source found below the bracket limit        error
+purely capacitive net                          C1 + C2 at once, no source (review, F2)
+=============================================  ==========================================
+
+The driver-pin delay is the table delay at Ceff matched at the delay threshold (x of 0.5 in both
+kits), and the driver-pin transition is the table transition at a second Ceff matched at the
+upper slew threshold (x of 0.8). A tool that reads the Liberty at these loads therefore sees
+the figures that are gated.
+
+The linear driver of section 5 checks the chain again. Its transition slope gives back
+Rd = 1 kohm, and its transition equals the step value at every load, so the fitted source is a
+step behind 1 kohm, the driver itself. The fixed points are given in the table below beside
+the exact pin figures of that step into the pi model, which agree with the second review
+(27.8 ps, 64.1 ps and 171.2 ps). Each iteration settles in 2 steps.
+
+=========  ===========  ===========  ==========  ==============  ===========  ================
+R          Ceff at 50%  Ceff at 80%  pin delay   pin transition  exact delay  exact transition
+=========  ===========  ===========  ==========  ==============  ===========  ================
+1 kohm     36.65 fF     82.34 fF     25.40 ps    114.15 ps       27.82 ps     171.20 ps
+200 ohm    86.83 fF     96.71 fF     60.18 ps    134.06 ps       64.06 ps     156.57 ps
+=========  ===========  ===========  ==========  ==============  ===========  ================
+
+Note that with the exact driver the charge match still puts the pin delay 8.7% early at 1 kohm
+and 6.1% early at 200 ohm, more than the ramp at the pin does (3.5% and 5.5%). The charge match
+gives the exact delay for a driver of constant current, whose charge grows in proportion to
+time, and this driver is a resistance. The transition comes closer to the exact one than with
+the ramp.

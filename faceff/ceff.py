@@ -1,8 +1,10 @@
 # =============================================================================
-# faceff/ceff.py  iterative effective capacitance of a pi load
+# faceff/ceff.py  effective capacitance of a pi load behind a Thevenin driver
 # =============================================================================
 import math
 from dataclasses import dataclass
+
+from scipy.optimize import brentq
 
 from faceff import liberty
 from faceff.errors import FaceffError
@@ -10,7 +12,11 @@ from faceff.moments import PiModel
 
 TOLERANCE    = 1e-3      # relative move of Ceff that ends the iteration
 ITERATIONS   = 30
-SERIES_BELOW = 1e-3      # matched time over R C2, below which the series is used
+SERIES_BELOW = 1e-3      # time over time constant, below which the series is used
+SLOPE_STEP   = 0.05      # relative load step either side of Ceff for the transition slope
+ROOT_REL     = 1e-12     # relative tolerance of crossing times and ramp length
+BRACKET_GROW = 200       # doublings allowed when bracketing a root
+STEP_MARGIN  = 1e-9      # relative excess over the step transition still taken as a step
 
 
 class CeffError(FaceffError):
@@ -63,6 +69,11 @@ class Thresholds:
         """Full-swing time of the linear ramp with this table transition."""
         return transition * self.derate / (self.upper - self.lower)
 
+    @property
+    def step_span(self):
+        """Time between the slew thresholds of a step through R C, per R C."""
+        return math.log((1 - self.lower) / (1 - self.upper))
+
 
 # -----------------------------------------------------------------------------
 # Ramp charge into the pi model
@@ -96,6 +107,183 @@ def _shielding(u):
 
 
 # -----------------------------------------------------------------------------
+# Thevenin driver
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Source:
+    """Saturated ramp of the full swing behind a series resistance."""
+    start: float                    # s, from the input threshold crossing
+    duration: float                 # s, 0 for a step
+    resistance: float               # ohm
+
+
+def drive_resistance(name, lookup, capacitance, thresholds):
+    """Source resistance from the slope of the table transition against load."""
+    low, high = capacitance * (1 - SLOPE_STEP), capacitance * (1 + SLOPE_STEP)
+    slope = (_look(name, lookup, high)[1] - _look(name, lookup, low)[1]) / (high - low)
+    if not slope >= 0:
+        raise CeffError(f"{name}: the transition falls with load between {low * 1e15:.4g} and "
+                        f"{high * 1e15:.4g} fF ({slope * 1e-3:.4g} ps/fF), which gives no "
+                        f"drive resistance")
+    return slope * thresholds.derate / thresholds.step_span
+
+
+def fit_source(resistance, capacitance, delay, transition, thresholds):
+    """Source whose response into the lumped load gives the table delay and transition.
+
+    A table transition shorter than the step response through the resistance is
+    met by a step behind the smaller resistance that gives it.
+    """
+    for label, value in (("resistance", resistance), ("capacitance", capacitance),
+                         ("delay", delay), ("transition", transition)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"source fit: {label} {value!r} is not a finite number")
+    if resistance < 0:
+        raise ValueError(f"source fit: resistance {resistance!r} ohm is negative")
+    if not capacitance > 0:
+        raise ValueError(f"source fit: capacitance {capacitance!r} F is not positive")
+    if not transition > 0:
+        raise ValueError(f"source fit: transition {transition!r} s is not positive")
+
+    # The lumped transition stays at the step value until the ramp outlasts about
+    # half the time constant, so a transition just above it would fit a ramp of
+    # that length. A transition within STEP_MARGIN of it is taken as the step.
+    span = transition * thresholds.derate
+    tau = resistance * capacitance
+    if span <= tau * thresholds.step_span * (1 + STEP_MARGIN):
+        resistance = span / (capacitance * thresholds.step_span)
+        tau = resistance * capacitance
+        duration = 0.0
+    elif tau == 0:
+        duration = span / (thresholds.upper - thresholds.lower)
+    else:
+        def spread(length):
+            return (_pole_crossing(tau, length, thresholds.upper)
+                    - _pole_crossing(tau, length, thresholds.lower))
+        duration = _root(spread, span, span / (thresholds.upper - thresholds.lower) + tau,
+                         "ramp length")
+    start = delay - _pole_crossing(tau, duration, thresholds.delay)
+    return Source(start=start, duration=duration, resistance=resistance)
+
+
+def _pole(time, tau, duration):
+    """Response of one pole to the unit saturated ramp that starts at time 0."""
+    if time <= 0:
+        return 0.0
+    if tau == 0:
+        return 1.0 if time >= duration else time / duration
+    if duration == 0:
+        return -math.expm1(-time / tau)
+    if time < duration:
+        return time / duration * _shielding(time / tau)
+    return 1 + tau / duration * math.exp(-(time - duration) / tau) * math.expm1(-duration / tau)
+
+
+def _pole_crossing(tau, duration, fraction):
+    return _root(lambda time: _pole(time, tau, duration), fraction,
+                 duration + tau * math.log(1 / (1 - fraction)), "crossing")
+
+
+def _root(function, target, high, what):
+    """Root of an increasing function from 0, the bracket grown from high."""
+    if function(0.0) >= target:
+        return 0.0
+    high = max(high, 1e-30)
+    for _ in range(BRACKET_GROW):
+        if function(high) >= target:
+            break
+        high *= 2
+    else:
+        raise ArithmeticError(f"{what} of {target!r} not bracketed below {high!r}")
+    return brentq(lambda time: function(time) - target, 0.0, high, xtol=ROOT_REL * high,
+                  rtol=ROOT_REL)
+
+
+# -----------------------------------------------------------------------------
+# Pi model behind the driver
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class _Poles:
+    slow: float                     # time constants, s
+    fast: float
+    pin: tuple                      # shares of the slow and fast responses at the pin
+    far: tuple                      # and on C2
+
+
+def _poles(model, resistance):
+    # With p = Rd C1, q = Rd C2 and r = R C2, the time constants solve
+    # tau^2 - (p + q + r) tau + p r = 0. The pin shares come from
+    # (slow - r)(r - fast) = q r, taking the difference that does not cancel.
+    p, q, r = resistance * model.near, resistance * model.far, model.resistance * model.far
+    split = math.sqrt((p - r) ** 2 + q * q + 2 * q * (p + r))
+
+    # no resistance on either side: both nodes follow the ramp
+    if split == 0:
+        return _Poles(slow=0.0, fast=0.0, pin=(0.0, 1.0), far=(0.0, 1.0))
+
+    slow = (p + q + r + split) / 2
+    fast = p * r / slow
+    if p + q >= r:
+        above = (p + q - r + split) / 2
+        below = q * r / above
+    else:
+        below = (r - p - q + split) / 2
+        above = q * r / below
+    return _Poles(slow=slow, fast=fast, pin=(above / split, below / split),
+                  far=(slow / split, -fast / split))
+
+
+def _response(poles, shares, source, time):
+    slow, fast = shares
+    return (slow * _pole(time - source.start, poles.slow, source.duration)
+            + fast * _pole(time - source.start, poles.fast, source.duration))
+
+
+def pin_voltage(model, source, time):
+    """Pin voltage as a fraction of the swing, time from the input threshold crossing."""
+    if model.lumped:
+        return _pole(time - source.start, source.resistance * model.total, source.duration)
+    poles = _poles(model, source.resistance)
+    return _response(poles, poles.pin, source, time)
+
+
+def far_voltage(model, source, time):
+    """Voltage on C2 as a fraction of the swing."""
+    if model.lumped:
+        return pin_voltage(model, source, time)
+    poles = _poles(model, source.resistance)
+    return _response(poles, poles.far, source, time)
+
+
+def load_charge(model, source, time):
+    """Charge drawn from the source per volt of swing."""
+    if model.lumped:
+        return model.total * pin_voltage(model, source, time)
+    return (model.near * pin_voltage(model, source, time)
+            + model.far * far_voltage(model, source, time))
+
+
+def pin_crossing(model, source, fraction):
+    """Time from the input threshold crossing at which the pin reaches a fraction of the swing."""
+    if not 0 < fraction < 1:
+        raise ValueError(f"swing fraction {fraction!r} is not inside (0, 1)")
+    slow = (source.resistance * model.total if model.lumped
+            else _poles(model, source.resistance).slow)
+    after = _root(lambda time: pin_voltage(model, source, source.start + time), fraction,
+                  source.duration + slow * math.log(1 / (1 - fraction)), "crossing")
+    return source.start + after
+
+
+def thevenin_ceff(model, source, fraction):
+    """Lumped capacitance that holds the pi model's charge when the pin reaches the fraction."""
+    if model.lumped:
+        return model.total
+    return load_charge(model, source, pin_crossing(model, source, fraction)) / fraction
+
+
+# -----------------------------------------------------------------------------
 # Iteration
 # -----------------------------------------------------------------------------
 
@@ -111,12 +299,18 @@ class DriverTiming:
     transition_iterations: int
 
 
-def driver_timing(name, model, lookup, thresholds, tolerance=TOLERANCE, iterations=ITERATIONS):
-    """Driver-pin delay and transition of a pi load; lookup maps farads to (delay, transition)."""
+def driver_timing(name, model, lookup, thresholds, tolerance=TOLERANCE, iterations=ITERATIONS,
+                  resistance=None):
+    """Driver-pin delay and transition of a pi load; lookup maps farads to (delay, transition).
+
+    resistance fixes the source resistance in ohms, and None takes it from the
+    transition table at each step. A resistance of 0 puts the ramp at the pin.
+    """
     delay_ceff, delay_count = match_ceff(name, model, lookup, thresholds, thresholds.delay,
-                                         tolerance, iterations)
+                                         tolerance, iterations, resistance)
     transition_ceff, transition_count = match_ceff(name, model, lookup, thresholds,
-                                                   thresholds.upper, tolerance, iterations)
+                                                   thresholds.upper, tolerance, iterations,
+                                                   resistance)
     delay, _ = _look(name, lookup, delay_ceff)
     _, transition = _look(name, lookup, transition_ceff)
     return DriverTiming(net=name, model=model, delay=delay, transition=transition,
@@ -125,19 +319,31 @@ def driver_timing(name, model, lookup, thresholds, tolerance=TOLERANCE, iteratio
 
 
 def match_ceff(name, model, lookup, thresholds, fraction, tolerance=TOLERANCE,
-               iterations=ITERATIONS):
-    """Ceff whose ramp draws the pi model's charge up to fraction of the swing."""
+               iterations=ITERATIONS, resistance=None):
+    """Ceff that holds the pi model's charge when the pin reaches fraction of the swing."""
     if not (isinstance(iterations, int) and iterations >= 1):
         raise ValueError(f"iteration count {iterations!r} is not a whole number of 1 or more")
     if not (isinstance(tolerance, (int, float)) and 0 < tolerance < 1):
         raise ValueError(f"tolerance {tolerance!r} is not inside (0, 1)")
+    if not 0 < fraction < 1:
+        raise ValueError(f"swing fraction {fraction!r} is not inside (0, 1)")
+    if resistance is not None and not (isinstance(resistance, (int, float))
+                                       and math.isfinite(resistance) and resistance >= 0):
+        raise ValueError(f"source resistance {resistance!r} is not a finite value of 0 or more")
     if model.lumped:
         return model.total, 0
 
     ceff = model.total
     for count in range(1, iterations + 1):
-        _, transition = _look(name, lookup, ceff)
-        matched = effective_capacitance(model, thresholds.ramp_time(transition), fraction)
+        delay, transition = _look(name, lookup, ceff)
+        drive = (drive_resistance(name, lookup, ceff, thresholds) if resistance is None
+                 else resistance)
+        try:
+            source = fit_source(drive, ceff, delay, transition, thresholds)
+            matched = thevenin_ceff(model, source, fraction)
+        except ArithmeticError as error:
+            raise CeffError(f"{name}: no driver fits the tables at {ceff * 1e15:.4g} fF "
+                            f"({error})") from None
         if abs(matched - ceff) < tolerance * ceff:
             return matched, count
         ceff = matched

@@ -306,8 +306,13 @@ def run_states(setup, states, edge, slew, net, runner, drives):
     results = runner.run_all(decks, label=f"{setup.cell} {states[0].pin} on {net.name}")
     found = tuple((state, net_figures(setup, net, edge, values, deck.name))
                   for state, deck, values in zip(states, decks, results))
+    return slowest(found)
+
+
+def slowest(found):
+    """Reference of the (state, figures) pair of largest delay, then of larger transition."""
     state, figures = max(found, key=lambda pair: (pair[1].delay, pair[1].transition))
-    return Reference(state=state, figures=figures, states=found)
+    return Reference(state=state, figures=figures, states=tuple(found))
 
 
 def reference(library, cell, pin, edge, slew, net, runner, *, corner="tt", sense=None,

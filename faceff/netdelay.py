@@ -119,7 +119,8 @@ def loaded(written, net, edge):
 # faceff and ngspice figures
 # -----------------------------------------------------------------------------
 def faceff_timing(written, arc, slew, net):
-    """Delay and transition at the driver pin from the pi model, Ceff and the written tables.
+    """Delay and transition at the driver pin, the written tables read at the Ceff of the pi
+    model behind a Thevenin driver fitted to the same tables.
 
     slew is a table slew in library units, and the net already carries its pin loads.
     """
@@ -189,15 +190,44 @@ DEFAULT_SLEWS = (0.03, 0.2, 0.9)
 
 
 def compare_set(written, nets, slews, runner, progress=None):
-    """Every written arc of each net's driver at every slew, on each net of a set."""
-    points = []
+    """Every written arc of each net's driver at every slew, on each net of a set.
+
+    The ngspice decks of every point go to the runner in one batch, so that the
+    workers share them.
+    """
+    setups, drives, jobs, decks = {}, {}, [], []
     for net in nets:
         for arc in written_arcs(written, driver_cell(net)):
+            if arc.cell not in setups:
+                setups[arc.cell] = drive.driver_setup(written.library, arc.cell, runner=runner)
+                drives[arc.cell] = drive.state_drives(setups[arc.cell], runner)
+            setup = setups[arc.cell]
+            load = drive.checked(loaded(written, net, arc.edge))
+            states = drive.arc_states(setup, written.library, arc.pin, arc.edge,
+                                      sense=arc.sense if arc.when is None else None,
+                                      when=arc.when)
             for slew in slews:
-                point = compare(written, arc, slew, net, runner)
-                points.append(point)
-                if progress:
-                    progress(point)
+                ours = faceff_timing(written, arc, slew, load)
+                jobs.append((arc, slew, load, setup, states, ours, len(decks)))
+                decks += [drive.net_deck(setup, state, arc.edge, slew, load,
+                                         drives[arc.cell].get((state, arc.edge)))
+                          for state in states]
+    results = runner.run_all(decks, label=f"{written.library} nets")
+
+    points = []
+    scale = written.header.time_scale
+    for arc, slew, load, setup, states, ours, start in jobs:
+        found = tuple((state, drive.net_figures(setup, load, arc.edge, results[start + index],
+                                                decks[start + index].name))
+                      for index, state in enumerate(states))
+        reference = drive.slowest(found)
+        point = Point(arc=arc, net=load.name, slew=slew, ours=ours.delay / scale,
+                      ngspice=reference.figures.delay, ours_transition=ours.transition / scale,
+                      ngspice_transition=reference.figures.transition, ceff=ours.delay_ceff,
+                      total=load.total_capacitance(), state=reference.state.label)
+        points.append(point)
+        if progress:
+            progress(point)
     return points
 
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# tests/test_ceff.py  ramp charge and iterative Ceff
+# tests/test_ceff.py  ramp charge, Thevenin driver and iterative Ceff
 # =============================================================================
 import math
 
@@ -10,8 +10,9 @@ from scipy.optimize import brentq
 
 from faceff import ceff
 from faceff.ceff import (
-    CeffError, Thresholds, driver_timing, effective_capacitance, match_ceff, ramp_charge,
-    table_lookup,
+    CeffError, Source, Thresholds, driver_timing, drive_resistance, effective_capacitance,
+    far_voltage, fit_source, load_charge, match_ceff, pin_crossing, pin_voltage, ramp_charge,
+    table_lookup, thevenin_ceff,
 )
 from faceff.header import Header, OperatingConditions
 from faceff.liberty import Scalar, Table
@@ -105,6 +106,211 @@ def test_fraction_outside_the_swing_is_refused(fraction):
 
 
 # -----------------------------------------------------------------------------
+# Thevenin driver
+# -----------------------------------------------------------------------------
+
+def test_fit_reproduces_the_table_by_hand():
+    # 1 kohm and 10 fF behind a 40 ps ramp: v = (t - tau (1 - exp(-t / tau))) / 40 ps
+    # on the ramp and 1 - (tau / 40 ps)(1 - exp(-4)) exp(-(t - 40 ps) / tau) after it
+    tau, ramp = 10e-12, 40e-12
+
+    def on_ramp(time):
+        return (time - tau * (1 - math.exp(-time / tau))) / ramp
+
+    upper = 0.9
+    upper_time = ramp + tau * math.log(tau / ramp * (1 - math.exp(-4)) / (1 - upper))
+    thresholds = Thresholds(delay=on_ramp(30e-12), lower=on_ramp(20e-12), upper=upper,
+                            derate=0.75)
+    assert (thresholds.lower, thresholds.delay, upper_time) == pytest.approx(
+        (0.2838338, 0.5124468, 48.97806e-12), rel=1e-6)
+
+    source = fit_source(1e3, 10e-15, 5e-12 + 30e-12, (upper_time - 20e-12) / 0.75, thresholds)
+    assert source.duration == pytest.approx(40e-12, rel=1e-9)
+    assert source.start == pytest.approx(5e-12, rel=1e-9)
+    assert source.resistance == 1e3
+
+
+def test_thresholds_crossed_after_the_ramp_fit_a_step():
+    # Every threshold after the ramp sees a delayed step response, whose
+    # transition does not depend on the ramp, so the step is taken.
+    thresholds = Thresholds(delay=0.5, lower=0.4, upper=0.9, derate=1.0)
+
+    def after(fraction):
+        return 10e-12 * (1 + math.log((1 - math.exp(-1)) / (1 - fraction)))
+
+    delay, transition = 5e-12 + after(0.5), after(0.9) - after(0.4)
+    source = fit_source(1e3, 10e-15, delay, transition, thresholds)
+    assert source.duration == 0.0
+    assert source.resistance == pytest.approx(1e3, rel=1e-9)
+    lumped = PiModel(near=10e-15, resistance=0.0, far=0.0)
+    assert pin_crossing(lumped, source, 0.5) == pytest.approx(delay, rel=1e-9)
+
+
+@pytest.mark.parametrize("resistance", [0.0, 800.0, 3e3])
+def test_fit_gives_back_the_table_into_the_fitted_load(resistance):
+    lumped = PiModel(near=25e-15, resistance=0.0, far=0.0)
+    derated = Thresholds(delay=0.5, lower=0.1, upper=0.9, derate=0.75)
+    delay, transition = 60e-12, 140e-12
+    source = fit_source(resistance, lumped.total, delay, transition, derated)
+    assert pin_voltage(lumped, source, delay) == pytest.approx(0.5, rel=1e-9)
+    assert pin_crossing(lumped, source, 0.5) == pytest.approx(delay, rel=1e-9)
+    measured = (pin_crossing(lumped, source, 0.9) - pin_crossing(lumped, source, 0.1)) / 0.75
+    assert measured == pytest.approx(transition, rel=1e-9)
+
+
+def test_fit_without_resistance_is_the_ramp():
+    source = fit_source(0.0, 40e-15, 50e-12, 60e-12, HALF)
+    assert source.duration == pytest.approx(HALF.ramp_time(60e-12), rel=1e-12)
+    assert source.start == pytest.approx(50e-12 - 0.5 * 100e-12, rel=1e-12)
+
+
+def test_transition_below_the_step_lowers_the_resistance():
+    # 2 kohm into 10 fF steps through 20/80 in 27.7 ps; the table's 13.86 ps is 1 kohm
+    transition = 1e3 * 10e-15 * math.log(4)
+    source = fit_source(2e3, 10e-15, 30e-12, transition, HALF)
+    assert source.duration == 0.0
+    assert source.resistance == pytest.approx(1e3, rel=1e-12)
+    assert source.start == pytest.approx(30e-12 - 1e3 * 10e-15 * math.log(2), rel=1e-12)
+
+
+def test_transition_just_above_the_step_fits_a_ramp():
+    step = 1e3 * 10e-15 * math.log(4)
+    assert fit_source(1e3, 10e-15, 30e-12, step * (1 + 0.5 * ceff.STEP_MARGIN), HALF) \
+        .duration == 0.0
+    longer = fit_source(1e3, 10e-15, 30e-12, step * (1 + 1e-3), HALF)
+    assert longer.duration > 0 and longer.resistance == 1e3
+
+
+@pytest.mark.parametrize("fields, message", [
+    ((-1.0, 10e-15, 30e-12, 20e-12), "resistance"),
+    ((math.nan, 10e-15, 30e-12, 20e-12), "resistance"),
+    ((1e3, 0.0, 30e-12, 20e-12), "capacitance"),
+    ((1e3, 10e-15, math.inf, 20e-12), "delay"),
+    ((1e3, 10e-15, 30e-12, 0.0), "transition"),
+    ((1e3, 10e-15, 30e-12, "20"), "transition"),
+])
+def test_bad_fit_inputs_are_refused(fields, message):
+    with pytest.raises(ValueError, match=message):
+        fit_source(*fields, HALF)
+
+
+def test_drive_resistance_from_the_transition_slope():
+    # 4 kohm of transition per farad is ln 4 R between 20% and 80%
+    assert drive_resistance("d", linear_lookup, 30e-15, HALF) == pytest.approx(
+        4e3 / math.log(4), rel=1e-9)
+    derated = Thresholds(delay=0.5, lower=0.1, upper=0.9, derate=0.75)
+    assert drive_resistance("d", linear_lookup, 30e-15, derated) == pytest.approx(
+        4e3 * 0.75 / math.log(9), rel=1e-9)
+
+
+def test_flat_transition_gives_no_resistance():
+    assert drive_resistance("d", lambda c: (20e-12, 30e-12), 30e-15, HALF) == 0.0
+
+
+def test_transition_falling_with_load_is_refused():
+    def falling(capacitance):
+        return 20e-12, 30e-12 - 1e-9 * capacitance
+    with pytest.raises(CeffError, match="u7/Y: the transition falls with load"):
+        drive_resistance("u7/Y", falling, 30e-15, HALF)
+    with pytest.raises(CeffError, match="falls with load"):
+        driver_timing("u7/Y", RESISTIVE, falling, HALF)
+
+
+# -----------------------------------------------------------------------------
+# Pi model behind the driver
+# -----------------------------------------------------------------------------
+
+def integrated_pi(model, source, times):
+    """Pin and C2 voltages of the source, Rd, C1 and R to C2, by ODE in ps, kohm and fF."""
+    rd, r = source.resistance * 1e-3, model.resistance * 1e-3
+    c1, c2 = model.near * 1e15, model.far * 1e15
+    ramp = source.duration * 1e12
+
+    def drive(t):
+        return 1.0 if t >= ramp else t / ramp
+
+    def voltages(t, v):
+        through = (v[0] - v[1]) / r
+        return [((drive(t) - v[0]) / rd - through) / c1, through / c2]
+
+    # the ramp and the flat top are integrated apart, so no step spans the corner
+    times = np.asarray(times) * 1e12
+    state, pieces = [0.0, 0.0], []
+    for low, high in ((0.0, ramp), (ramp, times.max())):
+        if high > low:
+            solution = solve_ivp(voltages, (low, high), state, method="Radau", rtol=1e-10,
+                                 atol=1e-13, dense_output=True)
+            assert solution.success
+            pieces.append((low, high, solution.sol))
+            state = solution.sol(high)
+    return np.array([next(sol for low, high, sol in pieces if t <= high)(t) for t in times]).T
+
+
+@pytest.mark.parametrize("model, source", [
+    (PiModel(20e-15, 1e3, 80e-15), Source(0.0, 50e-12, 1.5e3)),
+    (PiModel(5e-15, 10e3, 30e-15), Source(0.0, 0.0, 3e3)),
+    (PiModel(40e-15, 200.0, 10e-15), Source(0.0, 300e-12, 400.0)),
+    (PiModel(1e-15, 25e3, 30e-15), Source(0.0, 20e-12, 8e3)),
+], ids=["ramp", "step", "short_wire", "long_wire"])
+def test_two_pole_response_equals_integrated_circuit(model, source):
+    times = np.linspace(0.0, 4 * (source.duration + 2 * source.resistance * model.total
+                                  + model.resistance * model.far), 41)
+    pin, far = integrated_pi(model, source, times)
+    np.testing.assert_allclose([pin_voltage(model, source, t) for t in times], pin, atol=1e-7)
+    np.testing.assert_allclose([far_voltage(model, source, t) for t in times], far, atol=1e-7)
+    charge = model.near * pin + model.far * far
+    np.testing.assert_allclose([load_charge(model, source, t) for t in times], charge,
+                               atol=1e-7 * model.total)
+
+
+def test_two_pole_response_without_near_capacitance():
+    # H = (1 + s r) / (1 + s (q + r)): a step gives 1 - q / (q + r) exp(-t / (q + r))
+    model = PiModel(near=0.0, resistance=3e3, far=20e-15)
+    source = Source(start=7e-12, duration=0.0, resistance=1e3)
+    q, r = 20e-12, 60e-12
+    assert pin_voltage(model, source, 7e-12 + q + r) == pytest.approx(
+        1 - q / (q + r) / math.e, rel=1e-12)
+    assert far_voltage(model, source, 7e-12 + q + r) == pytest.approx(1 - 1 / math.e, rel=1e-12)
+
+
+def test_response_is_zero_before_the_source_starts():
+    source = Source(start=15e-12, duration=30e-12, resistance=2e3)
+    assert pin_voltage(RESISTIVE, source, 15e-12) == 0.0
+    assert load_charge(RESISTIVE, source, 0.0) == 0.0
+
+
+@pytest.mark.parametrize("resistance", [50.0, 2e3, 40e3])
+@pytest.mark.parametrize("fraction", [0.5, 0.8])
+def test_no_source_resistance_gives_the_ramp_ceff(resistance, fraction):
+    model = PiModel(near=10e-15, resistance=resistance, far=90e-15)
+    source = Source(start=-20e-12, duration=150e-12, resistance=0.0)
+    assert pin_crossing(model, source, fraction) == pytest.approx(
+        -20e-12 + fraction * 150e-12, rel=1e-9)
+    assert thevenin_ceff(model, source, fraction) == pytest.approx(
+        effective_capacitance(model, 150e-12, fraction), rel=1e-9)
+
+
+@pytest.mark.parametrize("wire", [1e-3, 0.0])
+@pytest.mark.parametrize("source", [Source(0.0, 0.0, 5e3), Source(0.0, 80e-12, 1e3),
+                                    Source(0.0, 80e-12, 0.0)], ids=["step", "ramp", "bare"])
+def test_near_zero_wire_resistance_gives_total_capacitance(source, wire):
+    model = PiModel(near=10e-15, resistance=wire, far=90e-15)
+    assert thevenin_ceff(model, source, 0.5) == pytest.approx(100e-15, rel=1e-9)
+
+
+def test_thevenin_ceff_lies_between_near_and_total():
+    for resistance in (0.0, 500.0, 5e3, 50e3):
+        source = Source(0.0, 40e-12, resistance)
+        for fraction in (0.2, 0.5, 0.8):
+            assert RESISTIVE.near < thevenin_ceff(RESISTIVE, source, fraction) < RESISTIVE.total
+
+
+def test_unreached_root_is_refused():
+    with pytest.raises(ArithmeticError, match="not bracketed"):
+        ceff._root(lambda time: 0.5, 1.0, 1e-12, "crossing")
+
+
+# -----------------------------------------------------------------------------
 # Iteration
 # -----------------------------------------------------------------------------
 
@@ -123,16 +329,21 @@ def test_large_resistance_gives_near_capacitance():
     assert timing.delay_ceff > 10e-15
 
 
+def thevenin_update(model, lookup, thresholds, capacitance, fraction):
+    delay, transition = lookup(capacitance)
+    resistance = drive_resistance("mid", lookup, capacitance, thresholds)
+    source = fit_source(resistance, capacitance, delay, transition, thresholds)
+    return thevenin_ceff(model, source, fraction)
+
+
 def test_ceff_is_a_fixed_point_between_its_limits():
     timing = driver_timing("mid", RESISTIVE, linear_lookup, HALF)
     assert RESISTIVE.near < timing.delay_ceff < timing.transition_ceff < RESISTIVE.total
     for matched, fraction in [(timing.delay_ceff, 0.5), (timing.transition_ceff, 0.8)]:
-        ramp = HALF.ramp_time(linear_lookup(matched)[1])
-        assert effective_capacitance(RESISTIVE, ramp, fraction) == pytest.approx(matched,
-                                                                                rel=1e-3)
-    settled = brentq(lambda c: effective_capacitance(
-        RESISTIVE, HALF.ramp_time(linear_lookup(c)[1]), 0.5) - c, RESISTIVE.near, RESISTIVE.total,
-        xtol=1e-22)
+        assert thevenin_update(RESISTIVE, linear_lookup, HALF, matched, fraction) == \
+            pytest.approx(matched, rel=1e-3)
+    settled = brentq(lambda c: thevenin_update(RESISTIVE, linear_lookup, HALF, c, 0.5) - c,
+                     RESISTIVE.near, RESISTIVE.total, xtol=1e-22)
     assert timing.delay_ceff == pytest.approx(settled, rel=2e-3)
     assert timing.delay == linear_lookup(timing.delay_ceff)[0]
     assert timing.transition == linear_lookup(timing.transition_ceff)[1]
@@ -177,6 +388,30 @@ def test_bad_iteration_count_is_refused(iterations):
 def test_bad_tolerance_is_refused(tolerance):
     with pytest.raises(ValueError, match="tolerance"):
         match_ceff("mid", RESISTIVE, linear_lookup, HALF, 0.5, tolerance=tolerance)
+
+
+@pytest.mark.parametrize("resistance", [-1.0, -1e-12, math.nan, math.inf, "1k"])
+def test_bad_source_resistance_is_refused(resistance):
+    with pytest.raises(ValueError, match="source resistance"):
+        driver_timing("mid", RESISTIVE, linear_lookup, HALF, resistance=resistance)
+
+
+def test_zero_source_resistance_is_taken():
+    assert match_ceff("mid", RESISTIVE, linear_lookup, HALF, 0.5, resistance=0.0)[0] > 0
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0])
+def test_match_outside_the_swing_is_refused(fraction):
+    with pytest.raises(ValueError, match="swing fraction"):
+        match_ceff("mid", RESISTIVE, linear_lookup, HALF, fraction)
+
+
+def test_source_that_cannot_be_fitted_names_the_net(monkeypatch):
+    def unbracketed(*arguments):
+        raise ArithmeticError("ramp length of 1e-10 not bracketed below 1e+50")
+    monkeypatch.setattr(ceff, "fit_source", unbracketed)
+    with pytest.raises(CeffError, match="u3/Y: no driver fits the tables at 100 fF"):
+        driver_timing("u3/Y", RESISTIVE, linear_lookup, HALF)
 
 
 def test_error_inside_the_lookup_is_not_hidden():
@@ -238,12 +473,20 @@ def test_ramp_time_carries_derate_and_thresholds():
 
 
 def test_upper_threshold_sets_the_transition_ceff():
-    # derate equal to the slew span keeps the same ramp in both
+    # with the ramp at the pin, derate equal to the slew span keeps the same ramp in both
     low = Thresholds(delay=0.5, lower=0.2, upper=0.6, derate=0.4)
     high = Thresholds(delay=0.5, lower=0.2, upper=0.9, derate=0.7)
     assert low.ramp_time(50e-12) == pytest.approx(high.ramp_time(50e-12))
+    assert (driver_timing("mid", RESISTIVE, linear_lookup, low, resistance=0.0).transition_ceff
+            < driver_timing("mid", RESISTIVE, linear_lookup, high, resistance=0.0)
+            .transition_ceff)
     assert (driver_timing("mid", RESISTIVE, linear_lookup, low).transition_ceff
             < driver_timing("mid", RESISTIVE, linear_lookup, high).transition_ceff)
+
+
+def test_step_span_by_hand():
+    assert HALF.step_span == pytest.approx(math.log(4), rel=1e-15)
+    assert Thresholds(0.5, 0.1, 0.9, 1.0).step_span == pytest.approx(math.log(9), rel=1e-15)
 
 
 @pytest.mark.parametrize("fields, message", [
@@ -295,22 +538,40 @@ def test_disable_arc_scalar_transition_is_refused():
 # Second review case 1
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("resistance, delay_ceff, transition_ceff, delay, transition", [
-    (1e3,   38.72e-15, 54.51e-15, 26.84e-12, 75.56e-12),
-    (200.0, 87.34e-15, 92.51e-15, 60.54e-12, 128.25e-12),
-])
-def test_linear_driver_of_the_second_review(resistance, delay_ceff, transition_ceff, delay,
-                                            transition):
-    # 1 kohm linear driver under a step: ln 2 R C delay, ln 4 R C 20/80 transition
+@pytest.mark.parametrize("source, resistance, delay_ceff, transition_ceff, delay, transition, "
+                         "steps", [
+    (None, 1e3,   36.65e-15, 82.34e-15, 25.40e-12, 114.15e-12, (2, 2)),
+    (None, 200.0, 86.83e-15, 96.71e-15, 60.18e-12, 134.06e-12, (2, 2)),
+    (0.0,  1e3,   38.72e-15, 54.51e-15, 26.84e-12, 75.56e-12,  (9, 8)),
+    (0.0,  200.0, 87.34e-15, 92.51e-15, 60.54e-12, 128.25e-12, (4, 3)),
+], ids=["thevenin_1k", "thevenin_200", "ramp_1k", "ramp_200"])
+def test_linear_driver_of_the_second_review(source, resistance, delay_ceff, transition_ceff,
+                                            delay, transition, steps):
+    # 1 kohm linear driver under a step: ln 2 R C delay, ln 4 R C 20/80 transition.
+    # The table gives back 1 kohm and a step, and a source resistance of 0 is
+    # the ramp at the pin.
     def linear(capacitance):
         return math.log(2) * 1e3 * capacitance, math.log(4) * 1e3 * capacitance
     model = PiModel(near=20e-15, resistance=resistance, far=80e-15)
-    settled = driver_timing("review", model, linear, HALF, tolerance=1e-12, iterations=200)
+    settled = driver_timing("review", model, linear, HALF, tolerance=1e-12, iterations=200,
+                            resistance=source)
     assert settled.delay_ceff == pytest.approx(delay_ceff, abs=0.005e-15)
     assert settled.transition_ceff == pytest.approx(transition_ceff, abs=0.005e-15)
     assert settled.delay == pytest.approx(delay, abs=0.005e-12)
     assert settled.transition == pytest.approx(transition, abs=0.005e-12)
 
-    stopped = driver_timing("review", model, linear, HALF)
+    stopped = driver_timing("review", model, linear, HALF, resistance=source)
     assert stopped.delay_ceff == pytest.approx(delay_ceff, rel=1e-3)
     assert stopped.transition_ceff == pytest.approx(transition_ceff, rel=1e-3)
+    assert (stopped.delay_iterations, stopped.transition_iterations) == steps
+
+
+@pytest.mark.parametrize("resistance, delay, transition", [(1e3, 27.82e-12, 171.20e-12),
+                                                         (200.0, 64.06e-12, 156.57e-12)])
+def test_exact_pin_of_the_second_review(resistance, delay, transition):
+    # step behind the 1 kohm driver itself; the review quotes 27.8 ps and 64.1 ps
+    model = PiModel(near=20e-15, resistance=resistance, far=80e-15)
+    source = Source(start=0.0, duration=0.0, resistance=1e3)
+    assert pin_crossing(model, source, 0.5) == pytest.approx(delay, abs=0.005e-12)
+    assert pin_crossing(model, source, 0.8) - pin_crossing(model, source, 0.2) == \
+        pytest.approx(transition, abs=0.005e-12)

@@ -177,3 +177,14 @@ def test_met2_net_agrees_with_ngspice(written, tmp_path):
           f"{found.ngspice * 1e3:.2f} ps, Ceff/Ctotal {found.ceff / found.total:.3f}")
     assert found.ceff / found.total > 0.95
     assert found.ratio(1e-9) <= 1
+
+
+@pytest.mark.ngspice
+def test_batched_set_gives_the_figures_of_single_points(written, tmp_path):
+    net = next(net for net in spef.read_spef(NETS / "development_hd.spef") if net.name == "n2")
+    with spice.Runner(tmp_path / "build", jobs=2, progress=False) as runner:
+        batch = netdelay.compare_set(written["hd"], [net], [0.2], runner)
+        single = [netdelay.compare(written["hd"], point.arc, 0.2, net, runner) for point in batch]
+    assert len(batch) == 4
+    assert [(point.ours, point.ngspice, point.state) for point in batch] == \
+        [(point.ours, point.ngspice, point.state) for point in single]
