@@ -830,25 +830,34 @@ on the development nets, and it does not yet meet the gate there.
      - action
      - covered by
    * - D1
-     - With the driver pin modelled as a ramp, the charge-matched Ceff gives driver-pin
-       delays that miss 5% or 2 ps at 19 of 114 hd points and 20 of 138 hdll points of the
-       development set (3 slews, every written arc of each net's driver). Every miss is on
-       the two li1 nets n7 (9.9 kohm) and n9 (26 kohm), and faceff's delay is below
-       ngspice's at 56 of the 60 points on those two nets. The worst is hdll a21oi_1
-       A1@(A2&!B1) fall on n7 at 0.03 ns, 82.48 ps against 103.97 ps (20.7%, 4.14 times the
-       bound), and the largest share is hdll inv_1 A fall on n9 at 0.03 ns (27.2%). The
-       median error is 0.92% (hd) and 1.16% (hdll). These figures come from
-       ``faceff drive --set development --lib liberty -j 8`` at a0b156c on 2026-12-20. On
-       the resistive far-end net, ``faceff drive --set far_end --lib liberty --slews 0.03``
-       on the same code read 51.14 ps against 41.36 ps for hd inv_1 A fall. ngspice is
-       there below the table's own delay at C1 alone (46.9 ps, a lookup of the same table),
-       so no single Ceff between C1 and Ctotal can match it.
+     - With the driver pin modelled as a ramp, the charge-matched Ceff gave driver-pin
+       delays that missed 5% or 2 ps at 19 of 114 hd points and 20 of 138 hdll points of the
+       development set (3 slews, every written arc of each net's driver), all on the two
+       li1 nets n7 (9.9 kohm) and n9 (26 kohm). The worst was hdll a21oi_1 A1@(A2&!B1) fall
+       on n7 at 0.03 ns, 82.48 ps against 103.97 ps (20.7%, 4.14 times the bound). These
+       figures come from ``faceff drive --set development --lib liberty -j 8`` at a0b156c.
+       With a Thevenin driver (a ramp behind a resistance taken from the table, derivations
+       sections 6 to 8) the same command at d28512a reads 7 of 114 (hd) and 11 of 138
+       (hdll) past the bound, again only on n7 and n9, with median errors of 0.97% and
+       1.13%. The worst is hdll inv_1 A fall on n9 at 0.03 ns (25.7%, 6.95 ps, 3.47 times
+       the bound), where faceff is slow, while on n7 faceff stays 5% to 11% fast. The pi
+       model itself is part of the miss. In a play-back run of 2026-12-20 (``drive.play_pi``
+       on the points past the bound, from a script kept outside the repository), the
+       transistor driver simulated into the pi model missed the full tree by up to 25.7% on
+       the fast inv_1 falls of n9 and of the far-end net, so no Ceff of that pi model can
+       pass there. On the far-end net the
+       command reads 2 of 6 points past the bound in each library (worst 23.1%, hdll inv_1 A
+       fall at 0.03 ns).
      - high
-     - None yet. The unseen set, the gate ``tests/test_drive_accuracy.py``, the planted faults
-       and ``reports/drive.md`` wait for a driver model that passes on the development set
-       (for example a ramp behind a resistance fitted to the tables, as the sink timing
-       needs, design review S1). No bound is eased, and no arc is left out of the sample for
-       this, because the gate has not been run.
+     - The Thevenin driver is kept, because it halves the misses. The unseen set, the gate
+       ``tests/test_drive_accuracy.py``, the planted faults and ``reports/drive.md`` wait for
+       a load model that passes on the development set (a reduction of higher order than
+       the pi model, for the fast edges of strongly resistive nets). No bound is eased, and
+       no arc is left out of the sample for this, because the gate has not been run. Note
+       that with the exact linear driver of the second review the pin delay is now 8.7%
+       fast (25.40 ps against 27.82 ps), where the ramp gave 3.5%, because charge matching
+       is exact only for a constant-current driver (derivations section 8).
      - Row ``faceff:case1:driver`` of ``signoff/pending``.
        ``tests/test_netdelay.py::test_met2_net_agrees_with_ngspice`` holds the method on a
-       net with little resistance.
+       net with little resistance, and ``tests/test_ceff.py`` holds the Thevenin fit and the
+       two-pole response against a numerical integration.

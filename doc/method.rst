@@ -411,7 +411,7 @@ reading beside the kit              OpenSTA reads the kit's library and faceff's
 
 The sink timing (case 2 of the plan) and the full-set report are not built yet. Of the
 driver timing (case 1), SPEF in and out, the moments, the pi model, Ceff by charge matching
-(``doc/derivations.rst``), the generated nets (``tests/cases/nets/README.md``) and the
+behind a Thevenin driver (``doc/derivations.rst``), the generated nets (``tests/cases/nets/README.md``) and the
 ngspice reference of a driver on a net are built, and ``faceff drive`` sets faceff's
 driver-pin delay beside ngspice's on a net set. Its gate is not built, because the method
 misses 5% or 2 ps on the resistive development nets (design review finding D1). When the
