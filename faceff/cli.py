@@ -52,6 +52,8 @@ def main(argv=None):
     drive.add_argument("--lib", default="build/lib/sample", help="folder of faceff's Liberty")
     drive.add_argument("--nets", default="tests/cases/nets", help="folder of the net sets")
     drive.add_argument("--build", default="build", help="work folder (default build)")
+    drive.add_argument("--report", help="Markdown report to write, with the ngspice play-back "
+                                        "of the pi model and of Ceff")
     drive.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
                        help="ngspice workers (default: every core)")
 

@@ -149,10 +149,17 @@ class Point:
     ceff: float                  # farads
     total: float                 # farads
     state: str                   # the state that ngspice found slowest
+    total_delay: float = None    # table delay at Ctotal, library units
+    pi_delay: float = None       # ngspice into the pi model, when played back
+    lumped_delay: float = None   # ngspice into a lumped Ceff, when played back
 
     @property
     def miss(self):
         return abs(self.ours - self.ngspice)
+
+    def error_of(self, delay):
+        """Signed error of another delay against ngspice on the full net, in percent."""
+        return 100 * (delay - self.ngspice) / abs(self.ngspice)
 
     @property
     def pct(self):
@@ -189,7 +196,7 @@ def driver_cell(net):
 DEFAULT_SLEWS = (0.03, 0.2, 0.9)
 
 
-def compare_set(written, nets, slews, runner, progress=None):
+def compare_set(written, nets, slews, runner, progress=None, play=False):
     """Every written arc of each net's driver at every slew, on each net of a set.
 
     The ngspice decks of every point go to the runner in one batch, so that the
@@ -214,19 +221,48 @@ def compare_set(written, nets, slews, runner, progress=None):
                           for state in states]
     results = runner.run_all(decks, label=f"{written.library} nets")
 
-    points = []
+    points, played = [], []
     scale = written.header.time_scale
     for arc, slew, load, setup, states, ours, start in jobs:
         found = tuple((state, drive.net_figures(setup, load, arc.edge, results[start + index],
                                                 decks[start + index].name))
                       for index, state in enumerate(states))
         reference = drive.slowest(found)
-        point = Point(arc=arc, net=load.name, slew=slew, ours=ours.delay / scale,
-                      ngspice=reference.figures.delay, ours_transition=ours.transition / scale,
-                      ngspice_transition=reference.figures.transition, ceff=ours.delay_ceff,
-                      total=load.total_capacitance(), state=reference.state.label)
-        points.append(point)
-        if progress:
+        total = load.total_capacitance()
+        lookup = ceff.table_lookup(arc.delay, arc.transition, slew * scale, written.header)
+        points.append(Point(arc=arc, net=load.name, slew=slew, ours=ours.delay / scale,
+                            ngspice=reference.figures.delay,
+                            ours_transition=ours.transition / scale,
+                            ngspice_transition=reference.figures.transition,
+                            ceff=ours.delay_ceff, total=total, state=reference.state.label,
+                            total_delay=lookup(total)[0] / scale))
+        played.append((setup, reference.state, arc, slew, ours,
+                       drives[arc.cell].get((reference.state, arc.edge))))
+
+    # the reduced loads simulated with the slowest state's transistors
+    if play:
+        loads = []
+        for setup, state, arc, slew, ours, estimate in played:
+            model = ours.model
+            reduced = [drive.lumped_net(ours.delay_ceff)]
+            reduced.insert(0, drive.lumped_net(model.total) if model.lumped else
+                           drive.pi_net(model.near, model.resistance, model.far))
+            loads += [(setup, arc, load, drive.net_deck(setup, state, arc.edge, slew, load,
+                                                        estimate))
+                      for load in reduced]
+        figures = runner.run_all([deck for *_, deck in loads], label=f"{written.library} play-back")
+        for index, point in enumerate(points):
+            (setup, arc, pi_load, pi_deck), (_, _, lumped_load, lumped_deck) = \
+                loads[2 * index:2 * index + 2]
+            points[index] = dataclasses.replace(
+                point,
+                pi_delay=drive.net_figures(setup, pi_load, arc.edge, figures[2 * index],
+                                           pi_deck.name).delay,
+                lumped_delay=drive.net_figures(setup, lumped_load, arc.edge,
+                                               figures[2 * index + 1], lumped_deck.name).delay)
+
+    if progress:
+        for point in points:
             progress(point)
     return points
 
@@ -256,6 +292,55 @@ def summary(library, points, time_scale):
             f"slew {worst.slew:g}"]
 
 
+def _median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
+def _worst(values):
+    """The value of largest magnitude, sign kept."""
+    return max(values, key=abs)
+
+
+def arc_rows(points, time_scale):
+    """One report row per arc: counts, errors of faceff, of a Ctotal lookup and of play-back."""
+    arcs = {}
+    for point in points:
+        arcs.setdefault(point.arc.label, []).append(point)
+    rows = []
+    for label, group in arcs.items():
+        signed = [point.error_of(point.ours) for point in group]
+        row = [label, str(len(group)),
+               str(sum(point.ratio(time_scale) > 1 for point in group)),
+               f"{_worst(signed):+.2f}", f"{_median([abs(value) for value in signed]):.2f}",
+               f"{_worst([point.error_of(point.total_delay) for point in group]):+.2f}",
+               f"{min(point.ceff / point.total for point in group):.3f} to "
+               f"{max(point.ceff / point.total for point in group):.3f}"]
+        if all(point.pi_delay is not None for point in group):
+            row += [f"{_worst([point.error_of(point.pi_delay) for point in group]):+.2f}",
+                    f"{_worst([point.error_of(point.lumped_delay) for point in group]):+.2f}"]
+        rows.append(row)
+    return rows
+
+
+ARC_HEAD = ["arc", "points", "past bound", "worst %", "median |%|", "Ctotal worst %",
+            "Ceff/Ctotal", "pi play-back worst %", "Ceff play-back worst %"]
+
+
+def speed(written, nets, slews, repeats):
+    """Nets a second of moments, pi model and both Ceff matches, on this one process."""
+    import time
+
+    jobs = [(arc, slew, loaded(written, net, arc.edge))
+            for net in nets for arc in written_arcs(written, driver_cell(net)) for slew in slews]
+    start = time.perf_counter()
+    for _ in range(repeats):
+        for arc, slew, net in jobs:
+            faceff_timing(written, arc, slew, net)
+    return repeats * len(jobs) / (time.perf_counter() - start)
+
+
 def command(args):
     from pathlib import Path
 
@@ -270,7 +355,7 @@ def command(args):
             slews = []
         if not slews or any(not (slew > 0 and math.isfinite(slew)) for slew in slews):
             raise NetDelayError(f"--slews must be positive table slews in ns, not {args.slews!r}")
-    lines = []
+    lines, tables = [], []
     with spice.Runner(Path(args.build), jobs=args.jobs, progress=False) as runner:
         for library in libraries:
             written = read_library(library, Path(args.lib) /
@@ -280,8 +365,45 @@ def command(args):
             scale = written.header.time_scale
             points = compare_set(written, nets, slews, runner,
                                  progress=lambda point: print(point_line(point, scale),
-                                                              flush=True))
+                                                              flush=True),
+                                 play=args.report is not None)
             lines += summary(library, points, scale)
+            if args.report is not None:
+                rows = arc_rows(points, scale)
+                rate = speed(written, nets, slews, SPEED_REPEATS)
+                tables.append((library, len(nets), rows, rate, summary(library, points, scale)))
     print()
     print("\n".join(lines))
+    if args.report is not None:
+        write_report(args, slews, tables)
     return 0
+
+
+SPEED_REPEATS = 20
+
+
+def write_report(args, slews, tables):
+    """The figures of one run as a short Markdown report, naming the run."""
+    from faceff import build
+    from faceff.files import replace_text
+
+    text = [f"<!-- Generated by {build.command_line()} at commit {build.commit()}; do not edit -->",
+            f"# Driver-pin delay on the {args.set} nets", "",
+            f"The figures below come from `{build.command_line()}` at commit {build.commit()}, "
+            f"on the nets of `{args.nets}/{args.set}_LIBRARY.spef` and faceff's Liberty under "
+            f"`{args.lib}`, at table slews of {', '.join(f'{slew:g}' for slew in slews)} ns. "
+            "Every written combinational arc of each net's driver is timed, and for an hd group "
+            "ngspice runs every side state and keeps the slowest. The error is faceff's "
+            "driver-pin delay less ngspice's on the full net, as a share of ngspice's. The "
+            "Ctotal column is the error a table lookup at the total capacitance would make. "
+            "The play-back columns are ngspice runs of the slowest state's transistors into the "
+            "pi model and into a lumped Ceff, against the full net.", ""]
+    for library, count, rows, rate, lines in tables:
+        text += [f"## {library}", "", f"{lines[0]}.", "",
+                 f"The moments, pi model and both Ceff matches ran at {rate:,.0f} nets a second "
+                 f"on one core ({SPEED_REPEATS} passes over the {library} points).", "",
+                 "| " + " | ".join(ARC_HEAD) + " |",
+                 "|" + "---|" * len(ARC_HEAD)]
+        text += ["| " + " | ".join(row) + " |" for row in rows]
+        text.append("")
+    replace_text(args.report, "\n".join(text))

@@ -188,3 +188,20 @@ def test_batched_set_gives_the_figures_of_single_points(written, tmp_path):
     assert len(batch) == 4
     assert [(point.ours, point.ngspice, point.state) for point in batch] == \
         [(point.ours, point.ngspice, point.state) for point in single]
+
+
+# -----------------------------------------------------------------------------
+# Report rows
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [1, -1])
+def test_arc_row_keeps_the_sign_of_the_worst_error_in_either_order(order):
+    points = [netdelay.Point(arc=SimpleNamespace(label="hd inv_1 A~negative_unate fall"),
+                             net=f"n{index}", slew=0.1, ours=ours, ngspice=1.0,
+                             ours_transition=0.0, ngspice_transition=0.0, ceff=ceff, total=2.0,
+                             state="s", total_delay=total, pi_delay=pi, lumped_delay=lumped)
+              for index, (ours, ceff, total, pi, lumped) in enumerate([
+                  (1.03, 1.0, 1.5, 1.01, 1.02), (0.92, 0.5, 2.0, 0.98, 0.93),
+                  (1.01, 1.6, 1.2, 1.10, 0.99)])][::order]
+    row = netdelay.arc_rows(points, 1e-9)[0]
+    assert row == ["hd inv_1 A~negative_unate fall", "3", "1", "-8.00", "3.00", "+100.00",
+                   "0.250 to 0.800", "+10.00", "-7.00"]
