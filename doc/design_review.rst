@@ -845,7 +845,11 @@ on the development nets, and it does not yet meet the gate there.
        on the points past the bound, from a script kept outside the repository), the
        transistor driver simulated into the pi model missed the full tree by up to 25.7% on
        the fast inv_1 falls of n9 and of the far-end net, so no Ceff of that pi model can
-       pass there. On the far-end net the
+       pass there. ``reports/drive_development.md`` (the same command with ``--report`` at
+       319b5ef, which plays the pi model and Ceff back in ngspice at every point) splits the
+       miss by arc. For inv_1 A fall the pi model misses by up to 21.8% (hd) and 25.7%
+       (hdll). For the a21oi_1 falls on n7 the pi model stays within 3% and the lumped Ceff
+       misses by up to 11.4%, so there the single Ceff is the miss. On the far-end net the
        command reads 2 of 6 points past the bound in each library (worst 23.1%, hdll inv_1 A
        fall at 0.03 ns).
      - high
