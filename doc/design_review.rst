@@ -846,7 +846,7 @@ on the development nets, and it does not yet meet the gate there.
        transistor driver simulated into the pi model missed the full tree by up to 25.7% on
        the fast inv_1 falls of n9 and of the far-end net, so no Ceff of that pi model can
        pass there. ``reports/drive_development.md`` (the same command with ``--report`` at
-       319b5ef, which plays the pi model and Ceff back in ngspice at every point) splits the
+       041e11b, which plays the pi model and Ceff back in ngspice at every point) splits the
        miss by arc. For inv_1 A fall the pi model misses by up to 21.8% (hd) and 25.7%
        (hdll). For the a21oi_1 falls on n7 the pi model stays within 3% and the lumped Ceff
        misses by up to 11.4%, so there the single Ceff is the miss. On the far-end net the
