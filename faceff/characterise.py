@@ -264,17 +264,9 @@ def settled(corner, edge, final):
     return final < SETTLE_SHARE * corner.vdd
 
 
-def point_fields(setup, state, edge, slew, load, drive, tag):
-    corner = setup.corner
-    edge_in = input_edge(state, edge)
-    label = f"{setup.cell} {state.label} {edge} point {tag}"
-    ramp, stop, step = window(setup, drive, slew, load, edge_in, edge, label)
-    vdd = corner.vdd
-    v_start, v_end = (0.0, vdd) if edge_in == "rise" else (vdd, 0.0)
-    first, second = corner.thresholds(edge)
-    header = corner.header
-    in_mid = getattr(header, f"input_threshold_pct_{edge_in}") / 100.0 * vdd
-    out_mid = getattr(header, f"output_threshold_pct_{edge}") / 100.0 * vdd
+def ramp_fields(corner, edge_in, ramp, load, stop, step, tag):
+    """Input ramp, load, run length and retries of one point."""
+    v_start, v_end = (0.0, corner.vdd) if edge_in == "rise" else (corner.vdd, 0.0)
     return {
         "tag": tag,
         "v_start": spice.number(v_start),
@@ -287,6 +279,21 @@ def point_fields(setup, state, edge, slew, load, drive, tag):
         "runs": SETTLE_RUNS,
         "growth": STOP_GROWTH,
         "last_stop": spice.number(last_stop(stop, SETTLE_RUNS)),
+    }
+
+
+def point_fields(setup, state, edge, slew, load, drive, tag):
+    corner = setup.corner
+    edge_in = input_edge(state, edge)
+    label = f"{setup.cell} {state.label} {edge} point {tag}"
+    ramp, stop, step = window(setup, drive, slew, load, edge_in, edge, label)
+    vdd = corner.vdd
+    first, second = corner.thresholds(edge)
+    header = corner.header
+    in_mid = getattr(header, f"input_threshold_pct_{edge_in}") / 100.0 * vdd
+    out_mid = getattr(header, f"output_threshold_pct_{edge}") / 100.0 * vdd
+    return {
+        **ramp_fields(corner, edge_in, ramp, load, stop, step, tag),
         "settled": settle_test(corner, edge),
         "pin": state.pin.lower(),
         "output": state.output.lower(),
@@ -305,20 +312,9 @@ def release_fields(setup, state, edge, slew, load, tag):
     label = f"{setup.cell} {state.label} {edge} point {tag}"
     ramp, stop, step = release_window(setup, slew, load, edge_in, label)
     vdd = corner.vdd
-    v_start, v_end = (0.0, vdd) if edge_in == "rise" else (vdd, 0.0)
     in_mid = getattr(corner.header, f"input_threshold_pct_{edge_in}") / 100.0 * vdd
     return {
-        "tag": tag,
-        "v_start": spice.number(v_start),
-        "v_end": spice.number(v_end),
-        "t_start": spice.number(RAMP_START),
-        "t_end": spice.number(RAMP_START + ramp),
-        "load": spice.number(load * corner.cap_scale),
-        "stop": spice.number(stop),
-        "step": spice.number(step),
-        "runs": SETTLE_RUNS,
-        "growth": STOP_GROWTH,
-        "last_stop": spice.number(last_stop(stop, SETTLE_RUNS)),
+        **ramp_fields(corner, edge_in, ramp, load, stop, step, tag),
         "sign": 1 if edge == "rise" else -1,
         "v_share": spice.number(RELEASE_SHARE * vdd),
         "pin": state.pin.lower(),
