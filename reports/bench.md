@@ -2,37 +2,36 @@
 
 ## 1. Runs
 
-The figures below come from one run on 2026-12-20, on a machine with 8 cores of which the
-run was given two.
+The figures below come from two CI runs on 2026-12-20, on a machine with 8 cores of which each
+run was given two. Each made the sample with `faceff build --set sample -j 2` from an empty
+cache, from the kit CDL of both libraries.
 
-| run | command | commit |
-|---|---|---|
-| CI on two cores | `git clone . DIR && cd DIR && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (DIR a new temporary folder) | 2ef73ab |
-
-The run made the sample with `faceff build --set sample -j 2` from an empty cache, from the
-kit CDL of both libraries.
+| run | command | commit | sections |
+|---|---|---|---|
+| CI on two cores | `git clone . DIR && cd DIR && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (DIR a new temporary folder) | 2ef73ab | 3, 4 |
+| CI on two cores, latest | the same | bd36d74 | 2 |
 
 ## 2. CI wall time
 
-The CI run took 12 min 58 s in all (`time`), against the 60-minute limit. The table below
-splits it as `.ci/run` printed it. The last row is what remains of `make check` and was not
-timed step by step.
+The latest CI run took 15 min 23 s in all (`time`), against the 60-minute limit. The table
+below splits it as `.ci/run` printed it. The last row is what remains of `make check` and was
+not timed step by step.
 
 | step | wall time |
 |---|---|
-| sample build, hd (`-j 2`) | 185.9 s |
-| sample build, hdll (`-j 2`) | 130.7 s |
-| pytest (284 passed) | 83.3 s |
-| planted fault of `signoff/hd.toml` (an hd sample built from the SPICE form, then judged) | 298.1 s |
-| `.venv` install, the other `signoff run` checks on hd and hdll, pending list | 80 s |
-| `make check` in all | 778 s |
+| sample build, hd (`-j 2`) | 212.9 s |
+| sample build, hdll (`-j 2`) | 158.1 s |
+| pytest (1003 passed) | 178.5 s |
+| planted fault of `signoff/hd.toml` (an hd sample built from the SPICE form, then judged) | 291 s |
+| `.venv` install, the other `signoff run` checks on hd and hdll, pending list | 82 s |
+| `make check` in all | 923 s |
 
 ## 3. ngspice time per point
 
 A point is one transient run of one state and edge at one (slew, load) pair, counting the
 midpoints that the grid refinement simulates. ngspice seconds are the CPU time of the ngspice
 processes while the cell was built, which includes the max_capacitance search and the pin
-capacitance decks. The figures are from the build reports of the CI run.
+capacitance decks. The figures are from the build reports of the CI run at 2ef73ab.
 
 | library | cell | points | ngspice s | ms per point | grid (pin: slews x loads) |
 |---|---|---|---|---|---|
@@ -50,7 +49,7 @@ hd clkbuf_8 took 155.8 ms a point from the kit SPICE form in the CI run at 24c71
 
 ## 4. Sign-off of the sample
 
-Both libraries ended SIGNOFF PASS in the CI run. The worst arcs item is the largest distance
+Both libraries ended SIGNOFF PASS in the CI run at 2ef73ab. The worst arcs item is the largest distance
 between the table value and the nearest ngspice value that signoff lists for the item (for an
 hd merged arc it lists the range over the side states).
 
