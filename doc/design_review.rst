@@ -178,6 +178,13 @@ The points below were found while the characterisation was built. They change no
        parameters sa, sb and sd. Without them the two forms give the same delay.
      - The first landing simulated hd from its SPICE form, which is what signoff reads by
        default. Both libraries are now simulated from their CDL (section 4, L1).
+   * - Ceff normalisation
+     - The plan takes Ceff as the charge drawn up to the 50% point "divided by the swing",
+       which gives half the capacitance that draws that charge. The lumped load that draws
+       charge Q by the time it reaches a share x of the swing V is Q / (x V).
+     - Ceff is Q / (x V) (derivations, section 5). ``tests/test_ceff.py`` holds R near zero
+       to Ctotal and the second review's linear driver to its quoted 38.7 fF, which the
+       plan's form would halve.
 
 3. Second review of the plan
 ============================

@@ -49,9 +49,9 @@ hd clkbuf_8 took 155.8 ms a point from the kit SPICE form in the CI run at 24c71
 
 ## 4. Sign-off of the sample
 
-Both libraries ended SIGNOFF PASS in the CI run at 2ef73ab. The worst arcs item is the largest distance
-between the table value and the nearest ngspice value that signoff lists for the item (for an
-hd merged arc it lists the range over the side states).
+Both libraries ended SIGNOFF PASS in the CI run at 2ef73ab. The worst arcs item is the largest
+distance between the table value and the nearest ngspice value that signoff lists for the item
+(for an hd merged arc it lists the range over the side states).
 
 | library | arcs items | worst arcs item | error | reference median |
 |---|---|---|---|---|
