@@ -333,20 +333,38 @@ def match_ceff(name, model, lookup, thresholds, fraction, tolerance=TOLERANCE,
     if model.lumped:
         return model.total, 0
 
-    ceff = model.total
-    for count in range(1, iterations + 1):
+    def update(ceff):
         delay, transition = _look(name, lookup, ceff)
         drive = (drive_resistance(name, lookup, ceff, thresholds) if resistance is None
                  else resistance)
         try:
             source = fit_source(drive, ceff, delay, transition, thresholds)
-            matched = thevenin_ceff(model, source, fraction)
+            return thevenin_ceff(model, source, fraction)
         except ArithmeticError as error:
             raise CeffError(f"{name}: no driver fits the tables at {ceff * 1e15:.4g} fF "
                             f"({error})") from None
+
+    # Plain steps from C1 + C2 until two of them bracket the fixed point, then
+    # false position (Illinois), because Rd that grows with load can make the
+    # plain steps circle the fixed point without settling.
+    ceff, below, above, kept = model.total, None, None, None
+    for count in range(1, iterations + 1):
+        matched = update(ceff)
         if abs(matched - ceff) < tolerance * ceff:
             return matched, count
-        ceff = matched
+        gap = matched - ceff
+        if gap > 0:
+            below, side = [ceff, gap], "below"
+        else:
+            above, side = [ceff, gap], "above"
+        if below is None or above is None:
+            ceff = matched
+            continue
+        if kept == side:
+            other = above if side == "below" else below
+            other[1] /= 2
+        kept = side
+        ceff = below[0] - below[1] * (above[0] - below[0]) / (above[1] - below[1])
     raise CeffError(f"{name}: Ceff at {fraction:.0%} of the swing did not settle in "
                     f"{iterations} iterations (last {ceff * 1e15:.4g} fF, "
                     f"C1 {model.near * 1e15:.4g} fF, C2 {model.far * 1e15:.4g} fF, "

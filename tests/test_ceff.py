@@ -2,6 +2,7 @@
 # tests/test_ceff.py  ramp charge, Thevenin driver and iterative Ceff
 # =============================================================================
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -358,10 +359,12 @@ def test_uniform_line_ceff_lies_between_near_and_total():
     assert model.near < timing.delay_ceff < net.total_capacitance()
 
 
-def test_oscillating_lookup_exhausts_the_count():
+def test_lookup_with_a_jump_fails_naming_the_net():
+    # The plain steps circled the jump; the bracket closes on it, where the
+    # transition falls with load and no drive resistance can be taken.
     def jumping(capacitance):
         return 50e-12, (5e-12 if capacitance > 55e-15 else 5e-9)
-    with pytest.raises(CeffError, match="wobble.*did not settle in 30 iterations"):
+    with pytest.raises(CeffError, match="wobble"):
         driver_timing("wobble", RESISTIVE, jumping, HALF)
 
 
@@ -575,3 +578,61 @@ def test_exact_pin_of_the_second_review(resistance, delay, transition):
     assert pin_crossing(model, source, 0.5) == pytest.approx(delay, abs=0.005e-12)
     assert pin_crossing(model, source, 0.8) - pin_crossing(model, source, 0.2) == \
         pytest.approx(transition, abs=0.005e-12)
+
+
+# -----------------------------------------------------------------------------
+# Fixed points that plain steps circle (review finding B1)
+# -----------------------------------------------------------------------------
+def _committed_hd():
+    from faceff import netdelay
+
+    root = Path(__file__).resolve().parent.parent
+    return netdelay.read_library("hd", root / "liberty" / "faceff_sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+
+def _update(model, lookup, thresholds, fraction):
+    from faceff.ceff import drive_resistance, fit_source, thevenin_ceff
+
+    def step(capacitance):
+        delay, transition = lookup(capacitance)
+        source = fit_source(drive_resistance("n", lookup, capacitance, thresholds), capacitance,
+                            delay, transition, thresholds)
+        return thevenin_ceff(model, source, fraction)
+    return step
+
+
+def _development_n9(written):
+    from faceff import netdelay, spef
+
+    root = Path(__file__).resolve().parent.parent
+    nets = spef.read_spef(root / "tests" / "cases" / "nets" / "development_hd.spef")
+    return netdelay.loaded(written, next(net for net in nets if net.name == "n9"), "rise")
+
+
+@pytest.mark.parametrize("case", ["n9 rise at 1.1431 ns", "80 um line fall at 0.2 ns"])
+def test_upper_threshold_ceff_settles_where_plain_steps_circle(case):
+    from faceff import netdelay
+    from faceff.ceff import Thresholds, match_ceff, table_lookup
+
+    written = _committed_hd()
+    if case.startswith("n9"):
+        model, edge, slew = reduce(_development_n9(written)), "rise", 1.1431
+    else:
+        model, edge, slew = PiModel(1.97e-15, 4961.0, 15.05e-15), "fall", 0.2
+    arc = next(arc for arc in netdelay.written_arcs(written, "sky130_fd_sc_hd__inv_1")
+               if arc.edge == edge)
+    lookup = table_lookup(arc.delay, arc.transition, slew * 1e-9, written.header)
+    thresholds = Thresholds.from_header(written.header, edge)
+    step = _update(model, lookup, thresholds, thresholds.upper)
+
+    # plain steps from C1 + C2 still move by more than 0.1% after 30 of them
+    plain = model.total
+    for _ in range(30):
+        plain, last = step(plain), plain
+    assert abs(plain - last) > 1e-3 * plain
+
+    fixed = brentq(lambda capacitance: step(capacitance) - capacitance, model.near or 1e-18,
+                   model.total, xtol=1e-22)
+    found, count = match_ceff(case, model, lookup, thresholds, thresholds.upper)
+    assert count <= 30
+    assert found == pytest.approx(fixed, rel=1e-3)
