@@ -306,11 +306,18 @@ set. It missed the driver-pin gate at more points than the ramp at the pin did, 
 used.
 
 ``ceff.match_ceff`` starts at C1 + C2. Each step looks up the delay and transition at the
-current Ceff, takes Rd from the transition slope there, fits the source and sets Ceff to
-C_eff(x). It stops when Ceff moves by less than 0.1% and allows 30 steps. Rd and dt both change
-with Ceff, so the sequence can overshoot its fixed point before it settles. Every arc of the
-development set and the far-end net settled within 9 steps. The errors are listed in the table
-below, and each message names the net.
+current Ceff, takes Rd from the transition slope there, fits the source and computes the update
+g(C) = C_eff(x). Rd and dt both change with Ceff, so plain steps C <- g(C) can circle the fixed
+point without settling (hd inv_1 A rise on the development net n9 at 1.1431 ns moved between
+21.73 and 21.80 fF for 30 steps around a fixed point at 21.76 fF). Once two steps lie on either
+side of the fixed point (g(C) - C of both signs), the next C is taken by false position between
+them, with the Illinois halving of the end kept twice. Both kinds of step count against the
+limit of 30, and the iteration stops when g(C) differs from C by less than 0.1%. The sweeps
+of the case 1 review (design review, section 11), run again at 7a6784f with scripts kept
+outside the repository, settled every Ceff: 11,200 points on li1 lines of 10 to 344 um with 2
+to 40 fF at the far end (every arc of the sample, 7 slews), and 12,800 points on pi models with
+C1 of 0 to 2 fF, the longest in 26 steps. The errors are listed in the table below, and each
+message names the net.
 
 =============================================  ==========================================
 condition                                      result

@@ -853,7 +853,7 @@ on the development nets, and it does not yet meet the gate there.
        transistor driver simulated into the pi model missed the full tree by up to 25.7% on
        the fast inv_1 falls of n9 and of the far-end net, so no Ceff of that pi model can
        pass there. ``reports/drive_development.md`` (the same command with ``--report`` at
-       041e11b, which plays the pi model and Ceff back in ngspice at every point) splits the
+       7a6784f, which plays the pi model and Ceff back in ngspice at every point) splits the
        miss by arc. For inv_1 A fall the pi model misses by up to 21.8% (hd) and 25.7%
        (hdll). For the a21oi_1 falls on n7 the pi model stays within 3% and the lumped Ceff
        misses by up to 11.4%, so there the single Ceff is the miss. On the far-end net the
@@ -872,3 +872,85 @@ on the development nets, and it does not yet meet the gate there.
        ``tests/test_netdelay.py::test_met2_net_agrees_with_ngspice`` holds the method on a
        net with little resistance, and ``tests/test_ceff.py`` holds the Thevenin fit and the
        two-pole response against a numerical integration.
+
+11. Review of the case 1 change
+===============================
+
+The Thevenin driver and the Q / (x V) normalisation change the plan's section 5.7, so one
+reviewer was given the requirements, the plan and the change, and asked to break it. Its
+cases, run on 2026-12-20 with scripts kept outside the repository, are given below with the
+state of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The Ceff match at the upper slew threshold circled its fixed point and raised after
+       30 steps, although the delay match had settled: hd inv_1 A rise on n9 at 1.1431 ns
+       (21.73 to 21.80 fF around 21.763 fF), and 73 of 11,200 points on li1 lines with a
+       far-end load.
+     - high
+     - Plain steps until two of them bracket the fixed point, then false position with the
+       Illinois halving, within the same 30 steps and 0.1% stop (derivations, section 8).
+     - ``tests/test_ceff.py::test_upper_threshold_ceff_settles_where_plain_steps_circle``
+       (the n9 point and an 80 um line, each within 0.1% of a Brent fixed point, and plain
+       steps shown to circle). The review's sweeps settled every point at 7a6784f.
+   * - B2
+     - Charge matching puts the delay early behind a resistive driver. With the exact
+       linear 1 kohm driver on the second review's pi model (C1 20 fF, C2 80 fF) the delay
+       misses 5% or 2 ps for every R from 163 to 1086 ohm, worst -11.8% at 638 ohm. Taking
+       the delay from the fitted source's own pi-model crossing instead cut the development
+       misses from 7 to 4 (hd) and 11 to 4 (hdll).
+     - high
+     - None. The issue fixes the driver-pin delay as the table's delay at Ceff, so that what
+       OpenSTA reads is what is gated. The limit is stated here and in D1.
+     - Part of row ``faceff:case1:driver``.
+   * - B3
+     - ``test_linear_driver_of_the_second_review`` pins 25.40 ps, 8.7% from the exact
+       27.82 ps, so it would fail on a method that met the gate.
+     - low
+     - None yet. The test holds the method as it stands, and
+       ``tests/test_ceff.py::test_exact_pin_of_the_second_review`` beside it holds the
+       exact 27.82 ps and 64.06 ps.
+     - Named in the closing note of this stop.
+   * - B4
+     - Where the fitted source switches from a step to a ramp, a transition larger by 1e-18 s
+       moves the delay by 1.4% (linear 1 kohm table).
+     - low
+     - None yet. A fit continuous across that point is needed.
+     - Part of row ``faceff:case1:driver``.
+   * - B5
+     - The delay match can circle too when C1 is near 0 and R is near Rd.
+     - medium
+     - As B1.
+     - The review's sweep of 12,800 pi models with C1 of 0 to 2 fF settled every point at
+       7a6784f.
+   * - B6
+     - The driver-pin transition is 33% short behind the exact linear driver. It is not
+       gated.
+     - low
+     - None yet. It is stated where the transition is reported.
+     - ``reports/drive_development.md`` gives delays only.
+   * - B7
+     - The derivation said every arc settled within 9 steps, which held only at the grid
+       slews.
+     - low
+     - The sentence now gives the review's sweeps (derivations, section 8).
+     - This row.
+
+The reviewer also found the plan and the requirements apart in five places. The plan's
+section 5.7 still describes a ramp at the pin and Ceff divided by the whole swing (section 2
+of this table). The issue fixes the delay as the table's delay at Ceff, which rules out the
+better delay of B2. An arc that misses is to be left out of the library, but inv_1 A fall
+misses because of the pi model itself, and ABC fails without an inverter (run on the hd
+sample with the inv_1 cell removed), while an inverter with no timing group still maps. R8
+raises on a table transition of 0 or less, and a fitted step source is a normal outcome.
+The planted faults need a far-end net that passes clean, and it does not (D1). These wait
+for a decision on the plan and stay on ``signoff/pending`` under ``faceff:case1:driver`` and
+the two fault rows.
