@@ -79,8 +79,8 @@ fails naming the point.
 
 Every run is bounded by counts and never by seconds. The last and longest run of a point
 may take at most 500,000 steps of its stop time over its step, which is checked when the deck
-is written. Over the 408 decks of the sample build (four cells, hd and hdll), written on
-2026-12-20 without running ngspice, the longest such run is 130,688 steps (the last retry of
+is written. Over the 408 decks of the sample build (four cells, hd and hdll), written at
+d1e0ac7 on 2026-12-20 without running ngspice, the longest such run is 130,688 steps (the last retry of
 a clkbuf_8 arc point at 10.21 ns over 5 ps), so the bound leaves about four times that. The
 grid takes at most 17 points an axis and 68 refinement rounds, and the max_capacitance search
 at most 20 loads a state and edge. Running out of any of these fails by name. ngspice 45
@@ -231,7 +231,9 @@ the supply, and at 1.647 V and 1.659 V against 50 kohm
 50 kohm is the smallest value of the 1, 2, 5 series at which both drivers keep Z within 10%
 of its rail, so a disable run starts from a driven output rather than from a contest between
 driver and resistor. A larger resistor would only lengthen the R C part of the delay, which
-grows by 5.4 ps (disable_rise) to 5.8 ps (disable_fall) per fF of load at 50 kohm.
+grows by 5.4 ps (disable_rise) to 5.8 ps (disable_fall) per fF of load at 50 kohm, as
+printed by ``tests/test_measurements.py::test_disable_delay_equals_a_hand_written_deck`` in
+its runs of 2026-12-20.
 
 The 10% is counted from the driven level, so the drop that the resistor causes there does not
 enter the delay. It keeps the R C part near 0.11 R C, a sixth of the 0.69 R C of a 50% point,

@@ -4,11 +4,7 @@
 import math
 from dataclasses import dataclass
 
-import numpy as np
-from scipy.sparse import csc_matrix
-from scipy.sparse.linalg import spsolve
-
-from faceff import build, characterise, spice
+from faceff import build, characterise, moments, spice
 from faceff.characterise import EDGES, input_edge
 from faceff.errors import CharacterisationError
 from faceff.rcnet import Net, NetError
@@ -134,27 +130,8 @@ def checked(net):
 
 def elmore(net):
     """Largest Elmore delay from the driver node to any node, in seconds."""
-    others = [node for node in net.nodes() if node != net.driver]
-    if not others:
-        return 0.0
-    index = {node: k for k, node in enumerate(others)}
-    rows, columns, values = [], [], []
-    for a, b, ohms in net.resistors:
-        conductance = 1.0 / ohms
-        for node, other in ((a, b), (b, a)):
-            if node in index:
-                rows.append(index[node])
-                columns.append(index[node])
-                values.append(conductance)
-                if other in index:
-                    rows.append(index[node])
-                    columns.append(index[other])
-                    values.append(-conductance)
-    size = len(others)
-    matrix = csc_matrix((values, (rows, columns)), shape=(size, size))
-    charge = np.array([net.capacitors.get(node, 0.0) for node in others])
-    delays = np.atleast_1d(spsolve(matrix, charge))
-    return float(delays.max())
+    found = moments.voltage_moments(net, count=2)
+    return float(max(0.0, -found.values[1].min()))
 
 
 # -----------------------------------------------------------------------------

@@ -130,13 +130,6 @@ def faceff_timing(written, arc, slew, net):
     return ceff.driver_timing(net.name, model, lookup, ceff.Thresholds.from_header(header, arc.edge))
 
 
-def reference_timing(arc, slew, net, runner):
-    """ngspice figures of the arc's transistor netlist driving the full net."""
-    sense = arc.sense if arc.when is None else None
-    return drive.reference(arc.library, arc.cell, arc.pin, arc.edge, slew, net, runner,
-                           sense=sense, when=arc.when)
-
-
 @dataclass(frozen=True)
 class Point:
     arc: Arc
@@ -172,14 +165,7 @@ class Point:
 
 def compare(written, arc, slew, wire_net, runner):
     """faceff's driver-pin delay beside ngspice's for one arc, slew and net."""
-    net = loaded(written, wire_net, arc.edge)
-    ours = faceff_timing(written, arc, slew, net)
-    reference = reference_timing(arc, slew, net, runner)
-    scale = written.header.time_scale
-    return Point(arc=arc, net=net.name, slew=slew, ours=ours.delay / scale,
-                 ngspice=reference.figures.delay, ours_transition=ours.transition / scale,
-                 ngspice_transition=reference.figures.transition, ceff=ours.delay_ceff,
-                 total=net.total_capacitance(), state=reference.state.label)
+    return compare_points(written, [(arc, slew, wire_net)], runner)[0]
 
 
 def driver_cell(net):
@@ -197,28 +183,32 @@ DEFAULT_SLEWS = (0.03, 0.2, 0.9)
 
 
 def compare_set(written, nets, slews, runner, progress=None, play=False):
-    """Every written arc of each net's driver at every slew, on each net of a set.
+    """Every written arc of each net's driver at every slew, on each net of a set."""
+    points = [(arc, slew, net) for net in nets for arc in written_arcs(written, driver_cell(net))
+              for slew in slews]
+    return compare_points(written, points, runner, progress, play)
+
+
+def compare_points(written, points, runner, progress=None, play=False):
+    """faceff beside ngspice at each (arc, slew, wire net).
 
     The ngspice decks of every point go to the runner in one batch, so that the
     workers share them.
     """
     setups, drives, jobs, decks = {}, {}, [], []
-    for net in nets:
-        for arc in written_arcs(written, driver_cell(net)):
-            if arc.cell not in setups:
-                setups[arc.cell] = drive.driver_setup(written.library, arc.cell, runner=runner)
-                drives[arc.cell] = drive.state_drives(setups[arc.cell], runner)
-            setup = setups[arc.cell]
-            load = drive.checked(loaded(written, net, arc.edge))
-            states = drive.arc_states(setup, written.library, arc.pin, arc.edge,
-                                      sense=arc.sense if arc.when is None else None,
-                                      when=arc.when)
-            for slew in slews:
-                ours = faceff_timing(written, arc, slew, load)
-                jobs.append((arc, slew, load, setup, states, ours, len(decks)))
-                decks += [drive.net_deck(setup, state, arc.edge, slew, load,
-                                         drives[arc.cell].get((state, arc.edge)))
-                          for state in states]
+    for arc, slew, net in points:
+        if arc.cell not in setups:
+            setups[arc.cell] = drive.driver_setup(written.library, arc.cell, runner=runner)
+            drives[arc.cell] = drive.state_drives(setups[arc.cell], runner)
+        setup = setups[arc.cell]
+        load = drive.checked(loaded(written, net, arc.edge))
+        states = drive.arc_states(setup, written.library, arc.pin, arc.edge,
+                                  sense=arc.sense if arc.when is None else None, when=arc.when)
+        ours = faceff_timing(written, arc, slew, load)
+        jobs.append((arc, slew, load, setup, states, ours, len(decks)))
+        decks += [drive.net_deck(setup, state, arc.edge, slew, load,
+                                 drives[arc.cell].get((state, arc.edge)))
+                  for state in states]
     results = runner.run_all(decks, label=f"{written.library} nets")
 
     points, played = [], []
@@ -281,11 +271,9 @@ def summary(library, points, time_scale):
     """Lines of one library's figures: points, misses, worst and median error."""
     if not points:
         raise NetDelayError(f"{library}: no point was compared")
-    ordered = sorted(points, key=lambda point: point.pct)
     worst = max(points, key=lambda point: point.ratio(time_scale))
     missed = [point for point in points if point.ratio(time_scale) > 1]
-    median = ordered[len(ordered) // 2].pct if len(ordered) % 2 else \
-        (ordered[len(ordered) // 2 - 1].pct + ordered[len(ordered) // 2].pct) / 2
+    median = _median([point.pct for point in points])
     return [f"{library}: {len(points)} points, {len(missed)} past 5% or 2 ps, median error "
             f"{median:.2f}%, worst {worst.pct:.2f}% ({worst.miss * time_scale * 1e12:.2f} ps, "
             f"ratio {worst.ratio(time_scale):.2f}) at {worst.arc.label} on {worst.net}, "

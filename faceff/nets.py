@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from faceff import build, kits, liberty, rcnet, spef
+from faceff import build, ceff, kits, liberty, moments, rcnet, spef
 from faceff.errors import FaceffError, KitError, LibertyError
 from faceff.files import replace_text
 from faceff.rcnet import NetError
@@ -578,68 +578,22 @@ def write_set(design, out):
 # -----------------------------------------------------------------------------
 # Fault estimate
 # -----------------------------------------------------------------------------
-def pi_model(net):
-    """C1 (near), R and C2 (far) of a tree from its first three admittance moments."""
-    parents, order = {net.driver: None}, [net.driver]
-    links = {}
-    for a, b, ohms in net.resistors:
-        links.setdefault(a, []).append((b, ohms))
-        links.setdefault(b, []).append((a, ohms))
-    ohms_up = {net.driver: 0.0}
-    for node in order:
-        for other, ohms in links.get(node, []):
-            if other not in parents:
-                parents[other] = node
-                ohms_up[other] = ohms
-                order.append(other)
-
-    capacitance = np.array([net.capacitors.get(node, 0.0) for node in order])
-    index = {node: position for position, node in enumerate(order)}
-    parent = np.array([index[parents[node]] if parents[node] else -1 for node in order])
-    ohms = np.array([ohms_up[node] for node in order])
-
-    # voltage moments, one downstream sum per order
-    moments = [np.ones(len(order))]
-    for _ in range(2):
-        downstream = capacitance * moments[-1]
-        for position in range(len(order) - 1, 0, -1):
-            downstream[parent[position]] += downstream[position]
-        moment = np.zeros(len(order))
-        for position in range(1, len(order)):
-            moment[position] = moment[parent[position]] - ohms[position] * downstream[position]
-        moments.append(moment)
-    y1, y2, y3 = (float(capacitance @ moment) for moment in moments)
-    if y2 == 0 or y3 == 0:
-        return y1, 0.0, 0.0
-    far = y2 ** 2 / y3
-    return y1 - far, -y3 ** 2 / y2 ** 3, far
-
-
-def shielding(tau, ramp):
-    """Share of C2 charged through tau by the 50% point of a ramp of full-swing time ramp."""
-    if tau <= 0:
-        return 1.0
-    half = ramp / 2
-    return 1 - tau / half * (1 - math.exp(-half / tau))
-
-
 @dataclass(frozen=True)
 class FaultMargin:
     arc: str
     slew: float            # library time unit
-    delay: float           # s, upper bound of the right delay
+    delay: float           # s, the right delay as estimated
     fault: str
-    shift: float           # s, lower bound of the shift
+    shift: float           # s, the shift as estimated
     ratio: float           # shift over the gate bound
 
 
 def fault_margins(design, net, written):
-    """Lower bounds of the driver-delay shift under each planted fault.
+    """Table estimates of the driver-delay shift under each planted fault.
 
-    The right Ceff lies below C1 + k C2, with k the shielding of C2 by R at the
-    transition of the whole load (the longest ramp the iteration can see). The
-    Ctotal fault gives the delay at Ctotal, and the swapped model's Ceff is at
-    least its own near capacitance C2.
+    The right Ceff is taken as the ramp-at-the-pin Ceff at the transition of the
+    whole load. The Ctotal fault gives the delay at Ctotal, and the swapped
+    model's Ceff is at least its own near capacitance C2.
     """
     header = written.header
     cell = design.driver_cell(net)
@@ -652,8 +606,8 @@ def fault_margins(design, net, written):
     margins = []
     for edge, (delay_name, transition_name) in zip(("rise", "fall"), liberty.EDGES):
         loaded = design.loaded(net, edge)
-        near, ohms, far = pi_model(loaded)
-        total = near + far
+        model = moments.reduce(loaded)
+        near, far, total = model.near, model.far, model.total
         lower = getattr(header, f"slew_lower_threshold_pct_{edge}")
         upper = getattr(header, f"slew_upper_threshold_pct_{edge}")
         span = (upper - lower) / 100
@@ -669,7 +623,7 @@ def fault_margins(design, net, written):
                         return liberty.lookup(delay_table, slew, farads / scale_c) * scale_t
                     ramp = (liberty.lookup(transition_table, slew, total / scale_c) * scale_t
                             * header.slew_derate_from_library / span)
-                    right = delay(near + shielding(ohms * far, ramp) * far)
+                    right = delay(ceff.effective_capacitance(model, ramp, 0.5))
                     bound = max(right * GATE_PERCENT / 100, GATE_PS * 1e-12)
                     for fault, faulty in (("Ctotal", delay(total)), ("C1-C2 swap", delay(far))):
                         margins.append(FaultMargin(arc, slew, right, fault, faulty - right,

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from faceff import cli, kits, liberty, nets
+from faceff import cli, kits, liberty, moments, nets
 from faceff.errors import KitError, LibertyError
 from faceff.rcnet import Net, NetError
 
@@ -163,33 +163,8 @@ def test_attach_splits_the_wire_at_the_nearest_point():
 
 
 # -----------------------------------------------------------------------------
-# Pi model of the fault estimate
+# Fault estimate
 # -----------------------------------------------------------------------------
-def test_pi_model_of_one_r_and_c():
-    net = Net("rc", "d:Y", [("d:Y", "s:A", 1000.0)], {"d:Y": 0.0, "s:A": 10e-15})
-    near, ohms, far = nets.pi_model(net)
-    assert near == pytest.approx(0.0, abs=1e-24)
-    assert ohms == pytest.approx(1000.0)
-    assert far == pytest.approx(10e-15)
-
-
-def test_pi_model_of_a_uniform_line():
-    count, ohms, farads = 400, 10e3, 40e-15
-    nodes = ["d:Y"] + [f"l:{k}" for k in range(1, count)] + ["s:A"]
-    resistors = [(nodes[k], nodes[k + 1], ohms / count) for k in range(count)]
-    capacitors = {node: farads / count for node in nodes}
-    capacitors["d:Y"] = capacitors["s:A"] = farads / count / 2
-    near, resistance, far = nets.pi_model(Net("line", "d:Y", resistors, capacitors))
-    assert near == pytest.approx(farads / 6, rel=1e-3)
-    assert resistance == pytest.approx(12 * ohms / 25, rel=1e-3)
-    assert far == pytest.approx(5 * farads / 6, rel=1e-3)
-
-
-def test_pi_model_of_a_net_with_no_resistance_is_lumped():
-    near, ohms, far = nets.pi_model(Net("c", "d:Y", [], {"d:Y": 3e-15}))
-    assert (near, ohms, far) == (3e-15, 0.0, 0.0)
-
-
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_least_margin_in_either_order(order):
     margins = [nets.FaultMargin("A rise", 0.01, 1e-10, "Ctotal", 2e-11, 4.0),
@@ -307,9 +282,9 @@ def test_far_end_net_has_a_near_stub_and_a_far_li1_run(designs, layers):
     (net,) = design.nets
     assert design.lengths["far"] == {"li1": 400.0, "met1": 3.0, "met2": 0.0}
     assert len(net.sinks) == 2
-    near, ohms, far = nets.pi_model(design.loaded(net))
-    assert ohms > 0.45 * layers["li1"].resistance(400.0)
-    assert far > near
+    model = moments.reduce(design.loaded(net))
+    assert model.resistance > 0.45 * layers["li1"].resistance(400.0)
+    assert model.far > model.near
 
 
 @pytest.mark.parametrize("library", kits.LIBRARIES)

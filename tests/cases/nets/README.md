@@ -59,15 +59,17 @@ are compared on one geometry. The twelve nets of hd are listed below. The kinds 
 The net `far` is driven by inv_1. A 3 um met1 stub leads to an inv_1 input (near sink), and a
 400 um li1 run leads to the A input of nand2_1 (far sink). With the pin capacitance of rising
 sinks added, its pi model in hd is C1 = 8.53 fF, R = 15.31 kohm and C2 = 30.95 fF, and in hdll
-C1 = 8.73 fF, R = 15.38 kohm and C2 = 31.09 fF. The delay slope of hd inv_1 between 10 and 40 fF
+C1 = 8.73 fF, R = 15.38 kohm and C2 = 31.09 fF (`faceff.moments.reduce` on the committed
+files). In the committed sample Liberty, the delay slope of hd inv_1 between 10 and 40 fF
 at a 10 ps input is 6.37 ps/fF rising and 3.41 ps/fF falling. Divided by ln 2 these give 9.2 and
 4.9 kohm, so R is 1.7 and 3.1 times the driver's resistance at that input. At a 1.5 ns input the
 slopes are 13.3 and 10.3 ps/fF (19.2 and 14.8 kohm), about the size of R.
 
-The first estimate below bounds the shift of the driver delay under each planted fault from
-below, over every arc, edge and index_1 slew of the driver's table. The right Ceff lies below
+The first estimate below gives the least shift of the driver delay under each planted fault,
+over every arc, edge and index_1 slew of the driver's table. It takes the right Ceff as
 C1 + k C2, where k is the share of C2 charged through R C2 at the 50% point of the ramp that
-the table gives at the whole load. The Ctotal fault gives the delay at Ctotal, and the swapped
+the table gives at the whole load. That is the Ceff of a ramp at the pin, not of the Thevenin
+driver that faceff now uses, so the figures are an estimate and not a bound. The Ctotal fault gives the delay at Ctotal, and the swapped
 pi model's Ceff is at least its own near capacitance C2. The figures are printed by
 `faceff nets --set far_end` and are table lookups, not ngspice runs.
 
