@@ -48,7 +48,8 @@ def main(argv=None):
                        help="net set under --nets")
     drive.add_argument("--library", action="append", choices=("hd", "hdll"),
                        help="library (hd, hdll); default both")
-    drive.add_argument("--slews", help="comma-separated table slews in ns (default 0.03,0.2,0.9)")
+    drive.add_argument("--slews", help="comma-separated table slews in ns (default: 0.03,0.2,0.9, "
+                       "and 0.015,0.12,1.3 for the unseen set)")
     drive.add_argument("--lib", default="build/lib/sample", help="folder of faceff's Liberty")
     drive.add_argument("--nets", default="tests/cases/nets", help="folder of the net sets")
     drive.add_argument("--build", default="build", help="work folder (default build)")

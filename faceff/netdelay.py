@@ -181,6 +181,12 @@ def driver_cell(net):
 # -----------------------------------------------------------------------------
 DEFAULT_SLEWS = (0.03, 0.2, 0.9)
 
+# Table slews of the unseen points, fixed before the unseen nets were made: one in the
+# first interval of every written index_1, one between 0.108 and 0.130 ns, and one in the
+# last interval, 1.117 to 1.5 ns (tests/cases/nets/README.md, section 4).
+UNSEEN_SLEWS = (0.015, 0.12, 1.3)
+SET_SLEWS = {"development": DEFAULT_SLEWS, "far_end": DEFAULT_SLEWS, "unseen": UNSEEN_SLEWS}
+
 
 def compare_set(written, nets, slews, runner, progress=None, play=False):
     """Every written arc of each net's driver at every slew, on each net of a set."""
@@ -335,7 +341,7 @@ def command(args):
     from faceff import spef, spice
 
     libraries = args.library or ["hd", "hdll"]
-    slews = DEFAULT_SLEWS
+    slews = SET_SLEWS[args.set]
     if args.slews is not None:
         try:
             slews = [float(text) for text in args.slews.split(",")]

@@ -14,7 +14,8 @@ from faceff.rcnet import Net, NetError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "nets"
 COMMITTED = [("development", "hd"), ("development", "hdll"), ("far_end", "hd"),
-             ("far_end", "hdll")]
+             ("far_end", "hdll"), ("unseen", "hd"), ("unseen", "hdll")]
+UNSEEN_SEED = "2"                 # fixed in tests/cases/nets/README.md before the set existed
 
 
 @pytest.fixture(scope="module")
@@ -24,7 +25,8 @@ def layers():
 
 @pytest.fixture(scope="module")
 def designs():
-    return {(set_name, library): nets.generate(set_name, library)
+    return {(set_name, library): nets.generate(set_name, library,
+                                               int(UNSEEN_SEED) if set_name == "unseen" else None)
             for set_name, library in COMMITTED}
 
 
@@ -226,7 +228,8 @@ def test_every_generated_net_is_a_checked_tree(designs):
         assert design.loaded(net).is_tree()
         assert net.sinks and net.driver not in net.sinks
         count += 1
-    assert count == 2 * len(nets.KINDS) + 2 + 4 * len(nets.KINDS)
+    # development and unseen sets in both libraries, the far-end nets, four more seeds
+    assert count == 4 * len(nets.KINDS) + 2 + 4 * len(nets.KINDS)
 
 
 def test_every_driver_takes_its_load(designs):
@@ -364,14 +367,26 @@ def test_command_writes_the_same_files_twice(tmp_path, capsys):
 
 @pytest.mark.parametrize("set_name, library", COMMITTED)
 def test_committed_files_are_what_the_command_writes(tmp_path, capsys, set_name, library):
-    assert run_nets("--set", set_name, "--library", library, "--out", str(tmp_path)) == 0
+    seed = ["--seed", UNSEEN_SEED] if set_name == "unseen" else []
+    assert run_nets("--set", set_name, "--library", library, "--out", str(tmp_path), *seed) == 0
     for suffix in (".spef", ".v"):
         name = f"{set_name}_{library}{suffix}"
         assert (CASES / name).read_text() == (tmp_path / name).read_text(), name
 
 
-def test_unseen_set_is_not_committed():
-    assert not list(CASES.glob("unseen*"))
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_unseen_set_records_its_seed(library):
+    first = (CASES / f"unseen_{library}.spef").read_text().splitlines()
+    assert any(f"faceff nets --set unseen --library {library} --seed {UNSEEN_SEED}" in line
+               for line in first[:12])
+
+
+def test_every_sample_cell_drives_an_unseen_net():
+    from faceff import build, spef
+    for library in ("hd", "hdll"):
+        drivers = {net.cells[net.driver.split(":")[0]].rsplit("__", 1)[1]
+                   for net in spef.read_spef(CASES / f"unseen_{library}.spef")}
+        assert drivers == set(build.SAMPLE), library
 
 
 def test_far_end_command_prints_the_estimate(tmp_path, capsys):

@@ -84,8 +84,8 @@ pi model's Ceff is at least its own near capacitance C2. The figures are printed
 
 ## 4. Unseen set
 
-The unseen set is made once the method is frozen and is not in this folder yet. Its seed will
-be 2 for both libraries. The seed is fixed here, before any unseen net exists, and is not drawn
+The unseen set was written on 2026-12-20, after commit 4aa7b48, by the two commands below,
+with the seed 2 that this section had fixed before any unseen net existed. It was not drawn
 from a commit, because the set gates CI:
 
 ```
@@ -93,5 +93,32 @@ faceff nets --set unseen --library hd --seed 2
 faceff nets --set unseen --library hdll --seed 2
 ```
 
-It has the twelve kinds of the development set. The command refuses the unseen set without a
-seed or with the development seed 1, and the files record the seed in decimal.
+The method was frozen when the set was written: the moments, the pi model, the Thevenin
+driver and both Ceff matches are those of `faceff/moments.py` and `faceff/ceff.py` at
+4aa7b48, and the points are timed by `faceff/netdelay.py` at the table slews of
+`UNSEEN_SLEWS`, 0.015, 0.12 and 1.3 ns, which were fixed in the same commit as the set and
+lie off every index_1 of the written sample tables (0.015 in the first interval, 0.12
+between 0.108 and 0.130 ns, 1.3 in the last interval). No faceff or ngspice figure of an
+unseen net had been computed when the files were committed. The set is not used to change
+the method; a change made after its figures are known would need a new set under a new seed.
+
+It has the twelve kinds of the development set, and each sample cell drives three of its
+nets, so every written arc of the sample cells is timed on it. The command refuses the
+unseen set without a seed or with the development seed 1, and the files record the seed in
+decimal. The twelve nets of hd are listed below; the hdll file holds the same wires and
+drivers, with the hdll cells.
+
+| net | driver | sinks | wire um | li1 % | met1 % | met2 % | wire fF | R sum kohm | nodes |
+|---|---|---|---|---|---|---|---|---|---|
+| n1 | inv_1 | 2 | 16.0 | 100 | 0 | 0 | 1.41 | 1.21 | 5 |
+| n2 | nand2_1 | 2 | 26.0 | 0 | 23 | 77 | 2.07 | 0.02 | 6 |
+| n3 | a21oi_1 | 8 | 87.6 | 80 | 3 | 18 | 7.52 | 5.27 | 20 |
+| n4 | clkbuf_8 | 5 | 39.4 | 0 | 30 | 70 | 3.15 | 0.04 | 11 |
+| n5 | inv_1 | 1 | 73.5 | 0 | 41 | 59 | 5.93 | 0.07 | 10 |
+| n6 | nand2_1 | 1 | 24.6 | 0 | 31 | 69 | 1.97 | 0.02 | 4 |
+| n7 | a21oi_1 | 8 | 276.0 | 70 | 4 | 26 | 23.47 | 14.69 | 38 |
+| n8 | clkbuf_8 | 6 | 422.6 | 0 | 34 | 66 | 33.90 | 0.38 | 51 |
+| n9 | inv_1 | 2 | 147.6 | 100 | 0 | 0 | 12.94 | 11.11 | 18 |
+| n10 | nand2_1 | 2 | 281.7 | 0 | 33 | 67 | 22.58 | 0.25 | 31 |
+| n11 | a21oi_1 | 7 | 361.7 | 98 | 0 | 2 | 31.63 | 26.58 | 44 |
+| n12 | clkbuf_8 | 7 | 962.8 | 8 | 33 | 59 | 77.90 | 6.60 | 105 |
