@@ -21,6 +21,9 @@ report: $(VENV)/installed
 	FACEFF_SETS=full $(VENV)/bin/python -m pytest -q tests/test_formats.py
 	signoff run signoff/hd_full.toml
 	signoff run signoff/hdll_full.toml
+	$(FACEFF) drive --set unseen --lib build/lib/full -j $(JOBS) --report reports/drive.md
+	$(FACEFF) drive --set development --lib build/lib/full -j $(JOBS) \
+	    --report reports/drive_development.md
 	$(FACEFF) pending
 
 # CI sample

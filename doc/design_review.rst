@@ -954,3 +954,86 @@ raises on a table transition of 0 or less, and a fitted step source is a normal 
 The planted faults need a far-end net that passes clean, and it does not (D1). These wait
 for a decision on the plan and stay on ``signoff/pending`` under ``faceff:case1:driver`` and
 the two fault rows.
+
+12. The case 1 gate
+===================
+
+Section 11 left one question to the plan: the pi model misses on the fast edges of strongly
+resistive nets (D1), and an arc that misses is to be left out of the library. The decision
+taken here keeps the method that the requirements fix (the pi model from y1 to y3, Ceff by
+charge matching behind the Thevenin driver, the driver-pin delay read from the table at
+Ceff) and applies the plan's rule as it stands. No architecture changes, so no reviewer was
+asked. The method was frozen at 4aa7b48, and the unseen set was then made with the seed 2
+fixed before, at the off-grid table slews 0.015, 0.12 and 1.3 ns (the nets' README,
+section 4). The findings below come from ``faceff drive --set unseen --lib liberty -j 4``
+run on 2026-12-20 at e6d696a, before any arc was left out, and from the gate test on the
+sample built after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - id
+     - finding
+     - severity
+     - action
+     - covered by
+   * - G1
+     - On the unseen nets, 11 of 126 hd points and 1 of 114 hdll points miss 5% or 2 ps.
+       They fall on five arcs: hd inv_1 A rise (-9.42% on n9 at 0.015 ns), hd a21oi_1 A1
+       fall (-14.56% on n11), A2 fall (-14.33% on n11) and B1 fall (-17.58% on n7, 3.52
+       times the bound), and hdll inv_1 A rise (-9.28% on n9). faceff is fast at each, and
+       each is at the fastest slew, 0.015 ns, or on the hd a21oi_1 falls at 0.12 ns too.
+     - high
+     - Each of the five output edges is left out of the written Liberty by a row
+       ``faceff:drive:CELL/tt/STATE/EDGE`` of ``signoff/pending`` that gives its worst
+       error. The build reads the rows, and writes the every-arc Liberty beside the
+       written one for the gate to time. Every other arc of the sample meets the bound.
+     - ``tests/test_drive_accuracy.py``: the written arcs meet the bound; each listed arc
+       still misses and its row gives the run's worst error within 0.1 points; the
+       written Liberty is the every-arc one less the listed edges.
+   * - G2
+     - Leaving a whole timing group out would take inv_1 out of timing in both libraries.
+     - medium
+     - Leave-out is by output edge, as the gate measures: the other edge's tables stay, and
+       a group with no edge left is dropped. Read beside the kit, OpenSTA prints Warning
+       1111 for each such arc and times that cell from the kit's tables (README, section 4).
+     - ``tests/test_build.py`` (one edge in either order, both edges, an hdll state, a row
+       the build does not write, rows of other cells and corners);
+       ``tests/test_formats.py`` (Yosys maps the small design to each written Liberty;
+       OpenSTA warns of listed arcs only).
+   * - G3
+     - The gate passes hd and hdll inv_1 A fall, although the same arc misses by up to
+       25.65% on the development net n9 and by up to 23.14% on the far-end net. The unseen
+       inv_1 nets reach 11.1 kohm, and development n9 is 26 kohm of li1.
+     - high
+     - None in the method. The gate is held to the unseen points as the plan defines it,
+       and the misses the gate does not see are listed: rows ``faceff:case1:development``
+       and ``faceff:case1:far_end``.
+     - ``tests/test_drive_accuracy.py::test_far_end_misses_are_the_listed_ones`` (the far-end
+       misses are exactly the listed points); ``reports/drive_development.md``.
+   * - G4
+     - No far-end point passes clean at every slew, so a fault test on the whole net could
+       not pass without a fault.
+     - high
+     - The faults are caught at one far-end point where the clean method meets the bound
+       in both libraries, inv_1 A rise at 0.2 ns, taken from the development run of the
+       far-end net at 4aa7b48 (hd +2.76%, hdll +2.11%). That edge is left out of the
+       written Liberty (G1), so the point times the every-arc Liberty: the faults guard the
+       method, not a written table. With the patch, C1 and C2 swapped read +89.54% (hd) and
+       +106.19% (hdll), and Ctotal as Ceff +105.27% and +124.41%, in a scratch copy.
+     - ``[[fault]]`` entries ``pi_swap`` and ``ceff_total`` in ``signoff/hd.toml`` and
+       ``signoff/hdll.toml``, run by ``signoff run``.
+   * - G5
+     - The gate does not time every cell on a resistive net. nand2_1 drives unseen nets of
+       at most 0.25 kohm (development: 6.32 kohm), and in hdll a21oi_1 drives only the
+       unseen net n3 (5.27 kohm), because n7 and n11 exceed 75% of its max_capacitance. A
+       scratch run on 2026-12-20 (files outside the repository) with nand2_1 driving the
+       far-end geometry missed at 0.03 ns by up to 9.67% (hd) and 9.64% (hdll), and one
+       with clkbuf_8 driving 600 um of li1 missed at 0.03 ns by up to 1.85 times the bound.
+     - medium
+     - None yet. The gate covers every arc of every sample cell at every unseen slew, as
+       required; how resistive the nets of each driver are is set by the generator's
+       kinds and its driver rule. The misses of the scratch runs are named in the closing
+       note of this stop.
+     - ``tests/test_drive_accuracy.py::test_unseen_points_time_every_arc_of_the_sample_cells``.

@@ -1,6 +1,7 @@
 # =============================================================================
 # faceff/build.py  library build from kit to Liberty
 # =============================================================================
+import dataclasses
 import json
 import resource
 import shlex
@@ -21,6 +22,16 @@ SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 # A written library may be read beside the kit's, so it carries a name of its own.
 LIBRARY_PREFIX = "faceff_"
+
+# Folder, below a build's Liberty, of the Liberty that keeps the arcs left out for the
+# driver gate on RC nets.
+EVERY_ARC = "all"
+DRIVE_KEY = "faceff:drive:"
+
+
+def drive_key(cell, corner, label, edge):
+    """Key of signoff/pending for an arc left out because it misses the driver gate."""
+    return f"{DRIVE_KEY}{cell}/{corner}/{label}/{edge}"
 
 
 # -----------------------------------------------------------------------------
@@ -122,10 +133,52 @@ def misses(pin_result, index):
             if pin_result.error[(index, edge)][0] > 1.0}
 
 
-def timing_groups(library, cell_result, output, left_out, written=None):
-    """Timing groups of one output; left-out and written arcs are appended to the lists."""
+def states_label(states):
+    """Label of one written hd group or hdll state, as the build report and signoff/pending
+    name it."""
+    state = states[0]
+    if state.kind != "combinational":
+        return f"{state.pin}-{state.output}@{state.base_type}"
+    if len(states) > 1:
+        return f"{state.pin}-{state.output}@slowest_{state.group}"
+    return state.label
+
+
+def group_label(pin_result, members):
+    return states_label([pin_result.states[i] for i in members])
+
+
+def without_edges(timing, edges):
+    """The group without the tables of the given output edges; None when no table is left."""
+    emptied = {}
+    for edge in edges:
+        emptied.update({f"cell_{edge}": None, f"{edge}_transition": None})
+    kept = dataclasses.replace(timing, **emptied)
+    return kept if kept.tables() else None
+
+
+def timing_groups(library, cell_result, output, left_out, written=None, drive_out=frozenset(),
+                  dropped=None):
+    """Timing groups of one output; left-out and written arcs are appended to the lists.
+
+    drive_out holds (cell, label, edge) of the arcs that miss the driver gate on RC nets
+    (rows faceff:drive of signoff/pending); their tables are left out, and each one left
+    out is appended to dropped.
+    """
     written = [] if written is None else written
+    dropped = [] if dropped is None else dropped
     groups = []
+
+    def add(timing, label, errors):
+        out = [edge for edge in EDGES if (cell_result.cell, label, edge) in drive_out]
+        dropped.extend((cell_result.cell, label, edge) for edge in out
+                       if edge in errors)
+        kept = without_edges(timing, out)
+        if kept is not None:
+            groups.append(kept)
+            written.append((cell_result.cell, label,
+                            {edge: error for edge, error in errors.items() if edge not in out}))
+
     for pin_result in cell_result.pins:
         if pin_result.states[0].output != output:
             continue
@@ -135,9 +188,8 @@ def timing_groups(library, cell_result, output, left_out, written=None):
                 if missed:
                     left_out.append((cell_result.cell, state.label, missed))
                     continue
-                groups.append(state_timing(pin_result, index))
-                written.append((cell_result.cell, state.label,
-                                {edge: pin_result.error[(index, edge)] for edge in state.edges}))
+                add(state_timing(pin_result, index), state.label,
+                    {edge: pin_result.error[(index, edge)] for edge in state.edges})
         else:
             families = {}
             for index, state in enumerate(pin_result.states):
@@ -154,14 +206,8 @@ def timing_groups(library, cell_result, output, left_out, written=None):
                     for label, edges in missed.items():
                         left_out.append((cell_result.cell, label, edges))
                     continue
-                groups.append(hd_timing(pin_result, members))
 
                 # worst of the entries checked above, the merged surface's included
-                label = state.label
-                if state.kind != "combinational":
-                    label = f"{state.pin}-{state.output}@{state.base_type}"
-                elif len(members) > 1:
-                    label = f"{state.pin}-{state.output}@slowest_{family}"
                 errors = {}
                 for edge in EDGES:
                     checked = [pin_result.error[(i, edge)] for i in members
@@ -170,11 +216,12 @@ def timing_groups(library, cell_result, output, left_out, written=None):
                         checked.append(pin_result.error[(family, edge)])
                     if checked:
                         errors[edge] = max(checked, key=lambda error: error[0])
-                written.append((cell_result.cell, label, errors))
+                add(hd_timing(pin_result, members), group_label(pin_result, members), errors)
     return groups
 
 
-def liberty_cell(library, corner, cell, kit_cell, setup, cell_result, left_out, written=None):
+def liberty_cell(library, corner, cell, kit_cell, setup, cell_result, left_out, written=None,
+                 drive_out=frozenset(), dropped=None):
     max_transition = corner.header.default_max_transition
     pins = []
     for name in setup.inputs:
@@ -196,7 +243,8 @@ def liberty_cell(library, corner, cell, kit_cell, setup, cell_result, left_out, 
             name=output.name, direction="output", capacitance=capacitance,
             function=output.function, three_state=output.three_state,
             max_capacitance=cell_result.max_capacitance, max_transition=max_transition,
-            timings=timing_groups(library, cell_result, output.name, left_out, written)))
+            timings=timing_groups(library, cell_result, output.name, left_out, written,
+                                  drive_out, dropped)))
     return liberty.Cell(name=setup.cell, area=kits.cell_area(library, cell),
                         pg_pins=[(pg.name, pg.pg_type, pg.voltage_name) for pg in kit_cell.pg_pins],
                         pins=pins)
@@ -266,8 +314,8 @@ def arc_report(written, left_out):
 
 def summary(reports):
     """Lines of the closing table of a build, then one line per left-out arc."""
-    heads = ("library", "cells", "arcs written", "arcs left out", "worst / bound", "%", "ps",
-             "worst arc")
+    heads = ("library", "cells", "arcs written", "arcs left out", "edges out (RC nets)",
+             "worst / bound", "%", "ps", "worst arc")
     rows = []
     for report in reports:
         worst = report["worst_written"]
@@ -275,7 +323,8 @@ def summary(reports):
             f"{worst['ratio']:.3f}", f"{worst['pct']:.2f}", f"{worst['ps']:.2f}",
             f"{worst['cell']} {worst['state']} {worst['edge']}")
         rows.append((report["library"], str(len(report["cells"])), str(report["arcs_written"]),
-                     str(len(report["left_out"])), *figures))
+                     str(len(report["left_out"])), str(len(report["left_out_drive"])),
+                     *figures))
     widths = [max(len(row[i]) for row in (heads, *rows)) for i in range(len(heads))]
     lines = []
     for row in (heads, *rows):
@@ -290,6 +339,9 @@ def summary(reports):
                               for edge, error in item["edges"].items())
             lines.append(f"left out: {report['library']} {item['cell']} {item['state']} "
                          f"misses 5% or 2 ps between points ({edges})")
+        for item in report["left_out_drive"]:
+            lines.append(f"left out: {report['library']} {item['cell']} {item['state']} "
+                         f"{item['edge']} misses the driver gate on RC nets ({item['key']})")
     return lines
 
 
@@ -313,28 +365,51 @@ def library_setup(library, corner_name, cells, netlist_folder):
     return LibrarySetup(library=library, corner=corner, cells=setups)
 
 
-def build_library(prepared, out_folder, runner):
-    """Characterise the cells of one library and write its Liberty; returns the report."""
+def build_library(prepared, out_folder, runner, drive_out=frozenset()):
+    """Characterise the cells of one library and write its Liberty; returns the report.
+
+    drive_out holds (cell, corner, label, edge) of the arcs left out because they miss
+    the driver gate on RC nets. The Liberty under out_folder/all keeps them, for faceff's
+    own gate to time; the Liberty under out_folder is the one written for use.
+    """
     start = time.time()
     library, corner = prepared.library, prepared.corner
     counts = dict(runner.counts)
     out_folder = Path(out_folder)
-    cells, reports, left_out, written = [], [], [], []
+    ours = {(cell, label, edge) for cell, corner_name, label, edge in drive_out
+            if corner_name == corner.name}
+    cells, every, reports, left_out, written, dropped = [], [], [], [], [], []
     for cell, kit_cell, setup in prepared.cells:
         print(f"{library} {corner.name} {cell}", file=sys.stderr)
         before, cell_start = child_seconds(), time.time()
         result = characterise.characterise_cell(setup, runner, merged=(library == "hd"))
         cells.append(liberty_cell(library, corner, cell, kit_cell, setup, result, left_out,
-                                  written))
+                                  written, ours, dropped))
+        every.append(liberty_cell(library, corner, cell, kit_cell, setup, result, []))
         report = cell_report(result)
         report["wall_seconds"] = round(time.time() - cell_start, 2)
         report["ngspice_seconds"] = round(child_seconds() - before, 2)
         reports.append(report)
 
+    # a row for a built cell must name one of its arcs
+    built = {setup.cell for _, _, setup in prepared.cells}
+    stale = sorted(item for item in ours if item[0] in built and item not in set(dropped))
+    if stale:
+        names = ", ".join(drive_key(cell, corner.name, label, edge)
+                          for cell, label, edge in stale)
+        raise FaceffError(f"signoff/pending names arcs that the {library} build does not "
+                          f"write: {names}")
+
     name = library_name(corner.header)
     comment = f"Generated by {command_line()} at commit {commit()}; do not edit"
     out_folder.mkdir(parents=True, exist_ok=True)
     path = out_folder / f"{name}.lib"
+    (out_folder / EVERY_ARC).mkdir(exist_ok=True)
+    liberty.write_liberty(liberty.Library(
+        name=name, header=corner.header, cells=every,
+        comment=f"{comment}. Every arc that meets the characterisation bound, those left out "
+                f"for the driver gate on RC nets too; for faceff's own tests, not for use"),
+        out_folder / EVERY_ARC / f"{name}.lib")
     liberty.write_liberty(liberty.Library(name=name, header=corner.header, cells=cells,
                                           comment=comment), path)
     report = {
@@ -344,6 +419,9 @@ def build_library(prepared, out_folder, runner):
         "runs": {key: value - counts.get(key, 0) for key, value in runner.counts.items()},
         "cells": reports,
         **arc_report(written, left_out),
+        "left_out_drive": [{"cell": cell, "state": label, "edge": edge,
+                            "key": drive_key(cell, corner.name, label, edge)}
+                           for cell, label, edge in dropped],
     }
     replace_text(out_folder / f"{name}.json", json.dumps(report, indent=1) + "\n")
     return report

@@ -26,6 +26,9 @@ def main(argv=None):
     build.add_argument("--cells", help="comma-separated cells, in place of the set")
     build.add_argument("--out", default=None, help="output folder (default build/lib/SET)")
     build.add_argument("--build", default="build", help="work folder (default build)")
+    build.add_argument("--pending", default="signoff/pending",
+                       help="list whose faceff:drive rows name the arcs left out for the "
+                            "driver gate (default signoff/pending)")
     build.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
                        help="ngspice workers (default: every core)")
 
@@ -116,7 +119,7 @@ def folder(text, option):
 
 
 def build_command(args):
-    from faceff import build, kits, spice
+    from faceff import build, kits, pending, spice
 
     # every argument is checked before the first run
     if args.jobs < 1:
@@ -136,6 +139,8 @@ def build_command(args):
     work = folder(args.build, "--build")
     out = folder(args.out if args.out is not None else str(work / "lib" / args.set), "--out")
 
+    drive_out = pending.drive_arcs(pending.read(args.pending), args.pending)
+
     with spice.Runner(work, jobs=args.jobs) as runner:
         # kit cells and netlists of every library before the first run
         prepared = [build.library_setup(library, args.corner, cells,
@@ -144,7 +149,7 @@ def build_command(args):
 
         reports = []
         for setup in prepared:
-            report = build.build_library(setup, out, runner)
+            report = build.build_library(setup, out, runner, drive_out)
             runs = report["runs"]
             print(f"{report['liberty']}: {len(cells)} cells in {report['seconds']} s, "
                   f"{runs.get('runs', 0)} ngspice runs, {runs.get('hits', 0)} cache hits")

@@ -5,7 +5,7 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
-from faceff import ceff, drive, kits, liberty, moments
+from faceff import build, ceff, drive, kits, liberty, moments
 from faceff.errors import FaceffError
 
 # gate of case 1
@@ -72,6 +72,9 @@ def written_arcs(written, cell):
             if timing.timing_type != "combinational":
                 continue
             for edge, (delay, transition) in EDGE_TABLES.items():
+                # an edge left out for the driver gate has no tables
+                if getattr(timing, delay) is None:
+                    continue
                 arcs.append(Arc(library=written.library, cell=short, pin=timing.related_pin,
                                 edge=edge, sense=timing.timing_sense, when=timing.when,
                                 delay=getattr(timing, delay),
@@ -142,9 +145,16 @@ class Point:
     ceff: float                  # farads
     total: float                 # farads
     state: str                   # the state that ngspice found slowest
+    group: str = None            # label of the written group or state, as build names it
     total_delay: float = None    # table delay at Ctotal, library units
     pi_delay: float = None       # ngspice into the pi model, when played back
     lumped_delay: float = None   # ngspice into a lumped Ceff, when played back
+
+    @property
+    def key(self):
+        """Row key of signoff/pending that would leave this point's arc out."""
+        return build.drive_key(kits.kit(self.arc.library).full_name(self.arc.cell), "tt",
+                               self.group, self.arc.edge)
 
     @property
     def miss(self):
@@ -159,8 +169,12 @@ class Point:
         return 100 * self.miss / abs(self.ngspice)
 
     def ratio(self, time_scale):
+        return self.ratio_of(self.ours, time_scale)
+
+    def ratio_of(self, delay, time_scale):
+        """Miss of another delay against ngspice over the bound of 5% or 2 ps."""
         limit = max(BOUND_PCT / 100 * abs(self.ngspice), BOUND_PS * 1e-12 / time_scale)
-        return self.miss / limit
+        return abs(delay - self.ngspice) / limit
 
 
 def compare(written, arc, slew, wire_net, runner):
@@ -231,6 +245,7 @@ def compare_points(written, points, runner, progress=None, play=False):
                             ours_transition=ours.transition / scale,
                             ngspice_transition=reference.figures.transition,
                             ceff=ours.delay_ceff, total=total, state=reference.state.label,
+                            group=build.states_label(states),
                             total_delay=lookup(total)[0] / scale))
         played.append((setup, reference.state, arc, slew, ours,
                        drives[arc.cell].get((reference.state, arc.edge))))
@@ -273,17 +288,28 @@ POINT_HEAD = (f"{'arc':<36} {'net':<6} {'slew':>6} {'faceff':>9} {'ngspice':>9} 
               f"{'ratio':>6} {'Ce/Ct':>6}")
 
 
-def summary(library, points, time_scale):
-    """Lines of one library's figures: points, misses, worst and median error."""
+def summary(library, points, time_scale, left_out=frozenset()):
+    """Lines of one library's figures: points, misses, worst and median error, first of every
+    arc timed and then of the written arcs alone (left_out holds the keys of the others)."""
     if not points:
         raise NetDelayError(f"{library}: no point was compared")
+    lines = [_figures(f"{library}", points, time_scale)]
+    kept = [point for point in points if not left_out or point.key not in left_out]
+    if not kept:
+        lines.append(f"{library} written arcs: none")
+    else:
+        lines.append(_figures(f"{library} written arcs", kept, time_scale))
+    return lines
+
+
+def _figures(title, points, time_scale):
     worst = max(points, key=lambda point: point.ratio(time_scale))
     missed = [point for point in points if point.ratio(time_scale) > 1]
     median = _median([point.pct for point in points])
-    return [f"{library}: {len(points)} points, {len(missed)} past 5% or 2 ps, median error "
+    return (f"{title}: {len(points)} points, {len(missed)} past 5% or 2 ps, median error "
             f"{median:.2f}%, worst {worst.pct:.2f}% ({worst.miss * time_scale * 1e12:.2f} ps, "
             f"ratio {worst.ratio(time_scale):.2f}) at {worst.arc.label} on {worst.net}, "
-            f"slew {worst.slew:g}"]
+            f"slew {worst.slew:g}")
 
 
 def _median(values):
@@ -297,15 +323,17 @@ def _worst(values):
     return max(values, key=abs)
 
 
-def arc_rows(points, time_scale):
-    """One report row per arc: counts, errors of faceff, of a Ctotal lookup and of play-back."""
+def arc_rows(points, time_scale, left_out=frozenset()):
+    """One report row per arc: whether it is written, counts, errors of faceff, of a Ctotal
+    lookup and of play-back."""
     arcs = {}
     for point in points:
         arcs.setdefault(point.arc.label, []).append(point)
     rows = []
     for label, group in arcs.items():
         signed = [point.error_of(point.ours) for point in group]
-        row = [label, str(len(group)),
+        out = bool(left_out) and group[0].key in left_out
+        row = [label, "left out" if out else "written", str(len(group)),
                str(sum(point.ratio(time_scale) > 1 for point in group)),
                f"{_worst(signed):+.2f}", f"{_median([abs(value) for value in signed]):.2f}",
                f"{_worst([point.error_of(point.total_delay) for point in group]):+.2f}",
@@ -318,8 +346,30 @@ def arc_rows(points, time_scale):
     return rows
 
 
-ARC_HEAD = ["arc", "points", "past bound", "worst %", "median |%|", "Ctotal worst %",
+ARC_HEAD = ["arc", "Liberty", "points", "past bound", "worst %", "median |%|", "Ctotal worst %",
             "Ceff/Ctotal", "pi play-back worst %", "Ceff play-back worst %"]
+
+
+def total_misses(points, time_scale):
+    """Arcs on which a lookup at Ctotal misses the bound at some point, and all arcs timed."""
+    arcs = {}
+    for point in points:
+        arcs[point.arc.label] = arcs.get(point.arc.label, False) or \
+            point.ratio_of(point.total_delay, time_scale) > 1
+    return sum(arcs.values()), len(arcs)
+
+
+def left_out_keys(written, points):
+    """Keys of the timed arcs that the written Liberty does not hold."""
+    held = set()
+    for cell in {point.arc.cell for point in points}:
+        full = kits.kit(written.library).full_name(cell)
+        if full in written.cells:
+            held |= {(arc.cell, arc.pin, arc.when, arc.sense, arc.edge)
+                     for arc in written_arcs(written, full)}
+    return {point.key for point in points
+            if (point.arc.cell, point.arc.pin, point.arc.when, point.arc.sense,
+                point.arc.edge) not in held}
 
 
 def speed(written, nets, slews, repeats):
@@ -352,20 +402,30 @@ def command(args):
     lines, tables = [], []
     with spice.Runner(Path(args.build), jobs=args.jobs, progress=False) as runner:
         for library in libraries:
-            written = read_library(library, Path(args.lib) /
-                                   f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib")
+            # every arc is timed, and those the written Liberty leaves out are marked
+            file_name = f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib"
+            every_path = Path(args.lib) / build.EVERY_ARC / file_name
+            if not every_path.is_file():
+                raise NetDelayError(f"{every_path} is missing: --lib names the folder of a "
+                                    f"faceff build, which writes the every-arc Liberty in "
+                                    f"{build.EVERY_ARC}/")
+            every = read_library(library, every_path)
+            written = read_library(library, Path(args.lib) / file_name)
             nets = spef.read_spef(Path(args.nets) / f"{args.set}_{library}.spef")
             print(POINT_HEAD)
-            scale = written.header.time_scale
-            points = compare_set(written, nets, slews, runner,
+            scale = every.header.time_scale
+            points = compare_set(every, nets, slews, runner,
                                  progress=lambda point: print(point_line(point, scale),
                                                               flush=True),
                                  play=args.report is not None)
-            lines += summary(library, points, scale)
+            left_out = left_out_keys(written, points)
+            lines += summary(library, points, scale, left_out)
             if args.report is not None:
-                rows = arc_rows(points, scale)
-                rate = speed(written, nets, slews, SPEED_REPEATS)
-                tables.append((library, len(nets), rows, rate, summary(library, points, scale)))
+                rows = arc_rows(points, scale, left_out)
+                rate = speed(every, nets, slews, SPEED_REPEATS)
+                tables.append((library, len(nets), rows, rate,
+                               summary(library, points, scale, left_out),
+                               total_misses(points, scale)))
     print()
     print("\n".join(lines))
     if args.report is not None:
@@ -386,14 +446,19 @@ def write_report(args, slews, tables):
             f"The figures below come from `{build.command_line()}` at commit {build.commit()}, "
             f"on the nets of `{args.nets}/{args.set}_LIBRARY.spef` and faceff's Liberty under "
             f"`{args.lib}`, at table slews of {', '.join(f'{slew:g}' for slew in slews)} ns. "
-            "Every written combinational arc of each net's driver is timed, and for an hd group "
-            "ngspice runs every side state and keeps the slowest. The error is faceff's "
-            "driver-pin delay less ngspice's on the full net, as a share of ngspice's. The "
-            "Ctotal column is the error a table lookup at the total capacitance would make. "
-            "The play-back columns are ngspice runs of the slowest state's transistors into the "
-            "pi model and into a lumped Ceff, against the full net.", ""]
-    for library, count, rows, rate, lines in tables:
-        text += [f"## {library}", "", f"{lines[0]}.", "",
+            "Every combinational arc of each net's driver in the every-arc Liberty "
+            f"(`{args.lib}/{build.EVERY_ARC}/`) is timed, and the Liberty column says whether "
+            "the written Liberty holds it or leaves it out for the driver gate (rows "
+            "faceff:drive of signoff/pending). For an hd group ngspice runs every side state "
+            "and keeps the slowest. The error is faceff's driver-pin delay less ngspice's on "
+            "the full net, as a share of ngspice's; the bound is 5% or 2 ps. The Ctotal column "
+            "is the error a table lookup at the total capacitance would make. The play-back "
+            "columns are ngspice runs of the slowest state's transistors into the pi model and "
+            "into a lumped Ceff, against the full net.", ""]
+    for library, count, rows, rate, lines, (total_missed, arcs) in tables:
+        text += [f"## {library}", "", f"{lines[0]}.", "", f"{lines[1]}.", "",
+                 f"A lookup at Ctotal misses the bound at one point or more on {total_missed} of "
+                 f"the {arcs} arcs timed.", "",
                  f"The moments, pi model and both Ceff matches ran at {rate:,.0f} nets a second "
                  f"on one core ({SPEED_REPEATS} passes over the {library} points).", "",
                  "| " + " | ".join(ARC_HEAD) + " |",

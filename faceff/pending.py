@@ -99,6 +99,44 @@ def left_out_keys(report, source="build report"):
     return keys
 
 
+DRIVE_PREFIX = "faceff:drive:"
+_DRIVE_ITEM = re.compile(r"(?P<cell>[a-z0-9_]+)/(?P<corner>[a-z0-9_]+)/(?P<state>\w+-\w+(@\w+)?)"
+                         r"/(?P<edge>rise|fall)", re.ASCII)
+
+
+def drive_arcs(rows, source=PENDING):
+    """(cell, corner, state, edge) of each row faceff:drive:CELL/CORNER/STATE/EDGE.
+
+    These arcs miss the driver gate on RC nets and are left out of the written Liberty.
+    A row under faceff:drive that does not name one arc fails.
+    """
+    found = set()
+    for key, _ in rows:
+        if not key.startswith(DRIVE_PREFIX):
+            continue
+        match = _DRIVE_ITEM.fullmatch(key[len(DRIVE_PREFIX):])
+        if not match:
+            raise FaceffError(f"{source}: {key} does not name an arc as "
+                              f"{DRIVE_PREFIX}CELL/CORNER/STATE/EDGE")
+        found.add((match["cell"], match["corner"], match["state"], match["edge"]))
+    return found
+
+
+def drive_keys(report, source="build report"):
+    """Keys of the arcs that one build report leaves out for the driver gate."""
+    items = report.get("left_out_drive") if isinstance(report, dict) else None
+    if not isinstance(items, list):
+        raise FaceffError(f"{source}: no left_out_drive list")
+    keys = []
+    for number, item in enumerate(items, 1):
+        key = item.get("key") if isinstance(item, dict) else None
+        if not isinstance(key, str) or not key.startswith(DRIVE_PREFIX) or \
+                not _DRIVE_ITEM.fullmatch(key[len(DRIVE_PREFIX):]):
+            raise FaceffError(f"{source}: left_out_drive entry {number} is garbled: {item!r}")
+        keys.append(key)
+    return keys
+
+
 def unlisted(rows, left_out):
     """Left-out arcs that have no row."""
     keys = {key for key, _ in rows}
@@ -127,7 +165,9 @@ def command(args):
     left_out = []
     for report_path in report_paths:
         try:
-            left_out += left_out_keys(read_report(report_path), report_path)
+            report = read_report(report_path)
+            left_out += left_out_keys(report, report_path)
+            left_out += drive_keys(report, report_path)
         except FaceffError as error:
             problems.append(str(error))
     problems += [f"left out of the Liberty but not listed: {key}" for key in unlisted(rows, left_out)]

@@ -242,12 +242,88 @@ def test_report_gives_percent_and_ps_of_a_left_out_arc(tmp_path, monkeypatch, li
 
 
 # -----------------------------------------------------------------------------
+# Arcs left out for the driver gate on RC nets
+# -----------------------------------------------------------------------------
+def drive_build(tmp_path, monkeypatch, library, cell, drive_out):
+    monkeypatch.setattr(characterise, "characterise_cell",
+                        lambda setup, runner, merged: made_up_result(setup))
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "45")
+    runner = StubRunner(tmp_path / "work")
+    prepared = build.library_setup(library, "tt", [cell], runner.build / "netlists")
+    report = build.build_library(prepared, tmp_path / "lib", runner, drive_out)
+    path = Path(report["liberty"])
+    written = liberty.read_liberty(path).cells[0]
+    every = liberty.read_liberty(path.parent / build.EVERY_ARC / path.name).cells[0]
+    return report, written, every
+
+
+def timings(cell):
+    return [timing for pin in cell.pins for timing in pin.timings]
+
+
+@pytest.mark.parametrize("library", kits.LIBRARIES)
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_drive_row_leaves_one_edge_out_of_the_written_liberty(tmp_path, monkeypatch, library,
+                                                              edge, other):
+    cell = f"sky130_fd_sc_{library}__inv_1"
+    report, written, every = drive_build(tmp_path, monkeypatch, library, "inv_1",
+                                         {(cell, "tt", "A-Y", edge)})
+    (kept,) = timings(written)
+    assert getattr(kept, f"cell_{edge}") is None and getattr(kept, f"{edge}_transition") is None
+    assert getattr(kept, f"cell_{other}") is not None
+    assert getattr(kept, f"{other}_transition") is not None
+    (whole,) = timings(every)
+    assert whole.cell_rise is not None and whole.cell_fall is not None
+    key = f"faceff:drive:{cell}/tt/A-Y/{edge}"
+    assert report["left_out_drive"] == [{"cell": cell, "state": "A-Y", "edge": edge, "key": key}]
+    assert report["worst_written"]["edge"] == other
+    assert build.summary([report])[-1] == (f"left out: {library} {cell} A-Y {edge} misses the "
+                                           f"driver gate on RC nets ({key})")
+
+
+def test_drive_rows_of_both_edges_leave_the_group_out(tmp_path, monkeypatch):
+    cell = "sky130_fd_sc_hd__nand2_1"
+    report, written, every = drive_build(
+        tmp_path, monkeypatch, "hd", "nand2_1",
+        {(cell, "tt", "A-Y@B1", "rise"), (cell, "tt", "A-Y@B1", "fall")})
+    assert [timing.related_pin for timing in timings(written)] == ["B"]
+    assert sorted(timing.related_pin for timing in timings(every)) == ["A", "B"]
+    assert len(report["left_out_drive"]) == 2 and report["arcs_written"] == 1
+
+
+def test_drive_row_of_an_hdll_state_leaves_that_state_alone_out(tmp_path, monkeypatch):
+    cell = "sky130_fd_sc_hdll__a21oi_1"
+    _, written, every = drive_build(tmp_path, monkeypatch, "hdll", "a21oi_1",
+                                    {(cell, "tt", "B1-Y@A10A21", "fall")})
+    changed = [timing for timing in timings(written) if timing.cell_fall is None]
+    assert [(timing.related_pin, timing.when) for timing in changed] == [("B1", "(!A1&A2)")]
+    assert all(timing.cell_fall is not None for timing in timings(every))
+    assert len(timings(written)) == len(timings(every)) == 5
+
+
+@pytest.mark.parametrize("row", [("sky130_fd_sc_hd__inv_1", "tt", "B-Y", "rise"),
+                                 ("sky130_fd_sc_hd__inv_1", "tt", "A-Y@A1", "fall")])
+def test_drive_row_that_the_build_does_not_write_fails(tmp_path, monkeypatch, row):
+    with pytest.raises(FaceffError, match=r"does not write: faceff:drive:sky130_fd_sc_hd__inv_1"):
+        drive_build(tmp_path, monkeypatch, "hd", "inv_1", {row})
+
+
+def test_drive_rows_of_other_cells_and_corners_are_not_this_build(tmp_path, monkeypatch):
+    report, written, every = drive_build(
+        tmp_path, monkeypatch, "hd", "inv_1",
+        {("sky130_fd_sc_hd__nand2_1", "tt", "A-Y@B1", "rise"),
+         ("sky130_fd_sc_hd__inv_1", "ss_n40C_1v44", "A-Y", "rise")})
+    assert report["left_out_drive"] == [] and timings(written) == timings(every)
+
+
+# -----------------------------------------------------------------------------
 # Closing table
 # -----------------------------------------------------------------------------
 def library_report(library, cell_result):
     left_out, written = [], []
     build.timing_groups(library, cell_result, "Y", left_out, written)
-    return {"library": library, "cells": [cell_result.cell], **build.arc_report(written, left_out)}
+    return {"library": library, "cells": [cell_result.cell], **build.arc_report(written, left_out),
+            "left_out_drive": []}
 
 
 def table_row(lines, library):
@@ -275,7 +351,7 @@ def test_table_gives_the_written_arc_of_greatest_ratio(worst):
                                        "ratio": 0.9, "pct": 1.0, "ps": 0.2}
 
     lines = build.summary([report])
-    assert table_row(lines, "hdll") == ["hdll", "1", "2", "1", "0.900", "1.00", "0.20",
+    assert table_row(lines, "hdll") == ["hdll", "1", "2", "1", "0", "0.900", "1.00", "0.20",
                                         f"sky130_fd_sc_hdll__test_1 B1-Y@A1{worst} rise"]
     assert lines[-1] == ("left out: hdll sky130_fd_sc_hdll__test_1 B1-Y@A12 misses 5% or 2 ps "
                          "between points (rise 7.50% 3.00 ps)")
@@ -293,13 +369,14 @@ def test_table_weighs_the_merged_surface_of_an_hd_group(merged_first):
     assert report["worst_written"] == {"cell": "sky130_fd_sc_hdll__test_1",
                                        "state": "B1-Y@slowest_negative_unate", "edge": "fall",
                                        "ratio": 0.8, "pct": 4.0, "ps": 1.6}
-    assert table_row(build.summary([report]), "hd")[4:7] == ["0.800", "4.00", "1.60"]
+    assert table_row(build.summary([report]), "hd")[5:8] == ["0.800", "4.00", "1.60"]
 
 
 def test_table_of_a_library_with_no_written_arc():
     report = library_report("hdll", pin_result([1.2]))
     assert report["arcs_written"] == 0 and report["worst_written"] is None
-    assert table_row(build.summary([report]), "hdll") == ["hdll", "1", "0", "1", "-", "-", "-", "-"]
+    assert table_row(build.summary([report]), "hdll") == ["hdll", "1", "0", "1", "0", "-", "-", "-",
+                                                          "-"]
 
 
 # -----------------------------------------------------------------------------

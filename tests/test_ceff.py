@@ -587,7 +587,9 @@ def _committed_hd():
     from faceff import netdelay
 
     root = Path(__file__).resolve().parent.parent
-    return netdelay.read_library("hd", root / "liberty" / "faceff_sky130_fd_sc_hd__tt_025C_1v80.lib")
+    # the every-arc Liberty keeps inv_1 A rise, which the written one leaves out
+    return netdelay.read_library("hd", root / "liberty" / "all" /
+                                 "faceff_sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 
 def _update(model, lookup, thresholds, fraction):

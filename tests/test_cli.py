@@ -30,7 +30,12 @@ def characterised(monkeypatch):
 
 
 def build_words(tmp_path, *words):
-    return ["build", "--out", str(tmp_path / "lib"), "--build", str(tmp_path / "work"), *words]
+    """A build with a list of its own, which leaves no arc out for the driver gate."""
+    listed = tmp_path / "pending"
+    if not listed.exists():
+        listed.write_text("faceff:case1:driver  a row of no arc\n")
+    return ["build", "--out", str(tmp_path / "lib"), "--build", str(tmp_path / "work"),
+            "--pending", str(listed), *words]
 
 
 def refusal(capsys, argv):
@@ -153,11 +158,26 @@ def test_build_ends_with_the_table_of_both_libraries(tmp_path, capsys, monkeypat
     output = capsys.readouterr().out.splitlines()
     assert code == 0
     assert output[-3].split()[:5] == ["library", "cells", "arcs", "written", "arcs"]
-    assert output[-2].split()[:7] == ["hd", "1", "1", "0", "0.500", "2.50", "1.00"]
-    assert output[-1].split()[:7] == ["hdll", "1", "1", "0", "0.250", "1.25", "0.50"]
+    assert output[-2].split()[:8] == ["hd", "1", "1", "0", "0", "0.500", "2.50", "1.00"]
+    assert output[-1].split()[:8] == ["hdll", "1", "1", "0", "0", "0.250", "1.25", "0.50"]
     report = json.loads((tmp_path / "lib" / HD_JSON).read_text())
     assert report["runs"] == {"hits": 0, "runs": 1, "damaged": 0}
     assert report["arcs_written"] == 1 and report["left_out"] == []
+
+
+def test_build_without_its_pending_list_is_one_line(tmp_path, capsys):
+    words = build_words(tmp_path, "--cells", "inv_1")
+    (tmp_path / "pending").unlink()
+    line = refusal(capsys, words)
+    assert "pending is missing" in line
+    assert not (tmp_path / "lib").exists()
+
+
+def test_build_with_a_drive_row_of_no_arc_is_one_line(tmp_path, capsys):
+    (tmp_path / "pending").write_text("faceff:drive:sky130_fd_sc_hd__inv_1/tt/A-Y  misses\n")
+    line = refusal(capsys, build_words(tmp_path, "--cells", "inv_1"))
+    assert "does not name an arc" in line
+    assert not (tmp_path / "lib").exists()
 
 
 def test_build_folder_that_cannot_be_made_is_one_line(tmp_path, capsys, characterised):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from faceff import build, kits
+from faceff import build, kits, pending
 
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = ("faceff_sky130_fd_sc_hd__tt_025C_1v80.lib", "faceff_sky130_fd_sc_hdll__tt_025C_1v80.lib")
@@ -88,16 +88,21 @@ def test_written_header_equals_kit_header(liberty):
 # -----------------------------------------------------------------------------
 # Beside the kit library
 # -----------------------------------------------------------------------------
+# clkbuf_8 has both edges of its one arc written in both libraries; inv_1's rise is left
+# out for the driver gate (signoff/pending)
+TIMED_CELL, TIMED_OUTPUT = "clkbuf_8", "X"
+
+
 def timed(tmp_path, libraries, cell, name):
-    """Linked library, table values and load of u1, an inverter driving another."""
+    """Linked library, table values and load of u1, a buffer driving another."""
     netlist = tmp_path / f"{name}.v"
     netlist.write_text(
         "module top (in, out);\n"
         "  input in;\n"
         "  output out;\n"
         "  wire mid;\n"
-        f"  {cell} u1 (.A(in), .Y(mid));\n"
-        f"  {cell} u2 (.A(mid), .Y(out));\n"
+        f"  {cell} u1 (.A(in), .{TIMED_OUTPUT}(mid));\n"
+        f"  {cell} u2 (.A(mid), .{TIMED_OUTPUT}(out));\n"
         "endmodule\n")
     script = tmp_path / f"{name}.tcl"
     reads = "".join(f"read_liberty {path}\n" for path in libraries)
@@ -108,7 +113,7 @@ def timed(tmp_path, libraries, cell, name):
         "set_input_transition 0.1 [get_ports in]\n"
         "set_load 0.01 [get_ports out]\n"
         "puts \"linked [get_full_name [get_lib_cells -of_objects [get_cells u1]]]\"\n"
-        "report_dcalc -from u1/A -to u1/Y -digits 6\n"
+        f"report_dcalc -from u1/A -to u1/{TIMED_OUTPUT} -digits 6\n"
         "report_net -digits 6 mid\n"
         "exit\n")
     result = subprocess.run(["sta", "-no_init", "-no_splash", str(script)],
@@ -128,7 +133,7 @@ def timed(tmp_path, libraries, cell, name):
 def test_library_read_after_the_kit_times_its_cells(liberty, tmp_path):
     source = kits.kit(library_of(liberty))
     kit_file = source.liberty("tt")
-    cell = source.full_name("inv_1")
+    cell = source.full_name(TIMED_CELL)
     _, own_name, own = timed(tmp_path, [liberty], cell, "own")
     _, kit_name, shipped = timed(tmp_path, [kit_file], cell, "kit")
     assert own_name != kit_name
@@ -140,9 +145,48 @@ def test_library_read_after_the_kit_times_its_cells(liberty, tmp_path):
     # OpenSTA links an instance to the first library read that has its cell, and
     # times it with the cell of the last one read
     log, linked, figures = timed(tmp_path, [kit_file, liberty], cell, "kit_first")
-    assert "Warning" not in log and "Error" not in log, log
+    assert unexplained(log, library_of(liberty)) == [], log
     assert (linked, figures) == (kit_name, own)
 
     log, linked, figures = timed(tmp_path, [liberty, kit_file], cell, "faceff_first")
-    assert "Warning" not in log and "Error" not in log, log
+    assert unexplained(log, library_of(liberty)) == [], log
     assert (linked, figures) == (own_name, shipped)
+
+
+# OpenSTA matches the arcs of a cell across the libraries that hold it, and names each arc
+# that one of them lacks.
+_MISSING_ARC = re.compile(r"Warning 1111: cell \S+/(\S+) (\S+) -> \S+ timing group "
+                          r"combinational not found in cell \S+/(\S+)\.")
+
+
+def unexplained(log, library):
+    """Warning and error lines of an OpenSTA log, less those naming an arc left out for the
+    driver gate (rows faceff:drive of signoff/pending)."""
+    left_out = {(cell, state.split("-")[0]) for cell, _, state, _ in
+                pending.drive_arcs(pending.read(ROOT / "signoff" / "pending"))
+                if cell.startswith(kits.kit(library).prefix)}
+    lines = []
+    for line in log.splitlines():
+        if "Warning" not in line and "Error" not in line:
+            continue
+        match = _MISSING_ARC.fullmatch(line.strip())
+        if match and match.group(1) == match.group(3) and \
+                (match.group(1), match.group(2)) in left_out:
+            continue
+        lines.append(line)
+    return lines
+
+
+@pytest.mark.parametrize("line, explained", [
+    ("Warning 1111: cell lib/sky130_fd_sc_hd__inv_1 A -> Y timing group combinational not found "
+     "in cell faceff_lib/sky130_fd_sc_hd__inv_1.", True),
+    ("Warning 1111: cell lib/sky130_fd_sc_hd__nand2_1 A -> Y timing group combinational not "
+     "found in cell faceff_lib/sky130_fd_sc_hd__nand2_1.", False),
+    ("Warning 1111: cell lib/sky130_fd_sc_hd__inv_1 A -> Y timing group combinational not found "
+     "in cell faceff_lib/sky130_fd_sc_hd__nand2_1.", False),
+    ("Warning 1140: library faceff_lib already exists.", False),
+    ("Error: cell sky130_fd_sc_hd__inv_1 not found.", False)])
+def test_only_warnings_of_left_out_arcs_are_explained(line, explained, monkeypatch):
+    monkeypatch.setattr(pending, "read", lambda path: [
+        ("faceff:drive:sky130_fd_sc_hd__inv_1/tt/A-Y/rise", "misses")])
+    assert unexplained(f"linked x\n{line}\n", "hd") == ([] if explained else [line])

@@ -203,5 +203,62 @@ def test_arc_row_keeps_the_sign_of_the_worst_error_in_either_order(order):
                   (1.03, 1.0, 1.5, 1.01, 1.02), (0.92, 0.5, 2.0, 0.98, 0.93),
                   (1.01, 1.6, 1.2, 1.10, 0.99)])][::order]
     row = netdelay.arc_rows(points, 1e-9)[0]
-    assert row == ["hd inv_1 A~negative_unate fall", "3", "1", "-8.00", "3.00", "+100.00",
+    assert row == ["hd inv_1 A~negative_unate fall", "written", "3", "1", "-8.00", "3.00", "+100.00",
                    "0.250 to 0.800", "+10.00", "-7.00"]
+
+
+# -----------------------------------------------------------------------------
+# Arcs left out for the driver gate
+# -----------------------------------------------------------------------------
+def keyed(edge, ours, ngspice, total_delay=None, cell="inv_1", group="A-Y"):
+    arc = SimpleNamespace(library="hd", cell=cell, edge=edge,
+                          label=f"hd {cell} A~negative_unate {edge}")
+    return netdelay.Point(arc=arc, net="n1", slew=0.1, ours=ours, ngspice=ngspice,
+                          ours_transition=0.0, ngspice_transition=0.0, ceff=1.0, total=2.0,
+                          state="s", group=group, total_delay=total_delay)
+
+
+def test_point_key_is_the_row_that_would_leave_its_arc_out():
+    assert keyed("rise", 1.0, 1.0).key == "faceff:drive:sky130_fd_sc_hd__inv_1/tt/A-Y/rise"
+    assert keyed("fall", 1.0, 1.0, cell="a21oi_1", group="B1-Y@slowest_negative_unate").key == \
+        "faceff:drive:sky130_fd_sc_hd__a21oi_1/tt/B1-Y@slowest_negative_unate/fall"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_gives_the_written_arcs_apart(order):
+    points = [keyed("rise", 1.20, 1.0), keyed("fall", 1.03, 1.0)][::order]
+    left_out = {"faceff:drive:sky130_fd_sc_hd__inv_1/tt/A-Y/rise"}
+    every, written = netdelay.summary("hd", points, 1e-9, left_out)
+    assert every.startswith("hd: 2 points, 1 past") and "worst 20.00%" in every
+    assert written.startswith("hd written arcs: 1 points, 0 past") and "worst 3.00%" in written
+    assert netdelay.summary("hd", points[:1] if order == 1 else points[1:], 1e-9,
+                            left_out)[1] == "hd written arcs: none"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ctotal_misses_count_an_arc_once_in_either_order(order):
+    # 5.01% past ngspice misses, 4.99% does not; the second arc misses at neither point
+    points = [keyed("rise", 1.0, 1.0, total_delay=1.0501), keyed("rise", 1.0, 1.0, 1.0499),
+              keyed("fall", 1.0, 1.0, total_delay=0.9501)][::order]
+    assert netdelay.total_misses(points, 1e-9) == (1, 2)
+    assert netdelay.total_misses([keyed("rise", 1.0, 1.0, 1.0499)], 1e-9) == (0, 1)
+
+
+def test_left_out_keys_are_the_arcs_the_written_liberty_lacks(written):
+    every = netdelay.read_library(
+        "hd", COMMITTED / "all" / "faceff_sky130_fd_sc_hd__tt_025C_1v80.lib")
+    points = [keyed(arc.edge, 1.0, 1.0) for arc in
+              netdelay.written_arcs(every, "sky130_fd_sc_hd__inv_1")]
+    points = [netdelay.Point(**{**point.__dict__, "arc": arc}) for point, arc in
+              zip(points, netdelay.written_arcs(every, "sky130_fd_sc_hd__inv_1"))]
+    assert netdelay.left_out_keys(written["hd"], points) == {
+        "faceff:drive:sky130_fd_sc_hd__inv_1/tt/A-Y/rise"}
+    assert netdelay.left_out_keys(every, points) == set()
+
+
+def test_drive_command_without_the_every_arc_liberty_fails(tmp_path, capsys):
+    (tmp_path / "lib").mkdir()
+    code = cli.main(["drive", "--set", "far_end", "--lib", str(tmp_path / "lib"),
+                     "--build", str(tmp_path / "build")])
+    assert code == 2
+    assert "every-arc Liberty" in capsys.readouterr().err

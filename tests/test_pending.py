@@ -122,10 +122,11 @@ def test_other_keys_are_allowed(key):
 # -----------------------------------------------------------------------------
 # Left-out arcs must be listed
 # -----------------------------------------------------------------------------
-def build_report(tmp_path, left_out, report=None):
+def build_report(tmp_path, left_out, report=None, drive=()):
     folder = tmp_path / "build" / "lib" / "sample"
     folder.mkdir(parents=True)
-    report = {"corner": "tt", "left_out": left_out} if report is None else report
+    if report is None:
+        report = {"corner": "tt", "left_out": left_out, "left_out_drive": list(drive)}
     (folder / "lib.json").write_text(json.dumps(report))
     return tmp_path / "build"
 
@@ -173,6 +174,55 @@ def test_garbled_left_out_entry_fails(tmp_path, capsys, entry):
     assert cli.main(["pending", "--pending", str(listed), "--build", str(build)]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "left_out entry 1 is garbled" in error
+
+
+# -----------------------------------------------------------------------------
+# Arcs left out for the driver gate
+# -----------------------------------------------------------------------------
+DRIVE_ROW = "faceff:drive:sky130_fd_sc_hd__a21oi_1/tt/B1-Y@slowest_negative_unate/fall"
+
+
+def test_drive_rows_name_their_arcs(tmp_path):
+    listed = write(tmp_path, f"{DRIVE_ROW}  misses\n"
+                             "faceff:drive:sky130_fd_sc_hdll__inv_1/tt/A-Y/rise  misses\n"
+                             "faceff:case1:driver  not built yet\n")
+    assert pending.drive_arcs(pending.read(listed)) == {
+        ("sky130_fd_sc_hd__a21oi_1", "tt", "B1-Y@slowest_negative_unate", "fall"),
+        ("sky130_fd_sc_hdll__inv_1", "tt", "A-Y", "rise")}
+
+
+@pytest.mark.parametrize("item", ["sky130_fd_sc_hd__inv_1/tt/A-Y", "sky130_fd_sc_hd__inv_1/tt/A-Y/up",
+                                  "sky130_fd_sc_hd__inv_1/A-Y/rise",
+                                  "sky130_fd_sc_hd__inv_1/tt/A-Y/rise/fall"])
+def test_drive_row_that_names_no_arc_fails(tmp_path, item):
+    listed = write(tmp_path, f"faceff:drive:{item}  misses\n")
+    with pytest.raises(FaceffError, match="does not name an arc"):
+        pending.drive_arcs(pending.read(listed))
+
+
+def test_drive_left_out_arc_without_row_fails(tmp_path, capsys):
+    build = build_report(tmp_path, [], drive=[{"cell": "sky130_fd_sc_hd__a21oi_1",
+                                               "key": DRIVE_ROW}])
+    listed = write(tmp_path, "faceff:case1:driver  not built yet\n")
+    assert pending.command(SimpleNamespace(pending=listed, build=build)) == 1
+    assert f"not listed: {DRIVE_ROW}" in capsys.readouterr().err
+
+
+def test_drive_left_out_arc_with_row_passes(tmp_path):
+    build = build_report(tmp_path, [], drive=[{"key": DRIVE_ROW}])
+    listed = write(tmp_path, f"{DRIVE_ROW}  misses the driver gate\n")
+    assert pending.command(SimpleNamespace(pending=listed, build=build)) == 0
+
+
+@pytest.mark.parametrize("report", [{"corner": "tt", "left_out": []},
+                                    {"corner": "tt", "left_out": [], "left_out_drive": [{}]},
+                                    {"corner": "tt", "left_out": [],
+                                     "left_out_drive": [{"key": "faceff:drive:inv_1"}]}])
+def test_build_report_with_garbled_drive_list_fails(tmp_path, capsys, report):
+    build = build_report(tmp_path, None, report)
+    listed = write(tmp_path, "faceff:case1:driver  not built yet\n")
+    assert pending.command(SimpleNamespace(pending=listed, build=build)) == 1
+    assert "left_out_drive" in capsys.readouterr().err
 
 
 def test_left_out_entry_without_corner_fails(tmp_path):

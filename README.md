@@ -5,7 +5,9 @@ libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every table
 comes from faceff's own ngspice runs of the kit's transistor netlists. The kits' own tables
 are read only to be compared with. The plan goes on to time real RC nets with a pi model and
 iterative Ceff at the driver and lognormal metrics at the sinks, and to rank the places
-where the two twins part ways. What is not built yet stands on `signoff/pending`.
+where the two twins part ways. The driver part (case 1) is built: a written arc whose
+driver-pin delay on the unseen RC nets misses ngspice by more than 5% or 2 ps is left out
+of the written Liberty and listed. What is not built yet stands on `signoff/pending`.
 
 ## 1. Commands
 
@@ -14,8 +16,8 @@ faceff into it before it runs.
 
 | command | does |
 |---|---|
-| `make report` | the main job: characterises the full set at tt in both libraries into `build/lib/full/`, has Yosys and OpenSTA read it (`tests/test_formats.py` with `FACEFF_SETS=full`), runs `signoff run` on `signoff/hd_full.toml` and `signoff/hdll_full.toml`, and prints the pending list |
-| `make check` | the test: builds the CI sample into `build/lib/sample/`, runs pytest, runs `signoff run` on `signoff/hd.toml` and `signoff/hdll.toml`, and prints the pending list |
+| `make report` | the main job: characterises the full set at tt in both libraries into `build/lib/full/`, has Yosys and OpenSTA read it (`tests/test_formats.py` with `FACEFF_SETS=full`), runs `signoff run` on `signoff/hd_full.toml` and `signoff/hdll_full.toml`, writes `reports/drive.md` and `reports/drive_development.md` (`faceff drive` on the unseen and development nets), and prints the pending list |
+| `make check` | the test: builds the CI sample into `build/lib/sample/`, runs pytest (the case 1 driver gate, `tests/test_drive_accuracy.py`, among it), runs `signoff run` on `signoff/hd.toml` and `signoff/hdll.toml`, and prints the pending list |
 
 `.ci/run` checks the tools below and calls `make check`. Set `JOBS=N` to choose the number
 of ngspice workers (default: every core).
@@ -45,6 +47,7 @@ The package also has its own command line, `faceff kits` (kit files, headers and
 | `--cells LIST` | the set | comma-separated cells, in place of the set |
 | `--out FOLDER` | `build/lib/SET` | folder of the written Liberty and JSON reports |
 | `--build FOLDER` | `build` | work folder of the cache, runs, netlists and lock |
+| `--pending FILE` | `signoff/pending` | the list whose `faceff:drive:` rows name the arcs left out for the driver gate |
 | `-j N` | every core | ngspice workers, 1 or more |
 
 Every argument is checked before the first ngspice run. A build is refused when `-j` is
@@ -72,6 +75,25 @@ of the Liberty, and a merged hd arc is left out whole when one of its side state
 merged table exceeds 1. Every left-out state or merged table is then listed on a line of its
 own with the percent and ps of each edge that missed.
 
+The driver gate of case 1 leaves arcs out too. Each row
+`faceff:drive:CELL/CORNER/STATE/EDGE` of `signoff/pending` names one output edge of a
+written hd group or hdll state (STATE as the build report names it), whose driver-pin
+delay on the unseen nets misses ngspice by more than 5% or 2 ps. The build leaves that
+edge's delay and transition tables out of the written Liberty, and a group left with no
+edge is left out whole. The column `edges out (RC nets)` counts them, and each is listed
+on a line of its own. A row naming an arc that the build does not write, or a garbled row,
+stops the build before its first run or before it writes. The same build writes the
+every-arc Liberty to `all/` below the output folder, with those edges kept; faceff's own
+gate and `faceff drive` time it, and it is not a library for use.
+
+`faceff drive --set SET` times every combinational arc of each net's driver on a net set of
+`tests/cases/nets/` (`development`, `far_end` or `unseen`): faceff's driver-pin delay, the
+written table read at the iterative Ceff of the pi model, beside ngspice's run of the
+driver's transistors on the full net. `--lib` names the folder of a build (default
+`build/lib/sample`), whose `all/` Liberty it times, and `--report FILE` writes the figures
+per arc with the ngspice play-back of the pi model and of a lumped Ceff. The table slews
+are 0.03, 0.2 and 0.9 ns, and 0.015, 0.12 and 1.3 ns on the unseen set (`--slews`).
+
 ## 2. Tools
 
 The tools below must be on `PATH`. Python packages (numpy, scipy, scikit-learn,
@@ -93,6 +115,7 @@ The build and the repository hold the outputs below.
 | path | contents |
 |---|---|
 | `build/lib/SET/` | the written Liberty of each library and corner (`faceff_sky130_fd_sc_hd__tt_025C_1v80.lib` and its hdll twin), with a JSON build report of the same name beside it |
+| `build/lib/SET/all/` | the every-arc Liberty of each library: the written one with the edges left out for the driver gate kept, for faceff's own tests |
 | `build/cache/` | one JSON entry of measures per ngspice deck, keyed by a SHA-256 of the deck's text with every included file replaced by the digest of its content (the model files and the files they include, and the cell netlist), of the deck's name and expected points, of `.spiceinit` and of the ngspice version, so moving the clone or the kit keeps the cache |
 | `build/cache/damaged/` | cache entries found damaged, moved aside before their decks are run again |
 | `build/runs/` | one folder per ngspice worker (`workerN`), holding the deck (`NAME.sp`) and log (`NAME.log`) of every run that failed; those of runs that succeeded are removed once their measures are cached |
@@ -116,7 +139,8 @@ The JSON build report of a library holds the fields below.
 | `cells` | one entry per cell, with the fields of the next table |
 | `arcs_written` | timing groups written to the Liberty |
 | `worst_written` | the written arc of greatest between-points error (`cell`, `state`, `edge`, `ratio`, `pct`, `ps`), or null when no arc is written |
-| `left_out` | one entry per arc left out (`cell`, `state`, and per missed edge its `ratio`, `pct` and `ps`) |
+| `left_out` | one entry per arc left out between points (`cell`, `state`, and per missed edge its `ratio`, `pct` and `ps`) |
+| `left_out_drive` | one entry per output edge left out for the driver gate (`cell`, `state`, `edge` and the `key` of its row in `signoff/pending`) |
 
 Each entry of `cells` holds the fields below.
 
@@ -152,3 +176,10 @@ and every other cell is timed from the kit's. Note that reports still name the k
 library beside such an instance, because that is the library it is linked to. Read in the
 other order, the kit's tables time every cell. Both orders are run on the committed
 and the fresh sample by `tests/test_formats.py::test_library_read_after_the_kit_times_its_cells`.
+
+A cell with an edge left out for the driver gate (the `faceff:drive:` rows of
+`signoff/pending`: inv_1 A rise in both libraries and the three a21oi_1 falls in hd) does
+not match the kit's cell arc for arc. Read beside the kit, OpenSTA then prints Warning 1111
+for each such arc, once for each order, and in the order above it times that cell wholly
+from the kit's tables (run with OpenSTA on hd inv_1 on 2026-12-20). That test allows these
+warnings and no other.

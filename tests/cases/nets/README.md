@@ -82,6 +82,16 @@ pi model's Ceff is at least its own near capacitance C2. The figures are printed
 
 `tests/test_nets.py` requires more than 3 times the bound in both libraries.
 
+faceff misses the bound on this net at some points with no fault planted (row
+`faceff:case1:far_end` of `signoff/pending`): at inv_1 A fall, slew 0.03 ns (hd +21.84%,
+hdll +23.14%), 0.9 ns (hd -5.55%) and 0.2 ns (hdll +5.90%), from `faceff drive --set
+far_end` at 4aa7b48. The planted faults are therefore caught at one point where the clean
+method meets the bound in both libraries, inv_1 A rise at table slew 0.2 ns (hd +2.76%,
+hdll +2.11% in the same run), by
+`tests/test_drive_accuracy.py::test_far_end_fault_point_meets_the_bound`. In a scratch copy
+with each patch applied, that test read, hd then hdll: C1 and C2 swapped +89.54% and
++106.19%, Ctotal as Ceff +105.27% and +124.41%, 17.9 to 24.9 times the bound.
+
 ## 4. Unseen set
 
 The unseen set was written on 2026-12-20, after commit 4aa7b48, by the two commands below,
@@ -102,11 +112,13 @@ between 0.108 and 0.130 ns, 1.3 in the last interval). No faceff or ngspice figu
 unseen net had been computed when the files were committed. The set is not used to change
 the method; a change made after its figures are known would need a new set under a new seed.
 
-It has the twelve kinds of the development set, and each sample cell drives three of its
-nets, so every written arc of the sample cells is timed on it. The command refuses the
-unseen set without a seed or with the development seed 1, and the files record the seed in
-decimal. The twelve nets of hd are listed below; the hdll file holds the same wires and
-drivers, with the hdll cells.
+It has the twelve kinds of the development set. Both libraries hold the same wires. In hd
+each sample cell drives three of its nets. In hdll, n7 and n11 take more than 75% of the
+hdll a21oi_1's max_capacitance, so clkbuf_8 drives them and a21oi_1 drives n3 alone. Every
+sample cell drives at least one unseen net in each library, so every arc of the sample
+cells is timed on it (`tests/test_nets.py`). The command refuses the unseen set without a
+seed or with the development seed 1, and the files record the seed in decimal. The twelve
+nets of hd are listed below.
 
 | net | driver | sinks | wire um | li1 % | met1 % | met2 % | wire fF | R sum kohm | nodes |
 |---|---|---|---|---|---|---|---|---|---|
