@@ -136,7 +136,14 @@ stands on ``signoff/pending``.
      - low
      - Vectorised path tracing on trees and a hand-written bilinear lookup, with the
        measured speed recorded.
-     - Not built yet (case 1). The bilinear lookup exists (``faceff.liberty.lookup``).
+     - ``reports/drive.md`` (``faceff drive --set unseen --report`` at 32f6b46) gives 122
+       (hd) and 115 (hdll) nets a second on one core for the moments, the pi model and both
+       Ceff matches, 20 passes over each library's points, measured while a signoff run
+       shared the machine. Alone on one core (``taskset -c 6``, ``netdelay.speed`` over the
+       unseen hd points, 5 passes, 2026-12-20) it gave 204 nets a second. Both are below
+       the figures of the finding. A profile of the same call puts 78% of the time in
+       ``ceff.fit_source``, whose nested root finds fit the Thevenin source at each Ceff
+       step. No speed is gated.
    * - R14
      - Yosys's ABC refuses a library of only the six named cells.
      - high

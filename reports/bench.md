@@ -9,22 +9,23 @@ cache, from the kit CDL of both libraries.
 | run | command | commit | sections |
 |---|---|---|---|
 | CI on two cores | `git clone . DIR && cd DIR && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (DIR a new temporary folder) | 2ef73ab | 3, 4 |
-| CI on two cores, latest | the same | bd36d74 | 2 |
+| CI on two cores, latest | the same | 5414a09 | 2 |
 
 ## 2. CI wall time
 
-The latest CI run took 15 min 23 s in all (`time`), against the 60-minute limit. The table
+The latest CI run took 15 min 35 s in all (`time`), against the 60-minute limit. The table
 below splits it as `.ci/run` printed it. The last row is what remains of `make check` and was
 not timed step by step.
 
 | step | wall time |
 |---|---|
-| sample build, hd (`-j 2`) | 212.9 s |
-| sample build, hdll (`-j 2`) | 158.1 s |
-| pytest (1003 passed) | 178.5 s |
-| planted fault of `signoff/hd.toml` (an hd sample built from the SPICE form, then judged) | 291 s |
-| `.venv` install, the other `signoff run` checks on hd and hdll, pending list | 82 s |
-| `make check` in all | 923 s |
+| sample build, hd (`-j 2`) | 170.3 s |
+| sample build, hdll (`-j 2`) | 135.4 s |
+| pytest (1060 passed), the case 1 gate on the unseen nets among it | 242.4 s |
+| planted faults of `signoff/hd.toml` (an hd sample built from the SPICE form, then judged; C1 and C2 swapped; Ctotal as Ceff) | 296 s |
+| planted faults of `signoff/hdll.toml` (C1 and C2 swapped; Ctotal as Ceff) | 17 s |
+| `.venv` install, the other `signoff run` checks on hd and hdll, pending list | 74 s |
+| `make check` in all | 935 s |
 
 ## 3. ngspice time per point
 
