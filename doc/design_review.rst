@@ -106,7 +106,10 @@ stands on ``signoff/pending``.
        name looks like the planted swap.
      - medium
      - ``sta.py`` maps them by meaning, with one hand-computed net as its check.
-     - Not built yet (OpenSTA peer).
+     - ``tests/test_sta.py::test_pi_model_takes_c2_as_near_and_c1_as_far`` (a made-up log,
+       both orders) and ``test_pi_model_equals_faceffs`` (OpenSTA's pi model of unseen hd n3
+       against ``moments.reduce`` on the loaded net, within 1%; the run of 2026-12-20 agreed
+       to 7e-6).
    * - R10
      - ngspice repeats a netlist ``.tran`` after a control loop and exits 0 when a
        measure fails, so values paired by position are mislabelled.

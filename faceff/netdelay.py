@@ -5,7 +5,7 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
-from faceff import build, ceff, drive, kits, liberty, moments
+from faceff import build, ceff, drive, kits, liberty, moments, peer
 from faceff.errors import FaceffError
 
 # gate of case 1
@@ -149,6 +149,8 @@ class Point:
     total_delay: float = None    # table delay at Ctotal, library units
     pi_delay: float = None       # ngspice into the pi model, when played back
     lumped_delay: float = None   # ngspice into a lumped Ceff, when played back
+    sinks: dict = None           # ngspice sink node -> (delay, transition), library units
+    shielding: float = None      # R C2 over the table transition at Ctotal
 
     @property
     def key(self):
@@ -240,13 +242,16 @@ def compare_points(written, points, runner, progress=None, play=False):
         reference = drive.slowest(found)
         total = load.total_capacitance()
         lookup = ceff.table_lookup(arc.delay, arc.transition, slew * scale, written.header)
+        total_delay, total_transition = lookup(total)
         points.append(Point(arc=arc, net=load.name, slew=slew, ours=ours.delay / scale,
                             ngspice=reference.figures.delay,
                             ours_transition=ours.transition / scale,
                             ngspice_transition=reference.figures.transition,
                             ceff=ours.delay_ceff, total=total, state=reference.state.label,
                             group=build.states_label(states),
-                            total_delay=lookup(total)[0] / scale))
+                            total_delay=total_delay / scale,
+                            sinks=dict(reference.figures.sinks),
+                            shielding=ours.model.resistance * ours.model.far / total_transition))
         played.append((setup, reference.state, arc, slew, ours,
                        drives[arc.cell].get((reference.state, arc.edge))))
 
@@ -373,16 +378,22 @@ def left_out_keys(written, points):
 
 
 def speed(written, nets, slews, repeats):
-    """Nets a second of moments, pi model and both Ceff matches, on this one process."""
+    """Nets a second of faceff's delay calculation on this one process.
+
+    A net is timed once per input slew: every written arc and edge of its driver,
+    each with the sink pins added to the wire, the moments, the pi model, both
+    Ceff matches and the table lookups.
+    """
     import time
 
-    jobs = [(arc, slew, loaded(written, net, arc.edge))
-            for net in nets for arc in written_arcs(written, driver_cell(net)) for slew in slews]
+    jobs = [(net, written_arcs(written, driver_cell(net))) for net in nets]
     start = time.perf_counter()
     for _ in range(repeats):
-        for arc, slew, net in jobs:
-            faceff_timing(written, arc, slew, net)
-    return repeats * len(jobs) / (time.perf_counter() - start)
+        for net, arcs in jobs:
+            for slew in slews:
+                for arc in arcs:
+                    faceff_timing(written, arc, slew, loaded(written, net, arc.edge))
+    return repeats * len(nets) * len(slews) / (time.perf_counter() - start)
 
 
 def command(args):
@@ -421,11 +432,21 @@ def command(args):
             left_out = left_out_keys(written, points)
             lines += summary(library, points, scale, left_out)
             if args.report is not None:
-                rows = arc_rows(points, scale, left_out)
-                rate = speed(every, nets, slews, SPEED_REPEATS)
-                tables.append((library, len(nets), rows, rate,
-                               summary(library, points, scale, left_out),
-                               total_misses(points, scale)))
+                kept = peer.written_points(points, left_out)
+                results, refused = peer.run(library, Path(args.lib), Path(args.nets), args.set,
+                                            kept, nets)
+                tables.append({
+                    "library": library, "rows": arc_rows(points, scale, left_out),
+                    "lines": summary(library, points, scale, left_out),
+                    "total": total_misses(points, scale),
+                    "peer": peer.rows(kept, {calculator: found for calculator, found
+                                             in results.items()
+                                             if calculator not in peer.fell_back(results)}),
+                    "refused": refused, "fell_back": peer.fell_back(results),
+                    "pin_slew": peer.pin_slew_gap(kept, results.get(peer.DEFAULT)),
+                    "speed": speed(written, nets, [SPEED_SLEW], SPEED_REPEATS),
+                    "sta_speed": peer.speeds(library, Path(args.lib), Path(args.nets),
+                                             args.set, SPEED_SLEW, SPEED_REPEATS)})
     print()
     print("\n".join(lines))
     if args.report is not None:
@@ -434,6 +455,7 @@ def command(args):
 
 
 SPEED_REPEATS = 20
+SPEED_SLEW    = 0.12           # table slew of both speed runs, ns
 
 
 def write_report(args, slews, tables):
@@ -455,14 +477,42 @@ def write_report(args, slews, tables):
             "is the error a table lookup at the total capacitance would make. The play-back "
             "columns are ngspice runs of the slowest state's transistors into the pi model and "
             "into a lumped Ceff, against the full net.", ""]
-    for library, count, rows, rate, lines, (total_missed, arcs) in tables:
-        text += [f"## {library}", "", f"{lines[0]}.", "", f"{lines[1]}.", "",
+    for table in tables:
+        library, (total_missed, arcs) = table["library"], table["total"]
+        text += [f"## {library}", "", f"{table['lines'][0]}.", "", f"{table['lines'][1]}.", "",
                  f"A lookup at Ctotal misses the bound at one point or more on {total_missed} of "
                  f"the {arcs} arcs timed.", "",
-                 f"The moments, pi model and both Ceff matches ran at {rate:,.0f} nets a second "
-                 f"on one core ({SPEED_REPEATS} passes over the {library} points).", "",
                  "| " + " | ".join(ARC_HEAD) + " |",
                  "|" + "---|" * len(ARC_HEAD)]
-        text += ["| " + " | ".join(row) + " |" for row in rows]
-        text.append("")
+        text += ["| " + " | ".join(row) + " |" for row in table["rows"]]
+        text += ["", f"### {library}: OpenSTA beside ngspice", "",
+                 "OpenSTA 3.1 reads the written Liberty with the set's Verilog and SPEF, once for "
+                 "each delay calculator, and times every point of a written arc at the same input "
+                 "transition. The driver delay and slew are those of the chosen arc as timing "
+                 "uses them, with the driver's other input arcs switched off, and a sink's delay "
+                 "runs from the driver input's threshold crossing (arc delay and wire delay). "
+                 "faceff has no sink figures before case 2. Each cell gives the median of the "
+                 "error magnitudes and the worst signed error, in percent of ngspice. A point "
+                 f"is resistive when R C2 of its pi model is at least {peer.RESISTIVE_SHARE:g} "
+                 "of the arc's table transition at Ctotal.", ""]
+        for calculator in table["fell_back"]:
+            text += [f"Under {calculator} every point fell back to dmp_ceff_elmore, because the "
+                     "Liberty has no CCS tables, so it has no rows of its own.", ""]
+        count, worst, total = table["pin_slew"]
+        text += [f"OpenSTA keeps at the driver pin the worst slew over every arc into it. Under "
+                 f"{peer.DEFAULT}, with every arc switched on, that pin slew exceeds the chosen "
+                 f"arc's own by more than 1% at {count} of the {total} points "
+                 f"(at most {worst:+.1f}%). The table uses the chosen arc's own slew.", ""]
+        for calculator, message in table["refused"].items():
+            text += [f"The {calculator} run was refused and gives no row: {message}", ""]
+        text += ["| " + " | ".join(peer.HEAD) + " |", "|" + "---|" * len(peer.HEAD)]
+        text += ["| " + " | ".join(row) + " |" for row in table["peer"]]
+        speeds = ", ".join(f"{calculator} {rate:,.0f}"
+                           for calculator, rate in table["sta_speed"].items())
+        text += ["", f"Speed on one core, at a table slew of {SPEED_SLEW:g} ns: faceff times "
+                 f"{table['speed']:,.1f} nets a second ({SPEED_REPEATS} passes, each net once "
+                 "with every written arc and edge of its driver: sink pins, moments, pi model, "
+                 f"both Ceff matches and lookups). OpenSTA times {speeds} nets a second "
+                 f"({SPEED_REPEATS} passes after a first one left out, each recalculating the "
+                 "whole design on one thread).", ""]
     replace_text(args.report, "\n".join(text))

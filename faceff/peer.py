@@ -1,0 +1,172 @@
+# =============================================================================
+# faceff/peer.py  OpenSTA's delay calculators beside ngspice
+# =============================================================================
+import math
+
+from faceff import sta
+from faceff.errors import FaceffError
+
+# A point is resistive when the far capacitance lags the pin by a tenth of the
+# driver's own output transition or more.
+RESISTIVE_SHARE = 0.1
+CLASSES = ("resistive", "other")
+FIGURES = ("driver delay", "driver slew", "sink delay", "sink slew")
+DEFAULT = "dmp_ceff_elmore"       # OpenSTA's own default calculator
+PIN_SLEW_SHARE = 1.0              # percent by which the pin slew must exceed the arc's
+
+
+class PeerError(FaceffError):
+    """Peer figures that cannot be set beside ngspice's."""
+
+
+def net_class(point):
+    if point.shielding is None or not math.isfinite(point.shielding):
+        raise PeerError(f"{point.arc.label} on {point.net}: no shielding figure")
+    return "resistive" if point.shielding >= RESISTIVE_SHARE else "other"
+
+
+def instance_of(net):
+    return net.driver.split(":", 1)[0]
+
+
+def request(point, net):
+    """The OpenSTA point of a case 1 point on its wire net."""
+    return sta.Point(instance=instance_of(net), pin=point.arc.pin, edge=point.arc.edge,
+                     when=point.arc.when, sense=point.arc.sense, slew=point.slew)
+
+
+# -----------------------------------------------------------------------------
+# Errors against ngspice
+# -----------------------------------------------------------------------------
+def _pct(value, reference, label):
+    if not (math.isfinite(value) and math.isfinite(reference)) or reference == 0:
+        raise PeerError(f"{label}: {value!r} against {reference!r} gives no error")
+    return 100 * (value - reference) / abs(reference)
+
+
+def errors(point, result):
+    """Signed percent errors of one OpenSTA result: figure -> list of values."""
+    label = f"{point.arc.label} on {point.net} at {point.slew:g}"
+    found = {"driver delay": [_pct(result.driver_delay, point.ngspice, label)],
+             "driver slew": [_pct(result.driver_slew, point.ngspice_transition, label)],
+             "sink delay": [], "sink slew": []}
+    if set(result.sinks) != set(point.sinks):
+        raise PeerError(f"{label}: OpenSTA sinks {sorted(result.sinks)} differ from ngspice's "
+                        f"{sorted(point.sinks)}")
+    for node, (wire, slew) in result.sinks.items():
+        delay, transition = point.sinks[node]
+        found["sink delay"].append(_pct(result.driver_delay + wire, delay, f"{label} {node}"))
+        found["sink slew"].append(_pct(slew, transition, f"{label} {node}"))
+    return found
+
+
+def faceff_errors(point):
+    label = f"{point.arc.label} on {point.net} at {point.slew:g}"
+    return {"driver delay": [_pct(point.ours, point.ngspice, label)],
+            "driver slew": [_pct(point.ours_transition, point.ngspice_transition, label)],
+            "sink delay": [], "sink slew": []}
+
+
+def _median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
+def cell(values):
+    """Median of the magnitudes and the worst signed value, or a dash for no value."""
+    if not values:
+        return "-"
+    worst = max(values, key=abs)
+    return f"{_median([abs(value) for value in values]):.2f} / {worst:+.2f}"
+
+
+def rows(points, results):
+    """Report rows: source, edge, class, points, then median and worst of each figure.
+
+    results maps a calculator to the OpenSTA results of the same points, in order.
+    """
+    groups = {}
+    for index, point in enumerate(points):
+        kind = net_class(point)
+        sources = [("faceff", faceff_errors(point))]
+        sources += [(calculator, errors(point, found[index]))
+                    for calculator, found in results.items()]
+        for source, figures in sources:
+            group = groups.setdefault((source, point.arc.edge, kind),
+                                      {"points": 0, **{name: [] for name in FIGURES}})
+            group["points"] += 1
+            for name in FIGURES:
+                group[name] += figures[name]
+    order = ["faceff", *results]
+    table = []
+    for (source, edge, kind), group in sorted(
+            groups.items(), key=lambda item: (order.index(item[0][0]), item[0][1] != "rise",
+                                              CLASSES.index(item[0][2]))):
+        table.append([source, edge, kind, str(group["points"]),
+                      *(cell(group[name]) for name in FIGURES)])
+    return table
+
+
+HEAD = ["delay calculation", "edge", "net class", "points",
+        *(f"{name} median |%| / worst %" for name in FIGURES)]
+
+
+def pin_slew_gap(points, results):
+    """Points whose pin slew exceeds the chosen arc's own by more than PIN_SLEW_SHARE percent,
+    the largest excess in percent, and the points compared."""
+    if results is None:
+        raise PeerError(f"no {DEFAULT} results to compare pin slews with")
+    if len(results) != len(points) or not results:
+        raise PeerError(f"{len(results)} {DEFAULT} results for {len(points)} points")
+    excess = [100 * (result.pin_slew - result.driver_slew) / result.driver_slew
+              for result in results]
+    return sum(value > PIN_SLEW_SHARE for value in excess), max(excess), len(results)
+
+
+def fell_back(results):
+    """Calculators whose every result is another calculator's, such as prima without CCS."""
+    return sorted(calculator for calculator, found in results.items()
+                  if found and all(result.fell_back for result in found))
+
+
+# -----------------------------------------------------------------------------
+# Run
+# -----------------------------------------------------------------------------
+def run(library, lib_folder, nets_folder, set_name, points, nets):
+    """OpenSTA results of the written arcs' points under every calculator.
+
+    Returns the results by calculator, and by calculator the message of each run
+    that OpenSTA's output made the reader refuse. A refused run is reported as
+    such, with its message, and gives no figure.
+    """
+    by_name = {net.name: net for net in nets}
+    requests = [request(point, by_name[point.net]) for point in points]
+    liberty = lib_folder / f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib"
+    found, refused = {}, {}
+    for calculator in sta.CALCULATORS:
+        try:
+            found[calculator] = sta.run(liberty, nets_folder / f"{set_name}_{library}.v",
+                                        nets_folder / f"{set_name}_{library}.spef",
+                                        f"{set_name}_{library}", calculator, requests)
+        except sta.StaError as error:
+            refused[calculator] = str(error)
+            continue
+        if len(found[calculator]) != len(requests):
+            raise PeerError(f"{library} {calculator}: {len(found[calculator])} results for "
+                            f"{len(requests)} points")
+    return found, refused
+
+
+def speeds(library, lib_folder, nets_folder, set_name, slew, passes):
+    """OpenSTA's nets a second on one thread, per calculator that runs."""
+    liberty = lib_folder / f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib"
+    return {calculator: sta.speed(liberty, nets_folder / f"{set_name}_{library}.v",
+                                  nets_folder / f"{set_name}_{library}.spef",
+                                  f"{set_name}_{library}", calculator, passes, slew)
+            for calculator in sta.CALCULATORS}
+
+
+def written_points(points, left_out):
+    return [point for point in points if not left_out or point.key not in left_out]
+
