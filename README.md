@@ -91,7 +91,11 @@ gate and `faceff drive` time it, and it is not a library for use.
 written table read at the iterative Ceff of the pi model, beside ngspice's run of the
 driver's transistors on the full net. `--lib` names the folder of a build (default
 `build/lib/sample`), whose `all/` Liberty it times, and `--report FILE` writes the figures
-per arc with the ngspice play-back of the pi model and of a lumped Ceff. The table slews
+per arc with the ngspice play-back of the pi model and of a lumped Ceff. The report also sets
+OpenSTA's own delay calculators beside the same ngspice runs (`faceff/sta.py` runs
+`tcl/dcalc.tcl` once per calculator on the written Liberty and the set's Verilog and SPEF),
+and gives the speed of faceff's delay calculation and of OpenSTA's on one core. The peer is
+reported and not gated. The table slews
 are 0.03, 0.2 and 0.9 ns, and 0.015, 0.12 and 1.3 ns on the unseen set (`--slews`).
 
 ## 2. Tools
@@ -102,7 +106,7 @@ liberty-parser, matplotlib and pytest) are installed into `.venv` from PyPI.
 | tool | used for |
 |---|---|
 | ngspice 45 | every simulation |
-| OpenSTA (`sta`) | reading the written Liberty in tests |
+| OpenSTA (`sta`) | reading the written Liberty and SPEF in tests, and the peer delay calculators of `faceff drive --report` |
 | Yosys | mapping a small design to each written library |
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
