@@ -162,7 +162,7 @@ def test_fit_gives_back_the_table_into_the_fitted_load(resistance):
 def test_fit_without_resistance_is_the_ramp():
     source = fit_source(0.0, 40e-15, 50e-12, 60e-12, HALF)
     assert source.duration == pytest.approx(HALF.ramp_time(60e-12), rel=1e-12)
-    assert source.start == pytest.approx(50e-12 - 0.5 * 100e-12, rel=1e-12)
+    assert source.start == pytest.approx(50e-12 - 0.5 * 100e-12, abs=1e-24)
 
 
 def test_transition_below_the_step_lowers_the_resistance():
@@ -295,8 +295,10 @@ def test_no_source_resistance_gives_the_ramp_ceff(resistance, fraction):
 @pytest.mark.parametrize("source", [Source(0.0, 0.0, 5e3), Source(0.0, 80e-12, 1e3),
                                     Source(0.0, 80e-12, 0.0)], ids=["step", "ramp", "bare"])
 def test_near_zero_wire_resistance_gives_total_capacitance(source, wire):
+    # The shortfall is of the order of R C2 over the source's own time scale
+    # (1.1e-6 of the 80 ps ramp at 1 mohm), and nothing at 0 ohm.
     model = PiModel(near=10e-15, resistance=wire, far=90e-15)
-    assert thevenin_ceff(model, source, 0.5) == pytest.approx(100e-15, rel=1e-9)
+    assert thevenin_ceff(model, source, 0.5) == pytest.approx(100e-15, rel=1e-5 if wire else 1e-12)
 
 
 def test_thevenin_ceff_lies_between_near_and_total():
