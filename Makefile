@@ -24,6 +24,7 @@ report: $(VENV)/installed
 	$(FACEFF) drive --set unseen --lib build/lib/full -j $(JOBS) --report reports/drive.md
 	$(FACEFF) drive --set development --lib build/lib/full -j $(JOBS) \
 	    --report reports/drive_development.md
+	$(FACEFF) sinks --set unseen --lib build/lib/full -j $(JOBS) --report reports/sinks.md
 	$(FACEFF) pending
 
 # CI sample

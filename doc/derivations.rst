@@ -353,3 +353,280 @@ and 6.1% early at 200 ohm, more than the ramp at the pin does (3.5% and 5.5%). T
 gives the exact delay for a driver of constant current, whose charge grows in proportion to
 time, and this driver is a resistance. The transition comes closer to the exact one than with
 the ramp.
+
+
+9. Impulse response as a distribution
+=====================================
+
+The impulse response h_j(t) of a node of an RC tree is not negative and has unit area, so it can
+be read as a probability density of time. Its time moments M_k are the integrals of t^k h_j(t).
+Expanding e^(-st) in the Laplace transform and comparing with section 1 gives the circuit
+convention
+
+.. math::
+
+   m_k = \frac{(-1)^k}{k!} M_k, \qquad M_1 = -m_1, \quad M_2 = 2 m_2, \quad M_3 = -6 m_3 .
+
+The code of section 1 holds this convention, because a single R and C gives m1 = -RC and
+m2 = R^2 C^2 there, and the exponential density of mean RC has M1 = RC and M2 = 2 R^2 C^2. The
+mean, variance, third central moment and skewness are therefore
+
+.. math::
+
+   \mu = -m_1, \qquad
+   \sigma^2 = M_2 - M_1^2 = 2 m_2 - m_1^2, \qquad
+   \mu_3 = M_3 - 3 M_1 M_2 + 2 M_1^3 = -6 m_3 + 6 m_1 m_2 - 2 m_1^3, \qquad
+   \gamma = \mu_3 / \sigma^3 .
+
+A single pole (m_k = (-tau)^k) has sigma = tau and skewness 2. The ratio used by the slew blend
+is
+
+.. math::
+
+   r = \frac{|m_1|}{\sqrt{m_2}} = \frac{\sqrt{2}\, \mu}{\sqrt{\mu^2 + \sigma^2}},
+
+so r lies below sqrt(2), and r is 1 or more exactly when sigma is at most mu.
+
+A lognormal time t = e^(M + S N), with N a standard normal variable, has E[t^n] =
+e^(nM + n^2 S^2 / 2). With w = e^(S^2),
+
+.. math::
+
+   E[t] = e^M w^{1/2}, \qquad
+   \mathrm{Var}[t] = e^{2M} w (w - 1), \qquad
+   \gamma = (w + 2) \sqrt{w - 1} .
+
+Its CDF is Phi((ln t - M) / S), so it reaches the fraction p at e^(M + S z_p) with
+z_p = Phi^-1(p). The lognormal step response is this CDF. Its variance and skewness are both
+positive, so a moment set whose variance or skewness is not positive has no lognormal fit and is
+refused with an error that names the sink (``lognormal.LognormalError``). A sink on the driver
+node has every moment zero, its impulse response is a unit impulse at t = 0, and its delay and
+step slew are zero.
+
+10. Lognormal delay
+===================
+
+LnD matches the mean and the second time moment, E[t] = -m1 and E[t^2] = 2 m2. Their quotient
+gives w, and the mean then gives e^M:
+
+.. math::
+
+   w = e^{S^2} = \frac{2 m_2}{m_1^2}, \qquad
+   e^M = \frac{-m_1}{\sqrt{w}} = \frac{m_1^2}{\sqrt{2 m_2}} .
+
+The 50% delay is the median e^M,
+
+.. math::
+
+   \mathrm{LnD} = \frac{m_1^2}{\sqrt{2 m_2}}, \qquad
+   \mathrm{D2M} = \frac{m_1^2 \ln 2}{\sqrt{m_2}} = \sqrt{2} \ln 2 \cdot \mathrm{LnD} .
+
+The ratio sqrt(2) ln 2 is 0.98026, which the paper prints as 0.9802 (cut, not rounded, at four
+places). Because w is at least 1, LnD never exceeds the Elmore delay. For another delay
+threshold x the crossing is e^(M + S z_x), and S^2 is taken as log1p(sigma^2 / m1^2). On a single
+pole LnD is tau / sqrt(2), 2.01% above the exact ln 2 tau, and D2M is exact.
+
+11. Lognormal slew
+==================
+
+The slew thresholds l and h are fractions of the swing, 0.2 and 0.8 in both libraries. The slew
+is the raw time between the two crossings of the fitted step response, with no derate:
+
+.. math::
+
+   \mathrm{LnS} = e^M \left( e^{S z_h} - e^{S z_l} \right) .
+
+It is formed as e^(M + S z_l) expm1(S (z_h - z_l)) to keep its digits when S is small. For 10/90,
+z_h = -z_l = sqrt(2) k with erf(k) = 0.8, so k = 0.90619 (printed 0.9062).
+
+LnS12 takes M and S from section 10. LnS23 matches the variance and the skewness. Squaring the
+lognormal skewness gives a cubic in w,
+
+.. math::
+
+   (w + 2)^2 (w - 1) = \gamma^2
+   \quad\Longleftrightarrow\quad
+   u^3 - 3u - (2 + \gamma^2) = 0, \qquad u = w + 1 .
+
+Its discriminant (2 + gamma^2)^2 / 4 - 1 = gamma^2 (gamma^2 + 4) / 4 is positive, so the cubic
+has one real root. By Cardano's formula, and because the two cube roots multiply to 1,
+
+.. math::
+
+   w = y + \frac{1}{y} - 1 = 1 + \frac{(y - 1)^2}{y}, \qquad
+   y = \left( \frac{\gamma + \sqrt{\gamma^2 + 4}}{2} \right)^{2/3}
+     = \exp\left( \tfrac{2}{3} \operatorname{asinh} \tfrac{\gamma}{2} \right) .
+
+The code forms y - 1 with expm1 and w - 1 as (y - 1)^2 / y, so a small skewness keeps its
+digits. The variance then sets the scale:
+
+.. math::
+
+   e^{2M} = \frac{\sigma^2}{w (w - 1)}, \qquad
+   \mathrm{LnS}_{23} = \sigma\, \frac{e^{S z_h} - e^{S z_l}}{\sqrt{w (w - 1)}},
+
+which is sigma times a factor of the skewness alone. As the skewness tends to 0, w - 1 tends to
+gamma^2 / 9 and LnS23 tends to the normal slew sigma (z_h - z_l).
+
+The constants recomputed by ``tests/test_lognormal.py`` are listed in the table below beside the
+printed ones. The printed 2.206 is not met at skewness 2. The same formula gives 2.2056 at
+skewness 2.02, and it rounds to 2.206 for skewness between 2.016 and 2.020, so the test of the
+printed digits is kept as an expected failure.
+
+===================================  ===========  =======  ===============================
+quantity                             derived      printed  exact single pole
+===================================  ===========  =======  ===============================
+k with erf(k) = 0.8                  0.90619      0.9062
+D2M / LnD                            0.98026      0.9802
+root w at skewness 2                 1.35530
+LnS23 factor, skewness 2, 10/90      2.2104       2.206    ln 9 = 2.1972 (+0.60%)
+LnS23 factor, skewness 2, 20/80      1.3860                ln 4 = 1.3863 (-0.02%)
+LnS23 factor, skewness 2.02, 10/90   2.2056
+===================================  ===========  =======  ===============================
+
+12. Slew blend
+==============
+
+LnS12 holds near the driver and LnS23 at the far end. The blend on r of section 9 is
+
+.. math::
+
+   \mathrm{LnS} =
+   \begin{cases}
+   \mathrm{LnS}_{23}, & r \ge 1, \\
+   r\, \mathrm{LnS}_{23} + (1 - r)\, \mathrm{LnS}_{12}, & r < 1,
+   \end{cases}
+
+which is continuous at r = 1. The far end of an open uniform line of total R and C is the hand
+case. Its transfer 1 / cosh(sqrt(sRC)) expands as 1 - x/2 + 5x^2/24 - 61x^3/720 with x = sRC, so
+
+.. math::
+
+   m_1 = -\frac{RC}{2}, \quad m_2 = \frac{5 (RC)^2}{24}, \quad m_3 = -\frac{61 (RC)^3}{720},
+   \qquad r = \sqrt{6/5} = 1.0954, \quad \gamma = 0.8 \sqrt{6} = 1.9596 .
+
+The exact step response is 1 - sum of 4 (-1)^(n+1) / ((2n - 1) pi) exp(-(2n - 1)^2 pi^2 t /
+(4 RC)), taken to 4000 terms. Its errors are listed in the table below, where the inverted blend
+swaps LnS12 and LnS23 and so gives LnS12 at this sink.
+
+===============  ===============  ==============  ===============
+quantity         exact            lognormal       inverted blend
+===============  ===============  ==============  ===============
+50% delay        0.378748 RC      LnD +2.26%
+20/80 slew       0.565376 RC      LnS +0.65%      -12.53%
+10/90 slew       0.900946 RC      LnS +0.60%      -9.77%
+===============  ===============  ==============  ===============
+
+13. Ramp input
+==============
+
+A saturated ramp of full length T (0 to 100%) is a step smoothed by the uniform density on
+[0, T]. The response to it is the step response smoothed by the same density, and the
+density of that response is h convolved with the uniform density. The uniform density has mean
+T/2, variance T^2 / 12 and no third central moment, so the response to the ramp has
+
+.. math::
+
+   \mu_T = \mu + \tfrac{T}{2}, \qquad \sigma_T^2 = \sigma^2 + \tfrac{T^2}{12}, \qquad
+   \mu_{3,T} = \mu_3, \qquad \gamma_T = \gamma \left( \frac{\sigma}{\sigma_T} \right)^3 .
+
+Delays are taken from the time the ramp crosses the delay threshold x (T/2 at 50%), so the mean
+stays mu on that scale and the offset of the median from the mean carries the delay.
+
+LnD(T) follows the paper's section 5, which derives its weight from the assumption that the
+Pearson skewness coefficient of the step response matches that of the ramp response. Taken
+literally, an equal coefficient 3 (mu - median) / sigma would make the offset grow with sigma_T,
+away from the Elmore limit. It is therefore read as a relation between that coefficient and the
+moment skewness that both responses share. To first order a moderately skewed density has
+mu - median = gamma sigma / 6, the first term of the Cornish-Fisher expansion at the median.
+The offset is taken to scale with gamma sigma, and with gamma_T sigma_T = mu_3 / sigma_T^2 this
+gives
+
+.. math::
+
+   \mu - \mathrm{LnD}(T) = \alpha\, (\mu - \mathrm{LnD}), \qquad
+   \alpha = \frac{\sigma^2}{\sigma_T^2} = \frac{2 m_2 - m_1^2}{2 m_2 - m_1^2 + T^2 / 12},
+
+.. math::
+
+   \mathrm{LnD}(T) = \alpha\, \mathrm{LnD} - (1 - \alpha)\, m_1 .
+
+It is LnD at T = 0 and tends to the Elmore delay as T grows. The same weight is applied to the
+crossing of any other delay threshold. The paper's printed weight is damaged, and its exponent
+reads as 5/2. That exponent does not follow from the stated assumption and is not used, although
+it errs by less (at most +3.5% on the single pole).
+
+Beside LnD(T), ``ramp_delay_convolved`` takes the threshold crossing of the mean-variance
+lognormal step response convolved with the ramp, less xT. It is LnD at T = 0 and tends to the
+lognormal's mean, the Elmore delay, as T grows, with no further assumption.
+
+The response of a lognormal step response F to the ramp is, through the lognormal's partial
+expectation,
+
+.. math::
+
+   y(t) = \frac{G(t) - G(t - T)}{T}, \qquad
+   G(x) = \int_0^x F = x\, \Phi(a) - e^{M + S^2/2}\, \Phi(a - S), \qquad
+   a = \frac{\ln x - M}{S},
+
+with G = 0 for x of 0 or below. Because F(t - T) <= y(t) <= F(t), the crossing of p lies between
+the step crossing e^(M + S z_p) and that time plus T. ``_ramp_crossing`` solves it for every sink
+at once by Newton steps, with a bisection step wherever Newton leaves the bracket, to a relative
+1e-10. Where T is below 1e-5 of the step crossing, the difference of G loses digits, and the
+crossing is taken as the step crossing plus T/2, whose error is of the order of the square of
+that ratio. A crossing that has not settled within 200 steps is an error naming the sink.
+``tests/test_lognormal.py`` checks the closed form against an independent quadrature of F over
+the ramp to 1e-9 for ramps from 3e-5 to 1e4 times the time scale and shapes of 0.05 to 1.8.
+
+The slew under the ramp is the time between the crossings of l and h by a lognormal step
+response convolved with the ramp. That lognormal keeps the shape S of the LnS23 fit, and its
+time scale is set so that its own step slew equals the blended LnS:
+
+.. math::
+
+   e^{M} = \frac{\mathrm{LnS}}{e^{S z_h} - e^{S z_l}} .
+
+For r of 1 or more this is the LnS23 fit itself, and below it the blend still sets the ramp
+slew, so an inverted blend shows under every ramp. On the far sink of a 1 kohm driver into
+20 fF, 1 kohm and 80 fF (r = 1.026), the step slew is 237.1 ps and the inverted blend gives
+189.8 ps. Under a 200 ps ramp the slew is 255.8 ps and the inverted blend gives 214.2 ps
+(-16.3%). Keeping the LnS23 time scale and adjusting S instead was also run, with a script kept
+outside the repository, on a 40-section line with a branch. It differed from the chosen form by
+less than 2% of the exact slew at every node tried (r of 0.37 to 1.10) and ramp tried (0.3 to
+10 Elmore delays). At T = 0 the ramp slew is the blended LnS, and for long ramps it
+tends to (h - l) T.
+
+The errors of the ramp forms against the exact single pole are given in the table below, in
+percent, at each ramp length T over tau. The exact response is that of section 6.
+
+=====  ==========  ===============  ===========  ===========
+T/tau  LnD(T)      convolved delay  20/80 slew   10/90 slew
+=====  ==========  ===============  ===========  ===========
+0      +2.014      +2.014           -0.022       +0.598
+1      -0.658      +3.690           +1.348       -0.546
+2      -7.259      +1.825           +0.613       -1.008
+3      -8.522      -0.180           +0.610       -0.685
+4      -7.710      -0.998           +0.449       -0.302
+10     -2.897      -0.824           -0.068       +0.015
+100    -0.035      -0.000           +0.000       +0.000
+=====  ==========  ===============  ===========  ===========
+
+Every slew and every convolved delay meets the 5% bound of the far-end slew gate. LnD(T) misses
+it at T of 2, 3 and 4 tau. There its weight (0.750, 0.571 and 0.429) falls more slowly than the
+share of LnD's offset from the Elmore delay that the exact delay keeps (0.541, 0.307 and 0.179).
+These three points are kept in the tests as strict expected failures. On the far end of the
+uniform line of section 12, with T over the Elmore delay of 1, 3 and 10, the 20/80 ramp slew errs
+by +1.13%, +0.44% and -0.02%, LnD(T) by -0.83%, -5.88% and -1.61%, and the convolved delay by
++2.12%, -0.39% and -0.26%.
+
+14. Cost
+========
+
+``lognormal.throughput`` times the metrics on 200,000 made-up sinks, half chains of one to
+four poles (r of 1 or more) and half mixtures of two poles (r below 1). numpy runs the
+element-wise work on one thread. In the runs of 2026-12-20 at the commit that added the module,
+each the best of three passes, the process was held to one core with ``taskset`` on a shared
+machine (load about 2.6), and its processor time equalled its wall time. The step set (LnD and the blended LnS) ran at 1.9 to
+2.4 million sinks per second. The ramp set, which adds LnD(T) and the ramp slew with a ramp of
+one Elmore delay, ran at 0.26 to 0.33 million sinks per second, and 0.43 million with a ramp of
+0.1 Elmore delay. Each ramp crossing of that set settled within four steps.

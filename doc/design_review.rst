@@ -56,7 +56,13 @@ stands on ``signoff/pending``.
      - high
      - PERI-style form with the correct limits, checked with the fitted-response
        convolution at T/tau of 0, 1, 10 and 100.
-     - Not built yet (case 2).
+     - ``tests/test_lognormal.py``: ``test_ramp_limits`` (LnD at T = 0, the Elmore delay
+       for long ramps), ``test_ramp_delay_single_pole`` and
+       ``test_ramp_delay_convolved_single_pole`` at T/tau of 0, 1, 2, 3, 4, 10 and 100
+       against the exact pole. LnD(T) misses 5% at 2, 3 and 4 (-7.26%, -8.52%, -7.71%),
+       which stay in as strict expected failures with those errors, and row
+       ``faceff:case2:ramp_delay``; the convolved delay meets 5% at every point (worst
+       +3.69% at 1). ``reports/sinks.md`` gives both against ngspice on the unseen nets.
    * - R4
      - The regression Ceff was fitted to one target and gated against another, and its
        features carried no driver strength.
@@ -68,7 +74,11 @@ stands on ``signoff/pending``.
      - No gate read LnS, so an inverted blend passed every test.
      - medium
      - Far-end sink slew gate at 5% against ngspice, with the uniform line as hand case.
-     - Not built yet (case 2).
+     - ``tests/test_sink_accuracy.py`` (every far-end sink of the unseen nets under steps
+       through 0, 100 and 200 ohm and under the fitted ramps, within 5% of linear ngspice
+       runs) and ``tests/test_lognormal.py::test_uniform_line_far_end`` (r = 1.0954,
+       skewness 1.9596; blend +0.647%, inverted -12.53% at 20/80 against the exact
+       series).
    * - R6
      - A midpoint rule with no floor and no count limit never ends where delays pass
        through zero.
@@ -132,7 +142,11 @@ stands on ``signoff/pending``.
        2.2104.
      - low
      - Tests assert the derived values and state the printed ones beside them.
-     - Not built yet (case 2).
+     - ``tests/test_lognormal.py``: ``test_d2m_over_lnd`` (0.98026), ``test_erf_constant``
+       (0.90619), ``test_lns23_constant_derived`` (2.2104 at skewness 2, 10/90), and
+       ``test_lns23_constant_printed``, the paper's 2.206 to its printed digits, which
+       stays in as a strict expected failure because the derivation gives 2.206 only at
+       skewness 2.016 to 2.020 (``test_lns23_constant_at_skewness_2_02``).
    * - R13
      - Sparse LU and interpolator calls give about 800 nets per second, not the planned
        2,000.
@@ -241,7 +255,11 @@ carries and what covers it.
      - The sink slew under a ramp is taken from the crossings of the fitted lognormal step
        response convolved with the ramp (+0.6% at T = 3 tau), tested at T/tau of 0, 1, 2,
        3, 4, 10 and 100. T/tau of 5 does not separate the forms (4.85%).
-     - Not built yet (case 2). Row ``faceff:review2:ramp_slew``.
+     - ``tests/test_lognormal.py::test_ramp_slew_single_pole`` at T/tau of 0, 1, 2, 3, 4,
+       10 and 100 against the exact pole at 20/80 and 10/90 (worst +1.35% at 1, 20/80;
+       +0.61% at 3), ``test_ramp_crossing_against_quadrature`` (the convolution against an
+       independent quadrature, 1e-9), and the ramp class of
+       ``tests/test_sink_accuracy.py`` against ngspice (worst +1.66% hd, +1.63% hdll).
    * - 4
      - The driver, path and sink gates run only on the CI sample, so the other four cells
        and the ss and ff corners ship without them.
@@ -336,16 +354,23 @@ architecture", section 5). Its findings and their state in the project are given
      - high
      - The convolved lognormal's spread is set from the blended step slew, and far-end
        slews are also gated under step sources through 0, 100 and 200 ohm.
-     - Not built yet (case 2). Rows ``faceff:case2:sinks`` and
-       ``faceff:faults:blend_inverted``.
+     - ``tests/faults/blend_inverted.patch`` with its ``[[fault]]`` entries in
+       ``signoff/hd.toml`` and ``signoff/hdll.toml``: on the far-end net under a step
+       through 100 ohm the far sink reads +0.65% clean and -12.64% (hd) and -12.66% (hdll)
+       patched. ``tests/test_sink_accuracy.py::test_blend_fault_moves_the_ramp_slew_of_the_same_sink``
+       applies the patch to a copy of the module and shows that the ramp slew of the same
+       sink moves by more than 5% too.
    * - F2
      - A sink tied to the driver through a zero-ohm resistor makes the net purely
        capacitive after the merge, so the pi formulas give 0/0.
      - medium
      - Such a net takes Ceff = Ctotal, and zero-delay sinks are counted and left out of
        the survey classes.
-     - Not built yet (cases 1 and 3). Rows ``faceff:case1:driver`` and
-       ``faceff:case3:survey``.
+     - ``tests/test_sinks.py::test_sink_tied_through_zero_ohm_is_on_the_source_and_the_driver_sees_ctotal``
+       (the merged net's pi model is its total capacitance, and the tied sink has zero
+       delay and slew), ``tests/test_moments.py::test_driver_only_net_is_lumped`` and
+       ``tests/test_netdelay.py::test_unshielded_load_is_the_table_at_total_capacitance``.
+       The survey half waits for case 3 (row ``faceff:case3:survey``).
    * - F3
      - max_capacitance compared at one physical limit still mixed input slews, and the
        twin order flips with the choice.

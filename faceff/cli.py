@@ -46,6 +46,19 @@ def main(argv=None):
                                         "(default: the committed sample of the library)")
     nets.add_argument("--out", default=None, help="output folder (default tests/cases/nets)")
 
+    sink = commands.add_parser("sinks", help="far-end sink metrics on a net set beside "
+                                             "linear ngspice runs")
+    sink.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
+                      help="net set under --nets")
+    sink.add_argument("--library", action="append", choices=("hd", "hdll"),
+                      help="library (hd, hdll); default both")
+    sink.add_argument("--lib", default="build/lib/sample", help="folder of a faceff build")
+    sink.add_argument("--nets", default="tests/cases/nets", help="folder of the net sets")
+    sink.add_argument("--build", default="build", help="work folder (default build)")
+    sink.add_argument("--report", help="Markdown report to write")
+    sink.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                      help="ngspice workers (default: every core)")
+
     drive = commands.add_parser("drive", help="driver-pin delay on a net set, faceff beside ngspice")
     drive.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
                        help="net set under --nets")
@@ -71,6 +84,9 @@ def main(argv=None):
         if args.command == "drive":
             from faceff import netdelay
             return netdelay.command(args)
+        if args.command == "sinks":
+            from faceff import sinks
+            return sinks.command(args)
         if args.command == "nets":
             from faceff import nets as nets_module
             return nets_module.command(args)

@@ -16,7 +16,7 @@ faceff into it before it runs.
 
 | command | does |
 |---|---|
-| `make report` | the main job: characterises the full set at tt in both libraries into `build/lib/full/`, has Yosys and OpenSTA read it (`tests/test_formats.py` with `FACEFF_SETS=full`), runs `signoff run` on `signoff/hd_full.toml` and `signoff/hdll_full.toml`, writes `reports/drive.md` and `reports/drive_development.md` (`faceff drive` on the unseen and development nets), and prints the pending list |
+| `make report` | the main job: characterises the full set at tt in both libraries into `build/lib/full/`, has Yosys and OpenSTA read it (`tests/test_formats.py` with `FACEFF_SETS=full`), runs `signoff run` on `signoff/hd_full.toml` and `signoff/hdll_full.toml`, writes `reports/drive.md` and `reports/drive_development.md` (`faceff drive` on the unseen and development nets) and `reports/sinks.md` (`faceff sinks` on the unseen nets), and prints the pending list |
 | `make check` | the test: builds the CI sample into `build/lib/sample/`, runs pytest (the case 1 driver gate, `tests/test_drive_accuracy.py`, among it), runs `signoff run` on `signoff/hd.toml` and `signoff/hdll.toml`, and prints the pending list |
 
 `.ci/run` checks the tools below and calls `make check`. Set `JOBS=N` to choose the number
@@ -35,8 +35,9 @@ figures are in `reports/characterisation.md`, with the run that made them.
 
 The package also has its own command line, `faceff kits` (kit files, headers and arcs),
 `faceff build` (characterisation and Liberty), `faceff pending` (the list of unmet items),
-`faceff nets` (generated sky130 RC nets as SPEF and Verilog, `tests/cases/nets/README.md`) and
-`faceff drive` (faceff's driver-pin delay on a net set beside ngspice's). The options of
+`faceff nets` (generated sky130 RC nets as SPEF and Verilog, `tests/cases/nets/README.md`),
+`faceff drive` (faceff's driver-pin delay on a net set beside ngspice's) and `faceff sinks`
+(the sink metrics on a net set beside linear ngspice runs). The options of
 `faceff build` are listed below.
 
 | option | default | meaning |
@@ -95,7 +96,15 @@ per arc with the ngspice play-back of the pi model and of a lumped Ceff. The rep
 OpenSTA's own delay calculators beside the same ngspice runs (`faceff/sta.py` runs
 `tcl/dcalc.tcl` once per calculator on the written Liberty and the set's Verilog and SPEF),
 and gives the speed of faceff's delay calculation and of OpenSTA's on one core. The peer is
-reported and not gated. The table slews
+reported and not gated.
+
+`faceff sinks --set SET` judges the lognormal sink metrics of `faceff/lognormal.py` (Elmore,
+D2M, LnD, LnS12, LnS23, their blend and the ramp forms, derived in `doc/derivations.rst`)
+alone. Each net of the set is driven in ngspice by linear sources, the paper's steps through
+0, 100 and 200 ohm and the ramp behind a resistance fitted to each arc's tables, and every
+far-end sink (r = |m1| / sqrt(m2) of 1 or more) is compared. `--report FILE` writes the slew
+and delay errors per source class and the metrics' speed. `tests/test_sink_accuracy.py`
+gates the far-end slew at 5% on the unseen nets. The table slews
 are 0.03, 0.2 and 0.9 ns, and 0.015, 0.12 and 1.3 ns on the unseen set (`--slews`).
 
 ## 2. Tools
