@@ -1072,3 +1072,46 @@ sample built after.
        kinds and its driver rule. The misses of the scratch runs are named in the closing
        note of this stop.
      - ``tests/test_drive_accuracy.py::test_unseen_points_time_every_arc_of_the_sample_cells``.
+
+13. Paths before their gate
+===========================
+
+The path of case 2 runs from the driver input's threshold crossing through the source fitted
+to the arc's tables at its delay Ceff (``ceff.fitted_source``), whose resistance is placed in
+the net before the sink moments are taken (``paths.source_paths``). The second review's linear
+hand case holds: the fit returns 1 kohm and a step, and the sink reads 130.54 ps (+2.07%) and
+237.13 ps (+0.22%) against 127.9 ps and 236.6 ps, and 83.02 ps (+2.11%) and 156.95 ps (+0.03%)
+at 200 ohm (``tests/test_paths.py``). Against the transistor runs of case 1 the far-end slew
+does not yet meet its bound, so the gate ``tests/test_path_accuracy.py`` is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - id
+     - finding
+     - severity
+     - action
+     - covered by
+   * - P1
+     - On the development nets (3 slews, every written arc), the far-end sink slew behind
+       the fitted source misses 5% at 36 of 179 hd and 97 of 326 hdll far-end sinks,
+       worst +19.91% (hd) and +24.58% (hdll), and the path delay misses 10% at 4 of 288
+       and 16 of 519 sinks, worst +19.09% and +20.99%. faceff is slow, by a median of +6%
+       to +10% of far-end slew on the resistive points and about +1% elsewhere. Fitting
+       the source at the transition Ceff or at Ctotal instead was worse on both figures.
+       These runs were made on 2026-12-20 with a script kept outside the repository,
+       on the cached ngspice runs of ``faceff drive --set development``.
+     - high
+     - None yet. The two-parameter source (a ramp behind one resistance) does not carry
+       the transistor's tail into a resistive net well enough for 5%. A better driver
+       model for the sinks is a change of the plan's section 5.8 and needs its own review.
+     - Row ``faceff:case2:sinks``.
+   * - P2
+     - The same figures were computed once on the unseen nets, in a probe of the plan's
+       method before the misses above were known (hd: 67 of 204 far-end sinks past 5%,
+       worst +20.00%; hdll: 95 of 239, worst +20.30%).
+     - medium
+     - A path method changed after this probe is judged on a new unseen set under a new
+       seed, not on the set of seed 2, whose path figures are now known.
+     - This row, and the closing note of this stop.

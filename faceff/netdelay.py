@@ -137,12 +137,9 @@ def fitted_source(written, arc, slew, net):
     """The Thevenin source of an arc at its delay Ceff on a net that carries its pin loads:
     a saturated ramp behind a resistance, both fitted to the written tables."""
     header = written.header
-    thresholds = ceff.Thresholds.from_header(header, arc.edge)
     lookup = ceff.table_lookup(arc.delay, arc.transition, slew * header.time_scale, header)
-    timing = faceff_timing(written, arc, slew, net)
-    delay, transition = lookup(timing.delay_ceff)
-    resistance = ceff.drive_resistance(net.name, lookup, timing.delay_ceff, thresholds)
-    return ceff.fit_source(resistance, timing.delay_ceff, delay, transition, thresholds)
+    return ceff.fitted_source(net.name, moments.reduce(net), lookup,
+                              ceff.Thresholds.from_header(header, arc.edge))
 
 
 @dataclass(frozen=True)

@@ -1,0 +1,123 @@
+# =============================================================================
+# faceff/paths.py  whole paths from the driver input to each sink
+# =============================================================================
+import math
+from dataclasses import dataclass
+
+from faceff import ceff, lognormal, moments, netdelay, sinks
+from faceff.errors import FaceffError
+
+DELAY_BOUND_PCT = 10.0          # path delay to any sink
+SLEW_BOUND_PCT  = 5.0           # far-end sink slew
+
+
+class PathError(FaceffError):
+    """A path that cannot be timed."""
+
+
+@dataclass(frozen=True)
+class PathPoint:
+    """One sink of a case 1 point, in library time units.
+
+    delay runs from the driver input's threshold crossing to the sink's, through
+    the source fitted to the arc's tables: its start, the ramp's half length and
+    LnD(T) of the net with the source's resistance in it. convolved takes the
+    lognormal convolved with the ramp in place of LnD(T). baseline is the table
+    delay at Ctotal plus the sink's Elmore delay on the bare net.
+    """
+    point: object               # netdelay.Point
+    node: str
+    ratio: float                # r of the sink with the source's resistance in the net
+    ngspice: tuple              # (delay, transition) of the transistor run
+    delay: float
+    convolved: float
+    slew: float                 # table transition: between the thresholds over the derate
+    baseline: float
+
+    @property
+    def far(self):
+        return self.ratio >= sinks.FAR_RATIO
+
+    @staticmethod
+    def _pct(value, reference):
+        return 100 * (value - reference) / reference
+
+    @property
+    def delay_error(self):
+        return self._pct(self.delay, self.ngspice[0])
+
+    @property
+    def convolved_error(self):
+        return self._pct(self.convolved, self.ngspice[0])
+
+    @property
+    def slew_error(self):
+        return self._pct(self.slew, self.ngspice[1])
+
+    @property
+    def baseline_error(self):
+        return self._pct(self.baseline, self.ngspice[0])
+
+
+def sink_paths(written, arc, slew, net):
+    """Sink node -> (ratio, delay, convolved, slew) in seconds for one arc, slew and net,
+    which carries its pin loads."""
+    header = written.header
+    thresholds = ceff.Thresholds.from_header(header, arc.edge)
+    source = netdelay.fitted_source(written, arc, slew, net)
+    sink_threshold = getattr(header, f"input_threshold_pct_{arc.edge}") / 100
+    return source_paths(f"{arc.label} on {net.name} at {slew:g}", source, net, thresholds,
+                        sink_threshold)
+
+
+def source_paths(label, source, net, thresholds, sink_threshold):
+    """Sink node -> (ratio, delay, convolved, slew) in seconds behind a fitted source.
+
+    Delays run from the driver input's threshold crossing: the source's start,
+    half its ramp, and the sink's delay from the ramp's own 50% time with the
+    source's resistance in the net. A source that is a step takes the step forms.
+    """
+    if not (source.resistance > 0 and math.isfinite(source.resistance)):
+        raise PathError(f"{label}: fitted source resistance {source.resistance!r} ohm is not "
+                        f"positive")
+    ramp = source.duration if source.duration > 0 else None
+    timing = lognormal.sink_timing(
+        sinks.with_source(net, sinks.Source("ramp", source.resistance, source.duration)),
+        thresholds.lower, thresholds.upper, sink_threshold, ramp=ramp, nodes=list(net.sinks))
+    found = {}
+    for node, figures in timing.items():
+        if ramp is None:
+            delay = convolved = figures.delay
+            spread = figures.slew
+        else:
+            delay, convolved = figures.ramp_delay, figures.ramp_delay_convolved
+            spread = figures.ramp_slew
+        middle = source.start + source.duration / 2
+        found[node] = (figures.ratio, middle + delay, middle + convolved, spread)
+    return found
+
+
+def compare(written, points, nets):
+    """Every sink of each point beside its ngspice run; points come from netdelay.compare_set."""
+    header = written.header
+    scale = header.time_scale
+    by_name = {net.name: net for net in nets}
+    found = []
+    for point in points:
+        if point.sinks is None:
+            raise PathError(f"{point.arc.label} on {point.net}: no ngspice sink figures")
+        net = netdelay.loaded(written, by_name[point.net], point.arc.edge)
+        paths = sink_paths(written, point.arc, point.slew, net)
+        if set(paths) != set(point.sinks):
+            raise PathError(f"{point.arc.label} on {point.net}: sinks differ from ngspice's")
+        bare = moments.voltage_moments(net, count=2)
+        index = {node: number for number, node in enumerate(bare.nodes)}
+        derate = header.slew_derate_from_library
+        for node, (ratio, delay, convolved, spread) in paths.items():
+            elmore = -float(bare.values[1][index[node]])
+            found.append(PathPoint(point=point, node=node, ratio=ratio,
+                                   ngspice=point.sinks[node], delay=delay / scale,
+                                   convolved=convolved / scale,
+                                   slew=spread / derate / scale,
+                                   baseline=point.total_delay + elmore / scale))
+    return found
