@@ -238,7 +238,10 @@ carries and what covers it.
      - Path delay and sink slew come from a ramp source behind a series resistance fitted
        to the NLDM tables, with that resistance in the net (LnD +2.1%, LnS +0.2% on the
        same case). Ceff stays for the driver-pin delay.
-     - Not built yet (case 2). Row ``faceff:review2:driver_source``.
+     - ``ceff.fitted_source`` and ``paths.source_paths``, with the linear hand case in
+       ``tests/test_paths.py::test_linear_driver_of_the_second_review`` (130.54 ps and
+       237.13 ps at 1 kohm, 83.02 ps and 156.95 ps at 200 ohm). The path gate against
+       the transistor runs waits (section 13, P1).
    * - 2
      - The plan allows a bound of up to twice the table's for a class of arcs with a
        measured reason, so a measured miss can become its own reason and ship.
