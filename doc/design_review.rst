@@ -1102,7 +1102,9 @@ does not yet meet its bound, so the gate ``tests/test_path_accuracy.py`` is not 
        worst +19.91% (hd) and +24.58% (hdll), and the path delay misses 10% at 4 of 288
        and 16 of 519 sinks, worst +19.09% and +20.99%. faceff is slow, by a median of +6%
        to +10% of far-end slew on the resistive points and about +1% elsewhere. Fitting
-       the source at the transition Ceff or at Ctotal instead was worse on both figures.
+       the source at the transition Ceff or at Ctotal, or taking its resistance from
+       the delay slope, did worse; the resistance from the transition slope at Ctotal
+       did better on hd (29 of 179, worst +14.27%) and worse on hdll (106 of 324).
        These runs were made on 2026-12-20 with a script kept outside the repository,
        on the cached ngspice runs of ``faceff drive --set development``.
      - high
