@@ -59,6 +59,17 @@ def main(argv=None):
     sink.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
                       help="ngspice workers (default: every core)")
 
+    sdf = commands.add_parser("sdf", help="SDF of a net set from faceff's delays")
+    sdf.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
+                     help="net set under --nets")
+    sdf.add_argument("--library", action="append", choices=("hd", "hdll"),
+                     help="library (hd, hdll); default both")
+    sdf.add_argument("--lib", default="build/lib/sample", help="folder of faceff's Liberty")
+    sdf.add_argument("--nets", default="tests/cases/nets", help="folder of the net sets")
+    sdf.add_argument("--slew", type=float, default=0.12,
+                     help="table slew of every driver input in ns (default 0.12)")
+    sdf.add_argument("--out", default="build/sdf", help="output folder (default build/sdf)")
+
     drive = commands.add_parser("drive", help="driver-pin delay on a net set, faceff beside ngspice")
     drive.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
                        help="net set under --nets")
@@ -84,6 +95,9 @@ def main(argv=None):
         if args.command == "drive":
             from faceff import netdelay
             return netdelay.command(args)
+        if args.command == "sdf":
+            from faceff import sdf as sdf_module
+            return sdf_module.command(args)
         if args.command == "sinks":
             from faceff import sinks
             return sinks.command(args)

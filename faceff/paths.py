@@ -70,7 +70,21 @@ def sink_paths(written, arc, slew, net):
                         sink_threshold)
 
 
-def source_paths(label, source, net, thresholds, sink_threshold):
+def wire_delays(written, arc, slew, net):
+    """Sink node -> delay in seconds from the driver pin's crossing to the sink's, both
+    behind the source fitted to the arc's tables; the net carries its pin loads."""
+    header = written.header
+    thresholds = ceff.Thresholds.from_header(header, arc.edge)
+    source = netdelay.fitted_source(written, arc, slew, net)
+    sink_threshold = getattr(header, f"input_threshold_pct_{arc.edge}") / 100
+    label = f"{arc.label} on {net.name} at {slew:g}"
+    found = source_paths(label, source, net, thresholds, sink_threshold,
+                         nodes=[net.driver, *net.sinks])
+    pin = found.pop(net.driver)
+    return {node: figures[1] - pin[1] for node, figures in found.items()}
+
+
+def source_paths(label, source, net, thresholds, sink_threshold, nodes=None):
     """Sink node -> (ratio, delay, convolved, slew) in seconds behind a fitted source.
 
     Delays run from the driver input's threshold crossing: the source's start,
@@ -83,7 +97,8 @@ def source_paths(label, source, net, thresholds, sink_threshold):
     ramp = source.duration if source.duration > 0 else None
     timing = lognormal.sink_timing(
         sinks.with_source(net, sinks.Source("ramp", source.resistance, source.duration)),
-        thresholds.lower, thresholds.upper, sink_threshold, ramp=ramp, nodes=list(net.sinks))
+        thresholds.lower, thresholds.upper, sink_threshold, ramp=ramp,
+        nodes=list(net.sinks) if nodes is None else list(nodes))
     found = {}
     for node, figures in timing.items():
         if ramp is None:

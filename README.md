@@ -36,8 +36,9 @@ figures are in `reports/characterisation.md`, with the run that made them.
 The package also has its own command line, `faceff kits` (kit files, headers and arcs),
 `faceff build` (characterisation and Liberty), `faceff pending` (the list of unmet items),
 `faceff nets` (generated sky130 RC nets as SPEF and Verilog, `tests/cases/nets/README.md`),
-`faceff drive` (faceff's driver-pin delay on a net set beside ngspice's) and `faceff sinks`
-(the sink metrics on a net set beside linear ngspice runs). The options of
+`faceff drive` (faceff's driver-pin delay on a net set beside ngspice's), `faceff sinks`
+(the sink metrics on a net set beside linear ngspice runs) and `faceff sdf` (SDF of a net
+set's design). The options of
 `faceff build` are listed below.
 
 | option | default | meaning |
@@ -104,7 +105,20 @@ alone. Each net of the set is driven in ngspice by linear sources, the paper's s
 0, 100 and 200 ohm and the ramp behind a resistance fitted to each arc's tables, and every
 far-end sink (r = |m1| / sqrt(m2) of 1 or more) is compared. `--report FILE` writes the slew
 and delay errors per source class and the metrics' speed. `tests/test_sink_accuracy.py`
-gates the far-end slew at 5% on the unseen nets. The table slews
+gates the far-end slew at 5% on the unseen nets.
+
+`faceff sdf --set SET` writes the SDF of a net set's design (`build/sdf/SET_LIBRARY.sdf` by
+default) at one table slew on every driver input (`--slew`, default 0.12 ns). Each written
+timing group of a driver gives an IOPATH with its driver-pin delay at Ceff on each written
+edge, under the group's `sdf_cond` for an hdll state. Each sink gives an INTERCONNECT with
+its delay from the driver pin's crossing, both crossings taken from the sink metrics behind
+the source fitted to the group's tables, the worst over the groups. An edge left out of the
+Liberty is written as an empty value. `tests/test_sdf.py` has OpenSTA read each file with no
+warning and checks that OpenSTA's arrival at every sink equals the sum of the written
+entries. The emitter is faceff's own (`faceff/sdf.py`). The sdf-timing package (F4PGA) was
+tried first: its parser reads a list of two values as a fast and a slow corner, not as rise
+and fall (its own comment says it has no use for separate 0-1 and 1-0 delays), so its data
+model cannot carry the two edges of an IOPATH under their names. The table slews
 are 0.03, 0.2 and 0.9 ns, and 0.015, 0.12 and 1.3 ns on the unseen set (`--slews`).
 
 ## 2. Tools
