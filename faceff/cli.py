@@ -59,6 +59,19 @@ def main(argv=None):
     sink.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
                       help="ngspice workers (default: every core)")
 
+    path = commands.add_parser("paths", help="paths from the driver input to each sink, "
+                                             "faceff beside ngspice")
+    path.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
+                      help="net set under --nets")
+    path.add_argument("--library", action="append", choices=("hd", "hdll"),
+                      help="library (hd, hdll); default both")
+    path.add_argument("--lib", default="build/lib/sample", help="folder of faceff's Liberty")
+    path.add_argument("--nets", default="tests/cases/nets", help="folder of the net sets")
+    path.add_argument("--build", default="build", help="work folder (default build)")
+    path.add_argument("--report", help="Markdown report to write")
+    path.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                      help="ngspice workers (default: every core)")
+
     sdf = commands.add_parser("sdf", help="SDF of a net set from faceff's delays")
     sdf.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
                      help="net set under --nets")
@@ -95,6 +108,9 @@ def main(argv=None):
         if args.command == "drive":
             from faceff import netdelay
             return netdelay.command(args)
+        if args.command == "paths":
+            from faceff import paths
+            return paths.command(args)
         if args.command == "sdf":
             from faceff import sdf as sdf_module
             return sdf_module.command(args)

@@ -56,3 +56,32 @@ def test_path_runs_from_the_input_through_the_ramp():
     (second,) = paths.source_paths("early", early, net, HALF, 0.5).values()
     assert first[1] - second[1] == pytest.approx(5e-12, rel=1e-9)
     assert first[3] == pytest.approx(second[3], rel=1e-12)
+
+
+# -----------------------------------------------------------------------------
+# Report rows
+# -----------------------------------------------------------------------------
+def made_path(delay, slew, ratio=1.2, shielding=0.2, baseline=1.0):
+    from types import SimpleNamespace
+
+    point = SimpleNamespace(arc=SimpleNamespace(label="hd inv_1 A~negative_unate rise"),
+                            shielding=shielding)
+    return paths.PathPoint(point=point, node="s", ratio=ratio, ngspice=(1.0, 1.0), delay=delay,
+                           convolved=delay, slew=slew, baseline=baseline)
+
+
+def test_rows_count_misses_just_past_each_bound():
+    found = [made_path(1.1001, 1.0501), made_path(1.0999, 1.0499),
+             made_path(0.8, 2.0, ratio=0.99), made_path(1.0, 1.0, shielding=0.0999)]
+    table = {row[1]: row for row in paths.rows(found)}
+    assert table["resistive"][2:6] == ["3", "2", "2", "1"]
+    assert table["other"][2:6] == ["1", "0", "1", "0"]
+    assert table["resistive"][6] == "10.01 / -20.00"
+    assert table["resistive"][8] == "5.00 / +5.01"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rows_keep_the_worst_sign_in_either_order(order):
+    found = [made_path(1.05, 1.0), made_path(0.93, 1.0)][::order]
+    (row,) = paths.rows(found)
+    assert row[6] == "6.00 / -7.00"
