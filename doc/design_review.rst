@@ -1106,7 +1106,9 @@ does not yet meet its bound, so the gate ``tests/test_path_accuracy.py`` is not 
        the delay slope, did worse; the resistance from the transition slope at Ctotal
        did better on hd (29 of 179, worst +14.27%) and worse on hdll (106 of 324).
        These runs were made on 2026-12-20 with a script kept outside the repository,
-       on the cached ngspice runs of ``faceff drive --set development``.
+       on the cached ngspice runs of ``faceff drive --set development``, and
+       ``reports/paths_development.md`` (``faceff paths --set development`` at 4f79a61)
+       gives the same figures per arc and net class.
      - high
      - None yet. The two-parameter source (a ramp behind one resistance) does not carry
        the transistor's tail into a resistive net well enough for 5%. A better driver
