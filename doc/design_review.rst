@@ -396,7 +396,11 @@ architecture", section 5). Its findings and their state in the project are given
      - low
      - No fix. The bound is the specification's and is not eased. A short path that
        misses is left out and listed.
-     - Not built yet (case 2).
+     - The path gate is not built yet (section 13). The shortest path of the unseen set
+       is inv_1 A fall on n1 to s1_2:A1 at 0.015 ns: 29.57 ps against ngspice's 29.79 ps
+       in hd (-0.74%, -0.22 ps) and 29.43 ps against 29.63 ps in hdll (-0.67%), from
+       ``paths.compare`` on the cached runs of ``faceff drive --set unseen`` on
+       2026-12-20, with the method of P2.
 
 6. Repair of the written Liberty
 ================================
