@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass
 
 from faceff import build, ceff, drive, kits, liberty, moments, peer
+from faceff.figures import median, worst
 from faceff.errors import FaceffError
 
 # gate of case 1
@@ -317,24 +318,14 @@ def summary(library, points, time_scale, left_out=frozenset()):
 
 
 def _figures(title, points, time_scale):
-    worst = max(points, key=lambda point: point.ratio(time_scale))
+    farthest = max(points, key=lambda point: point.ratio(time_scale))
     missed = [point for point in points if point.ratio(time_scale) > 1]
-    median = _median([point.pct for point in points])
+    middle = median([point.pct for point in points])
     return (f"{title}: {len(points)} points, {len(missed)} past 5% or 2 ps, median error "
-            f"{median:.2f}%, worst {worst.pct:.2f}% ({worst.miss * time_scale * 1e12:.2f} ps, "
-            f"ratio {worst.ratio(time_scale):.2f}) at {worst.arc.label} on {worst.net}, "
-            f"slew {worst.slew:g}")
-
-
-def _median(values):
-    ordered = sorted(values)
-    middle = len(ordered) // 2
-    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
-
-
-def _worst(values):
-    """The value of largest magnitude, sign kept."""
-    return max(values, key=abs)
+            f"{middle:.2f}%, worst {farthest.pct:.2f}% "
+            f"({farthest.miss * time_scale * 1e12:.2f} ps, ratio "
+            f"{farthest.ratio(time_scale):.2f}) at {farthest.arc.label} on {farthest.net}, "
+            f"slew {farthest.slew:g}")
 
 
 def arc_rows(points, time_scale, left_out=frozenset()):
@@ -349,13 +340,13 @@ def arc_rows(points, time_scale, left_out=frozenset()):
         out = bool(left_out) and group[0].key in left_out
         row = [label, "left out" if out else "written", str(len(group)),
                str(sum(point.ratio(time_scale) > 1 for point in group)),
-               f"{_worst(signed):+.2f}", f"{_median([abs(value) for value in signed]):.2f}",
-               f"{_worst([point.error_of(point.total_delay) for point in group]):+.2f}",
+               f"{worst(signed):+.2f}", f"{median([abs(value) for value in signed]):.2f}",
+               f"{worst([point.error_of(point.total_delay) for point in group]):+.2f}",
                f"{min(point.ceff / point.total for point in group):.3f} to "
                f"{max(point.ceff / point.total for point in group):.3f}"]
         if all(point.pi_delay is not None for point in group):
-            row += [f"{_worst([point.error_of(point.pi_delay) for point in group]):+.2f}",
-                    f"{_worst([point.error_of(point.lumped_delay) for point in group]):+.2f}"]
+            row += [f"{worst([point.error_of(point.pi_delay) for point in group]):+.2f}",
+                    f"{worst([point.error_of(point.lumped_delay) for point in group]):+.2f}"]
         rows.append(row)
     return rows
 
@@ -507,11 +498,11 @@ def write_report(args, slews, tables):
         for calculator in table["fell_back"]:
             text += [f"Under {calculator} every point fell back to dmp_ceff_elmore, because the "
                      "Liberty has no CCS tables, so it has no rows of its own.", ""]
-        count, worst, total = table["pin_slew"]
+        count, excess, total = table["pin_slew"]
         text += [f"OpenSTA keeps at the driver pin the worst slew over every arc into it. Under "
                  f"{peer.DEFAULT}, with every arc switched on, that pin slew exceeds the chosen "
                  f"arc's own by more than 1% at {count} of the {total} points "
-                 f"(at most {worst:+.1f}%). The table uses the chosen arc's own slew.", ""]
+                 f"(at most {excess:+.1f}%). The table uses the chosen arc's own slew.", ""]
         for calculator, message in table["refused"].items():
             text += [f"The {calculator} run was refused and gives no row: {message}", ""]
         text += ["| " + " | ".join(peer.HEAD) + " |", "|" + "---|" * len(peer.HEAD)]

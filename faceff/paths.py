@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 from faceff import ceff, lognormal, moments, netdelay, sinks
 from faceff.errors import FaceffError
+from faceff.figures import spread
 
 DELAY_BOUND_PCT = 10.0          # path delay to any sink
 SLEW_BOUND_PCT  = 5.0           # far-end sink slew
@@ -144,18 +145,6 @@ def compare(written, points, nets):
 RESISTIVE_SHARE = 0.1           # R C2 over the table transition at Ctotal, as the peer's
 
 
-def _median(values):
-    ordered = sorted(values)
-    middle = len(ordered) // 2
-    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
-
-
-def _cell(values):
-    if not values:
-        return "-"
-    return f"{_median([abs(value) for value in values]):.2f} / {max(values, key=abs):+.2f}"
-
-
 def net_class(path):
     return "resistive" if path.point.shielding >= RESISTIVE_SHARE else "other"
 
@@ -172,10 +161,10 @@ def rows(found):
                       str(sum(abs(path.delay_error) > DELAY_BOUND_PCT for path in group)),
                       str(len(far)),
                       str(sum(abs(path.slew_error) > SLEW_BOUND_PCT for path in far)),
-                      _cell([path.delay_error for path in group]),
-                      _cell([path.convolved_error for path in group]),
-                      _cell([path.slew_error for path in far]),
-                      _cell([path.baseline_error for path in group])])
+                      spread([path.delay_error for path in group]),
+                      spread([path.convolved_error for path in group]),
+                      spread([path.slew_error for path in far]),
+                      spread([path.baseline_error for path in group])])
     return table
 
 

@@ -5,6 +5,7 @@ import math
 
 from faceff import sta
 from faceff.errors import FaceffError
+from faceff.figures import spread
 
 # A point is resistive when the far capacitance lags the pin by a tenth of the
 # driver's own output transition or more.
@@ -67,20 +68,6 @@ def faceff_errors(point):
             "sink delay": [], "sink slew": []}
 
 
-def _median(values):
-    ordered = sorted(values)
-    middle = len(ordered) // 2
-    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
-
-
-def cell(values):
-    """Median of the magnitudes and the worst signed value, or a dash for no value."""
-    if not values:
-        return "-"
-    worst = max(values, key=abs)
-    return f"{_median([abs(value) for value in values]):.2f} / {worst:+.2f}"
-
-
 def rows(points, results):
     """Report rows: source, edge, class, points, then median and worst of each figure.
 
@@ -104,7 +91,7 @@ def rows(points, results):
             groups.items(), key=lambda item: (order.index(item[0][0]), item[0][1] != "rise",
                                               CLASSES.index(item[0][2]))):
         table.append([source, edge, kind, str(group["points"]),
-                      *(cell(group[name]) for name in FIGURES)])
+                      *(spread(group[name]) for name in FIGURES)])
     return table
 
 

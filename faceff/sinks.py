@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 from faceff import moments, spice
 from faceff.errors import FaceffError
+from faceff.figures import spread
 from faceff.rcnet import Net
 
 STEP_OHMS      = (0.0, 100.0, 200.0)   # the paper's step sources
@@ -189,7 +190,7 @@ def set_cases(written, nets, slews):
     for net in nets:
         rising = netdelay.loaded(written, net, "rise")
         found += [Case(rising, source, f"{net.name} {source.kind}") for source in steps()]
-        for arc in netdelay.written_arcs(written, netdelay.driver_cell(net)):
+        for arc in netdelay.written_arcs(written, netdelay.driverspread(net)):
             load = netdelay.loaded(written, net, arc.edge)
             for slew in slews:
                 fitted = netdelay.fitted_source(written, arc, slew, load)
@@ -280,18 +281,6 @@ BOUND_PCT = 5.0                 # far-end slew gate
 KINDS = ("step 0 ohm", "step 100 ohm", "step 200 ohm", "ramp")
 
 
-def _median(values):
-    ordered = sorted(values)
-    middle = len(ordered) // 2
-    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
-
-
-def _cell(values):
-    if not values:
-        return "-"
-    return f"{_median([abs(value) for value in values]):.2f} / {max(values, key=abs):+.2f}"
-
-
 def rows(points):
     """One row per source class: far-end sinks, then median and worst of each figure."""
     found = []
@@ -302,8 +291,8 @@ def rows(points):
         convolved = [point.convolved_error for point in group if point.convolved is not None]
         found.append([kind, str(len(group)),
                       str(sum(abs(point.slew_error) > BOUND_PCT for point in group)),
-                      _cell([point.slew_error for point in group]),
-                      _cell([point.delay_error for point in group]), _cell(convolved)])
+                      spread([point.slew_error for point in group]),
+                      spread([point.delay_error for point in group]), spread(convolved)])
     return found
 
 

@@ -6,6 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from faceff import netdelay, peer
+from faceff.figures import spread
 
 
 def made_point(edge="rise", shielding=0.2, ours=1.1, ngspice=1.0, transition=(0.5, 0.4),
@@ -79,8 +80,8 @@ def test_point_without_shielding_fails(shielding):
 
 @pytest.mark.parametrize("values", [[1.0, -3.0, 2.0], [2.0, -3.0, 1.0]])
 def test_cell_keeps_the_sign_of_the_worst_in_either_order(values):
-    assert peer.cell(values) == "2.00 / -3.00"
-    assert peer.cell([]) == "-"
+    assert spread(values) == "2.00 / -3.00"
+    assert spread([]) == "-"
 
 
 def test_rows_group_by_source_edge_and_class():
@@ -114,3 +115,11 @@ def test_pin_slew_gap_without_the_default_results_fails():
         peer.pin_slew_gap([None], None)
     with pytest.raises(peer.PeerError, match="results for"):
         peer.pin_slew_gap([None, None], [SimpleNamespace(driver_slew=1.0, pin_slew=1.0)])
+
+
+def test_median_of_no_value_fails():
+    from faceff.figures import median
+
+    with pytest.raises(ValueError, match="no value"):
+        median([])
+    assert median([3.0, 1.0]) == 2.0 and median([3.0, 1.0, 2.0]) == 2.0
