@@ -142,6 +142,7 @@ The build and the repository hold the outputs below.
 | path | contents |
 |---|---|
 | `build/lib/SET/` | the written Liberty of each library and corner (`faceff_sky130_fd_sc_hd__tt_025C_1v80.lib` and its hdll twin), with a JSON build report of the same name beside it |
+| `build/sdf/` | the SDF of each net set's design written by `faceff sdf` |
 | `build/lib/SET/all/` | the every-arc Liberty of each library: the written one with the edges left out for the driver gate kept, for faceff's own tests |
 | `build/cache/` | one JSON entry of measures per ngspice deck, keyed by a SHA-256 of the deck's text with every included file replaced by the digest of its content (the model files and the files they include, and the cell netlist), of the deck's name and expected points, of `.spiceinit` and of the ngspice version, so moving the clone or the kit keeps the cache |
 | `build/cache/damaged/` | cache entries found damaged, moved aside before their decks are run again |
