@@ -46,57 +46,25 @@ def main(argv=None):
                                         "(default: the committed sample of the library)")
     nets.add_argument("--out", default=None, help="output folder (default tests/cases/nets)")
 
-    sink = commands.add_parser("sinks", help="far-end sink metrics on a net set beside "
-                                             "linear ngspice runs")
-    sink.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
-                      help="net set under --nets")
-    sink.add_argument("--library", action="append", choices=("hd", "hdll"),
-                      help="library (hd, hdll); default both")
-    sink.add_argument("--lib", default="build/lib/sample", help="folder of a faceff build")
-    sink.add_argument("--nets", default="tests/cases/nets", help="folder of the net sets")
-    sink.add_argument("--build", default="build", help="work folder (default build)")
+    sink = net_set_parser(commands, "sinks", "far-end sink metrics on a net set beside "
+                                             "linear ngspice runs", runs=True)
     sink.add_argument("--report", help="Markdown report to write")
-    sink.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
-                      help="ngspice workers (default: every core)")
 
-    path = commands.add_parser("paths", help="paths from the driver input to each sink, "
-                                             "faceff beside ngspice")
-    path.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
-                      help="net set under --nets")
-    path.add_argument("--library", action="append", choices=("hd", "hdll"),
-                      help="library (hd, hdll); default both")
-    path.add_argument("--lib", default="build/lib/sample", help="folder of faceff's Liberty")
-    path.add_argument("--nets", default="tests/cases/nets", help="folder of the net sets")
-    path.add_argument("--build", default="build", help="work folder (default build)")
+    path = net_set_parser(commands, "paths", "paths from the driver input to each sink, "
+                                             "faceff beside ngspice", runs=True)
     path.add_argument("--report", help="Markdown report to write")
-    path.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
-                      help="ngspice workers (default: every core)")
 
-    sdf = commands.add_parser("sdf", help="SDF of a net set from faceff's delays")
-    sdf.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
-                     help="net set under --nets")
-    sdf.add_argument("--library", action="append", choices=("hd", "hdll"),
-                     help="library (hd, hdll); default both")
-    sdf.add_argument("--lib", default="build/lib/sample", help="folder of faceff's Liberty")
-    sdf.add_argument("--nets", default="tests/cases/nets", help="folder of the net sets")
+    sdf = net_set_parser(commands, "sdf", "SDF of a net set from faceff's delays", runs=False)
     sdf.add_argument("--slew", type=float, default=0.12,
                      help="table slew of every driver input in ns (default 0.12)")
     sdf.add_argument("--out", default="build/sdf", help="output folder (default build/sdf)")
 
-    drive = commands.add_parser("drive", help="driver-pin delay on a net set, faceff beside ngspice")
-    drive.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
-                       help="net set under --nets")
-    drive.add_argument("--library", action="append", choices=("hd", "hdll"),
-                       help="library (hd, hdll); default both")
+    drive = net_set_parser(commands, "drive", "driver-pin delay on a net set, faceff beside "
+                                              "ngspice", runs=True)
     drive.add_argument("--slews", help="comma-separated table slews in ns (default: 0.03,0.2,0.9, "
                        "and 0.015,0.12,1.3 for the unseen set)")
-    drive.add_argument("--lib", default="build/lib/sample", help="folder of faceff's Liberty")
-    drive.add_argument("--nets", default="tests/cases/nets", help="folder of the net sets")
-    drive.add_argument("--build", default="build", help="work folder (default build)")
     drive.add_argument("--report", help="Markdown report to write, with the ngspice play-back "
                                         "of the pi model and of Ceff")
-    drive.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
-                       help="ngspice workers (default: every core)")
 
     args = parser.parse_args(argv)
     try:
@@ -147,6 +115,23 @@ def name_list(names, option):
     if doubled:
         raise FaceffError(f"{option} names {', '.join(doubled)} more than once")
     return names
+
+
+def net_set_parser(commands, name, text, runs):
+    """A command on a net set of tests/cases/nets and a faceff build's Liberty."""
+    command = commands.add_parser(name, help=text)
+    command.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
+                         help="net set under --nets")
+    command.add_argument("--library", action="append", choices=("hd", "hdll"),
+                         help="library (hd, hdll); default both")
+    command.add_argument("--lib", default="build/lib/sample",
+                         help="folder of a faceff build's Liberty")
+    command.add_argument("--nets", default="tests/cases/nets", help="folder of the net sets")
+    if runs:
+        command.add_argument("--build", default="build", help="work folder (default build)")
+        command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                             help="ngspice workers (default: every core)")
+    return command
 
 
 def folder(text, option):
