@@ -1109,6 +1109,12 @@ does not yet meet its bound, so the gate ``tests/test_path_accuracy.py`` is not 
        the source at the transition Ceff or at Ctotal, or taking its resistance from
        the delay slope, did worse; the resistance from the transition slope at Ctotal
        did better on hd (29 of 179, worst +14.27%) and worse on hdll (106 of 324).
+       Since the transistor's resistance falls along the edge, a resistance taken beyond
+       the transition slope R_t, towards the tail, from the delay slope R_d was also
+       tried: R_t^2 / R_d overshot (37 of 174 and 80 of 314, worst -10.93% and
+       -16.89%), and R_t (R_t / R_d)^0.5 gave 1 of 174 hd sinks (worst +7.33%) but 40 of
+       315 hdll sinks (worst +13.61%). The exponent is a fit to these nets and has no
+       derivation, so it was not taken.
        These runs were made on 2026-12-20 with a script kept outside the repository,
        on the cached ngspice runs of ``faceff drive --set development``, and
        ``reports/paths_development.md`` (``faceff paths --set development`` at 4f79a61)
