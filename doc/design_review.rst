@@ -1114,7 +1114,9 @@ does not yet meet its bound, so the gate ``tests/test_path_accuracy.py`` is not 
        tried: R_t^2 / R_d overshot (37 of 174 and 80 of 314, worst -10.93% and
        -16.89%), and R_t (R_t / R_d)^0.5 gave 1 of 174 hd sinks (worst +7.33%) but 40 of
        315 hdll sinks (worst +13.61%). The exponent is a fit to these nets and has no
-       derivation, so it was not taken.
+       derivation, so it was not taken. A source that also meets the table transition
+       at Ctotal (its resistance solved for that, its ramp fitted at the delay Ceff) did
+       worse again (50 of 180, worst +25.19%; 153 of 327, worst +26.60%).
        These runs were made on 2026-12-20 with a script kept outside the repository,
        on the cached ngspice runs of ``faceff drive --set development``, and
        ``reports/paths_development.md`` (``faceff paths --set development`` at 4f79a61)
