@@ -153,14 +153,15 @@ stands on ``signoff/pending``.
      - low
      - Vectorised path tracing on trees and a hand-written bilinear lookup, with the
        measured speed recorded.
-     - ``reports/drive.md`` (``faceff drive --set unseen --report`` at 32f6b46) gives 122
-       (hd) and 115 (hdll) nets a second on one core for the moments, the pi model and both
-       Ceff matches, 20 passes over each library's points, measured while a signoff run
-       shared the machine. Alone on one core (``taskset -c 6``, ``netdelay.speed`` over the
-       unseen hd points, 5 passes, 2026-12-20) it gave 204 nets a second. Both are below
-       the figures of the finding. A profile of the same call puts 78% of the time in
-       ``ceff.fit_source``, whose nested root finds fit the Thevenin source at each Ceff
-       step. No speed is gated.
+     - ``reports/drive.md``, from ``make report`` at 24c4912, gives 74.4 (hd) and 38.6
+       (hdll) nets a second on one core, where a net is timed once at one table slew with
+       every written arc and edge of its driver (sink pins, moments, pi model, both Ceff
+       matches and lookups), and OpenSTA's calculators beside it (dmp_ceff_elmore 8,195
+       and 5,792). The first report, at 32f6b46, counted each arc, edge and slew as one
+       and read 122 and 115 a second; alone on one core (``taskset -c 6``, 5 passes,
+       2026-12-20) the same count gave 204 a second. All are below the figures of the
+       finding. A profile puts 78% of the time in ``ceff.fit_source``, whose nested root
+       finds fit the Thevenin source at each Ceff step. No speed is gated.
    * - R14
      - Yosys's ABC refuses a library of only the six named cells.
      - high
