@@ -190,7 +190,7 @@ def set_cases(written, nets, slews):
     for net in nets:
         rising = netdelay.loaded(written, net, "rise")
         found += [Case(rising, source, f"{net.name} {source.kind}") for source in steps()]
-        for arc in netdelay.written_arcs(written, netdelay.driverspread(net)):
+        for arc in netdelay.written_arcs(written, netdelay.driver_cell(net)):
             load = netdelay.loaded(written, net, arc.edge)
             for slew in slews:
                 fitted = netdelay.fitted_source(written, arc, slew, load)
