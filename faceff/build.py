@@ -29,6 +29,11 @@ EVERY_ARC = "all"
 DRIVE_KEY = "faceff:drive:"
 
 
+def liberty_name(library):
+    """File name of faceff's written Liberty of a library at tt."""
+    return f"{LIBRARY_PREFIX}sky130_fd_sc_{library}__tt_025C_1v80.lib"
+
+
 def drive_key(cell, corner, label, edge):
     """Key of signoff/pending for an arc left out because it misses the driver gate."""
     return f"{DRIVE_KEY}{cell}/{corner}/{label}/{edge}"

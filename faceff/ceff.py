@@ -318,10 +318,12 @@ def driver_timing(name, model, lookup, thresholds, tolerance=TOLERANCE, iteratio
                         delay_iterations=delay_count, transition_iterations=transition_count)
 
 
-def fitted_source(name, model, lookup, thresholds):
+def fitted_source(name, model, lookup, thresholds, timing=None):
     """The Thevenin source of a driver at its delay Ceff on a pi load: a saturated ramp
-    behind a resistance, both fitted to the tables that lookup reads."""
-    timing = driver_timing(name, model, lookup, thresholds)
+    behind a resistance, both fitted to the tables that lookup reads. timing is the
+    driver_timing of the same model and lookup, when it is already known."""
+    if timing is None:
+        timing = driver_timing(name, model, lookup, thresholds)
     delay, transition = _look(name, lookup, timing.delay_ceff)
     resistance = drive_resistance(name, lookup, timing.delay_ceff, thresholds)
     return fit_source(resistance, timing.delay_ceff, delay, transition, thresholds)

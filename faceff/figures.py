@@ -16,6 +16,11 @@ def worst(values):
     return max(values, key=abs)
 
 
+def percent(value, reference):
+    """Signed error of value against reference, in percent of the reference."""
+    return 100 * (value - reference) / reference
+
+
 def spread(values):
     """Report cell of signed percent errors: median of the magnitudes / worst, or a dash."""
     if not values:

@@ -134,13 +134,15 @@ def faceff_timing(written, arc, slew, net):
     return ceff.driver_timing(net.name, model, lookup, ceff.Thresholds.from_header(header, arc.edge))
 
 
-def fitted_source(written, arc, slew, net):
+def fitted_source(written, arc, slew, net, timing=None):
     """The Thevenin source of an arc at its delay Ceff on a net that carries its pin loads:
-    a saturated ramp behind a resistance, both fitted to the written tables."""
+    a saturated ramp behind a resistance, both fitted to the written tables. timing is
+    the arc's faceff_timing on that net, when it is already known."""
     header = written.header
     lookup = ceff.table_lookup(arc.delay, arc.transition, slew * header.time_scale, header)
-    return ceff.fitted_source(net.name, moments.reduce(net), lookup,
-                              ceff.Thresholds.from_header(header, arc.edge))
+    model = moments.reduce(net) if timing is None else timing.model
+    return ceff.fitted_source(net.name, model, lookup,
+                              ceff.Thresholds.from_header(header, arc.edge), timing)
 
 
 @dataclass(frozen=True)
@@ -414,7 +416,7 @@ def command(args):
     with spice.Runner(Path(args.build), jobs=args.jobs, progress=False) as runner:
         for library in libraries:
             # every arc is timed, and those the written Liberty leaves out are marked
-            file_name = f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib"
+            file_name = build.liberty_name(library)
             every_path = Path(args.lib) / build.EVERY_ARC / file_name
             if not every_path.is_file():
                 raise NetDelayError(f"{every_path} is missing: --lib names the folder of a "

@@ -4,9 +4,9 @@
 import math
 from dataclasses import dataclass
 
-from faceff import ceff, lognormal, moments, netdelay, sinks
+from faceff import ceff, lognormal, moments, netdelay, peer, sinks
 from faceff.errors import FaceffError
-from faceff.figures import spread
+from faceff.figures import percent, spread
 
 DELAY_BOUND_PCT = 10.0          # path delay to any sink
 SLEW_BOUND_PCT  = 5.0           # far-end sink slew
@@ -39,47 +39,44 @@ class PathPoint:
     def far(self):
         return self.ratio >= sinks.FAR_RATIO
 
-    @staticmethod
-    def _pct(value, reference):
-        return 100 * (value - reference) / reference
-
     @property
     def delay_error(self):
-        return self._pct(self.delay, self.ngspice[0])
+        return percent(self.delay, self.ngspice[0])
 
     @property
     def convolved_error(self):
-        return self._pct(self.convolved, self.ngspice[0])
+        return percent(self.convolved, self.ngspice[0])
 
     @property
     def slew_error(self):
-        return self._pct(self.slew, self.ngspice[1])
+        return percent(self.slew, self.ngspice[1])
 
     @property
     def baseline_error(self):
-        return self._pct(self.baseline, self.ngspice[0])
+        return percent(self.baseline, self.ngspice[0])
+
+
+def _arc_source(written, arc, slew, net, timing=None):
+    """Label, fitted source, net, output thresholds and sink threshold of one arc on a net,
+    as source_paths takes them."""
+    header = written.header
+    return (f"{arc.label} on {net.name} at {slew:g}",
+            netdelay.fitted_source(written, arc, slew, net, timing), net,
+            ceff.Thresholds.from_header(header, arc.edge),
+            getattr(header, f"input_threshold_pct_{arc.edge}") / 100)
 
 
 def sink_paths(written, arc, slew, net):
     """Sink node -> (ratio, delay, convolved, slew) in seconds for one arc, slew and net,
     which carries its pin loads."""
-    header = written.header
-    thresholds = ceff.Thresholds.from_header(header, arc.edge)
-    source = netdelay.fitted_source(written, arc, slew, net)
-    sink_threshold = getattr(header, f"input_threshold_pct_{arc.edge}") / 100
-    return source_paths(f"{arc.label} on {net.name} at {slew:g}", source, net, thresholds,
-                        sink_threshold)
+    return source_paths(*_arc_source(written, arc, slew, net))
 
 
-def wire_delays(written, arc, slew, net):
+def wire_delays(written, arc, slew, net, timing=None):
     """Sink node -> delay in seconds from the driver pin's crossing to the sink's, both
-    behind the source fitted to the arc's tables; the net carries its pin loads."""
-    header = written.header
-    thresholds = ceff.Thresholds.from_header(header, arc.edge)
-    source = netdelay.fitted_source(written, arc, slew, net)
-    sink_threshold = getattr(header, f"input_threshold_pct_{arc.edge}") / 100
-    label = f"{arc.label} on {net.name} at {slew:g}"
-    found = source_paths(label, source, net, thresholds, sink_threshold,
+    behind the source fitted to the arc's tables; the net carries its pin loads, and
+    timing is the arc's faceff_timing on it when already known."""
+    found = source_paths(*_arc_source(written, arc, slew, net, timing),
                          nodes=[net.driver, *net.sinks])
     pin = found.pop(net.driver)
     return {node: figures[1] - pin[1] for node, figures in found.items()}
@@ -104,12 +101,12 @@ def source_paths(label, source, net, thresholds, sink_threshold, nodes=None):
     for node, figures in timing.items():
         if ramp is None:
             delay = convolved = figures.delay
-            spread = figures.slew
+            width = figures.slew
         else:
             delay, convolved = figures.ramp_delay, figures.ramp_delay_convolved
-            spread = figures.ramp_slew
+            width = figures.ramp_slew
         middle = source.start + source.duration / 2
-        found[node] = (figures.ratio, middle + delay, middle + convolved, spread)
+        found[node] = (figures.ratio, middle + delay, middle + convolved, width)
     return found
 
 
@@ -123,18 +120,18 @@ def compare(written, points, nets):
         if point.sinks is None:
             raise PathError(f"{point.arc.label} on {point.net}: no ngspice sink figures")
         net = netdelay.loaded(written, by_name[point.net], point.arc.edge)
-        paths = sink_paths(written, point.arc, point.slew, net)
-        if set(paths) != set(point.sinks):
+        timed = sink_paths(written, point.arc, point.slew, net)
+        if set(timed) != set(point.sinks):
             raise PathError(f"{point.arc.label} on {point.net}: sinks differ from ngspice's")
         bare = moments.voltage_moments(net, count=2)
         index = {node: number for number, node in enumerate(bare.nodes)}
         derate = header.slew_derate_from_library
-        for node, (ratio, delay, convolved, spread) in paths.items():
+        for node, (ratio, delay, convolved, width) in timed.items():
             elmore = -float(bare.values[1][index[node]])
             found.append(PathPoint(point=point, node=node, ratio=ratio,
                                    ngspice=point.sinks[node], delay=delay / scale,
                                    convolved=convolved / scale,
-                                   slew=spread / derate / scale,
+                                   slew=width / derate / scale,
                                    baseline=point.total_delay + elmore / scale))
     return found
 
@@ -142,11 +139,9 @@ def compare(written, points, nets):
 # -----------------------------------------------------------------------------
 # Report
 # -----------------------------------------------------------------------------
-RESISTIVE_SHARE = 0.1           # R C2 over the table transition at Ctotal, as the peer's
-
-
 def net_class(path):
-    return "resistive" if path.point.shielding >= RESISTIVE_SHARE else "other"
+    """Resistive or other, by the point's R C2 as the OpenSTA peer splits them."""
+    return peer.net_class(path.point)
 
 
 def rows(found):
@@ -182,8 +177,8 @@ def command(args):
     tables = []
     with spice.Runner(Path(args.build), jobs=args.jobs, progress=False) as runner:
         for library in args.library or ["hd", "hdll"]:
-            name = f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib"
-            written = netdelay.read_library(library, Path(args.lib) / name)
+            written = netdelay.read_library(library,
+                                            Path(args.lib) / build.liberty_name(library))
             nets = spef.read_spef(Path(args.nets) / f"{args.set}_{library}.spef")
             points = netdelay.compare_set(written, nets, netdelay.SET_SLEWS[args.set], runner)
             found = compare(written, points, nets)
@@ -210,7 +205,7 @@ def command(args):
             "transistors on the full net that case 1 makes, the slowest side state for an hd "
             "group. Each cell gives the median of the error magnitudes and the worst signed "
             "error in percent of ngspice. A point is resistive when R C2 of its pi model is at "
-            f"least {RESISTIVE_SHARE:g} of the arc's table transition at Ctotal. The bounds are "
+            f"least {peer.RESISTIVE_SHARE:g} of the arc's table transition at Ctotal. The bounds are "
             "10% in path delay and 5% in far-end slew (r of 1 or more); they are not yet gated "
             "(design review, section 13).", ""]
     for library, summary, table in tables:

@@ -3,7 +3,7 @@
 # =============================================================================
 import math
 
-from faceff import sta
+from faceff import build, sta
 from faceff.errors import FaceffError
 from faceff.figures import spread
 
@@ -129,7 +129,7 @@ def run(library, lib_folder, nets_folder, set_name, points, nets):
     """
     by_name = {net.name: net for net in nets}
     requests = [request(point, by_name[point.net]) for point in points]
-    liberty = lib_folder / f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib"
+    liberty = lib_folder / build.liberty_name(library)
     found, refused = {}, {}
     for calculator in sta.CALCULATORS:
         try:
@@ -147,7 +147,7 @@ def run(library, lib_folder, nets_folder, set_name, points, nets):
 
 def speeds(library, lib_folder, nets_folder, set_name, slew, passes):
     """OpenSTA's nets a second on one thread, per calculator that runs."""
-    liberty = lib_folder / f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib"
+    liberty = lib_folder / build.liberty_name(library)
     return {calculator: sta.speed(liberty, nets_folder / f"{set_name}_{library}.v",
                                   nets_folder / f"{set_name}_{library}.spef",
                                   f"{set_name}_{library}", calculator, passes, slew)

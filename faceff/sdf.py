@@ -4,7 +4,7 @@
 import math
 from dataclasses import dataclass
 
-from faceff import netdelay, paths
+from faceff import build, netdelay, paths
 from faceff.errors import FaceffError
 
 SLEW      = 0.12                # table slew of every driver input, ns
@@ -66,8 +66,9 @@ def net_delays(written, net, slew):
                                                   timing.timing_sense):
                 continue
             load = loaded[arc.edge]
-            delays[arc.edge] = netdelay.faceff_timing(written, arc, slew, load).delay
-            for node, wire in paths.wire_delays(written, arc, slew, load).items():
+            pin = netdelay.faceff_timing(written, arc, slew, load)
+            delays[arc.edge] = pin.delay
+            for node, wire in paths.wire_delays(written, arc, slew, load, pin).items():
                 key = (node, arc.edge)
                 wires[key] = max(wires.get(key, -math.inf), wire)
         if delays:
@@ -153,7 +154,7 @@ def command(args):
     out.mkdir(parents=True, exist_ok=True)
     for library in args.library or ["hd", "hdll"]:
         written = netdelay.read_library(
-            library, Path(args.lib) / f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib")
+            library, Path(args.lib) / build.liberty_name(library))
         design = f"{args.set}_{library}"
         nets = spef.read_spef(Path(args.nets) / f"{design}.spef")
         found, iopaths, interconnects = design_sdf(written, nets, design, args.slew)

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from faceff import moments, spice
 from faceff.errors import FaceffError
-from faceff.figures import spread
+from faceff.figures import percent, spread
 from faceff.rcnet import Net
 
 STEP_OHMS      = (0.0, 100.0, 200.0)   # the paper's step sources
@@ -215,31 +215,34 @@ class SinkPoint:
     slew: float
     convolved: float | None = None
 
-    @staticmethod
-    def _pct(value, reference):
-        return 100 * (value - reference) / reference
-
     @property
     def slew_error(self):
-        return self._pct(self.slew, self.ngspice[1])
+        return percent(self.slew, self.ngspice[1])
 
     @property
     def delay_error(self):
-        return self._pct(self.delay, self.ngspice[0])
+        return percent(self.delay, self.ngspice[0])
 
     @property
     def convolved_error(self):
-        return None if self.convolved is None else self._pct(self.convolved, self.ngspice[0])
+        return None if self.convolved is None else percent(self.convolved, self.ngspice[0])
 
 
-def compare(cases, thresholds, runner, label):
+def thresholds(header):
+    """(delay, lower, upper) of a rising sink as fractions of the swing; a linear net
+    is the same for either edge."""
+    return (header.input_threshold_pct_rise / 100, header.slew_lower_threshold_pct_rise / 100,
+            header.slew_upper_threshold_pct_rise / 100)
+
+
+def compare(cases, fractions, runner, label):
     """Far-end sinks of every case, ngspice beside the lognormal metrics.
 
-    thresholds is (delay, lower, upper) as fractions of the swing.
+    fractions is (delay, lower, upper) as fractions of the swing.
     """
     from faceff import lognormal
 
-    threshold, lower, upper = thresholds
+    threshold, lower, upper = fractions
     jobs, decks = [], []
     for number, case in enumerate(cases):
         far = far_sinks(circuit_moments(case.net, case.source))
@@ -310,18 +313,13 @@ def command(args):
     tables = []
     with spice.Runner(Path(args.build), jobs=args.jobs, progress=False) as runner:
         for library in libraries:
-            path = (Path(args.lib) / build.EVERY_ARC /
-                    f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib")
+            path = Path(args.lib) / build.EVERY_ARC / build.liberty_name(library)
             if not path.is_file():
                 raise SinkError(f"{path} is missing: --lib names the folder of a faceff build")
             written = netdelay.read_library(library, path)
-            header = written.header
-            thresholds = (header.input_threshold_pct_rise / 100,
-                          header.slew_lower_threshold_pct_rise / 100,
-                          header.slew_upper_threshold_pct_rise / 100)
             nets = spef.read_spef(Path(args.nets) / f"{args.set}_{library}.spef")
             cases = set_cases(written, nets, netdelay.SET_SLEWS[args.set])
-            points = compare(cases, thresholds, runner, f"{args.set}_{library}")
+            points = compare(cases, thresholds(written.header), runner, f"{args.set}_{library}")
             table = rows(points)
             tables.append((library, table))
             print(f"{library}: " + "; ".join(f"{row[0]}: {row[1]} far-end sinks, slew "

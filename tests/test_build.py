@@ -604,3 +604,9 @@ def test_hd_three_state_group_takes_the_slowest_of_states_sharing_an_edge(order)
     assert group.cell_rise is None
     assert written == [("sky130_fd_sc_hd__test_1", "TE_B-Z@three_state_disable",
                         {"fall": (0.7, 3.5, 1.4)})]
+
+
+@pytest.mark.parametrize("library", kits.LIBRARIES)
+def test_liberty_name_is_the_file_the_build_writes(library):
+    _, corner = build.corner_of(library, "tt")
+    assert build.liberty_name(library) == build.library_name(corner.header) + ".lib"

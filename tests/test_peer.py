@@ -123,3 +123,11 @@ def test_median_of_no_value_fails():
     with pytest.raises(ValueError, match="no value"):
         median([])
     assert median([3.0, 1.0]) == 2.0 and median([3.0, 1.0, 2.0]) == 2.0
+
+
+@pytest.mark.parametrize("value, reference, expected", [(1.1, 1.0, 10.0), (0.9, 1.0, -10.0),
+                                                        (1.0, 0.5, 100.0)])
+def test_percent_is_of_the_reference(value, reference, expected):
+    from faceff.figures import percent
+
+    assert percent(value, reference) == pytest.approx(expected)

@@ -33,9 +33,7 @@ def every_arc(library):
 
 
 def thresholds(written):
-    header = written.header
-    return (header.input_threshold_pct_rise / 100, header.slew_lower_threshold_pct_rise / 100,
-            header.slew_upper_threshold_pct_rise / 100)
+    return sinks.thresholds(written.header)
 
 
 def described(point):
