@@ -26,7 +26,7 @@ capacitance and b the conductance from each node to the driver. Equal powers of 
 
    m_0 = G^{-1} b, \qquad m_k = -G^{-1} C\, m_{k-1} \quad (k \ge 1),
 
-with m0 = 1 and m_k = 0 (k of 1 or more) at the driver itself. ``faceff/moments.py`` builds G
+with m0 = 1 and m_k = 0 (k of 1 or more) at the driver itself. ``faceff/nets/moments.py`` builds G
 from the resistor stamps, factors it once per net with a sparse LU (SuperLU through scipy) and
 solves for each moment in turn. m0 is 1 at every node because no resistor reaches ground.
 
@@ -234,6 +234,28 @@ constant, and one exactly at it fits a step. A transition within 1e-9 of the ste
 taken as the step, so that rounding in a linear table cannot make the fit alternate between the
 two.
 
+The same source drives the sink paths, and against the transistor runs on the development nets
+its far-end slew misses 5% at 36 of 179 hd and 97 of 326 hdll sinks, with faceff slow (design
+review, P1). Because a transistor's resistance falls along the edge, other resistances and fits
+were tried, with R_t the resistance from the transition slope and R_d that from the delay slope.
+They were run on 2026-12-20 with a script kept outside the repository, on the cached ngspice runs
+of ``faceff drive --set development``, and their far-end sinks past 5% are listed below.
+
+=================================================  ========================  ========================
+source                                             hd                        hdll
+=================================================  ========================  ========================
+fitted at the transition Ceff, at Ctotal, or with  worse                     worse
+R_d
+R_t at Ctotal                                      29 of 179, worst +14.27%  106 of 324
+R_t^2 / R_d                                        37 of 174, worst -10.93%  80 of 314, worst -16.89%
+R_t (R_t / R_d)^0.5                                1 of 174, worst +7.33%    40 of 315, worst +13.61%
+resistance meeting the transition at Ctotal,       50 of 180, worst +25.19%  153 of 327, worst +26.60%
+ramp fitted at the delay Ceff
+=================================================  ========================  ========================
+
+The exponent 0.5 is a fit to these nets and has no derivation, so that source was not taken, and
+every other one does worse in at least one library.
+
 7. Pin response into the pi model
 =================================
 
@@ -352,7 +374,11 @@ Note that with the exact driver the charge match still puts the pin delay 8.7% e
 and 6.1% early at 200 ohm, more than the ramp at the pin does (3.5% and 5.5%). The charge match
 gives the exact delay for a driver of constant current, whose charge grows in proportion to
 time, and this driver is a resistance. The transition comes closer to the exact one than with
-the ramp.
+the ramp. Over the wire resistance of the same pi model, the delay misses 5% or 2 ps for every R
+from 163 to 1086 ohm, worst -11.8% at 638 ohm (design review, B2). Taking the delay from the
+fitted source's own crossing into the pi model cut the development misses from 7 to 4 (hd) and 11
+to 4 (hdll), but the driver-pin delay is kept as the table's delay at Ceff, so that a tool reading
+the Liberty sees the figure that is gated.
 
 
 9. Impulse response as a distribution

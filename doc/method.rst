@@ -28,10 +28,17 @@ dropped, and the stress parameters sa, sb and sd are kept with sizes in the kit'
 The hd kit also ships a SPICE form, which has no stress parameters. The stress effect is not
 a uniform scale: it speeds one output edge of hd inv_1 and slows the other, so a twin
 comparison between one library's SPICE form and the other's CDL would carry an artefact of
-the netlist form in every arc. The figures are given in the design review table (section 4,
-L1). The hd SPICE form is read only by one check, which shows that the converted hd
-CDL with sa, sb and sd removed gives the SPICE form's delays
+the netlist form in every arc. The delays are given in the design review table (L1). The hd
+SPICE form is read only by one check, which shows that the converted hd CDL with sa, sb and sd
+removed gives the SPICE form's delays
 (``tests/test_measurements.py::test_hd_cdl_without_stress_parameters_equals_spice_form``).
+
+The form also moves the comparison with the kit's tables. Judged by ``signoff run
+signoff/hd.toml`` on 2026-12-20, the hd sample built from the SPICE form (a clone of e66fd8e,
+``make sample JOBS=4``) had a reference median of 7.48% of 4684 entries and a worst arcs item of
+1.21% (4.87 ps, a21oi_1 slew A1-Y fall). The sample of 2ef73ab, built from the CDL, has 8.63% of
+3588 entries and 1.79% (1.35 ps, nand2_1 slew A-Y rise). The worst arcs item is the distance from
+the table value to the nearest ngspice value that signoff lists.
 
 signoff simulates the kit SPICE form of a kind-models library unless ``[library] schematic``
 names another netlist. Both ``signoff/hd.toml`` and ``signoff/hdll.toml`` name the kit CDL,
@@ -40,19 +47,20 @@ so signoff converts and simulates the same form that faceff characterises.
 2. Decks and runs
 =================
 
-Decks are templates under ``decks/`` with ``{{field}}`` placeholders. A deck holds many points
-of one cell, related pin, side state and output edge. Each point is a ``tran`` in the control
-block followed by its measures and an ``echo`` of a ``FACEFF`` tag with every value, and the
-block ends with ``quit``. A run fails on a non-zero exit, an error line, a failed measure, a
-tag without all of its values, a value that is not a finite number (``nan``, ``inf``), a tag
-printed twice or a tag that was not expected. The failure reaches the caller as an exception
-and never as a value.
+Decks are templates under ``faceff/decks/``, installed as package data, with ``{{field}}``
+placeholders. A deck holds many points of one cell, related pin, side state and output edge.
+Each point is a ``tran`` in the control block followed by its measures and an ``echo`` of a
+``FACEFF`` tag with every value, and the block ends with ``quit``. A run fails on a non-zero
+exit, an error line, a failed measure, a tag without all of its values, a value that is not a
+finite number (``nan``, ``inf``), a tag printed twice or a tag that was not expected. The
+failure reaches the caller as an exception and never as a value.
 
 Every run is one ngspice process with one thread in its worker's own folder under
 ``build/runs/``, which also holds the ``.spiceinit`` (``ngbehavior=hsa``, which the sky130
 models are written for). The ``.lib`` section of the model file is expanded into its include
-lines, because ngspice reads those many times faster than the ``.lib`` call (design review
-table, section 2).
+lines, because ngspice took 9.4 s to read ``.lib sky130.lib.spice tt`` and 0.46 s to read the
+same section's include lines (each timed on 2026-12-20 with ``ngspice -b`` on an hd inv_1 deck
+that ran no analysis).
 
 The measures of a deck are cached as one JSON entry, named by a SHA-256 of the deck's name
 and points, the ``.spiceinit``, the ngspice version and the deck text. In that text every
@@ -129,6 +137,12 @@ written is checked as well. An axis stops at 17 points, and when fewer places ar
 intervals that miss, the worst intervals are taken first. Refinement ends when a round adds
 no point.
 
+The plan started the slew axis denser toward the slow end. On hd a21oi_1 B1 (three states, two
+edges) that start took 130 decks and 260 CPU seconds, against 112 decks and 228 CPU seconds from
+the geometric start, because the refinement added most points back at the fast end. Both ended
+within 2% or 0.5 ps. The figures come from two builds of that pin alone with eight workers at
+f8d6941 on 2026-12-20, which differed only in the start grid.
+
 After the last round the worst midpoint miss of each state and edge is kept, and for hd also
 that of each written slowest-state table. A state that misses 5% or 2 ps is left out of the
 written Liberty (hdll), or takes its whole merged group with it (hd), and so does an hd table
@@ -171,6 +185,18 @@ integration window         the input ramp, from its first to its last point
 rise_capacitance and fall_capacitance are the largest values over the states of that input
 edge, and ``capacitance`` is their mean, as the kits write it. A charge of the wrong sign for
 its edge fails the run. The build report beside each Liberty file gives every state's value.
+
+The written values of a21oi_1 B1 in the sample of 2ef73ab are listed below in fF, beside the
+kit's. The hd fall values of its three states are 1.971, 1.869 and 1.721 fF, where integration
+to the end of the settle gave one value to every state and edge (2.057 fF in the sample of
+e66fd8e).
+
+=======  ==================  ==================  ==================
+library  rise_capacitance    fall_capacitance    capacitance
+=======  ==================  ==================  ==================
+hd       2.081 (kit 2.477)   1.971 (kit 2.169)   2.026 (kit 2.323)
+hdll     2.253 (kit 2.548)   2.061 (kit 2.177)   2.157 (kit 2.362)
+=======  ==================  ==================  ==================
 
 3.5 Three-state arcs
 --------------------
@@ -408,18 +434,88 @@ reading beside the kit              OpenSTA reads the kit's library and faceff's
                                     warning, and times with the one read last
 ==================================  ==========================================================
 
-6. Parts not built yet
-======================
+6. RC-net timing
+================
 
-The sink timing (case 2 of the plan) and the full-set report are not built yet. Of the
-driver timing (case 1), SPEF in and out, the moments, the pi model, Ceff by charge matching
-behind a Thevenin driver (``doc/derivations.rst``), the generated nets (``tests/cases/nets/README.md``) and the
-ngspice reference of a driver on a net are built, and ``faceff drive`` sets faceff's
-driver-pin delay beside ngspice's on a net set. Its gate is not built, because the method
-misses 5% or 2 ps on the resistive development nets (design review finding D1). When the
-remaining parts are built they must follow the rules that the second review of the plan
-established, which "Second review cases" (sections 1, 3 and 4) gives with their tests. Path
-delay and sink slew come from a ramp source with a series resistance fitted to the NLDM tables.
-The sink slew under a ramp comes from the convolved lognormal step response, never from a sum
-in quadrature. ``make report`` applies the driver, path and far-end slew bounds to every
-written cell, arc, edge and corner.
+A net is timed from the pi model of its driving-point admittance. The driver-pin delay is the
+written table's delay at a Ceff matched by charge behind a Thevenin source fitted to the arc's
+tables, and each sink takes lognormal metrics of the net's moments with that source's resistance
+in the net ("faceff derivations", sections 1 to 13). The parts and their state are listed in the
+table below.
+
+==========================  ===============================================  ========================================
+part                        where                                            state
+==========================  ===============================================  ========================================
+SPEF, RC trees, moments,    ``faceff/nets/spef.py``, ``rcnet.py``,           built
+pi model                    ``moments.py``
+generated nets              ``faceff/nets/generate.py`` ("Generated nets")   built
+net set, arcs, pin loads    ``faceff/nets/netset.py``                        built
+transistor reference        ``faceff/nets/reference.py``                     built, every side state of an hd group
+Ceff and driver-pin delay   ``faceff/timing/ceff.py``                        built, gated
+case 1 study and report     ``faceff/cases/drive.py``                        built
+sink metrics                ``faceff/timing/lognormal.py``                   built, far-end slew gated
+path timing                 ``faceff/timing/paths.py``,                      built, path gate not built
+                            ``faceff/cases/paths.py``
+SDF                         ``faceff/timing/sdf.py``                         built
+OpenSTA peer                ``faceff/cases/sta.py``, ``peer.py``,            built, reported and not gated
+                            ``faceff/tcl/dcalc.tcl``
+full-build report           ``make report``                                  built, bounds not applied to every cell
+survey, regression, twins   cases 3, 4 and 5                                 not built
+==========================  ===============================================  ========================================
+
+6.1 Driver timing (case 1)
+--------------------------
+
+The driver-pin delay is gated at 5% or 2 ps against ngspice runs of the driver's transistors on
+the full net by ``tests/test_drive_accuracy.py``. An hd reference runs every side state of the
+group and keeps the slowest. The method was frozen at 4aa7b48, and the unseen set was then
+written under seed 2, fixed before, at the off-grid table slews 0.015, 0.12 and 1.3 ns
+("Generated nets", section 4). An output edge that misses there is left out of the written
+Liberty through its ``faceff:drive:`` row of ``signoff/pending``, and the build writes the
+every-arc Liberty under ``all/`` for the gate and the studies. Five edges of inv_1 and a21oi_1
+are left out (design review, G1).
+
+The gate does not reach the li1 development nets n7 and n9 or the far-end net, where the pi
+model itself misses on fast edges and the single Ceff misses on the a21oi_1 falls of n7. These
+misses are listed as ``faceff:case1:development`` and ``faceff:case1:far_end``. The planted
+faults (C1 and C2 swapped, Ctotal as Ceff) are caught at a far-end point that passes clean in
+both libraries, inv_1 A rise at 0.2 ns (design review, G4).
+
+The speed of the delay calculation is measured and not gated. In ``make report`` at 24c4912,
+"Driver-pin delay on the unseen nets" gives 74.4 (hd) and 38.6 (hdll) nets a second on one core,
+where a net is timed once at one table slew with every written arc and edge of its driver, beside
+8,195 and 5,792 for OpenSTA's dmp_ceff_elmore. A profile puts 78% of faceff's time in
+``fit_source`` of ``faceff/timing/ceff.py``, whose nested root finds fit the Thevenin source at
+each Ceff step.
+
+6.2 Sink timing (case 2)
+------------------------
+
+The sink metrics are gated alone by ``tests/test_sink_accuracy.py``. Each unseen net is driven
+in ngspice by linear sources (steps through 0, 100 and 200 ohm, and the ramp behind the
+resistance fitted to each arc's tables), and the slew of every far-end sink (r of 1 or more) must
+be within 5%. The planted blend fault is caught there under the 100 ohm step.
+
+A path runs from the driver input's threshold crossing through the source fitted to the arc's
+tables at its delay Ceff (``fitted_source`` of ``faceff/timing/ceff.py``), whose resistance is
+placed in the net before the sink moments are taken (``source_paths`` of
+``faceff/timing/paths.py``). It holds the second review's linear case. The fit returns 1 kohm and
+a step, and the sink reads 130.54 ps (+2.07%) and 237.13 ps (+0.22%) against 127.9 ps and 236.6
+ps, and 83.02 ps (+2.11%) and 156.95 ps (+0.03%) at 200 ohm
+(``tests/test_paths.py::test_linear_driver_of_the_second_review``). Against the transistor runs
+of case 1 the far-end slew misses 5% on the development nets (design review, P1), so the path
+gate ``tests/test_path_accuracy.py`` is not built and stands on ``signoff/pending`` as
+``faceff:case2:sinks``. ``faceff sdf`` writes the driver-pin delays at Ceff as IOPATH and the
+sink metrics behind the fitted source as INTERCONNECT, and OpenSTA reads the file with no warning
+and sums it back to the written entries (``tests/test_sdf.py``).
+
+6.3 Full build and open parts
+-----------------------------
+
+``make report`` builds the full set at tt in both libraries, has Yosys and OpenSTA read it, runs
+signoff on the full configurations, writes the drive reports of the unseen and development nets
+and the sink report from the full build, and prints the pending list. It does not yet apply the
+driver, path and far-end slew bounds to every written cell, arc, edge and corner and fail on an
+unlisted miss, as the second review requires ("Second review cases", section 4). That
+requirement (``faceff:review2:report_gates``), the path gate, the ss and ff corners and cases 3
+to 5 stand on ``signoff/pending``.

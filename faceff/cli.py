@@ -69,27 +69,31 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "kits":
-            from faceff import kits as kits_module
+            from faceff.library import kits as kits_module
             return kits_module.command(args)
         if args.command == "build":
             return build_command(args)
         if args.command == "drive":
-            from faceff import netdelay
-            return netdelay.command(args)
+            from faceff.cases import drive as drive_study
+            return drive_study.command(args)
         if args.command == "paths":
-            from faceff import paths
-            return paths.command(args)
+            from faceff.cases import paths as path_study
+            return path_study.command(args)
         if args.command == "sdf":
-            from faceff import sdf as sdf_module
+            from faceff.timing import sdf as sdf_module
             return sdf_module.command(args)
         if args.command == "sinks":
-            from faceff import sinks
-            return sinks.command(args)
+            from faceff.cases import sinks as sink_study
+            return sink_study.command(args)
         if args.command == "nets":
-            from faceff import nets as nets_module
-            return nets_module.command(args)
+            from faceff.cases import drive as drive_study
+            from faceff.nets import generate
+            designs = generate.command(args)
+            if args.set == "far_end":
+                drive_study.print_fault_margins(designs, args.liberty)
+            return 0
         if args.command == "pending":
-            from faceff import pending as pending_module
+            from faceff.library import pending as pending_module
             return pending_module.command(args)
     except FaceffError as error:
         print(f"faceff: {error}", file=sys.stderr)
@@ -150,7 +154,7 @@ def folder(text, option):
 
 
 def build_command(args):
-    from faceff import build, kits, pending, spice
+    from faceff.library import build, kits, pending, spice
 
     # every argument is checked before the first run
     if args.jobs < 1:

@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from faceff import build, characterise, cli, kits, liberty, netlist, pending, spice
-from faceff.characterise import EDGES, CellResult, PinCapacitance, PinResult, State
+from faceff import cli
+from faceff.library import build, characterise, kits, liberty, netlist, pending, spice
+from faceff.library.characterise import EDGES, CellResult, PinCapacitance, PinResult, State
 from faceff.errors import FaceffError, RunError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -9,16 +9,16 @@ import pytest
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from faceff import ceff
-from faceff.ceff import (
+from faceff.timing import ceff
+from faceff.timing.ceff import (
     CeffError, Source, Thresholds, driver_timing, drive_resistance, effective_capacitance,
     far_voltage, fit_source, load_charge, match_ceff, pin_crossing, pin_voltage, ramp_charge,
     table_lookup, thevenin_ceff,
 )
-from faceff.header import Header, OperatingConditions
-from faceff.liberty import Scalar, Table
-from faceff.moments import PiModel, reduce
-from faceff.rcnet import Net
+from faceff.library.header import Header, OperatingConditions
+from faceff.library.liberty import Scalar, Table
+from faceff.nets.moments import PiModel, reduce
+from faceff.nets.rcnet import Net
 
 HALF = Thresholds(delay=0.5, lower=0.2, upper=0.8, derate=1.0)
 RESISTIVE = PiModel(near=10e-15, resistance=2e3, far=90e-15)
@@ -586,16 +586,16 @@ def test_exact_pin_of_the_second_review(resistance, delay, transition):
 # Fixed points that plain steps circle (review finding B1)
 # -----------------------------------------------------------------------------
 def _committed_hd():
-    from faceff import netdelay
+    from faceff.nets import netset
 
     root = Path(__file__).resolve().parent.parent
     # the every-arc Liberty keeps inv_1 A rise, which the written one leaves out
-    return netdelay.read_library("hd", root / "liberty" / "all" /
-                                 "faceff_sky130_fd_sc_hd__tt_025C_1v80.lib")
+    return netset.read_library("hd", root / "liberty" / "all" /
+                               "faceff_sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 
 def _update(model, lookup, thresholds, fraction):
-    from faceff.ceff import drive_resistance, fit_source, thevenin_ceff
+    from faceff.timing.ceff import drive_resistance, fit_source, thevenin_ceff
 
     def step(capacitance):
         delay, transition = lookup(capacitance)
@@ -606,24 +606,24 @@ def _update(model, lookup, thresholds, fraction):
 
 
 def _development_n9(written):
-    from faceff import netdelay, spef
+    from faceff.nets import netset, spef
 
     root = Path(__file__).resolve().parent.parent
     nets = spef.read_spef(root / "tests" / "cases" / "nets" / "development_hd.spef")
-    return netdelay.loaded(written, next(net for net in nets if net.name == "n9"), "rise")
+    return netset.loaded(written, next(net for net in nets if net.name == "n9"), "rise")
 
 
 @pytest.mark.parametrize("case", ["n9 rise at 1.1431 ns", "80 um line fall at 0.2 ns"])
 def test_upper_threshold_ceff_settles_where_plain_steps_circle(case):
-    from faceff import netdelay
-    from faceff.ceff import Thresholds, match_ceff, table_lookup
+    from faceff.nets import netset
+    from faceff.timing.ceff import Thresholds, match_ceff, table_lookup
 
     written = _committed_hd()
     if case.startswith("n9"):
         model, edge, slew = reduce(_development_n9(written)), "rise", 1.1431
     else:
         model, edge, slew = PiModel(1.97e-15, 4961.0, 15.05e-15), "fall", 0.2
-    arc = next(arc for arc in netdelay.written_arcs(written, "sky130_fd_sc_hd__inv_1")
+    arc = next(arc for arc in netset.written_arcs(written, "sky130_fd_sc_hd__inv_1")
                if arc.edge == edge)
     lookup = table_lookup(arc.delay, arc.transition, slew * 1e-9, written.header)
     thresholds = Thresholds.from_header(written.header, edge)

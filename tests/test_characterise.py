@@ -7,8 +7,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from faceff import characterise, spice
-from faceff.characterise import EDGES, MAX_POINTS, MAX_STEPS, Drive, PinSweep, State
+from faceff.library import characterise, spice
+from faceff.library.characterise import EDGES, MAX_POINTS, MAX_STEPS, Drive, PinSweep, State
 from faceff.errors import CharacterisationError, RunError
 
 

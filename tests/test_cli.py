@@ -5,7 +5,8 @@ import json
 
 import pytest
 
-from faceff import characterise, cli, kits, spice
+from faceff import cli
+from faceff.library import characterise, kits, spice
 from test_build import made_up_result
 
 HD_JSON = "faceff_sky130_fd_sc_hd__tt_025C_1v80.json"

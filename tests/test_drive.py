@@ -6,11 +6,12 @@ import re
 
 import pytest
 
-from faceff import characterise, drive, spice
-from faceff.characterise import Drive
-from faceff.drive import DriveError
+from faceff.library import characterise, spice
+from faceff.nets import reference
+from faceff.library.characterise import Drive
+from faceff.nets.reference import DriveError
 from faceff.errors import CharacterisationError, RunError
-from faceff.rcnet import Net, NetError
+from faceff.nets.rcnet import Net, NetError
 
 SLEW = 0.05                   # ns
 LOAD = 10e-15                 # F
@@ -28,7 +29,7 @@ def runner(work):
 
 
 def setup_of(library, cell, work):
-    return drive.driver_setup(library, cell, netlists=work / "netlists" / library)
+    return reference.driver_setup(library, cell, netlists=work / "netlists" / library)
 
 
 def wire(ohms, farads=LOAD, name="wire"):
@@ -56,7 +57,7 @@ def test_resistor_that_is_not_positive_fails_naming_it(work, ohms):
                                                    ("n1:1", "u2:A", ohms)],
               capacitors={"u2:A": LOAD}, sinks={"u2:A": ("u2", "A")})
     with pytest.raises(NetError, match=re.escape(f"bad: resistor n1:1 u2:A of {ohms!r} ohm")):
-        drive.reference("hd", "inv_1", "A", "rise", SLEW, net, NoRuns(),
+        reference.reference("hd", "inv_1", "A", "rise", SLEW, net, NoRuns(),
                         netlists=work / "netlists" / "hd")
 
 
@@ -64,11 +65,11 @@ def test_resistor_that_is_not_positive_fails_naming_it(work, ohms):
 def test_resistor_too_small_to_invert_fails(work, ohms):
     setup = setup_of("hd", "inv_1", work)
     if ohms == 1e-300:
-        deck = drive.net_deck(setup, setup.states[0], "rise", SLEW, wire(ohms), Drive(1e3))
+        deck = reference.net_deck(setup, setup.states[0], "rise", SLEW, wire(ohms), Drive(1e3))
         assert "r_0 y net_1 1e-300\n" in deck.text
     else:
         with pytest.raises(NetError, match="u2:A of 5e-324 ohm is too small to invert"):
-            drive.net_deck(setup, setup.states[0], "rise", SLEW, wire(ohms), Drive(1e3))
+            reference.net_deck(setup, setup.states[0], "rise", SLEW, wire(ohms), Drive(1e3))
 
 
 @pytest.mark.parametrize("where", ["resistor", "capacitor"])
@@ -76,7 +77,7 @@ def test_value_that_is_not_finite_fails(work, where):
     net = wire(math.inf) if where == "resistor" else wire(100.0, math.inf)
     setup = setup_of("hd", "inv_1", work)
     with pytest.raises(NetError, match=f"wire: {where} .* inf .* not finite"):
-        drive.net_deck(setup, setup.states[0], "rise", SLEW, net, Drive(1e3))
+        reference.net_deck(setup, setup.states[0], "rise", SLEW, net, Drive(1e3))
 
 
 @pytest.mark.parametrize("name, node", [("", "u2:A"), ("wire", "u2 A"), ("wire", "u2:A\nr9"),
@@ -86,7 +87,7 @@ def test_garbled_names_fail(work, name, node):
               capacitors={node: LOAD})
     setup = setup_of("hd", "inv_1", work)
     with pytest.raises(NetError, match="name .* is empty or holds white space"):
-        drive.net_deck(setup, setup.states[0], "rise", SLEW, net, Drive(1e3))
+        reference.net_deck(setup, setup.states[0], "rise", SLEW, net, Drive(1e3))
 
 
 def test_sink_not_on_the_net_fails(work):
@@ -94,19 +95,19 @@ def test_sink_not_on_the_net_fails(work):
     net.sinks["u9:A"] = ("u9", "A")
     setup = setup_of("hd", "inv_1", work)
     with pytest.raises(NetError, match=r"\['u9:A'\] are not connected"):
-        drive.net_deck(setup, setup.states[0], "rise", SLEW, net, Drive(1e3))
+        reference.net_deck(setup, setup.states[0], "rise", SLEW, net, Drive(1e3))
 
 
 @pytest.mark.parametrize("slew", [0.0, -0.01, math.nan, math.inf])
 def test_slew_that_is_not_positive_fails(work, slew):
     setup = setup_of("hd", "inv_1", work)
     with pytest.raises(DriveError, match="input slew .* is not positive"):
-        drive.net_deck(setup, setup.states[0], "rise", slew, wire(100.0), Drive(1e3))
+        reference.net_deck(setup, setup.states[0], "rise", slew, wire(100.0), Drive(1e3))
 
 
 def test_unknown_library_fails(work):
     with pytest.raises(DriveError, match="unknown library 'nokit'"):
-        drive.reference("nokit", "inv_1", "A", "rise", SLEW, wire(100.0), NoRuns(),
+        reference.reference("nokit", "inv_1", "A", "rise", SLEW, wire(100.0), NoRuns(),
                         netlists=work / "netlists" / "nokit")
 
 
@@ -119,18 +120,18 @@ def test_elmore_delay_of_a_branched_tree():
               resistors=[("d", "a", 1e3), ("a", "b", 2e3), ("c", "a", 3e3)],
               capacitors={"a": 10e-15, "b": 20e-15, "c": 5e-15})
     near = 1e3 * 35e-15
-    assert drive.elmore(net) == pytest.approx(max(near + 2e3 * 20e-15, near + 3e3 * 5e-15))
+    assert reference.elmore(net) == pytest.approx(max(near + 2e3 * 20e-15, near + 3e3 * 5e-15))
 
 
 def test_elmore_delay_of_a_loop():
     # two 2k paths in parallel to one node are one 1k resistor
     net = Net(name="loop", driver="d", resistors=[("d", "a", 2e3), ("a", "d", 2e3)],
               capacitors={"a": 10e-15})
-    assert drive.elmore(net) == pytest.approx(1e3 * 10e-15)
+    assert reference.elmore(net) == pytest.approx(1e3 * 10e-15)
 
 
 def test_elmore_delay_of_a_capacitor_at_the_pin_is_zero():
-    assert drive.elmore(Net(name="pin", driver="d", capacitors={"d": 10e-15})) == 0.0
+    assert reference.elmore(Net(name="pin", driver="d", capacitors={"d": 10e-15})) == 0.0
 
 
 # -----------------------------------------------------------------------------
@@ -142,7 +143,7 @@ def test_spef_names_become_spice_names_that_differ_by_more_than_case(work):
               capacitors={"u1:Y": 1e-15, "n1:A": 2e-15, "n1:a": 3e-15},
               sinks={"n1:a": ("u2", "A")})
     setup = setup_of("hd", "inv_1", work)
-    text = drive.net_deck(setup, setup.states[0], "rise", SLEW, net, Drive(1e3)).text
+    text = reference.net_deck(setup, setup.states[0], "rise", SLEW, net, Drive(1e3)).text
     elements = [line for line in text.splitlines() if re.match(r"[rc]_\d", line)]
     assert elements == ["r_0 y net_1 100", "r_1 net_1 net_2 200",
                         "c_0 y 0 1e-15", "c_1 net_1 0 2e-15", "c_2 net_2 0 3e-15"]
@@ -154,15 +155,15 @@ def test_spef_names_become_spice_names_that_differ_by_more_than_case(work):
 def test_ramp_follows_the_thresholds_and_the_derate(work):
     # hdll: 0.05 ns table slew is 37.5 ps between 20% and 80%, 62.5 ps rail to rail
     setup = setup_of("hdll", "inv_1", work)
-    text = drive.net_deck(setup, setup.states[0], "fall", SLEW, wire(100.0), Drive(1e3)).text
+    text = reference.net_deck(setup, setup.states[0], "fall", SLEW, wire(100.0), Drive(1e3)).text
     assert "vin a 0 pwl(0 0 1e-11 0 7.25e-11 1.8 1 1.8)" in text
 
 
 def test_enable_arc_starts_at_the_other_rail(work):
     setup = setup_of("hd", "ebufn_2", work)
-    (state,) = drive.arc_states(setup, "hd", "TE_B", "fall")
+    (state,) = reference.arc_states(setup, "hd", "TE_B", "fall")
     assert state.kind == "enable"
-    text = drive.net_deck(setup, state, "fall", SLEW, wire(100.0), Drive(1e3)).text
+    text = reference.net_deck(setup, state, "fall", SLEW, wire(100.0), Drive(1e3)).text
     assert "\n.ic v(z)=1.8\n" in text
 
 
@@ -170,23 +171,23 @@ def test_disable_arc_is_not_timed_on_a_net(work):
     setup = setup_of("hd", "ebufn_2", work)
     disable = next(state for state in setup.states if state.kind == "disable")
     with pytest.raises(DriveError, match="disable arc is not timed on a net"):
-        drive.net_deck(setup, disable, disable.edges[0], SLEW, wire(100.0), Drive(1e3))
+        reference.net_deck(setup, disable, disable.edges[0], SLEW, wire(100.0), Drive(1e3))
     with pytest.raises(DriveError, match="no positive_unate arc"):
-        drive.arc_states(setup, "hd", "TE_B", "rise", sense="positive_unate")
+        reference.arc_states(setup, "hd", "TE_B", "rise", sense="positive_unate")
 
 
 @pytest.mark.parametrize("runs", [True, False])
 def test_step_count_just_past_max_steps_fails(work, monkeypatch, runs):
     setup = setup_of("hd", "inv_1", work)
     state, net = setup.states[0], wire(2e3, 50e-15, name="long")
-    _, stop, step = drive.net_window(setup, Drive(1e4), SLEW, net, "fall", "rise", "probe")
+    _, stop, step = reference.net_window(setup, Drive(1e4), SLEW, net, "fall", "rise", "probe")
     steps = characterise.last_stop(stop, characterise.SETTLE_RUNS) / step
     monkeypatch.setattr(characterise, "MAX_STEPS", math.ceil(steps) if runs else math.floor(steps))
     if runs:
-        drive.net_deck(setup, state, "rise", SLEW, net, Drive(1e4))
+        reference.net_deck(setup, state, "rise", SLEW, net, Drive(1e4))
     else:
         with pytest.raises(CharacterisationError, match="A-Y rise net long .* MAX_STEPS"):
-            drive.net_deck(setup, state, "rise", SLEW, net, Drive(1e4))
+            reference.net_deck(setup, state, "rise", SLEW, net, Drive(1e4))
 
 
 # -----------------------------------------------------------------------------
@@ -194,17 +195,17 @@ def test_step_count_just_past_max_steps_fails(work, monkeypatch, runs):
 # -----------------------------------------------------------------------------
 def test_hd_arc_runs_every_side_state_of_its_group(work):
     setup = setup_of("hd", "a21oi_1", work)
-    states = drive.arc_states(setup, "hd", "B1", "rise")
+    states = reference.arc_states(setup, "hd", "B1", "rise")
     assert [state.label for state in states] == ["B1-Y@A10A20", "B1-Y@A10A21", "B1-Y@A11A20"]
     with pytest.raises(DriveError, match="hd arc is merged .* takes no when"):
-        drive.arc_states(setup, "hd", "B1", "rise", when="(!A1&A2)")
+        reference.arc_states(setup, "hd", "B1", "rise", when="(!A1&A2)")
 
 
 def test_hd_pin_of_two_groups_needs_its_sense(work):
     setup = setup_of("hd", "xor2_2", work)
     with pytest.raises(DriveError, match="groups positive_unate, negative_unate; give the sense"):
-        drive.arc_states(setup, "hd", "A", "rise")
-    (state,) = drive.arc_states(setup, "hd", "A", "rise", sense="negative_unate")
+        reference.arc_states(setup, "hd", "A", "rise")
+    (state,) = reference.arc_states(setup, "hd", "A", "rise", sense="negative_unate")
     assert state.label == "A-X@B1"
 
 
@@ -213,19 +214,19 @@ def test_hd_pin_of_two_groups_needs_its_sense(work):
 def test_hdll_arc_runs_its_own_when_state(work, when, found):
     setup = setup_of("hdll", "a21oi_1", work)
     if found:
-        (state,) = drive.arc_states(setup, "hdll", "B1", "rise", when=when)
+        (state,) = reference.arc_states(setup, "hdll", "B1", "rise", when=when)
         assert state.label == found
     else:
         with pytest.raises(DriveError, match="hdll states match"):
-            drive.arc_states(setup, "hdll", "B1", "rise", when=when)
+            reference.arc_states(setup, "hdll", "B1", "rise", when=when)
 
 
 def test_unknown_pin_and_edge_fail(work):
     setup = setup_of("hd", "inv_1", work)
     with pytest.raises(DriveError, match="no arc from pin 'B'"):
-        drive.arc_states(setup, "hd", "B", "rise")
+        reference.arc_states(setup, "hd", "B", "rise")
     with pytest.raises(DriveError, match="output edge 'up' is not rise or fall"):
-        drive.arc_states(setup, "hd", "A", "up")
+        reference.arc_states(setup, "hd", "A", "up")
 
 
 # -----------------------------------------------------------------------------
@@ -267,9 +268,9 @@ A21OI_B1 = ("B1-Y@A10A20", "B1-Y@A10A21", "B1-Y@A11A20")
 ])
 def test_hd_arc_keeps_the_slowest_state_in_either_order(work, order, figures, slowest):
     setup = setup_of("hd", "a21oi_1", work)
-    states = drive.arc_states(setup, "hd", "B1", "rise")[::order]
+    states = reference.arc_states(setup, "hd", "B1", "rise")[::order]
     drives = {(state, "rise"): Drive(1e3) for state in states}
-    found = drive.run_states(setup, states, "rise", SLEW, wire(100.0), Answers(figures), drives)
+    found = reference.run_states(setup, states, "rise", SLEW, wire(100.0), Answers(figures), drives)
     assert found.state.label == slowest
     assert (found.figures.delay, found.figures.transition) == pytest.approx(figures[slowest])
     assert [state.label for state, _ in found.states] == list(A21OI_B1[::order])
@@ -277,18 +278,18 @@ def test_hd_arc_keeps_the_slowest_state_in_either_order(work, order, figures, sl
 
 def test_sink_that_did_not_settle_fails_naming_it(work):
     setup = setup_of("hd", "a21oi_1", work)
-    states = drive.arc_states(setup, "hd", "B1", "rise")
+    states = reference.arc_states(setup, "hd", "B1", "rise")
     drives = {(state, "rise"): Drive(1e3) for state in states}
     figures = {label: (0.3, 0.3) for label in A21OI_B1}
     with pytest.raises(CharacterisationError, match=r"sink u2:A: output did not settle"):
-        drive.run_states(setup, states, "rise", SLEW, wire(100.0),
+        reference.run_states(setup, states, "rise", SLEW, wire(100.0),
                          Answers(figures, sink_final=1.6), drives)
 
 
 def test_play_back_of_a_state_of_another_cell_fails(work):
     other = setup_of("hd", "a21oi_1", work).states[0]
     with pytest.raises(DriveError, match="sky130_fd_sc_hd__inv_1 has no state 'A1-Y@A21B10'"):
-        drive.play_lumped("hd", "inv_1", other, "rise", SLEW, LOAD, NoRuns(),
+        reference.play_lumped("hd", "inv_1", other, "rise", SLEW, LOAD, NoRuns(),
                           netlists=work / "netlists" / "hd", drives={})
 
 
@@ -300,10 +301,10 @@ def test_play_back_of_a_state_of_another_cell_fails(work):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_net_of_one_milliohm_equals_the_arc_deck(work, runner, library, edge):
     setup = setup_of(library, "inv_1", work)
-    drives = drive.state_drives(setup, runner)
+    drives = reference.state_drives(setup, runner)
     (state,) = setup.states
     net = wire(1e-3)
-    found = drive.run_states(setup, [state], edge, SLEW, net, runner, drives).figures
+    found = reference.run_states(setup, [state], edge, SLEW, net, runner, drives).figures
     load = LOAD / setup.corner.cap_scale
     deck = characterise.arc_decks(setup, state, edge, [(SLEW, load)], drives[(state, edge)])[0]
     delay, transition = characterise.measured(setup, edge, runner.run(deck)["p0"], "arc")
@@ -318,11 +319,11 @@ def test_net_of_one_milliohm_equals_the_arc_deck(work, runner, library, edge):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_enable_arc_on_a_net_of_one_milliohm_equals_the_arc_deck(work, runner, edge):
     setup = setup_of("hd", "ebufn_2", work)
-    drives = drive.state_drives(setup, runner)
-    (state,) = drive.arc_states(setup, "hd", "TE_B", edge)
+    drives = reference.state_drives(setup, runner)
+    (state,) = reference.arc_states(setup, "hd", "TE_B", edge)
     net = Net(name="wire", driver="u1:Z", resistors=[("u1:Z", "u2:A", 1e-3)],
               capacitors={"u2:A": LOAD}, sinks={"u2:A": ("u2", "A")})
-    found = drive.run_states(setup, [state], edge, SLEW, net, runner, drives).figures
+    found = reference.run_states(setup, [state], edge, SLEW, net, runner, drives).figures
     load = LOAD / setup.corner.cap_scale
     deck = characterise.arc_decks(setup, state, edge, [(SLEW, load)], drives[(state, edge)])[0]
     delay, transition = characterise.measured(setup, edge, runner.run(deck)["p0"], "arc")
@@ -334,9 +335,9 @@ def test_enable_arc_on_a_net_of_one_milliohm_equals_the_arc_deck(work, runner, e
 def test_pi_model_of_tiny_resistance_equals_the_lumped_sum(work, runner):
     options = {"netlists": work / "netlists" / "hd"}
     (state,) = setup_of("hd", "inv_1", work).states
-    pi = drive.play_pi("hd", "inv_1", state, "fall", SLEW, 4e-15, 1e-3, 16e-15, runner,
+    pi = reference.play_pi("hd", "inv_1", state, "fall", SLEW, 4e-15, 1e-3, 16e-15, runner,
                        **options)
-    lumped = drive.play_lumped("hd", "inv_1", state, "fall", SLEW, 20e-15, runner, **options)
+    lumped = reference.play_lumped("hd", "inv_1", state, "fall", SLEW, 20e-15, runner, **options)
     print(f"pi {pi.delay * 1e3:.3f} ps {pi.transition * 1e3:.3f} ps, "
           f"lumped {lumped.delay * 1e3:.3f} ps {lumped.transition * 1e3:.3f} ps")
     assert pi.delay == pytest.approx(lumped.delay, rel=0.005)
@@ -348,7 +349,7 @@ def test_sink_is_later_than_the_driver_pin_on_a_resistive_net(work, runner):
     net = Net(name="far", driver="u1:Y", resistors=[("u1:Y", "n1:1", 1e3), ("n1:1", "u2:A", 1e3)],
               capacitors={"u1:Y": 2e-15, "n1:1": 5e-15, "u2:A": LOAD},
               sinks={"u2:A": ("u2", "A")})
-    found = drive.reference("hd", "inv_1", "A", "fall", SLEW, net, runner,
+    found = reference.reference("hd", "inv_1", "A", "fall", SLEW, net, runner,
                             netlists=work / "netlists" / "hd").figures
     sink_delay, sink_transition = found.sinks["u2:A"]
     print(f"pin {found.delay * 1e3:.2f} ps {found.transition * 1e3:.2f} ps, "
@@ -362,7 +363,7 @@ def test_sink_is_later_than_the_driver_pin_on_a_resistive_net(work, runner):
 @pytest.mark.ngspice
 def test_hd_merged_arc_keeps_the_slowest_state_in_ngspice(work, runner):
     net = Net(name="lumped", driver="u1:Y", capacitors={"u1:Y": 20e-15})
-    found = drive.reference("hd", "a21oi_1", "B1", "rise", 0.1, net, runner,
+    found = reference.reference("hd", "a21oi_1", "B1", "rise", 0.1, net, runner,
                             netlists=work / "netlists" / "hd")
     delays = {state.label: figures.delay for state, figures in found.states}
     print({label: round(delay * 1e3, 2) for label, delay in delays.items()})
@@ -378,8 +379,8 @@ def test_any_sink_that_has_not_settled_fails_the_run(work, runner, monkeypatch, 
     # One run with the Elmore term left out of the window, which ends near
     # 0.8 ns. The slow sink (10 ns) has then moved about 7% of its swing.
     setup = setup_of("hd", "inv_1", work)
-    drives = drive.state_drives(setup, runner)
-    monkeypatch.setattr(drive, "elmore", lambda net: 0.0)
+    drives = reference.state_drives(setup, runner)
+    monkeypatch.setattr(reference, "elmore", lambda net: 0.0)
     monkeypatch.setattr(characterise, "SETTLE_RUNS", 1)
     branches = {"quick": ("u2:A", 10.0, 1e-15), "slow": ("u3:A", 1e6, 10e-15)}
     net = Net(name="-".join(sinks), driver="u1:Y")
@@ -388,7 +389,7 @@ def test_any_sink_that_has_not_settled_fails_the_run(work, runner, monkeypatch, 
         net.resistors.append(("u1:Y", node, ohms))
         net.capacitors[node] = farads
         net.sinks[node] = (node.split(":")[0], "A")
-    run = lambda: drive.reference("hd", "inv_1", "A", "rise", SLEW, net, runner,
+    run = lambda: reference.reference("hd", "inv_1", "A", "rise", SLEW, net, runner,
                                   netlists=work / "netlists" / "hd", drives=drives)
     if "slow" in sinks:
         with pytest.raises(RunError, match=f"net {net.name} did not settle in 1 runs"):

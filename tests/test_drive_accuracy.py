@@ -15,7 +15,9 @@ from pathlib import Path
 
 import pytest
 
-from faceff import build, kits, netdelay, pending, spef, spice
+from faceff.library import build, kits, pending, spice
+from faceff.nets import netset, spef
+from faceff.cases import drive
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "lib" / "sample"
@@ -42,8 +44,8 @@ def name(library):
 
 def libraries(library):
     """The written Liberty and the every-arc Liberty beside it."""
-    written = netdelay.read_library(library, BUILT / name(library))
-    every = netdelay.read_library(library, BUILT / build.EVERY_ARC / name(library))
+    written = netset.read_library(library, BUILT / name(library))
+    every = netset.read_library(library, BUILT / build.EVERY_ARC / name(library))
     return written, every
 
 
@@ -79,9 +81,9 @@ def unseen():
     with spice.Runner(ROOT / "build", jobs=JOBS, progress=False) as runner:
         for library in LIBRARIES:
             written, every = libraries(library)
-            nets = spef.read_spef(NETS / f"unseen_{library}.spef")
-            found[library] = (written, every, netdelay.compare_set(
-                every, nets, netdelay.UNSEEN_SLEWS, runner))
+            net_set = netset.NetSet(every, spef.read_spef(NETS / f"unseen_{library}.spef"))
+            found[library] = (written, every, drive.compare_set(net_set, netset.UNSEEN_SLEWS,
+                                                                runner))
     return found
 
 
@@ -105,10 +107,10 @@ def test_unseen_points_time_every_arc_of_the_sample_cells(unseen, library):
     for point in points:
         timed.setdefault(ident(point.arc), set()).add(point.slew)
     for cell in build.SAMPLE:
-        arcs = netdelay.written_arcs(every, kits.kit(library).full_name(cell))
+        arcs = netset.written_arcs(every, kits.kit(library).full_name(cell))
         assert arcs, cell
         for arc in arcs:
-            assert timed.get(ident(arc)) == set(netdelay.UNSEEN_SLEWS), \
+            assert timed.get(ident(arc)) == set(netset.UNSEEN_SLEWS), \
                 f"{arc.label} is not timed at every unseen slew"
 
 
@@ -125,9 +127,9 @@ def test_written_liberty_is_the_every_arc_one_less_the_listed_arcs(unseen, libra
         f"rows that name no timed arc: {sorted(set(out) - set(keys.values()))}"
     for cell in build.SAMPLE:
         full = kits.kit(library).full_name(cell)
-        expected = sorted(ident(arc) for arc in netdelay.written_arcs(every, full)
+        expected = sorted(ident(arc) for arc in netset.written_arcs(every, full)
                           if keys[ident(arc)] not in out)
-        found = sorted(ident(arc) for arc in netdelay.written_arcs(written, full))
+        found = sorted(ident(arc) for arc in netset.written_arcs(written, full))
         assert found == expected, cell
 
 
@@ -152,7 +154,7 @@ def test_each_left_out_arc_misses_and_its_row_gives_the_error(unseen, library):
 def far_end_points(library, slews, runner):
     written, every = libraries(library)
     nets = spef.read_spef(NETS / f"far_end_{library}.spef")
-    return every, netdelay.compare_set(every, nets, slews, runner)
+    return every, drive.compare_set(netset.NetSet(every, nets), slews, runner)
 
 
 @pytest.mark.parametrize("library", LIBRARIES)
@@ -168,9 +170,9 @@ def test_far_end_fault_point_meets_the_bound(library):
 @pytest.mark.parametrize("library", LIBRARIES)
 def test_far_end_misses_are_the_listed_ones(library):
     with spice.Runner(ROOT / "build", jobs=JOBS, progress=False) as runner:
-        every, points = far_end_points(library, netdelay.DEFAULT_SLEWS, runner)
+        every, points = far_end_points(library, netset.DEFAULT_SLEWS, runner)
     scale = every.header.time_scale
-    assert len(points) == 2 * len(netdelay.DEFAULT_SLEWS)
+    assert len(points) == 2 * len(netset.DEFAULT_SLEWS)
     missed = {(point.arc.edge, point.slew) for point in points if point.ratio(scale) > 1}
     assert missed == FAR_END_MISSES[library], [described(point, scale) for point in points]
     assert FAR_END_ROW in dict(rows()), f"{FAR_END_ROW} is not on signoff/pending"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from faceff import build, kits, pending
+from faceff.library import build, kits, pending
 
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = ("faceff_sky130_fd_sc_hd__tt_025C_1v80.lib", "faceff_sky130_fd_sc_hdll__tt_025C_1v80.lib")

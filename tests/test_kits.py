@@ -8,9 +8,10 @@ import re
 
 import pytest
 
-from faceff import cli, kits
+from faceff import cli
+from faceff.library import kits
 from faceff.errors import KitError
-from faceff.header import Header
+from faceff.library.header import Header
 
 
 def _header(**changes):

@@ -10,10 +10,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from faceff import liberty
+from faceff.library import liberty
 from faceff.errors import LibertyError
-from faceff.header import Header, OperatingConditions
-from faceff.liberty import (
+from faceff.library.header import Header, OperatingConditions
+from faceff.library.liberty import (
     Cell, Library, Pin, Scalar, Table, Timing, lookup, merge_slowest, read_liberty,
     write_liberty,
 )

@@ -9,12 +9,12 @@ from scipy.integrate import quad
 from scipy.optimize import brentq
 from scipy.special import erf, erfinv, ndtr, ndtri
 
-from faceff import lognormal
+from faceff.timing import lognormal
 from faceff.errors import FaceffError
-from faceff.lognormal import (LognormalError, d2m, elmore, lnd, lns, lns12, lns23, ramp_delay,
+from faceff.timing.lognormal import (LognormalError, d2m, elmore, lnd, lns, lns12, lns23, ramp_delay,
                               ramp_delay_convolved, ramp_slew, ratio, sink_timing)
-from faceff.moments import VoltageMoments, voltage_moments
-from faceff.rcnet import Net
+from faceff.nets.moments import VoltageMoments, voltage_moments
+from faceff.nets.rcnet import Net
 
 TAU    = 37e-12          # single pole time constant
 LINE   = 250e-12         # R C of the uniform line

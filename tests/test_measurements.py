@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from faceff import build, characterise, kits, liberty, netlist, spice
-from faceff.characterise import EDGES, CellResult, PinCapacitance
+from faceff.library import build, characterise, kits, liberty, netlist, spice
+from faceff.library.characterise import EDGES, CellResult, PinCapacitance
 from faceff.errors import CharacterisationError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -4,9 +4,9 @@
 import numpy as np
 import pytest
 
-from faceff import moments
-from faceff.moments import admittance_moments, pi_model, reduce, voltage_moments
-from faceff.rcnet import Net, NetError
+from faceff.nets import moments
+from faceff.nets.moments import admittance_moments, pi_model, reduce, voltage_moments
+from faceff.nets.rcnet import Net, NetError
 
 DRIVER = "u1:Y"
 

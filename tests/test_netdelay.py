@@ -7,8 +7,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from faceff import cli, liberty, netdelay, spef, spice
-from faceff.rcnet import Net
+from faceff import cli
+from faceff.library import liberty, spice
+from faceff.nets import netset, spef
+from faceff.cases import drive
+from faceff.nets.rcnet import Net
+from faceff.timing import ceff
 
 ROOT = Path(__file__).resolve().parent.parent
 NETS = ROOT / "tests" / "cases" / "nets"
@@ -17,7 +21,7 @@ COMMITTED = ROOT / "liberty"
 
 @pytest.fixture(scope="module")
 def written():
-    return {library: netdelay.read_library(
+    return {library: netset.read_library(
                 library, COMMITTED / f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib")
             for library in ("hd", "hdll")}
 
@@ -40,7 +44,7 @@ def pin_value(library, cell, pin, name):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_sink_pins_take_the_capacitance_of_their_edge(written, edge):
     net = far_end("hd")
-    loads = netdelay.pin_capacitance(written["hd"], net, edge)
+    loads = netset.pin_capacitance(written["hd"], net, edge)
     assert loads == {
         "s1_1:A": pytest.approx(pin_value("hd", "inv_1", "A", f"{edge}_capacitance") * 1e-12),
         "s1_2:A": pytest.approx(pin_value("hd", "nand2_1", "A", f"{edge}_capacitance") * 1e-12),
@@ -49,8 +53,8 @@ def test_sink_pins_take_the_capacitance_of_their_edge(written, edge):
 
 def test_loaded_net_adds_pins_to_the_wire_and_nothing_else(written):
     net = far_end("hdll")
-    loaded = netdelay.loaded(written["hdll"], net, "rise")
-    pins = netdelay.pin_capacitance(written["hdll"], net, "rise")
+    loaded = netset.loaded(written["hdll"], net, "rise")
+    pins = netset.pin_capacitance(written["hdll"], net, "rise")
     for node, farads in net.capacitors.items():
         assert loaded.capacitors[node] == pytest.approx(farads + pins.get(node, 0.0))
     assert loaded.total_capacitance() == pytest.approx(net.total_capacitance() + sum(pins.values()))
@@ -66,16 +70,16 @@ def test_loaded_net_adds_pins_to_the_wire_and_nothing_else(written):
 def test_sink_without_a_known_pin_fails(written, change, message):
     net = far_end("hd")
     change(net)
-    with pytest.raises(netdelay.NetDelayError, match=message):
-        netdelay.pin_capacitance(written["hd"], net, "rise")
+    with pytest.raises(netset.NetSetError, match=message):
+        netset.pin_capacitance(written["hd"], net, "rise")
 
 
 # -----------------------------------------------------------------------------
 # faceff's figure
 # -----------------------------------------------------------------------------
 def arc_of(written, library, cell, pin, edge):
-    return next(arc for arc in netdelay.written_arcs(written[library],
-                                                      f"sky130_fd_sc_{library}__{cell}")
+    return next(arc for arc in netset.written_arcs(written[library],
+                                                   f"sky130_fd_sc_{library}__{cell}")
                 if arc.pin == pin and arc.edge == edge)
 
 
@@ -85,20 +89,20 @@ def arc_of(written, library, cell, pin, edge):
 ], ids=["capacitive", "one_milliohm"])
 def test_unshielded_load_is_the_table_at_total_capacitance(written, net):
     arc = arc_of(written, "hd", "nand2_1", "B", "fall")
-    timing = netdelay.faceff_timing(written["hd"], arc, 0.37, net)
+    timing = ceff.arc_timing(written["hd"].header, arc, 0.37, net)
     assert timing.delay == pytest.approx(liberty.lookup(arc.delay, 0.37, 0.015) * 1e-9, rel=1e-4)
     assert timing.transition == pytest.approx(
         liberty.lookup(arc.transition, 0.37, 0.015) * 1e-9, rel=1e-4)
 
 
 def test_written_arcs_are_every_combinational_group_and_edge(written):
-    arcs = netdelay.written_arcs(written["hdll"], "sky130_fd_sc_hdll__a21oi_1")
+    arcs = netset.written_arcs(written["hdll"], "sky130_fd_sc_hdll__a21oi_1")
     assert len(arcs) == 2 * 5
     assert {(arc.pin, arc.when) for arc in arcs} == {
         ("A1", "(A2&!B1)"), ("A2", "(A1&!B1)"), ("B1", "(!A1&!A2)"), ("B1", "(!A1&A2)"),
         ("B1", "(A1&!A2)")}
-    with pytest.raises(netdelay.NetDelayError, match="not a cell of hd"):
-        netdelay.written_arcs(written["hd"], "sky130_fd_sc_hdll__a21oi_1")
+    with pytest.raises(netset.NetSetError, match="not a cell of hd"):
+        netset.written_arcs(written["hd"], "sky130_fd_sc_hdll__a21oi_1")
 
 
 def test_three_state_groups_are_left_out():
@@ -110,17 +114,17 @@ def test_three_state_groups_are_left_out():
                              rise_transition=table, fall_transition=table)]
     cell = liberty.Cell(name="sky130_fd_sc_hd__ebufn_2", area=1.0, pg_pins=[],
                         pins=[liberty.Pin(name="Z", direction="output", timings=groups)])
-    written = netdelay.Library("hd", "made-up", None, {cell.name: cell})
-    assert [(arc.pin, arc.edge) for arc in netdelay.written_arcs(written, cell.name)] == \
+    written = netset.Library("hd", "made-up", None, {cell.name: cell})
+    assert [(arc.pin, arc.edge) for arc in netset.written_arcs(written, cell.name)] == \
         [("A", "rise"), ("A", "fall")]
 
 
 def test_driver_cell_comes_from_the_net():
     net = far_end("hd")
-    assert netdelay.driver_cell(net) == "sky130_fd_sc_hd__inv_1"
+    assert netset.driver_cell(net) == "sky130_fd_sc_hd__inv_1"
     net.cells.pop("d1")
-    with pytest.raises(netdelay.NetDelayError, match="driver d1:Y"):
-        netdelay.driver_cell(net)
+    with pytest.raises(netset.NetSetError, match="driver d1:Y"):
+        netset.driver_cell(net)
 
 
 # -----------------------------------------------------------------------------
@@ -128,7 +132,7 @@ def test_driver_cell_comes_from_the_net():
 # -----------------------------------------------------------------------------
 def point(ours, ngspice, label="hd inv_1 A rise", net="n1"):
     arc = SimpleNamespace(label=label)
-    return netdelay.Point(arc=arc, net=net, slew=0.1, ours=ours, ngspice=ngspice,
+    return drive.Point(arc=arc, net=net, slew=0.1, ours=ours, ngspice=ngspice,
                           ours_transition=0.0, ngspice_transition=0.0, ceff=1.0, total=2.0,
                           state="s")
 
@@ -145,15 +149,15 @@ def test_bound_is_five_percent_or_two_ps(ours, ngspice, past):
 def test_summary_takes_the_worst_ratio_in_either_order(order):
     points = [point(0.104, 0.100, net="n1"), point(0.0126, 0.0100, net="n2"),
               point(1.03, 1.00, net="n3")][::order]
-    line = netdelay.summary("hd", points, 1e-9)[0]
+    line = drive.summary("hd", points, 1e-9)[0]
     # n2 misses most against its bound (2.6 ps on 2 ps), though n1 misses more ps
     assert "on n2" in line and "ratio 1.30" in line and "1 past 5% or 2 ps" in line
     assert "median error 4.00%" in line
 
 
 def test_summary_of_no_point_fails():
-    with pytest.raises(netdelay.NetDelayError, match="no point"):
-        netdelay.summary("hd", [], 1e-9)
+    with pytest.raises(drive.DriveError, match="no point"):
+        drive.summary("hd", [], 1e-9)
 
 
 @pytest.mark.parametrize("slews", ["", "0,0.2", "-0.1", "fast", "nan"])
@@ -172,7 +176,7 @@ def test_met2_net_agrees_with_ngspice(written, tmp_path):
     net = next(net for net in spef.read_spef(NETS / "development_hd.spef") if net.name == "n2")
     arc = arc_of(written, "hd", "nand2_1", "A", "rise")
     with spice.Runner(tmp_path / "build", jobs=2, progress=False) as runner:
-        found = netdelay.compare(written["hd"], arc, 0.2, net, runner)
+        found = drive.compare(netset.NetSet(written["hd"], [net]), arc, 0.2, net, runner)
     print(f"n2 nand2_1 A rise: faceff {found.ours * 1e3:.2f} ps, ngspice "
           f"{found.ngspice * 1e3:.2f} ps, Ceff/Ctotal {found.ceff / found.total:.3f}")
     assert found.ceff / found.total > 0.95
@@ -183,8 +187,9 @@ def test_met2_net_agrees_with_ngspice(written, tmp_path):
 def test_batched_set_gives_the_figures_of_single_points(written, tmp_path):
     net = next(net for net in spef.read_spef(NETS / "development_hd.spef") if net.name == "n2")
     with spice.Runner(tmp_path / "build", jobs=2, progress=False) as runner:
-        batch = netdelay.compare_set(written["hd"], [net], [0.2], runner)
-        single = [netdelay.compare(written["hd"], point.arc, 0.2, net, runner) for point in batch]
+        net_set = netset.NetSet(written["hd"], [net])
+        batch = drive.compare_set(net_set, [0.2], runner)
+        single = [drive.compare(net_set, point.arc, 0.2, net, runner) for point in batch]
     assert len(batch) == 4
     assert [(point.ours, point.ngspice, point.state) for point in batch] == \
         [(point.ours, point.ngspice, point.state) for point in single]
@@ -195,14 +200,14 @@ def test_batched_set_gives_the_figures_of_single_points(written, tmp_path):
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("order", [1, -1])
 def test_arc_row_keeps_the_sign_of_the_worst_error_in_either_order(order):
-    points = [netdelay.Point(arc=SimpleNamespace(label="hd inv_1 A~negative_unate fall"),
-                             net=f"n{index}", slew=0.1, ours=ours, ngspice=1.0,
-                             ours_transition=0.0, ngspice_transition=0.0, ceff=ceff, total=2.0,
-                             state="s", total_delay=total, pi_delay=pi, lumped_delay=lumped)
+    points = [drive.Point(arc=SimpleNamespace(label="hd inv_1 A~negative_unate fall"),
+                          net=f"n{index}", slew=0.1, ours=ours, ngspice=1.0,
+                          ours_transition=0.0, ngspice_transition=0.0, ceff=ceff, total=2.0,
+                          state="s", total_delay=total, pi_delay=pi, lumped_delay=lumped)
               for index, (ours, ceff, total, pi, lumped) in enumerate([
                   (1.03, 1.0, 1.5, 1.01, 1.02), (0.92, 0.5, 2.0, 0.98, 0.93),
                   (1.01, 1.6, 1.2, 1.10, 0.99)])][::order]
-    row = netdelay.arc_rows(points, 1e-9)[0]
+    row = drive.arc_rows(points, 1e-9)[0]
     assert row == ["hd inv_1 A~negative_unate fall", "written", "3", "1", "-8.00", "3.00", "+100.00",
                    "0.250 to 0.800", "+10.00", "-7.00"]
 
@@ -213,9 +218,9 @@ def test_arc_row_keeps_the_sign_of_the_worst_error_in_either_order(order):
 def keyed(edge, ours, ngspice, total_delay=None, cell="inv_1", group="A-Y"):
     arc = SimpleNamespace(library="hd", cell=cell, edge=edge,
                           label=f"hd {cell} A~negative_unate {edge}")
-    return netdelay.Point(arc=arc, net="n1", slew=0.1, ours=ours, ngspice=ngspice,
-                          ours_transition=0.0, ngspice_transition=0.0, ceff=1.0, total=2.0,
-                          state="s", group=group, total_delay=total_delay)
+    return drive.Point(arc=arc, net="n1", slew=0.1, ours=ours, ngspice=ngspice,
+                       ours_transition=0.0, ngspice_transition=0.0, ceff=1.0, total=2.0,
+                       state="s", group=group, total_delay=total_delay)
 
 
 def test_point_key_is_the_row_that_would_leave_its_arc_out():
@@ -228,11 +233,11 @@ def test_point_key_is_the_row_that_would_leave_its_arc_out():
 def test_summary_gives_the_written_arcs_apart(order):
     points = [keyed("rise", 1.20, 1.0), keyed("fall", 1.03, 1.0)][::order]
     left_out = {"faceff:drive:sky130_fd_sc_hd__inv_1/tt/A-Y/rise"}
-    every, written = netdelay.summary("hd", points, 1e-9, left_out)
+    every, written = drive.summary("hd", points, 1e-9, left_out)
     assert every.startswith("hd: 2 points, 1 past") and "worst 20.00%" in every
     assert written.startswith("hd written arcs: 1 points, 0 past") and "worst 3.00%" in written
-    assert netdelay.summary("hd", points[:1] if order == 1 else points[1:], 1e-9,
-                            left_out)[1] == "hd written arcs: none"
+    assert drive.summary("hd", points[:1] if order == 1 else points[1:], 1e-9,
+                         left_out)[1] == "hd written arcs: none"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -240,20 +245,20 @@ def test_ctotal_misses_count_an_arc_once_in_either_order(order):
     # 5.01% past ngspice misses, 4.99% does not; the second arc misses at neither point
     points = [keyed("rise", 1.0, 1.0, total_delay=1.0501), keyed("rise", 1.0, 1.0, 1.0499),
               keyed("fall", 1.0, 1.0, total_delay=0.9501)][::order]
-    assert netdelay.total_misses(points, 1e-9) == (1, 2)
-    assert netdelay.total_misses([keyed("rise", 1.0, 1.0, 1.0499)], 1e-9) == (0, 1)
+    assert drive.total_misses(points, 1e-9) == (1, 2)
+    assert drive.total_misses([keyed("rise", 1.0, 1.0, 1.0499)], 1e-9) == (0, 1)
 
 
 def test_left_out_keys_are_the_arcs_the_written_liberty_lacks(written):
-    every = netdelay.read_library(
+    every = netset.read_library(
         "hd", COMMITTED / "all" / "faceff_sky130_fd_sc_hd__tt_025C_1v80.lib")
     points = [keyed(arc.edge, 1.0, 1.0) for arc in
-              netdelay.written_arcs(every, "sky130_fd_sc_hd__inv_1")]
-    points = [netdelay.Point(**{**point.__dict__, "arc": arc}) for point, arc in
-              zip(points, netdelay.written_arcs(every, "sky130_fd_sc_hd__inv_1"))]
-    assert netdelay.left_out_keys(written["hd"], points) == {
+              netset.written_arcs(every, "sky130_fd_sc_hd__inv_1")]
+    points = [drive.Point(**{**point.__dict__, "arc": arc}) for point, arc in
+              zip(points, netset.written_arcs(every, "sky130_fd_sc_hd__inv_1"))]
+    assert drive.left_out_keys(written["hd"], points) == {
         "faceff:drive:sky130_fd_sc_hd__inv_1/tt/A-Y/rise"}
-    assert netdelay.left_out_keys(every, points) == set()
+    assert drive.left_out_keys(every, points) == set()
 
 
 def test_drive_command_without_the_every_arc_liberty_fails(tmp_path, capsys):

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from faceff import kits, netlist
+from faceff.library import kits, netlist
 from faceff.errors import KitError
 
 

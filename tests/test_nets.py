@@ -7,9 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from faceff import cli, kits, liberty, moments, nets
+from faceff import cli
+from faceff.library import kits, liberty
+from faceff.cases import drive
+from faceff.nets import generate, moments
 from faceff.errors import KitError, LibertyError
-from faceff.rcnet import Net, NetError
+from faceff.nets.rcnet import NetError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "nets"
@@ -20,12 +23,12 @@ UNSEEN_SEED = "2"                 # fixed in tests/cases/nets/README.md before t
 
 @pytest.fixture(scope="module")
 def layers():
-    return nets.read_layers()
+    return generate.read_layers()
 
 
 @pytest.fixture(scope="module")
 def designs():
-    return {(set_name, library): nets.generate(set_name, library,
+    return {(set_name, library): generate.generate(set_name, library,
                                                int(UNSEEN_SEED) if set_name == "unseen" else None)
             for set_name, library in COMMITTED}
 
@@ -52,11 +55,11 @@ def change_in_layer(name, old, new):
 # -----------------------------------------------------------------------------
 # Tech LEF
 # -----------------------------------------------------------------------------
-@pytest.mark.parametrize("name", nets.ROUTING)
+@pytest.mark.parametrize("name", generate.ROUTING)
 def test_missing_layer_fails_naming_it(tmp_path, name):
     path = lef_copy(tmp_path, lambda text: text.replace(layer_block(text, name), ""))
     with pytest.raises(KitError, match=rf"layer {name} is missing"):
-        nets.read_layers(path)
+        generate.read_layers(path)
 
 
 @pytest.mark.parametrize("name, line, key", [
@@ -69,7 +72,7 @@ def test_missing_value_fails_naming_layer_and_value(tmp_path, name, line, key):
     # The spacing table of each layer also holds a WIDTH, which must not stand in.
     path = lef_copy(tmp_path, change_in_layer(name, line, ""))
     with pytest.raises(KitError, match=rf"layer {name} has no {key}"):
-        nets.read_layers(path)
+        generate.read_layers(path)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -82,18 +85,18 @@ def test_missing_value_fails_naming_layer_and_value(tmp_path, name, line, key):
 def test_garbled_value_fails(tmp_path, old, new, message):
     path = lef_copy(tmp_path, change_in_layer("li1", old, new))
     with pytest.raises(KitError, match=rf"li1.*{message}"):
-        nets.read_layers(path)
+        generate.read_layers(path)
 
 
 def test_least_positive_value_is_taken(tmp_path):
     path = lef_copy(tmp_path, change_in_layer("li1", "EDGECAPACITANCE 40.697E-6 ;",
                                               "EDGECAPACITANCE 1e-30 ;"))
-    assert nets.read_layers(path)["li1"].edge == pytest.approx(1e-42)
+    assert generate.read_layers(path)["li1"].edge == pytest.approx(1e-42)
 
 
 def test_unreadable_lef_fails(tmp_path):
     with pytest.raises(KitError, match="cannot read"):
-        nets.read_layers(tmp_path / "nokit.tlef")
+        generate.read_layers(tmp_path / "nokit.tlef")
 
 
 # -----------------------------------------------------------------------------
@@ -111,11 +114,11 @@ def test_segment_r_and_c_by_hand(layers):
 
 
 def straight(layers, layer, nm):
-    tree = nets.Tree()
+    tree = generate.Tree()
     tree.add_point((0, 0))
     tree.add_point((nm, 0))
     tree.wires.append([0, 1, layer])
-    return nets.tree_net("w", tree, {0: "d1:Y", 1: "s1:A"}, layers)
+    return generate.tree_net("w", tree, {0: "d1:Y", 1: "s1:A"}, layers)
 
 
 def test_long_wire_is_cut_into_equal_pi_sections(layers):
@@ -132,7 +135,7 @@ def test_long_wire_is_cut_into_equal_pi_sections(layers):
 
 @pytest.mark.parametrize("nm, sections", [(10000, 1), (10005, 2), (20000, 2), (20005, 3)])
 def test_section_length_limit(layers, nm, sections):
-    assert nets.SECTION_LENGTH == 10.0
+    assert generate.SECTION_LENGTH == 10.0
     assert len(straight(layers, "met1", nm).resistors) == sections
 
 
@@ -143,7 +146,7 @@ def test_wire_of_zero_length_fails(layers):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_nearest_wire_wins_in_either_order(order):
-    tree = nets.Tree()
+    tree = generate.Tree()
     for point in [(0, 0), (10000, 0), (0, 3000), (10000, 3000)]:
         tree.add_point(point)
     wires = [[0, 1, "met1"], [2, 3, "met1"]]      # y = 0 and y = 3000 nm
@@ -154,7 +157,7 @@ def test_nearest_wire_wins_in_either_order(order):
 
 
 def test_attach_splits_the_wire_at_the_nearest_point():
-    tree = nets.Tree()
+    tree = generate.Tree()
     tree.add_point((0, 0))
     tree.add_point((10000, 0))
     tree.wires.append([0, 1, "met2"])
@@ -169,35 +172,35 @@ def test_attach_splits_the_wire_at_the_nearest_point():
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_least_margin_in_either_order(order):
-    margins = [nets.FaultMargin("A rise", 0.01, 1e-10, "Ctotal", 2e-11, 4.0),
-               nets.FaultMargin("A fall", 0.01, 1e-10, "C1-C2 swap", 1e-11, 2.0)]
-    assert nets.least_margin([margins[index] for index in order]).ratio == 2.0
+    margins = [drive.FaultMargin("A rise", 0.01, 1e-10, "Ctotal", 2e-11, 4.0),
+               drive.FaultMargin("A fall", 0.01, 1e-10, "C1-C2 swap", 1e-11, 2.0)]
+    assert drive.least_margin([margins[index] for index in order]).ratio == 2.0
 
 
 def test_least_margin_of_nothing_fails():
     with pytest.raises(NetError):
-        nets.least_margin([])
+        drive.least_margin([])
 
 
 # -----------------------------------------------------------------------------
 # Seeds
 # -----------------------------------------------------------------------------
 def test_the_seed_fixes_the_output():
-    first = nets.generate("development", "hd", seed=7)
-    second = nets.generate("development", "hd", seed=7)
-    assert nets.spef_text(first) == nets.spef_text(second)
-    assert nets.verilog_text(first) == nets.verilog_text(second)
+    first = generate.generate("development", "hd", seed=7)
+    second = generate.generate("development", "hd", seed=7)
+    assert generate.spef_text(first) == generate.spef_text(second)
+    assert generate.verilog_text(first) == generate.verilog_text(second)
 
 
 def test_a_different_seed_changes_the_output():
-    first = nets.generate("development", "hd", seed=7)
-    second = nets.generate("development", "hd", seed=8)
-    assert nets.spef_text(first) != nets.spef_text(second)
+    first = generate.generate("development", "hd", seed=7)
+    second = generate.generate("development", "hd", seed=8)
+    assert generate.spef_text(first) != generate.spef_text(second)
 
 
 def test_development_seed_is_the_default(designs):
-    seeded = nets.generate("development", "hd", seed=nets.SEEDS["development"])
-    assert nets.spef_text(seeded) == nets.spef_text(designs["development", "hd"])
+    seeded = generate.generate("development", "hd", seed=generate.SEEDS["development"])
+    assert generate.spef_text(seeded) == generate.spef_text(designs["development", "hd"])
 
 
 def test_twins_share_geometry_and_drivers(designs):
@@ -214,7 +217,7 @@ def test_twins_share_geometry_and_drivers(designs):
 # -----------------------------------------------------------------------------
 def all_nets(designs):
     for seed in (2, 3, 4, 5):
-        designs = {**designs, ("seed", seed): nets.generate("development", "hd", seed=seed)}
+        designs = {**designs, ("seed", seed): generate.generate("development", "hd", seed=seed)}
     for design in designs.values():
         for net in design.nets:
             yield design, net
@@ -229,14 +232,14 @@ def test_every_generated_net_is_a_checked_tree(designs):
         assert net.sinks and net.driver not in net.sinks
         count += 1
     # development and unseen sets in both libraries, the far-end nets, four more seeds
-    assert count == 4 * len(nets.KINDS) + 2 + 4 * len(nets.KINDS)
+    assert count == 4 * len(generate.KINDS) + 2 + 4 * len(generate.KINDS)
 
 
 def test_every_driver_takes_its_load(designs):
     for design, net in all_nets(designs):
         cell = design.driver_cell(net)
         load = design.loaded(net).total_capacitance()
-        share = 1.0 if design.name.startswith("far_end") else nets.LOAD_SHARE
+        share = 1.0 if design.name.startswith("far_end") else generate.LOAD_SHARE
         assert load <= share * cell.max_capacitance, net.name
 
 
@@ -257,7 +260,7 @@ def test_development_set_spans_its_kinds(designs):
 
 def test_pin_capacitance_comes_from_faceff_liberty(designs):
     design = designs["development", "hdll"]
-    written = liberty.read_liberty(nets.default_liberty("hdll"))
+    written = liberty.read_liberty(generate.default_liberty("hdll"))
     pins = {(cell.name, pin.name): pin for cell in written.cells for pin in cell.pins}
     scale = written.header.capacitance_scale
     net = design.nets[2]
@@ -271,13 +274,13 @@ def test_pin_capacitance_comes_from_faceff_liberty(designs):
 
 
 def test_driver_choice_just_past_the_limit(designs):
-    cells = nets.sample_cells("hd", nets.default_liberty("hd"))
-    limit = nets.LOAD_SHARE * cells["inv_1"].max_capacitance
-    assert nets.choose_driver(cells, limit, 0) == "inv_1"
-    assert nets.choose_driver(cells, limit * 1.001, 0) != "inv_1"
-    assert nets.choose_driver(cells, limit, 3) == "clkbuf_8"
+    cells = generate.sample_cells("hd", generate.default_liberty("hd"))
+    limit = generate.LOAD_SHARE * cells["inv_1"].max_capacitance
+    assert generate.choose_driver(cells, limit, 0) == "inv_1"
+    assert generate.choose_driver(cells, limit * 1.001, 0) != "inv_1"
+    assert generate.choose_driver(cells, limit, 3) == "clkbuf_8"
     with pytest.raises(NetError, match="no sample cell"):
-        nets.choose_driver(cells, 2 * cells["clkbuf_8"].max_capacitance, 0)
+        generate.choose_driver(cells, 2 * cells["clkbuf_8"].max_capacitance, 0)
 
 
 def test_far_end_net_has_a_near_stub_and_a_far_li1_run(designs, layers):
@@ -293,18 +296,18 @@ def test_far_end_net_has_a_near_stub_and_a_far_li1_run(designs, layers):
 @pytest.mark.parametrize("library", kits.LIBRARIES)
 def test_far_end_net_moves_the_delay_under_each_fault(designs, library):
     design = designs["far_end", library]
-    written = liberty.read_liberty(nets.default_liberty(library))
-    margins = nets.fault_margins(design, design.nets[0], written)
+    written = liberty.read_liberty(generate.default_liberty(library))
+    margins = drive.fault_margins(design, design.nets[0], written)
     assert {margin.fault for margin in margins} == {"Ctotal", "C1-C2 swap"}
-    worst = nets.least_margin(margins)
+    worst = drive.least_margin(margins)
     assert worst.ratio > 3, worst
 
 
 def test_fault_estimate_of_a_driver_not_in_the_liberty_fails(designs):
-    written = liberty.read_liberty(nets.default_liberty("hdll"))
+    written = liberty.read_liberty(generate.default_liberty("hdll"))
     design = designs["far_end", "hd"]
     with pytest.raises(LibertyError, match="is not in"):
-        nets.fault_margins(design, design.nets[0], written)
+        drive.fault_margins(design, design.nets[0], written)
 
 
 # -----------------------------------------------------------------------------
@@ -312,16 +315,16 @@ def test_fault_estimate_of_a_driver_not_in_the_liberty_fails(designs):
 # -----------------------------------------------------------------------------
 def test_liberty_of_the_other_library_is_refused():
     with pytest.raises(LibertyError, match="not faceff's hd library"):
-        nets.generate("development", "hd", liberty_path=nets.default_liberty("hdll"))
+        generate.generate("development", "hd", liberty_path=generate.default_liberty("hdll"))
 
 
 def test_liberty_without_a_sample_cell_fails_naming_it(tmp_path):
-    written = liberty.read_liberty(nets.default_liberty("hd"))
+    written = liberty.read_liberty(generate.default_liberty("hd"))
     written.cells = [cell for cell in written.cells if not cell.name.endswith("a21oi_1")]
     path = tmp_path / "faceff_sky130_fd_sc_hd__tt_025C_1v80.lib"
     liberty.write_liberty(written, path)
     with pytest.raises(LibertyError, match="sky130_fd_sc_hd__a21oi_1 is missing"):
-        nets.generate("development", "hd", liberty_path=path)
+        generate.generate("development", "hd", liberty_path=path)
 
 
 @pytest.mark.parametrize("cell, pin, attribute", [
@@ -329,21 +332,21 @@ def test_liberty_without_a_sample_cell_fails_naming_it(tmp_path):
     ("clkbuf_8", "X", "max_capacitance"),
 ])
 def test_liberty_without_a_pin_figure_fails_naming_it(tmp_path, cell, pin, attribute):
-    written = liberty.read_liberty(nets.default_liberty("hd"))
+    written = liberty.read_liberty(generate.default_liberty("hd"))
     (found,) = [item for item in written.cells if item.name.endswith(cell)]
     (changed,) = [item for item in found.pins if item.name == pin]
     setattr(changed, attribute, None)
     path = tmp_path / "faceff_sky130_fd_sc_hd__tt_025C_1v80.lib"
     liberty.write_liberty(written, path)
     with pytest.raises(LibertyError, match=rf"{cell} pin {pin} lacks .*{attribute}"):
-        nets.generate("development", "hd", liberty_path=path)
+        generate.generate("development", "hd", liberty_path=path)
 
 
 def test_garbled_liberty_fails(tmp_path):
     path = tmp_path / "garbled.lib"
-    path.write_text(nets.default_liberty("hd").read_text()[:5000])
+    path.write_text(generate.default_liberty("hd").read_text()[:5000])
     with pytest.raises(LibertyError):
-        nets.generate("development", "hd", liberty_path=path)
+        generate.generate("development", "hd", liberty_path=path)
 
 
 # -----------------------------------------------------------------------------
@@ -382,7 +385,8 @@ def test_unseen_set_records_its_seed(library):
 
 
 def test_every_sample_cell_drives_an_unseen_net():
-    from faceff import build, spef
+    from faceff.library import build
+    from faceff.nets import spef
     for library in ("hd", "hdll"):
         drivers = {net.cells[net.driver.split(":")[0]].rsplit("__", 1)[1]
                    for net in spef.read_spef(CASES / f"unseen_{library}.spef")}
@@ -431,10 +435,10 @@ def test_seed_is_read_in_hexadecimal(tmp_path, capsys):
 @pytest.mark.parametrize("set_name, library", COMMITTED)
 def test_opensta_reads_every_set_without_warning(tmp_path, designs, set_name, library):
     design = designs[set_name, library]
-    spef, verilog = nets.write_set(design, tmp_path)
+    spef, verilog = generate.write_set(design, tmp_path)
     script = tmp_path / "read.tcl"
     script.write_text(
-        f"read_liberty {nets.default_liberty(library)}\n"
+        f"read_liberty {generate.default_liberty(library)}\n"
         f"read_verilog {verilog}\n"
         f"link_design {design.name}\n"
         f"read_spef {spef}\n"

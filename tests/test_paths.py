@@ -5,9 +5,10 @@ import math
 
 import pytest
 
-from faceff import ceff, paths
-from faceff.moments import PiModel
-from faceff.rcnet import Net
+from faceff.timing import ceff, paths
+from faceff.cases import paths as path_study
+from faceff.nets.moments import PiModel
+from faceff.nets.rcnet import Net
 
 HALF = ceff.Thresholds(delay=0.5, lower=0.2, upper=0.8, derate=1.0)
 
@@ -35,8 +36,8 @@ def test_linear_driver_of_the_second_review(resistance, delay, slew):
     assert source.duration < 1e-12
     (found,) = paths.source_paths("review", source, review_net(resistance), HALF, 0.5).values()
     ratio, path, convolved, spread = found
-    assert abs(path - delay) / delay <= paths.DELAY_BOUND_PCT / 100
-    assert abs(spread - slew) / slew <= paths.SLEW_BOUND_PCT / 100
+    assert abs(path - delay) / delay <= path_study.DELAY_BOUND_PCT / 100
+    assert abs(spread - slew) / slew <= path_study.SLEW_BOUND_PCT / 100
     assert convolved == path
 
 
@@ -66,14 +67,14 @@ def made_path(delay, slew, ratio=1.2, shielding=0.2, baseline=1.0):
 
     point = SimpleNamespace(arc=SimpleNamespace(label="hd inv_1 A~negative_unate rise"),
                             shielding=shielding)
-    return paths.PathPoint(point=point, node="s", ratio=ratio, ngspice=(1.0, 1.0), delay=delay,
+    return path_study.PathPoint(point=point, node="s", ratio=ratio, ngspice=(1.0, 1.0), delay=delay,
                            convolved=delay, slew=slew, baseline=baseline)
 
 
 def test_rows_count_misses_just_past_each_bound():
     found = [made_path(1.1001, 1.0501), made_path(1.0999, 1.0499),
              made_path(0.8, 2.0, ratio=0.99), made_path(1.0, 1.0, shielding=0.0999)]
-    table = {row[1]: row for row in paths.rows(found)}
+    table = {row[1]: row for row in path_study.rows(found)}
     assert table["resistive"][2:6] == ["3", "2", "2", "1"]
     assert table["other"][2:6] == ["1", "0", "1", "0"]
     assert table["resistive"][6] == "10.01 / -20.00"
@@ -83,5 +84,5 @@ def test_rows_count_misses_just_past_each_bound():
 @pytest.mark.parametrize("order", [1, -1])
 def test_rows_keep_the_worst_sign_in_either_order(order):
     found = [made_path(1.05, 1.0), made_path(0.93, 1.0)][::order]
-    (row,) = paths.rows(found)
+    (row,) = path_study.rows(found)
     assert row[6] == "6.00 / -7.00"

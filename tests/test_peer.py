@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from faceff import netdelay, peer
+from faceff.cases import drive, peer
 from faceff.figures import spread
 
 
@@ -13,7 +13,7 @@ def made_point(edge="rise", shielding=0.2, ours=1.1, ngspice=1.0, transition=(0.
                sinks=None):
     arc = SimpleNamespace(library="hd", cell="inv_1", pin="A", edge=edge, when=None,
                           sense="negative_unate", label=f"hd inv_1 A {edge}")
-    return netdelay.Point(arc=arc, net="n1", slew=0.1, ours=ours, ngspice=ngspice,
+    return drive.Point(arc=arc, net="n1", slew=0.1, ours=ours, ngspice=ngspice,
                           ours_transition=transition[0], ngspice_transition=transition[1],
                           ceff=1.0, total=2.0, state="s", group="A-Y",
                           sinks={"s1_1:A": (1.5, 0.8)} if sinks is None else sinks,

@@ -8,8 +8,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from faceff import cli, pending
-from faceff.characterise import State
+from faceff import cli
+from faceff.library import pending
+from faceff.library.characterise import State
 from faceff.errors import FaceffError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from faceff import cli, netdelay, sdf, spef
+from faceff import cli
+from faceff.nets import netset
+from faceff.timing import sdf
 
 ROOT = Path(__file__).resolve().parent.parent
 NETS = ROOT / "tests" / "cases" / "nets"
@@ -25,9 +27,8 @@ def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sdf")
     found = {}
     for library in LIBRARIES:
-        lib = netdelay.read_library(library, liberty(library))
-        nets = spef.read_spef(NETS / f"unseen_{library}.spef")
-        text, iopaths, interconnects = sdf.design_sdf(lib, nets, f"unseen_{library}")
+        net_set = netset.open_set(NETS, "unseen", library, liberty(library))
+        text, iopaths, interconnects = sdf.design_sdf(net_set)
         path = folder / f"unseen_{library}.sdf"
         path.write_text(text)
         found[library] = (path, iopaths, interconnects)

@@ -15,7 +15,10 @@ from pathlib import Path
 
 import pytest
 
-from faceff import build, lognormal, netdelay, sinks, spef, spice
+from faceff.library import build, spice
+from faceff.nets import netset, spef
+from faceff.timing import ceff, lognormal, paths
+from faceff.cases import sinks
 
 ROOT = Path(__file__).resolve().parent.parent
 EVERY = ROOT / "build" / "lib" / "sample" / build.EVERY_ARC
@@ -28,8 +31,8 @@ FAULT_CLASS = "step 100 ohm"
 
 
 def every_arc(library):
-    return netdelay.read_library(library,
-                                 EVERY / f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib")
+    return netset.read_library(library,
+                               EVERY / f"faceff_sky130_fd_sc_{library}__tt_025C_1v80.lib")
 
 
 def thresholds(written):
@@ -56,7 +59,7 @@ def unseen():
         for library in LIBRARIES:
             written = every_arc(library)
             nets = spef.read_spef(NETS / f"unseen_{library}.spef")
-            cases = sinks.set_cases(written, nets, netdelay.UNSEEN_SLEWS)
+            cases = sinks.set_cases(netset.NetSet(written, nets), netset.UNSEEN_SLEWS)
             found[library] = sinks.compare(cases, thresholds(written), runner, f"unseen_{library}")
     return found
 
@@ -75,7 +78,7 @@ def test_far_end_slew_is_within_five_percent_on_the_unseen_nets(unseen, library)
 def test_every_source_class_reaches_far_end_sinks(unseen, library):
     classes = by_class(unseen[library])
     assert sorted(classes) == sorted(CLASSES)
-    assert all(point.ratio >= sinks.FAR_RATIO for point in unseen[library])
+    assert all(point.ratio >= paths.FAR_RATIO for point in unseen[library])
 
 
 # -----------------------------------------------------------------------------
@@ -83,7 +86,7 @@ def test_every_source_class_reaches_far_end_sinks(unseen, library):
 # -----------------------------------------------------------------------------
 def far_end_step(library, runner):
     written = every_arc(library)
-    net = netdelay.loaded(written, spef.read_spef(NETS / f"far_end_{library}.spef")[0], "rise")
+    net = netset.loaded(written, spef.read_spef(NETS / f"far_end_{library}.spef")[0], "rise")
     (source,) = [source for source in sinks.steps() if source.kind == FAULT_CLASS]
     return sinks.compare([sinks.Case(net, source, f"far {FAULT_CLASS}")], thresholds(written),
                          runner, f"far_end_{library}")
@@ -99,9 +102,9 @@ def test_far_end_slew_under_a_100_ohm_step(library):
 
 
 def patched_lognormal(tmp_path):
-    """faceff.lognormal with the blend fault applied, as a module of its own."""
+    """faceff.timing.lognormal with the blend fault applied, as a module of its own."""
     copy = tmp_path / "lognormal.py"
-    copy.write_text((ROOT / "faceff" / "lognormal.py").read_text())
+    copy.write_text((ROOT / "faceff" / "timing" / "lognormal.py").read_text())
     subprocess.run(["patch", "-s", str(copy), str(ROOT / "tests" / "faults" /
                                                  "blend_inverted.patch")],
                    check=True, capture_output=True, text=True)
@@ -115,13 +118,13 @@ def patched_lognormal(tmp_path):
 def test_blend_fault_moves_the_ramp_slew_of_the_same_sink(library, tmp_path):
     # the far sink under inv_1's fitted ramp at table slew 0.2 ns, 100 ohm step apart
     written = every_arc(library)
-    net = netdelay.loaded(written, spef.read_spef(NETS / f"far_end_{library}.spef")[0], "rise")
-    arc = next(arc for arc in netdelay.written_arcs(written, netdelay.driver_cell(net))
+    net = netset.loaded(written, spef.read_spef(NETS / f"far_end_{library}.spef")[0], "rise")
+    arc = next(arc for arc in netset.written_arcs(written, netset.driver_cell(net))
                if arc.edge == "rise")
-    fitted = netdelay.fitted_source(written, arc, 0.2, net)
-    source = sinks.Source("ramp", fitted.resistance, fitted.duration)
-    found = sinks.circuit_moments(net, source)
-    (far,) = sinks.far_sinks(found)
+    fitted = ceff.arc_source(written.header, arc, 0.2, net)
+    source = paths.Source("ramp", fitted.resistance, fitted.duration)
+    found = paths.circuit_moments(net, source)
+    (far,) = paths.far_sinks(found)
     _, m1, m2, m3 = found[far]
     _, lower, upper = thresholds(written)
     faulty = patched_lognormal(tmp_path)

@@ -5,8 +5,10 @@ import math
 
 import pytest
 
-from faceff import ceff, sinks, spice
-from faceff.rcnet import Net
+from faceff.library import spice
+from faceff.timing import ceff, paths
+from faceff.cases import sinks
+from faceff.nets.rcnet import Net
 
 
 def pole(ohms=1000.0, farads=100e-15):
@@ -55,7 +57,7 @@ def test_step_on_a_single_pole_is_exact(runner, source):
 def test_ramp_on_a_single_pole_is_exact(runner, lower, upper):
     # 300 ps ramp behind 500 ohm into 1 kohm and 100 fF, so tau = 150 ps
     tau, duration = 150e-12, 300e-12
-    delay, slew = run(runner, pole(), sinks.Source("ramp", 500.0, duration),
+    delay, slew = run(runner, pole(), paths.Source("ramp", 500.0, duration),
                       lower=lower, upper=upper)["s"]
     exact = ceff._pole_crossing(tau, duration, 0.5) - duration / 2
     spread = ceff._pole_crossing(tau, duration, upper) - ceff._pole_crossing(tau, duration, lower)
@@ -68,7 +70,7 @@ def test_ramp_on_a_single_pole_is_exact(runner, lower, upper):
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("ohms", [0.0, 100.0, 200.0])
 def test_source_resistance_joins_the_net_before_its_moments(ohms):
-    found = sinks.circuit_moments(pole(), sinks.Source("step", ohms, 0.0))
+    found = paths.circuit_moments(pole(), paths.Source("step", ohms, 0.0))
     tau = (1000.0 + ohms) * 100e-15
     assert found["s"][1] == pytest.approx(-tau)
     assert found["s"][2] == pytest.approx(tau ** 2)
@@ -77,18 +79,18 @@ def test_source_resistance_joins_the_net_before_its_moments(ohms):
 @pytest.mark.parametrize("sections, far", [(40, True), (1, True)])
 def test_far_sinks_have_a_ratio_of_one_or_more(sections, far):
     # a single pole sits at r = 1 exactly, and the far end of a line above it
-    found = sinks.circuit_moments(line(sections), sinks.steps()[0])
-    assert (sinks.far_sinks(found) == ["s"]) is far
+    found = paths.circuit_moments(line(sections), sinks.steps()[0])
+    assert (paths.far_sinks(found) == ["s"]) is far
 
 
 def test_near_sink_is_not_far():
     net = Net(name="near", driver="d", resistors=[("d", "a", 5000.0), ("a", "b", 10.0)],
               capacitors={"d": 0.0, "a": 1e-15, "b": 100e-15},
               sinks={"a": ("u1", "A"), "b": ("u2", "A")})
-    found = sinks.circuit_moments(net, sinks.steps()[0])
+    found = paths.circuit_moments(net, sinks.steps()[0])
     assert abs(found["a"][1]) / math.sqrt(found["a"][2]) < 1
-    assert sinks.far_sinks({"a": (1.0, -1.0, 1.0001, 0.0)}) == []
-    assert sinks.far_sinks({"a": (1.0, -1.0, 0.9999, 0.0)}) == ["a"]
+    assert paths.far_sinks({"a": (1.0, -1.0, 1.0001, 0.0)}) == []
+    assert paths.far_sinks({"a": (1.0, -1.0, 0.9999, 0.0)}) == ["a"]
 
 
 # -----------------------------------------------------------------------------
@@ -97,8 +99,8 @@ def test_near_sink_is_not_far():
 @pytest.mark.parametrize("resistance, duration", [(-1.0, 0.0), (float("nan"), 0.0),
                                                   (0.0, -1e-12), (0.0, float("inf"))])
 def test_bad_source_fails(resistance, duration):
-    with pytest.raises(sinks.SinkError):
-        sinks.Source("bad", resistance, duration)
+    with pytest.raises(paths.PathError):
+        paths.Source("bad", resistance, duration)
 
 
 @pytest.mark.parametrize("nodes, lower, upper, message", [
@@ -120,18 +122,19 @@ def test_unusable_measures_fail(values, message):
 
 def test_source_node_name_taken_fails():
     net = pole()
-    net.capacitors[sinks.SOURCE_NODE] = 0.0
-    net.resistors.append(("s", sinks.SOURCE_NODE, 1.0))
-    with pytest.raises(sinks.SinkError, match="already named"):
-        sinks.with_source(net, sinks.Source("step", 100.0, 0.0))
+    net.capacitors[paths.SOURCE_NODE] = 0.0
+    net.resistors.append(("s", paths.SOURCE_NODE, 1.0))
+    with pytest.raises(paths.PathError, match="already named"):
+        paths.with_source(net, paths.Source("step", 100.0, 0.0))
 
 
 # -----------------------------------------------------------------------------
 # Sink tied to the driver (design review F2)
 # -----------------------------------------------------------------------------
 def test_sink_tied_through_zero_ohm_is_on_the_source_and_the_driver_sees_ctotal():
-    from faceff import lognormal, rcnet
-    from faceff.moments import reduce
+    from faceff.nets import rcnet
+    from faceff.timing import lognormal
+    from faceff.nets.moments import reduce
 
     net = Net(name="tied", driver="d", resistors=[("d", "s", 0.0), ("d", "f", 2000.0)],
               capacitors={"d": 1e-15, "s": 4e-15, "f": 20e-15},
@@ -155,7 +158,7 @@ def test_sink_tied_through_zero_ohm_is_on_the_source_and_the_driver_sees_ctotal(
 # Report rows and command
 # -----------------------------------------------------------------------------
 def made_point(kind, slew, delay=1.0, convolved=None):
-    case = sinks.Case(pole(), sinks.Source(kind, 0.0, 1e-10 if kind == "ramp" else 0.0), kind)
+    case = sinks.Case(pole(), paths.Source(kind, 0.0, 1e-10 if kind == "ramp" else 0.0), kind)
     return sinks.SinkPoint(case=case, node="s", ratio=1.0, ngspice=(1.0, 1.0), delay=delay,
                            slew=slew, convolved=convolved)
 

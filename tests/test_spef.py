@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from faceff.rcnet import Net, NetError, merge_shorts
-from faceff.spef import SpefError, format_spef, read_spef, write_spef
+from faceff.nets.rcnet import Net, NetError, merge_shorts
+from faceff.nets.spef import SpefError, format_spef, read_spef, write_spef
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "liberty" / "faceff_sky130_fd_sc_hd__tt_025C_1v80.lib"

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from faceff import spice
+from faceff.library import spice
 from faceff.errors import RunError
 from ngspice_processes import ngspice_in
 
@@ -704,7 +704,7 @@ def _copy_included_tree(model_file, section, kit_root, target):
 
 
 def test_key_covers_a_file_nested_in_the_kit_tt_section(tmp_path):
-    from faceff import kits
+    from faceff.library import kits
 
     model_file = kits.kit("hd").models
     kit_root = Path(model_file).parents[3]

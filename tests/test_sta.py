@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from faceff import moments, netdelay, spef, sta
+from faceff.nets import moments, netset, spef
+from faceff.cases import sta
 
 ROOT      = Path(__file__).resolve().parent.parent
 NETS      = ROOT / "tests" / "cases" / "nets"
@@ -43,7 +44,7 @@ def raw_sta(tmp_path, library, body):
 
 @pytest.fixture(scope="module")
 def written():
-    return {library: netdelay.read_library(library, design(library)[0])
+    return {library: netset.read_library(library, design(library)[0])
             for library in ("hd", "hdll")}
 
 
@@ -351,7 +352,7 @@ def test_sinks_that_differ_from_the_spef_are_refused(unseen):
 @pytest.mark.parametrize("library", ["hd", "hdll"])
 def test_every_written_arc_of_the_unseen_set_is_timed(written, unseen, library):
     points = sta.net_set_points(written[library], unseen[library].values(),
-                                netdelay.UNSEEN_SLEWS)
+                                netset.UNSEEN_SLEWS)
     figures = timed(library, "dmp_ceff_elmore", points)
     assert [item.point for item in figures] == points
     for item in figures:
@@ -367,7 +368,7 @@ def test_every_written_arc_of_the_unseen_set_is_timed(written, unseen, library):
 ])
 def test_pi_model_equals_faceffs(written, unseen, library, point):
     (figures,) = timed(library, "dmp_ceff_elmore", [point])
-    model = moments.reduce(netdelay.loaded(written[library], unseen[library]["n3"], point.edge))
+    model = moments.reduce(netset.loaded(written[library], unseen[library]["n3"], point.edge))
     assert figures.pi.near == pytest.approx(model.near, rel=0.01)
     assert figures.pi.resistance == pytest.approx(model.resistance, rel=0.01)
     assert figures.pi.far == pytest.approx(model.far, rel=0.01)

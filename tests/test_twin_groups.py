@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from faceff import build, kits
-from faceff.characterise import EDGES, CellResult, PinCapacitance, PinResult
+from faceff.library import build, kits
+from faceff.library.characterise import EDGES, CellResult, PinCapacitance, PinResult
 
 COMBINATIONAL = [cell for cell in build.SETS["full"] if cell != "ebufn_2"]
 

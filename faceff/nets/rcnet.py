@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/rcnet.py  RC net of one driver and its sinks
+# faceff/nets/rcnet.py  RC net of one driver and its sinks
 # =============================================================================
 import math
 from dataclasses import dataclass, field

@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/sta.py  OpenSTA delay calculation as a peer of faceff
+# faceff/cases/sta.py  OpenSTA delay calculation as a peer of faceff
 # =============================================================================
 import math
 import re
@@ -9,8 +9,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from faceff import moments, netdelay, spef
 from faceff.errors import FaceffError
+from faceff.nets import moments, netset, spef
 
 CALCULATORS  = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima", "lumped_cap")
 SCRIPT       = Path(__file__).resolve().parent.parent / "tcl" / "dcalc.tcl"
@@ -148,7 +148,7 @@ def net_set_points(written, nets, slews):
     points = []
     for net in nets:
         instance = net.driver.split(":", 1)[0]
-        for arc in netdelay.written_arcs(written, netdelay.driver_cell(net)):
+        for arc in netset.written_arcs(written, netset.driver_cell(net)):
             points += [Point(instance, arc.pin, arc.edge, arc.when, arc.sense, slew)
                        for slew in slews]
     return points

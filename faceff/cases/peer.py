@@ -1,9 +1,9 @@
 # =============================================================================
-# faceff/peer.py  OpenSTA's delay calculators beside ngspice
+# faceff/cases/peer.py  OpenSTA's delay calculators beside ngspice
 # =============================================================================
 import math
 
-from faceff import build, sta
+from faceff.cases import sta
 from faceff.errors import FaceffError
 from faceff.figures import spread
 
@@ -120,37 +120,34 @@ def fell_back(results):
 # -----------------------------------------------------------------------------
 # Run
 # -----------------------------------------------------------------------------
-def run(library, lib_folder, nets_folder, set_name, points, nets):
+def run(liberty, net_set, points):
     """OpenSTA results of the written arcs' points under every calculator.
 
-    Returns the results by calculator, and by calculator the message of each run
-    that OpenSTA's output made the reader refuse. A refused run is reported as
-    such, with its message, and gives no figure.
+    liberty is the written Liberty. Returns the results by calculator, and by
+    calculator the message of each run that OpenSTA's output made the reader
+    refuse. A refused run is reported as such, with its message, and gives no
+    figure.
     """
-    by_name = {net.name: net for net in nets}
+    by_name = {net.name: net for net in net_set.nets}
     requests = [request(point, by_name[point.net]) for point in points]
-    liberty = lib_folder / build.liberty_name(library)
     found, refused = {}, {}
     for calculator in sta.CALCULATORS:
         try:
-            found[calculator] = sta.run(liberty, nets_folder / f"{set_name}_{library}.v",
-                                        nets_folder / f"{set_name}_{library}.spef",
-                                        f"{set_name}_{library}", calculator, requests)
+            found[calculator] = sta.run(liberty, net_set.verilog, net_set.spef, net_set.design,
+                                        calculator, requests)
         except sta.StaError as error:
             refused[calculator] = str(error)
             continue
         if len(found[calculator]) != len(requests):
-            raise PeerError(f"{library} {calculator}: {len(found[calculator])} results for "
-                            f"{len(requests)} points")
+            raise PeerError(f"{net_set.library} {calculator}: {len(found[calculator])} results "
+                            f"for {len(requests)} points")
     return found, refused
 
 
-def speeds(library, lib_folder, nets_folder, set_name, slew, passes):
+def speeds(liberty, net_set, slew, passes):
     """OpenSTA's nets a second on one thread, per calculator that runs."""
-    liberty = lib_folder / build.liberty_name(library)
-    return {calculator: sta.speed(liberty, nets_folder / f"{set_name}_{library}.v",
-                                  nets_folder / f"{set_name}_{library}.spef",
-                                  f"{set_name}_{library}", calculator, passes, slew)
+    return {calculator: sta.speed(liberty, net_set.verilog, net_set.spef, net_set.design,
+                                  calculator, passes, slew)
             for calculator in sta.CALCULATORS}
 
 

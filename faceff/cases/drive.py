@@ -1,153 +1,36 @@
 # =============================================================================
-# faceff/netdelay.py  driver-pin delay on RC nets against ngspice
+# faceff/cases/drive.py  case 1: driver-pin delay on RC nets
 # =============================================================================
 import dataclasses
 import math
+import time
 from dataclasses import dataclass
+from pathlib import Path
 
-from faceff import build, ceff, drive, kits, liberty, moments, peer
+from faceff.cases import peer
+from faceff.errors import FaceffError, LibertyError
 from faceff.figures import median, worst
-from faceff.errors import FaceffError
+from faceff.files import replace_text
+from faceff.library import build, kits, liberty, spice
+from faceff.nets import generate, moments, netset, reference
+from faceff.nets.rcnet import NetError
+from faceff.timing import ceff
 
 # gate of case 1
 BOUND_PCT = 5.0
 BOUND_PS  = 2.0
 
-EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
-
-class NetDelayError(FaceffError):
-    """A net or arc that cannot be timed."""
-
-
-# -----------------------------------------------------------------------------
-# Written arcs
-# -----------------------------------------------------------------------------
-@dataclass(frozen=True)
-class Arc:
-    """One written timing group and output edge of a cell."""
-    library: str
-    cell: str                    # short name, such as inv_1
-    pin: str
-    edge: str                    # output edge
-    sense: str
-    when: str | None             # the hdll state; None for an hd group
-    delay: liberty.Table
-    transition: liberty.Table
-
-    @property
-    def label(self):
-        state = f"@{self.when}" if self.when else f"~{self.sense}"
-        return f"{self.library} {self.cell} {self.pin}{state} {self.edge}"
-
-
-@dataclass
-class Library:
-    """A written Liberty with its header, read once."""
-    library: str
-    path: str
-    header: object
-    cells: dict                  # full cell name -> liberty.Cell
-
-    def cell(self, name):
-        if name not in self.cells:
-            raise NetDelayError(f"{self.path}: no cell {name}")
-        return self.cells[name]
-
-
-def read_library(library, path):
-    written = liberty.read_liberty(path)
-    return Library(library=library, path=str(path), header=kits.read_header(path),
-                   cells={cell.name: cell for cell in written.cells})
-
-
-def written_arcs(written, cell):
-    """Combinational arcs of a cell, an arc an output edge; three-state arcs are left out."""
-    arcs = []
-    prefix = kits.kit(written.library).prefix
-    if not cell.startswith(prefix):
-        raise NetDelayError(f"{cell} is not a cell of {written.library}")
-    short = cell[len(prefix):]
-    for pin in written.cell(cell).pins:
-        for timing in pin.timings:
-            if timing.timing_type != "combinational":
-                continue
-            for edge, (delay, transition) in EDGE_TABLES.items():
-                # an edge left out for the driver gate has no tables
-                if getattr(timing, delay) is None:
-                    continue
-                arcs.append(Arc(library=written.library, cell=short, pin=timing.related_pin,
-                                edge=edge, sense=timing.timing_sense, when=timing.when,
-                                delay=getattr(timing, delay),
-                                transition=getattr(timing, transition)))
-    return arcs
+class DriveError(FaceffError):
+    """Case 1 figures that cannot be made or reported."""
 
 
 # -----------------------------------------------------------------------------
-# Loads
+# faceff beside ngspice
 # -----------------------------------------------------------------------------
-def pin_capacitance(written, net, edge):
-    """Sink node -> input pin capacitance in farads for an output edge of the driver."""
-    scale = written.header.capacitance_scale
-    found = {}
-    for node, (instance, pin) in net.sinks.items():
-        if instance is None:
-            raise NetDelayError(f"{net.name}: sink {node} is a port, which has no pin "
-                                f"capacitance in the Liberty")
-        if instance not in net.cells:
-            raise NetDelayError(f"{net.name}: the cell of instance {instance} is not named")
-        cell = written.cell(net.cells[instance])
-        pins = {item.name: item for item in cell.pins}
-        if pin not in pins:
-            raise NetDelayError(f"{net.name}: {cell.name} has no pin {pin}")
-        value = getattr(pins[pin], f"{edge}_capacitance")
-        if value is None:
-            raise NetDelayError(f"{net.name}: {cell.name} {pin} has no {edge}_capacitance")
-        found[node] = value * scale
-    return found
-
-
-def loaded(written, net, edge):
-    """The net with faceff's own pin capacitance at each sink, for one output edge.
-
-    The wire net holds wire capacitance only, as its SPEF does, so the rising or
-    falling capacitance of each sink pin is added here.
-    """
-    capacitors = dict(net.capacitors)
-    for node, farads in pin_capacitance(written, net, edge).items():
-        capacitors[node] = capacitors.get(node, 0.0) + farads
-    return dataclasses.replace(net, capacitors=capacitors)
-
-
-# -----------------------------------------------------------------------------
-# faceff and ngspice figures
-# -----------------------------------------------------------------------------
-def faceff_timing(written, arc, slew, net):
-    """Delay and transition at the driver pin, the written tables read at the Ceff of the pi
-    model behind a Thevenin driver fitted to the same tables.
-
-    slew is a table slew in library units, and the net already carries its pin loads.
-    """
-    header = written.header
-    model = moments.reduce(net)
-    lookup = ceff.table_lookup(arc.delay, arc.transition, slew * header.time_scale, header)
-    return ceff.driver_timing(net.name, model, lookup, ceff.Thresholds.from_header(header, arc.edge))
-
-
-def fitted_source(written, arc, slew, net, timing=None):
-    """The Thevenin source of an arc at its delay Ceff on a net that carries its pin loads:
-    a saturated ramp behind a resistance, both fitted to the written tables. timing is
-    the arc's faceff_timing on that net, when it is already known."""
-    header = written.header
-    lookup = ceff.table_lookup(arc.delay, arc.transition, slew * header.time_scale, header)
-    model = moments.reduce(net) if timing is None else timing.model
-    return ceff.fitted_source(net.name, model, lookup,
-                              ceff.Thresholds.from_header(header, arc.edge), timing)
-
-
 @dataclass(frozen=True)
 class Point:
-    arc: Arc
+    arc: netset.Arc
     net: str
     slew: float                  # library units
     ours: float                  # driver-pin delay, library units
@@ -191,110 +74,77 @@ class Point:
         return abs(delay - self.ngspice) / limit
 
 
-def compare(written, arc, slew, wire_net, runner):
+def compare(net_set, arc, slew, wire_net, runner):
     """faceff's driver-pin delay beside ngspice's for one arc, slew and net."""
-    return compare_points(written, [(arc, slew, wire_net)], runner)[0]
+    return compare_points(net_set, [(arc, slew, wire_net)], runner)[0]
 
 
-def driver_cell(net):
-    """Full name of the cell that drives a net, from the net's own cell names."""
-    instance = net.driver.split(":", 1)[0]
-    if instance not in net.cells:
-        raise NetDelayError(f"{net.name}: the cell of driver {net.driver} is not named")
-    return net.cells[instance]
-
-
-# -----------------------------------------------------------------------------
-# Net sets
-# -----------------------------------------------------------------------------
-DEFAULT_SLEWS = (0.03, 0.2, 0.9)
-
-# Table slews of the unseen points, fixed before the unseen nets were made: one in the
-# first interval of every written index_1, one between 0.108 and 0.130 ns, and one in the
-# last interval, 1.117 to 1.5 ns (tests/cases/nets/README.md, section 4).
-UNSEEN_SLEWS = (0.015, 0.12, 1.3)
-SET_SLEWS = {"development": DEFAULT_SLEWS, "far_end": DEFAULT_SLEWS, "unseen": UNSEEN_SLEWS}
-
-
-def compare_set(written, nets, slews, runner, progress=None, play=False):
+def compare_set(net_set, slews, runner, progress=None, play=False):
     """Every written arc of each net's driver at every slew, on each net of a set."""
-    points = [(arc, slew, net) for net in nets for arc in written_arcs(written, driver_cell(net))
-              for slew in slews]
-    return compare_points(written, points, runner, progress, play)
+    return compare_points(net_set, net_set.points(slews), runner, progress, play)
 
 
-def compare_points(written, points, runner, progress=None, play=False):
-    """faceff beside ngspice at each (arc, slew, wire net).
+def compare_points(net_set, points, runner, progress=None, play=False):
+    """faceff beside ngspice at each (arc, slew, wire net)."""
+    header = net_set.header
+    scale = header.time_scale
+    ours = [ceff.arc_timing(header, arc, slew, reference.checked(net_set.loaded(net, arc.edge)))
+            for arc, slew, net in points]
+    runs = net_set.references(points, runner)
 
-    The ngspice decks of every point go to the runner in one batch, so that the
-    workers share them.
-    """
-    setups, drives, jobs, decks = {}, {}, [], []
-    for arc, slew, net in points:
-        if arc.cell not in setups:
-            setups[arc.cell] = drive.driver_setup(written.library, arc.cell, runner=runner)
-            drives[arc.cell] = drive.state_drives(setups[arc.cell], runner)
-        setup = setups[arc.cell]
-        load = drive.checked(loaded(written, net, arc.edge))
-        states = drive.arc_states(setup, written.library, arc.pin, arc.edge,
-                                  sense=arc.sense if arc.when is None else None, when=arc.when)
-        ours = faceff_timing(written, arc, slew, load)
-        jobs.append((arc, slew, load, setup, states, ours, len(decks)))
-        decks += [drive.net_deck(setup, state, arc.edge, slew, load,
-                                 drives[arc.cell].get((state, arc.edge)))
-                  for state in states]
-    results = runner.run_all(decks, label=f"{written.library} nets")
-
-    points, played = [], []
-    scale = written.header.time_scale
-    for arc, slew, load, setup, states, ours, start in jobs:
-        found = tuple((state, drive.net_figures(setup, load, arc.edge, results[start + index],
-                                                decks[start + index].name))
-                      for index, state in enumerate(states))
-        reference = drive.slowest(found)
+    found = []
+    for run, timing in zip(runs, ours):
+        arc, load, slowest = run.arc, run.net, run.reference
         total = load.total_capacitance()
-        lookup = ceff.table_lookup(arc.delay, arc.transition, slew * scale, written.header)
+        lookup = ceff.table_lookup(arc.delay, arc.transition, run.slew * scale, header)
         total_delay, total_transition = lookup(total)
-        points.append(Point(arc=arc, net=load.name, slew=slew, ours=ours.delay / scale,
-                            ngspice=reference.figures.delay,
-                            ours_transition=ours.transition / scale,
-                            ngspice_transition=reference.figures.transition,
-                            ceff=ours.delay_ceff, total=total, state=reference.state.label,
-                            group=build.states_label(states),
-                            total_delay=total_delay / scale,
-                            sinks=dict(reference.figures.sinks),
-                            shielding=ours.model.resistance * ours.model.far / total_transition))
-        played.append((setup, reference.state, arc, slew, ours,
-                       drives[arc.cell].get((reference.state, arc.edge))))
-
-    # the reduced loads simulated with the slowest state's transistors
+        found.append(Point(arc=arc, net=load.name, slew=run.slew, ours=timing.delay / scale,
+                           ngspice=slowest.figures.delay,
+                           ours_transition=timing.transition / scale,
+                           ngspice_transition=slowest.figures.transition,
+                           ceff=timing.delay_ceff, total=total, state=slowest.state.label,
+                           group=run.group, total_delay=total_delay / scale,
+                           sinks=dict(slowest.figures.sinks),
+                           shielding=timing.model.resistance * timing.model.far
+                           / total_transition))
     if play:
-        loads = []
-        for setup, state, arc, slew, ours, estimate in played:
-            model = ours.model
-            reduced = [drive.lumped_net(ours.delay_ceff)]
-            reduced.insert(0, drive.lumped_net(model.total) if model.lumped else
-                           drive.pi_net(model.near, model.resistance, model.far))
-            loads += [(setup, arc, load, drive.net_deck(setup, state, arc.edge, slew, load,
-                                                        estimate))
-                      for load in reduced]
-        figures = runner.run_all([deck for *_, deck in loads], label=f"{written.library} play-back")
-        for index, point in enumerate(points):
-            (setup, arc, pi_load, pi_deck), (_, _, lumped_load, lumped_deck) = \
-                loads[2 * index:2 * index + 2]
-            points[index] = dataclasses.replace(
-                point,
-                pi_delay=drive.net_figures(setup, pi_load, arc.edge, figures[2 * index],
-                                           pi_deck.name).delay,
-                lumped_delay=drive.net_figures(setup, lumped_load, arc.edge,
-                                               figures[2 * index + 1], lumped_deck.name).delay)
+        found = play_back(net_set, runs, ours, found, runner)
 
     if progress:
-        for point in points:
+        for point in found:
             progress(point)
-    return points
+    return found
 
 
+def play_back(net_set, runs, ours, points, runner):
+    """The points with the slowest state's transistors run into the pi model and into a
+    lumped Ceff."""
+    loads = []
+    for run, timing in zip(runs, ours):
+        model = timing.model
+        reduced = [reference.lumped_net(timing.delay_ceff)]
+        reduced.insert(0, reference.lumped_net(model.total) if model.lumped else
+                       reference.pi_net(model.near, model.resistance, model.far))
+        loads += [(load, reference.net_deck(run.setup, run.reference.state, run.arc.edge,
+                                            run.slew, load, run.drive))
+                  for load in reduced]
+    figures = runner.run_all([deck for _, deck in loads], label=f"{net_set.library} play-back")
+
+    played = []
+    for index, (run, point) in enumerate(zip(runs, points)):
+        (pi_load, pi_deck), (lumped_load, lumped_deck) = loads[2 * index:2 * index + 2]
+        played.append(dataclasses.replace(
+            point,
+            pi_delay=reference.net_figures(run.setup, pi_load, run.arc.edge, figures[2 * index],
+                                           pi_deck.name).delay,
+            lumped_delay=reference.net_figures(run.setup, lumped_load, run.arc.edge,
+                                               figures[2 * index + 1], lumped_deck.name).delay))
+    return played
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
 def point_line(point, time_scale):
     return (f"{point.arc.label:<36} {point.net:<6} {point.slew:6.3f} {point.ours * 1e3:9.2f} "
             f"{point.ngspice * 1e3:9.2f} {point.pct:7.2f} {point.ratio(time_scale):6.2f} "
@@ -309,7 +159,7 @@ def summary(library, points, time_scale, left_out=frozenset()):
     """Lines of one library's figures: points, misses, worst and median error, first of every
     arc timed and then of the written arcs alone (left_out holds the keys of the others)."""
     if not points:
-        raise NetDelayError(f"{library}: no point was compared")
+        raise DriveError(f"{library}: no point was compared")
     lines = [_figures(f"{library}", points, time_scale)]
     kept = [point for point in points if not left_out or point.key not in left_out]
     if not kept:
@@ -373,70 +223,67 @@ def left_out_keys(written, points):
         full = kits.kit(written.library).full_name(cell)
         if full in written.cells:
             held |= {(arc.cell, arc.pin, arc.when, arc.sense, arc.edge)
-                     for arc in written_arcs(written, full)}
+                     for arc in netset.written_arcs(written, full)}
     return {point.key for point in points
             if (point.arc.cell, point.arc.pin, point.arc.when, point.arc.sense,
                 point.arc.edge) not in held}
 
 
-def speed(written, nets, slews, repeats):
+def speed(net_set, slews, repeats):
     """Nets a second of faceff's delay calculation on this one process.
 
     A net is timed once per input slew: every written arc and edge of its driver,
     each with the sink pins added to the wire, the moments, the pi model, both
     Ceff matches and the table lookups.
     """
-    import time
-
-    jobs = [(net, written_arcs(written, driver_cell(net))) for net in nets]
+    header = net_set.header
+    jobs = [(net, net_set.arcs(net)) for net in net_set.nets]
     start = time.perf_counter()
     for _ in range(repeats):
         for net, arcs in jobs:
             for slew in slews:
                 for arc in arcs:
-                    faceff_timing(written, arc, slew, loaded(written, net, arc.edge))
-    return repeats * len(nets) * len(slews) / (time.perf_counter() - start)
+                    ceff.arc_timing(header, arc, slew, net_set.loaded(net, arc.edge))
+    return repeats * len(net_set.nets) * len(slews) / (time.perf_counter() - start)
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+SPEED_REPEATS = 20
+SPEED_SLEW    = 0.12           # table slew of both speed runs, ns
 
 
 def command(args):
-    from pathlib import Path
-
-    from faceff import spef, spice
-
     libraries = args.library or ["hd", "hdll"]
-    slews = SET_SLEWS[args.set]
+    slews = netset.SET_SLEWS[args.set]
     if args.slews is not None:
         try:
             slews = [float(text) for text in args.slews.split(",")]
         except ValueError:
             slews = []
         if not slews or any(not (slew > 0 and math.isfinite(slew)) for slew in slews):
-            raise NetDelayError(f"--slews must be positive table slews in ns, not {args.slews!r}")
+            raise DriveError(f"--slews must be positive table slews in ns, not {args.slews!r}")
     lines, tables = [], []
     with spice.Runner(Path(args.build), jobs=args.jobs, progress=False) as runner:
         for library in libraries:
             # every arc is timed, and those the written Liberty leaves out are marked
-            file_name = build.liberty_name(library)
-            every_path = Path(args.lib) / build.EVERY_ARC / file_name
-            if not every_path.is_file():
-                raise NetDelayError(f"{every_path} is missing: --lib names the folder of a "
-                                    f"faceff build, which writes the every-arc Liberty in "
-                                    f"{build.EVERY_ARC}/")
-            every = read_library(library, every_path)
-            written = read_library(library, Path(args.lib) / file_name)
-            nets = spef.read_spef(Path(args.nets) / f"{args.set}_{library}.spef")
+            every_path = netset.liberty_path(args.lib, library, every=True)
+            written_path = netset.liberty_path(args.lib, library)
+            net_set = netset.open_set(args.nets, args.set, library, every_path)
+            written = netset.read_library(library, written_path)
             print(POINT_HEAD)
-            scale = every.header.time_scale
-            points = compare_set(every, nets, slews, runner,
+            scale = net_set.header.time_scale
+            points = compare_set(net_set, slews, runner,
                                  progress=lambda point: print(point_line(point, scale),
                                                               flush=True),
                                  play=args.report is not None)
             left_out = left_out_keys(written, points)
             lines += summary(library, points, scale, left_out)
             if args.report is not None:
+                written_set = dataclasses.replace(net_set, liberty=written, drivers={})
                 kept = peer.written_points(points, left_out)
-                results, refused = peer.run(library, Path(args.lib), Path(args.nets), args.set,
-                                            kept, nets)
+                results, refused = peer.run(written_path, net_set, kept)
                 tables.append({
                     "library": library, "rows": arc_rows(points, scale, left_out),
                     "lines": summary(library, points, scale, left_out),
@@ -446,9 +293,9 @@ def command(args):
                                              if calculator not in peer.fell_back(results)}),
                     "refused": refused, "fell_back": peer.fell_back(results),
                     "pin_slew": peer.pin_slew_gap(kept, results.get(peer.DEFAULT)),
-                    "speed": speed(written, nets, [SPEED_SLEW], SPEED_REPEATS),
-                    "sta_speed": peer.speeds(library, Path(args.lib), Path(args.nets),
-                                             args.set, SPEED_SLEW, SPEED_REPEATS)})
+                    "speed": speed(written_set, [SPEED_SLEW], SPEED_REPEATS),
+                    "sta_speed": peer.speeds(written_path, net_set, SPEED_SLEW,
+                                             SPEED_REPEATS)})
     print()
     print("\n".join(lines))
     if args.report is not None:
@@ -456,15 +303,8 @@ def command(args):
     return 0
 
 
-SPEED_REPEATS = 20
-SPEED_SLEW    = 0.12           # table slew of both speed runs, ns
-
-
 def write_report(args, slews, tables):
     """The figures of one run as a short Markdown report, naming the run."""
-    from faceff import build
-    from faceff.files import replace_text
-
     text = [f"<!-- Generated by {build.command_line()} at commit {build.commit()}; do not edit -->",
             f"# Driver-pin delay on the {args.set} nets", "",
             f"The figures below come from `{build.command_line()}` at commit {build.commit()}, "
@@ -518,3 +358,79 @@ def write_report(args, slews, tables):
                  f"({SPEED_REPEATS} passes after a first one left out, each recalculating the "
                  "whole design on one thread).", ""]
     replace_text(args.report, "\n".join(text))
+
+
+# -----------------------------------------------------------------------------
+# Fault estimate
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class FaultMargin:
+    arc: str
+    slew: float            # library time unit
+    delay: float           # s, the right delay as estimated
+    fault: str
+    shift: float           # s, the shift as estimated
+    ratio: float           # shift over the gate bound
+
+
+def fault_margins(design, net, written):
+    """Table estimates of the driver-delay shift under each planted fault.
+
+    The right Ceff is taken as the ramp-at-the-pin Ceff at the transition of the
+    whole load. The Ctotal fault gives the delay at Ctotal, and the swapped
+    model's Ceff is at least its own near capacitance C2.
+    """
+    header = written.header
+    cell = design.driver_cell(net)
+    found = {item.name: item for item in written.cells}
+    if cell.name not in found:
+        raise LibertyError(f"{cell.name} is not in {written.name}")
+    scale_c = header.capacitance_scale
+    scale_t = header.time_scale
+
+    margins = []
+    for edge, (delay_name, transition_name) in zip(("rise", "fall"), liberty.EDGES):
+        loaded = design.loaded(net, edge)
+        model = moments.reduce(loaded)
+        near, far, total = model.near, model.far, model.total
+        lower = getattr(header, f"slew_lower_threshold_pct_{edge}")
+        upper = getattr(header, f"slew_upper_threshold_pct_{edge}")
+        span = (upper - lower) / 100
+        for pin in found[cell.name].pins:
+            for timing in pin.timings:
+                delay_table = getattr(timing, delay_name)
+                transition_table = getattr(timing, transition_name)
+                if not isinstance(delay_table, liberty.Table):
+                    continue
+                arc = f"{timing.related_pin}{' when ' + timing.when if timing.when else ''} {edge}"
+                for slew in delay_table.index_1:
+                    def delay(farads):
+                        return liberty.lookup(delay_table, slew, farads / scale_c) * scale_t
+                    ramp = (liberty.lookup(transition_table, slew, total / scale_c) * scale_t
+                            * header.slew_derate_from_library / span)
+                    right = delay(ceff.effective_capacitance(model, ramp, 0.5))
+                    bound = max(right * BOUND_PCT / 100, BOUND_PS * 1e-12)
+                    for fault, faulty in (("Ctotal", delay(total)), ("C1-C2 swap", delay(far))):
+                        margins.append(FaultMargin(arc, slew, right, fault, faulty - right,
+                                                   (faulty - right) / bound))
+    return margins
+
+
+def least_margin(margins):
+    if not margins:
+        raise NetError("no driver arc to estimate")
+    return min(margins, key=lambda margin: margin.ratio)
+
+
+def print_fault_margins(designs, liberty_file=None):
+    """First estimate of each planted fault on the far-end nets of generated designs."""
+    for design in designs:
+        path = Path(liberty_file) if liberty_file else generate.default_liberty(design.library)
+        written = liberty.read_liberty(path)
+        for net in design.nets:
+            margins = fault_margins(design, net, written)
+            for fault in ("Ctotal", "C1-C2 swap"):
+                worst = least_margin([margin for margin in margins if margin.fault == fault])
+                print(f"  {net.name} {fault}: least shift {worst.shift * 1e12:.1f} ps "
+                      f"on {worst.delay * 1e12:.1f} ps ({worst.arc}, slew {worst.slew:g}), "
+                      f"{worst.ratio:.1f} times the gate bound")

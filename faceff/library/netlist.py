@@ -1,11 +1,11 @@
 # =============================================================================
-# faceff/netlist.py  kit netlists as ngspice subcircuits
+# faceff/library/netlist.py  kit netlists as ngspice subcircuits
 # =============================================================================
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from faceff import kits
+from faceff.library import kits
 from faceff.errors import KitError
 from faceff.files import replace_text
 

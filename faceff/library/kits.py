@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/kits.py  kit files, twin presence, headers and arcs
+# faceff/library/kits.py  kit files, twin presence, headers and arcs
 # =============================================================================
 import dataclasses
 import functools
@@ -18,7 +18,7 @@ from sympy import Symbol
 from sympy.logic.boolalg import And, Boolean, BooleanFalse, BooleanTrue, Not, Or, Xor
 
 from faceff.errors import KitError
-from faceff.header import Header, OperatingConditions
+from faceff.library.header import Header, OperatingConditions
 
 LIBRARIES = ("hd", "hdll")
 CELLS = ("inv_1", "nand2_1", "a21oi_1", "clkbuf_8", "o21ai_4", "xor2_2",

@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/moments.py  RC net moments and pi reduction
+# faceff/nets/moments.py  RC net moments and pi reduction
 # =============================================================================
 import math
 from dataclasses import dataclass
@@ -8,7 +8,7 @@ import numpy as np
 from scipy import sparse
 from scipy.sparse.linalg import splu
 
-from faceff.rcnet import NetError
+from faceff.nets.rcnet import NetError
 
 METHODS = ("auto", "mna", "tree")
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/spef.py  SPEF reader and writer for D_NET
+# faceff/nets/spef.py  SPEF reader and writer for D_NET
 # =============================================================================
 import math
 import re
@@ -9,7 +9,7 @@ from pathlib import Path
 from faceff import __version__
 from faceff.errors import FaceffError
 from faceff.files import replace_text
-from faceff.rcnet import Net
+from faceff.nets.rcnet import Net
 
 HEADER = (
     "*SPEF",

@@ -1,13 +1,14 @@
 # =============================================================================
-# faceff/drive.py  cell driving an RC net in ngspice
+# faceff/nets/reference.py  transistor driver on an RC net in ngspice
 # =============================================================================
 import math
 from dataclasses import dataclass
 
-from faceff import build, characterise, moments, spice
-from faceff.characterise import EDGES, input_edge
 from faceff.errors import CharacterisationError
-from faceff.rcnet import Net, NetError
+from faceff.library import build, characterise, spice
+from faceff.library.characterise import EDGES, input_edge
+from faceff.nets import moments
+from faceff.nets.rcnet import Net, NetError
 
 LIBRARIES   = ("hd", "hdll")
 MERGED      = ("hd",)                     # libraries that write the slowest side state

@@ -1,14 +1,17 @@
 # =============================================================================
-# faceff/sinks.py  sink figures of RC nets under linear sources
+# faceff/cases/sinks.py  sink figures of RC nets under linear sources
 # =============================================================================
-import dataclasses
-import math
 from dataclasses import dataclass
+from pathlib import Path
 
-from faceff import moments, spice
 from faceff.errors import FaceffError
 from faceff.figures import percent, spread
-from faceff.rcnet import Net
+from faceff.files import replace_text
+from faceff.library import build, spice
+from faceff.nets import moments, netset
+from faceff.nets.rcnet import Net
+from faceff.timing import ceff, lognormal
+from faceff.timing.paths import Source, circuit_moments, far_sinks, with_source
 
 STEP_OHMS      = (0.0, 100.0, 200.0)   # the paper's step sources
 STEP_RISE      = 1e-15                  # s, the pwl edge of a step
@@ -18,8 +21,6 @@ STEPS_PER_SINK = 200.0                  # least Elmore delay of a measured sink 
 STOP_MARGIN    = 20e-12                 # s
 MAX_STEPS      = 2_000_000
 SPAN           = 500.0                  # largest over least Elmore delay in one run
-FAR_RATIO      = 1.0                    # r = |m1| / sqrt(m2) of a far-end sink
-SOURCE_NODE    = "faceff_source"
 VALUES         = ("delay", "first", "second", "final")
 SETTLED        = 1e-3                   # share of the swing left at the end of a run
 
@@ -28,57 +29,13 @@ class SinkError(FaceffError):
     """A sink run or figure that cannot be used."""
 
 
-@dataclass(frozen=True)
-class Source:
-    """Unit ramp of full length duration behind a series resistance; a step has duration 0."""
-    kind: str                   # class of the source, such as "step 100 ohm" or "ramp"
-    resistance: float           # ohm
-    duration: float             # s
-
-    def __post_init__(self):
-        if not (math.isfinite(self.resistance) and self.resistance >= 0):
-            raise SinkError(f"{self.kind}: source resistance {self.resistance!r} ohm")
-        if not (math.isfinite(self.duration) and self.duration >= 0):
-            raise SinkError(f"{self.kind}: ramp length {self.duration!r} s")
-
-
 def steps():
     return [Source(f"step {ohms:g} ohm", ohms, 0.0) for ohms in STEP_OHMS]
 
 
 # -----------------------------------------------------------------------------
-# Net with its source
+# Runs of one time scale
 # -----------------------------------------------------------------------------
-def with_source(net, source):
-    """The net seen from the source: its resistance placed before the driver node."""
-    if source.resistance == 0:
-        return net
-    if SOURCE_NODE in net.nodes():
-        raise SinkError(f"{net.name}: a node is already named {SOURCE_NODE}")
-    return dataclasses.replace(net, driver=SOURCE_NODE,
-                               resistors=[(SOURCE_NODE, net.driver, source.resistance),
-                                          *net.resistors],
-                               capacitors={SOURCE_NODE: 0.0, **net.capacitors},
-                               sinks=dict(net.sinks))
-
-
-def circuit_moments(net, source, count=4):
-    """Voltage moments of every sink node, the source's resistance in the net."""
-    found = moments.voltage_moments(with_source(net, source), count=count)
-    index = {node: number for number, node in enumerate(found.nodes)}
-    return {node: tuple(float(found.values[k][index[node]]) for k in range(count))
-            for node in net.sinks}
-
-
-def far_sinks(sink_moments):
-    """Sink nodes whose r = |m1| / sqrt(m2) is FAR_RATIO or more."""
-    far = []
-    for node, (_, m1, m2, *_) in sink_moments.items():
-        if m2 > 0 and abs(m1) / math.sqrt(m2) >= FAR_RATIO:
-            far.append(node)
-    return far
-
-
 def elmore_delays(net, source, nodes):
     """Elmore delay of each node, the source's resistance in the net."""
     found = moments.voltage_moments(with_source(net, source), count=2)
@@ -181,19 +138,17 @@ class Case:
     label: str
 
 
-def set_cases(written, nets, slews):
+def set_cases(net_set, slews):
     """The paper's steps on each net (rising pin loads), and the fitted ramp of every arc and
     slew of each net's driver (that edge's pin loads)."""
-    from faceff import netdelay
-
     found = []
-    for net in nets:
-        rising = netdelay.loaded(written, net, "rise")
+    for net in net_set.nets:
+        rising = net_set.loaded(net, "rise")
         found += [Case(rising, source, f"{net.name} {source.kind}") for source in steps()]
-        for arc in netdelay.written_arcs(written, netdelay.driver_cell(net)):
-            load = netdelay.loaded(written, net, arc.edge)
+        for arc in net_set.arcs(net):
+            load = net_set.loaded(net, arc.edge)
             for slew in slews:
-                fitted = netdelay.fitted_source(written, arc, slew, load)
+                fitted = ceff.arc_source(net_set.header, arc, slew, load)
                 source = Source("ramp", fitted.resistance, fitted.duration)
                 found.append(Case(load, source, f"{net.name} {arc.label} at {slew:g}"))
     return found
@@ -240,8 +195,6 @@ def compare(cases, fractions, runner, label):
 
     fractions is (delay, lower, upper) as fractions of the swing.
     """
-    from faceff import lognormal
-
     threshold, lower, upper = fractions
     jobs, decks = [], []
     for number, case in enumerate(cases):
@@ -304,22 +257,14 @@ HEAD = ["sources", "far-end sinks", "slew past 5%", "slew median |%| / worst %",
 
 
 def command(args):
-    from pathlib import Path
-
-    from faceff import build, lognormal, netdelay, spef
-    from faceff.files import replace_text
-
     libraries = args.library or ["hd", "hdll"]
     tables = []
     with spice.Runner(Path(args.build), jobs=args.jobs, progress=False) as runner:
         for library in libraries:
-            path = Path(args.lib) / build.EVERY_ARC / build.liberty_name(library)
-            if not path.is_file():
-                raise SinkError(f"{path} is missing: --lib names the folder of a faceff build")
-            written = netdelay.read_library(library, path)
-            nets = spef.read_spef(Path(args.nets) / f"{args.set}_{library}.spef")
-            cases = set_cases(written, nets, netdelay.SET_SLEWS[args.set])
-            points = compare(cases, thresholds(written.header), runner, f"{args.set}_{library}")
+            net_set = netset.open_set(args.nets, args.set, library,
+                                      netset.liberty_path(args.lib, library, every=True))
+            cases = set_cases(net_set, netset.SET_SLEWS[args.set])
+            points = compare(cases, thresholds(net_set.header), runner, net_set.design)
             table = rows(points)
             tables.append((library, table))
             print(f"{library}: " + "; ".join(f"{row[0]}: {row[1]} far-end sinks, slew "
@@ -350,6 +295,6 @@ def command(args):
              f"On one core the metrics ran at {rate.step:,.0f} sinks a second under a step (LnD "
              f"and the blended LnS) and {rate.ramp:,.0f} under a ramp (LnD(T) and the ramp slew "
              "added), over 200,000 made-up sinks, the best of three passes "
-             "(`faceff.lognormal.throughput`).", ""]
+             "(`faceff.timing.lognormal.throughput`).", ""]
     replace_text(args.report, "\n".join(text))
     return 0

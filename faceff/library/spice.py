@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/spice.py  deck rendering, ngspice runs, cache
+# faceff/library/spice.py  deck rendering, ngspice runs, cache
 # =============================================================================
 import fcntl
 import hashlib
@@ -20,8 +20,8 @@ from pathlib import Path
 from faceff.errors import RunError
 from faceff.files import replace_text
 
-ROOT = Path(__file__).resolve().parent.parent
-DECKS = ROOT / "decks"
+PACKAGE = Path(__file__).resolve().parent.parent
+DECKS = PACKAGE / "decks"
 
 # hsa compatibility is what the sky130 models are written for, and it must be
 # set before the netlist is read, so it goes into .spiceinit and not the deck.

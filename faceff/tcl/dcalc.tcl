@@ -1,5 +1,5 @@
 # =============================================================================
-# tcl/dcalc.tcl  OpenSTA driver and sink timing under one calculator
+# faceff/tcl/dcalc.tcl  OpenSTA driver and sink timing under one calculator
 # =============================================================================
 
 # -----------------------------------------------------------------------------

@@ -1,19 +1,23 @@
 # =============================================================================
-# faceff/paths.py  whole paths from the driver input to each sink
+# faceff/cases/paths.py  case 2: paths against the transistor runs
 # =============================================================================
-import math
 from dataclasses import dataclass
+from pathlib import Path
 
-from faceff import ceff, lognormal, moments, netdelay, peer, sinks
+from faceff.cases import drive, peer
 from faceff.errors import FaceffError
 from faceff.figures import percent, spread
+from faceff.files import replace_text
+from faceff.library import build, spice
+from faceff.nets import moments, netset
+from faceff.timing import paths
 
 DELAY_BOUND_PCT = 10.0          # path delay to any sink
 SLEW_BOUND_PCT  = 5.0           # far-end sink slew
 
 
 class PathError(FaceffError):
-    """A path that cannot be timed."""
+    """A path that cannot be set beside its transistor run."""
 
 
 @dataclass(frozen=True)
@@ -26,7 +30,7 @@ class PathPoint:
     lognormal convolved with the ramp in place of LnD(T). baseline is the table
     delay at Ctotal plus the sink's Elmore delay on the bare net.
     """
-    point: object               # netdelay.Point
+    point: object               # drive.Point
     node: str
     ratio: float                # r of the sink with the source's resistance in the net
     ngspice: tuple              # (delay, transition) of the transistor run
@@ -37,7 +41,7 @@ class PathPoint:
 
     @property
     def far(self):
-        return self.ratio >= sinks.FAR_RATIO
+        return self.ratio >= paths.FAR_RATIO
 
     @property
     def delay_error(self):
@@ -56,71 +60,17 @@ class PathPoint:
         return percent(self.baseline, self.ngspice[0])
 
 
-def _arc_source(written, arc, slew, net, timing=None):
-    """Label, fitted source, net, output thresholds and sink threshold of one arc on a net,
-    as source_paths takes them."""
-    header = written.header
-    return (f"{arc.label} on {net.name} at {slew:g}",
-            netdelay.fitted_source(written, arc, slew, net, timing), net,
-            ceff.Thresholds.from_header(header, arc.edge),
-            getattr(header, f"input_threshold_pct_{arc.edge}") / 100)
-
-
-def sink_paths(written, arc, slew, net):
-    """Sink node -> (ratio, delay, convolved, slew) in seconds for one arc, slew and net,
-    which carries its pin loads."""
-    return source_paths(*_arc_source(written, arc, slew, net))
-
-
-def wire_delays(written, arc, slew, net, timing=None):
-    """Sink node -> delay in seconds from the driver pin's crossing to the sink's, both
-    behind the source fitted to the arc's tables; the net carries its pin loads, and
-    timing is the arc's faceff_timing on it when already known."""
-    found = source_paths(*_arc_source(written, arc, slew, net, timing),
-                         nodes=[net.driver, *net.sinks])
-    pin = found.pop(net.driver)
-    return {node: figures[1] - pin[1] for node, figures in found.items()}
-
-
-def source_paths(label, source, net, thresholds, sink_threshold, nodes=None):
-    """Sink node -> (ratio, delay, convolved, slew) in seconds behind a fitted source.
-
-    Delays run from the driver input's threshold crossing: the source's start,
-    half its ramp, and the sink's delay from the ramp's own 50% time with the
-    source's resistance in the net. A source that is a step takes the step forms.
-    """
-    if not (source.resistance > 0 and math.isfinite(source.resistance)):
-        raise PathError(f"{label}: fitted source resistance {source.resistance!r} ohm is not "
-                        f"positive")
-    ramp = source.duration if source.duration > 0 else None
-    timing = lognormal.sink_timing(
-        sinks.with_source(net, sinks.Source("ramp", source.resistance, source.duration)),
-        thresholds.lower, thresholds.upper, sink_threshold, ramp=ramp,
-        nodes=list(net.sinks) if nodes is None else list(nodes))
-    found = {}
-    for node, figures in timing.items():
-        if ramp is None:
-            delay = convolved = figures.delay
-            width = figures.slew
-        else:
-            delay, convolved = figures.ramp_delay, figures.ramp_delay_convolved
-            width = figures.ramp_slew
-        middle = source.start + source.duration / 2
-        found[node] = (figures.ratio, middle + delay, middle + convolved, width)
-    return found
-
-
-def compare(written, points, nets):
-    """Every sink of each point beside its ngspice run; points come from netdelay.compare_set."""
-    header = written.header
+def compare(net_set, points):
+    """Every sink of each point beside its ngspice run; points come from drive.compare_set."""
+    header = net_set.header
     scale = header.time_scale
-    by_name = {net.name: net for net in nets}
+    by_name = {net.name: net for net in net_set.nets}
     found = []
     for point in points:
         if point.sinks is None:
             raise PathError(f"{point.arc.label} on {point.net}: no ngspice sink figures")
-        net = netdelay.loaded(written, by_name[point.net], point.arc.edge)
-        timed = sink_paths(written, point.arc, point.slew, net)
+        net = net_set.loaded(by_name[point.net], point.arc.edge)
+        timed = paths.sink_paths(header, point.arc, point.slew, net)
         if set(timed) != set(point.sinks):
             raise PathError(f"{point.arc.label} on {point.net}: sinks differ from ngspice's")
         bare = moments.voltage_moments(net, count=2)
@@ -169,19 +119,13 @@ HEAD = ["arc", "net class", "sinks", "delay past 10%", "far-end sinks", "slew pa
 
 
 def command(args):
-    from pathlib import Path
-
-    from faceff import build, spef, spice
-    from faceff.files import replace_text
-
     tables = []
     with spice.Runner(Path(args.build), jobs=args.jobs, progress=False) as runner:
         for library in args.library or ["hd", "hdll"]:
-            written = netdelay.read_library(library,
-                                            Path(args.lib) / build.liberty_name(library))
-            nets = spef.read_spef(Path(args.nets) / f"{args.set}_{library}.spef")
-            points = netdelay.compare_set(written, nets, netdelay.SET_SLEWS[args.set], runner)
-            found = compare(written, points, nets)
+            net_set = netset.open_set(args.nets, args.set, library,
+                                      netset.liberty_path(args.lib, library))
+            points = drive.compare_set(net_set, netset.SET_SLEWS[args.set], runner)
+            found = compare(net_set, points)
             far = [path for path in found if path.far]
             summary = (f"{library}: {len(found)} sinks of {len(points)} points, "
                        f"{sum(abs(p.delay_error) > DELAY_BOUND_PCT for p in found)} past 10% in "

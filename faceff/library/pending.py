@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/pending.py  the list of unmet items
+# faceff/library/pending.py  the list of unmet items
 # =============================================================================
 import json
 import re

@@ -1,11 +1,14 @@
 # =============================================================================
-# faceff/sdf.py  SDF of a net set from faceff's own delays
+# faceff/timing/sdf.py  SDF of a net set from faceff's own delays
 # =============================================================================
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
-from faceff import build, netdelay, paths
 from faceff.errors import FaceffError
+from faceff.files import replace_text
+from faceff.nets import netset
+from faceff.timing import ceff, paths
 
 SLEW      = 0.12                # table slew of every driver input, ns
 TIMESCALE = "1ps"
@@ -42,7 +45,7 @@ def pin_name(node):
     return f"{instance}/{pin}"
 
 
-def net_delays(written, net, slew):
+def net_delays(net_set, net, slew):
     """IOPATH entries of a net's driver and INTERCONNECT entries of its sinks.
 
     Each written group of the driver's cell gives one IOPATH, with the driver-pin
@@ -51,12 +54,12 @@ def net_delays(written, net, slew):
     the metrics behind the source fitted to a group's tables, and is the largest
     over the groups that have that edge.
     """
-    full = netdelay.driver_cell(net)
+    full = netset.driver_cell(net)
     instance = net.driver.split(":", 1)[0]
-    timings = [(pin.name, timing) for pin in written.cell(full).pins for timing in pin.timings
-               if timing.timing_type == "combinational"]
-    arcs = netdelay.written_arcs(written, full)
-    loaded = {edge: netdelay.loaded(written, net, edge) for edge in EDGES}
+    timings = [(pin.name, timing) for pin in net_set.liberty.cell(full).pins
+               for timing in pin.timings if timing.timing_type == "combinational"]
+    arcs = net_set.arcs(net)
+    loaded = {edge: net_set.loaded(net, edge) for edge in EDGES}
 
     iopaths, wires = [], {}
     for output, timing in timings:
@@ -66,9 +69,9 @@ def net_delays(written, net, slew):
                                                   timing.timing_sense):
                 continue
             load = loaded[arc.edge]
-            pin = netdelay.faceff_timing(written, arc, slew, load)
+            pin = ceff.arc_timing(net_set.header, arc, slew, load)
             delays[arc.edge] = pin.delay
-            for node, wire in paths.wire_delays(written, arc, slew, load, pin).items():
+            for node, wire in paths.wire_delays(net_set.header, arc, slew, load, pin).items():
                 key = (node, arc.edge)
                 wires[key] = max(wires.get(key, -math.inf), wire)
         if delays:
@@ -127,25 +130,21 @@ def text(design, library, iopaths, interconnects):
     return "\n".join(lines) + "\n"
 
 
-def design_sdf(written, nets, design, slew=SLEW):
+def design_sdf(net_set, slew=SLEW):
     """SDF text of a net set, and its IOPATH and INTERCONNECT entries."""
     iopaths, interconnects = [], []
-    for net in nets:
-        found, wires = net_delays(written, net, slew)
+    for net in net_set.nets:
+        found, wires = net_delays(net_set, net, slew)
         iopaths += found
         interconnects += wires
-    return text(design, written.library, iopaths, interconnects), iopaths, interconnects
+    return (text(net_set.design, net_set.library, iopaths, interconnects), iopaths,
+            interconnects)
 
 
 # -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
 def command(args):
-    from pathlib import Path
-
-    from faceff import spef
-    from faceff.files import replace_text
-
     if not (math.isfinite(args.slew) and args.slew > 0):
         raise SdfError(f"--slew {args.slew!r} is not a positive table slew")
     out = Path(args.out)
@@ -153,12 +152,10 @@ def command(args):
         raise SdfError(f"--out {out} is a file, not a folder")
     out.mkdir(parents=True, exist_ok=True)
     for library in args.library or ["hd", "hdll"]:
-        written = netdelay.read_library(
-            library, Path(args.lib) / build.liberty_name(library))
-        design = f"{args.set}_{library}"
-        nets = spef.read_spef(Path(args.nets) / f"{design}.spef")
-        found, iopaths, interconnects = design_sdf(written, nets, design, args.slew)
-        path = out / f"{design}.sdf"
+        net_set = netset.open_set(args.nets, args.set, library,
+                                  netset.liberty_path(args.lib, library))
+        found, iopaths, interconnects = design_sdf(net_set, args.slew)
+        path = out / f"{net_set.design}.sdf"
         replace_text(path, found)
         print(f"{path}: {len(iopaths)} IOPATH and {len(interconnects)} INTERCONNECT entries "
               f"at a table slew of {args.slew:g} ns")

@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/liberty.py  Liberty tables, writer, reader and lookup
+# faceff/library/liberty.py  Liberty tables, writer, reader and lookup
 # =============================================================================
 import bisect
 import math
@@ -11,7 +11,7 @@ import numpy as np
 
 from faceff.errors import LibertyError
 from faceff.files import replace_text
-from faceff.header import Header, OperatingConditions
+from faceff.library.header import Header, OperatingConditions
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 EDGES       = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))

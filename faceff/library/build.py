@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/build.py  library build from kit to Liberty
+# faceff/library/build.py  library build from kit to Liberty
 # =============================================================================
 import dataclasses
 import json
@@ -11,8 +11,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from faceff import characterise, kits, liberty, netlist
-from faceff.characterise import EDGES, Corner, CellSetup, State
+from faceff.library import characterise, kits, liberty, netlist
+from faceff.library.characterise import EDGES, Corner, CellSetup, State
 from faceff.errors import FaceffError
 from faceff.files import replace_text
 
@@ -43,7 +43,7 @@ def drive_key(cell, corner, label, edge):
 # Provenance
 # -----------------------------------------------------------------------------
 def commit():
-    root = Path(__file__).resolve().parent.parent
+    root = Path(__file__).resolve().parents[2]
     try:
         head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root,
                               capture_output=True, text=True, check=True).stdout.strip()

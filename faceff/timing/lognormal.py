@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/lognormal.py  lognormal delay and slew of RC net sinks
+# faceff/timing/lognormal.py  lognormal delay and slew of RC net sinks
 # =============================================================================
 import math
 import time
@@ -9,8 +9,8 @@ import numpy as np
 from scipy.special import ndtr, ndtri
 
 from faceff.errors import FaceffError
-from faceff.moments import VoltageMoments, voltage_moments
-from faceff.rcnet import Net
+from faceff.nets.moments import VoltageMoments, voltage_moments
+from faceff.nets.rcnet import Net
 
 # Below this ramp length, relative to the crossing time, the convolved response
 # is taken as the step response shifted by half the ramp. That shift errs by

@@ -1,14 +1,15 @@
 # =============================================================================
-# faceff/ceff.py  effective capacitance of a pi load behind a Thevenin driver
+# faceff/timing/ceff.py  effective capacitance of a pi load behind a Thevenin driver
 # =============================================================================
 import math
 from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
-from faceff import liberty
 from faceff.errors import FaceffError
-from faceff.moments import PiModel
+from faceff.library import liberty
+from faceff.nets import moments
+from faceff.nets.moments import PiModel
 
 TOLERANCE    = 1e-3      # relative move of Ceff that ends the iteration
 ITERATIONS   = 30
@@ -415,3 +416,23 @@ def table_lookup(delay_table, transition_table, input_slew, header):
         return (liberty.lookup(delay_table, slew, load) * time_scale,
                 liberty.lookup(transition_table, slew, load) * time_scale)
     return at
+
+
+# -----------------------------------------------------------------------------
+# Written arcs on a net
+# -----------------------------------------------------------------------------
+def arc_timing(header, arc, slew, net):
+    """Delay and transition at the driver pin, the arc's tables read at the Ceff of the pi
+    model of a net that carries its pin loads; slew is a table slew in library units."""
+    model = moments.reduce(net)
+    lookup = table_lookup(arc.delay, arc.transition, slew * header.time_scale, header)
+    return driver_timing(net.name, model, lookup, Thresholds.from_header(header, arc.edge))
+
+
+def arc_source(header, arc, slew, net, timing=None):
+    """The Thevenin source of an arc at its delay Ceff on a net that carries its pin loads.
+    timing is the arc's arc_timing on that net, when it is already known."""
+    lookup = table_lookup(arc.delay, arc.transition, slew * header.time_scale, header)
+    model = moments.reduce(net) if timing is None else timing.model
+    return fitted_source(net.name, model, lookup, Thresholds.from_header(header, arc.edge),
+                         timing)

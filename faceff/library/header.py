@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/header.py  library header values shared by reader and writer
+# faceff/library/header.py  library header values shared by reader and writer
 # =============================================================================
 from dataclasses import dataclass
 

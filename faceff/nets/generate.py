@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/nets.py  seeded sky130 RC trees and their designs
+# faceff/nets/generate.py  seeded sky130 RC trees and their designs
 # =============================================================================
 import dataclasses
 import math
@@ -9,12 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from faceff import build, ceff, kits, liberty, moments, rcnet, spef
+from faceff.library import build, kits, liberty
+from faceff.nets import rcnet, spef
 from faceff.errors import FaceffError, KitError, LibertyError
 from faceff.files import replace_text
-from faceff.rcnet import NetError
+from faceff.nets.rcnet import NetError
 
-ROOT           = Path(__file__).resolve().parent.parent
+ROOT           = Path(__file__).resolve().parents[2]
 LIBERTY_FOLDER = ROOT / "liberty"
 CASES          = ROOT / "tests" / "cases" / "nets"
 
@@ -59,10 +60,6 @@ FAR_END = {
     "near":   ("inv_1", "A", "met1", 3.0),
     "far":    ("nand2_1", "A", "li1", 400.0),
 }
-
-# Case-1 driver gate, used by the fault estimate.
-GATE_PERCENT = 5.0
-GATE_PS      = 2.0
 
 
 # -----------------------------------------------------------------------------
@@ -576,68 +573,6 @@ def write_set(design, out):
 
 
 # -----------------------------------------------------------------------------
-# Fault estimate
-# -----------------------------------------------------------------------------
-@dataclass(frozen=True)
-class FaultMargin:
-    arc: str
-    slew: float            # library time unit
-    delay: float           # s, the right delay as estimated
-    fault: str
-    shift: float           # s, the shift as estimated
-    ratio: float           # shift over the gate bound
-
-
-def fault_margins(design, net, written):
-    """Table estimates of the driver-delay shift under each planted fault.
-
-    The right Ceff is taken as the ramp-at-the-pin Ceff at the transition of the
-    whole load. The Ctotal fault gives the delay at Ctotal, and the swapped
-    model's Ceff is at least its own near capacitance C2.
-    """
-    header = written.header
-    cell = design.driver_cell(net)
-    found = {item.name: item for item in written.cells}
-    if cell.name not in found:
-        raise LibertyError(f"{cell.name} is not in {written.name}")
-    scale_c = header.capacitance_scale
-    scale_t = header.time_scale
-
-    margins = []
-    for edge, (delay_name, transition_name) in zip(("rise", "fall"), liberty.EDGES):
-        loaded = design.loaded(net, edge)
-        model = moments.reduce(loaded)
-        near, far, total = model.near, model.far, model.total
-        lower = getattr(header, f"slew_lower_threshold_pct_{edge}")
-        upper = getattr(header, f"slew_upper_threshold_pct_{edge}")
-        span = (upper - lower) / 100
-        for pin in found[cell.name].pins:
-            for timing in pin.timings:
-                delay_table = getattr(timing, delay_name)
-                transition_table = getattr(timing, transition_name)
-                if not isinstance(delay_table, liberty.Table):
-                    continue
-                arc = f"{timing.related_pin}{' when ' + timing.when if timing.when else ''} {edge}"
-                for slew in delay_table.index_1:
-                    def delay(farads):
-                        return liberty.lookup(delay_table, slew, farads / scale_c) * scale_t
-                    ramp = (liberty.lookup(transition_table, slew, total / scale_c) * scale_t
-                            * header.slew_derate_from_library / span)
-                    right = delay(ceff.effective_capacitance(model, ramp, 0.5))
-                    bound = max(right * GATE_PERCENT / 100, GATE_PS * 1e-12)
-                    for fault, faulty in (("Ctotal", delay(total)), ("C1-C2 swap", delay(far))):
-                        margins.append(FaultMargin(arc, slew, right, fault, faulty - right,
-                                                   (faulty - right) / bound))
-    return margins
-
-
-def least_margin(margins):
-    if not margins:
-        raise NetError("no driver arc to estimate")
-    return min(margins, key=lambda margin: margin.ratio)
-
-
-# -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
 def parse_seed(text):
@@ -670,17 +605,4 @@ def command(args):
               f"sinks {sum(len(net.sinks) for net in design.nets)}, "
               f"resistors {sum(len(net.resistors) for net in design.nets)}, "
               f"written to {spef} and {verilog}")
-        if args.set != "far_end":
-            continue
-
-        # first estimate of each planted fault
-        path = Path(args.liberty) if args.liberty else default_liberty(design.library)
-        written = liberty.read_liberty(path)
-        for net in design.nets:
-            margins = fault_margins(design, net, written)
-            for fault in ("Ctotal", "C1-C2 swap"):
-                worst = least_margin([margin for margin in margins if margin.fault == fault])
-                print(f"  {net.name} {fault}: least shift {worst.shift * 1e12:.1f} ps "
-                      f"on {worst.delay * 1e12:.1f} ps ({worst.arc}, slew {worst.slew:g}), "
-                      f"{worst.ratio:.1f} times the gate bound")
-    return 0
+    return designs

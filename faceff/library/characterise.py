@@ -1,5 +1,5 @@
 # =============================================================================
-# faceff/characterise.py  NLDM sweeps, grid refinement, capacitances
+# faceff/library/characterise.py  NLDM sweeps, grid refinement, capacitances
 # =============================================================================
 import math
 import re
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from faceff import spice
+from faceff.library import spice
 from faceff.errors import CharacterisationError
 
 EDGES = ("rise", "fall")

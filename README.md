@@ -94,12 +94,12 @@ written table read at the iterative Ceff of the pi model, beside ngspice's run o
 driver's transistors on the full net. `--lib` names the folder of a build (default
 `build/lib/sample`), whose `all/` Liberty it times, and `--report FILE` writes the figures
 per arc with the ngspice play-back of the pi model and of a lumped Ceff. The report also sets
-OpenSTA's own delay calculators beside the same ngspice runs (`faceff/sta.py` runs
-`tcl/dcalc.tcl` once per calculator on the written Liberty and the set's Verilog and SPEF),
+OpenSTA's own delay calculators beside the same ngspice runs (`faceff/cases/sta.py` runs
+`faceff/tcl/dcalc.tcl` once per calculator on the written Liberty and the set's Verilog and SPEF),
 and gives the speed of faceff's delay calculation and of OpenSTA's on one core. The peer is
 reported and not gated.
 
-`faceff sinks --set SET` judges the lognormal sink metrics of `faceff/lognormal.py` (Elmore,
+`faceff sinks --set SET` judges the lognormal sink metrics of `faceff/timing/lognormal.py` (Elmore,
 D2M, LnD, LnS12, LnS23, their blend and the ramp forms, derived in `doc/derivations.rst`)
 alone. Each net of the set is driven in ngspice by linear sources, the paper's steps through
 0, 100 and 200 ohm and the ramp behind a resistance fitted to each arc's tables, and every
@@ -115,7 +115,7 @@ its delay from the driver pin's crossing, both crossings taken from the sink met
 the source fitted to the group's tables, the worst over the groups. An edge left out of the
 Liberty is written as an empty value. `tests/test_sdf.py` has OpenSTA read each file with no
 warning and checks that OpenSTA's arrival at every sink equals the sum of the written
-entries. The emitter is faceff's own (`faceff/sdf.py`). The sdf-timing package (F4PGA) was
+entries. The emitter is faceff's own (`faceff/timing/sdf.py`). The sdf-timing package (F4PGA) was
 tried first: its parser reads a list of two values as a fast and a slow corner, not as rise
 and fall (its own comment says it has no use for separate 0-1 and 1-0 delays), so its data
 model cannot carry the two edges of an IOPATH under their names. The table slews
@@ -211,3 +211,17 @@ not match the kit's cell arc for arc. Read beside the kit, OpenSTA then prints W
 for each such arc, once for each order, and in the order above it times that cell wholly
 from the kit's tables (run with OpenSTA on hd inv_1 on 2026-12-20). That test allows these
 warnings and no other.
+
+## 5. Package
+
+The package follows the method's steps. A module imports only from its own subpackage, from
+a subpackage above it in the table below, or from the shared helpers at the top
+(`errors`, `files`, `figures`), so no import runs back up and none forms a circle.
+
+| subpackage | contents |
+|---|---|
+| `faceff/library/` | kit files and headers, netlist conversion, decks and ngspice runs with their cache, NLDM characterisation, the Liberty writer and reader, the build and the pending list |
+| `faceff/nets/` | SPEF, RC trees, moments and the pi model, generated nets, the transistor reference decks, and `netset`, which turns a net set (SPEF, the Liberty that times it, the library) into nets with their drivers, written arcs, pin loads and reference runs for every study |
+| `faceff/timing/` | iterative Ceff on the pi model, lognormal sink metrics, paths behind the fitted source, SDF |
+| `faceff/cases/` | one module per study with its report (`drive` for case 1, `sinks` and `paths` for case 2) and the OpenSTA peer (`sta`, `peer`) |
+| `faceff/decks/`, `faceff/tcl/` | SPICE deck templates and the OpenSTA script, installed with the package so that an installed faceff finds them |

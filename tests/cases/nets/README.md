@@ -1,6 +1,6 @@
 # Generated nets
 
-The nets in this folder are rectilinear RC trees written by `faceff nets` (`faceff/nets.py`).
+The nets in this folder are rectilinear RC trees written by `faceff nets` (`faceff/nets/generate.py`).
 Each net is driven by the output pin of a sample cell (inv_1, nand2_1, a21oi_1 or clkbuf_8)
 and loads input pins of the same cells, all from the library named in the file name. The
 sheet resistance, area and edge capacitance and minimum width of li1, met1 and met2 are read
@@ -13,7 +13,7 @@ faceff's own Liberty through `Design.loaded`, by edge or as the mean. The commit
 Liberty under `liberty/` is the default, and its max_capacitance also decides which cell drives
 each development net. A driver takes at most 75% of its max_capacitance.
 
-The SPEF is written by `faceff.spef.format_spef`, with no date, so that a set written twice
+The SPEF is written by `faceff.nets.spef.format_spef`, with no date, so that a set written twice
 gives the same file.
 
 ## 1. Files
@@ -59,7 +59,7 @@ are compared on one geometry. The twelve nets of hd are listed below. The kinds 
 The net `far` is driven by inv_1. A 3 um met1 stub leads to an inv_1 input (near sink), and a
 400 um li1 run leads to the A input of nand2_1 (far sink). With the pin capacitance of rising
 sinks added, its pi model in hd is C1 = 8.53 fF, R = 15.31 kohm and C2 = 30.95 fF, and in hdll
-C1 = 8.73 fF, R = 15.38 kohm and C2 = 31.09 fF (`faceff.moments.reduce` on the committed
+C1 = 8.73 fF, R = 15.38 kohm and C2 = 31.09 fF (`faceff.nets.moments.reduce` on the committed
 files). In the committed sample Liberty, the delay slope of hd inv_1 between 10 and 40 fF
 at a 10 ps input is 6.37 ps/fF rising and 3.41 ps/fF falling. Divided by ln 2 these give 9.2 and
 4.9 kohm, so R is 1.7 and 3.1 times the driver's resistance at that input. At a 1.5 ns input the
