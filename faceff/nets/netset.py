@@ -38,6 +38,7 @@ class Arc:
     when: str | None             # the hdll state; None for an hd group
     delay: liberty.Table
     transition: liberty.Table
+    max_capacitance: float | None = None     # of the output pin, library units
 
     @property
     def label(self):
@@ -94,7 +95,8 @@ def written_arcs(written, cell):
                 arcs.append(Arc(library=written.library, cell=short, pin=timing.related_pin,
                                 edge=edge, sense=timing.timing_sense, when=timing.when,
                                 delay=getattr(timing, delay),
-                                transition=getattr(timing, transition)))
+                                transition=getattr(timing, transition),
+                                max_capacitance=pin.max_capacitance))
     return arcs
 
 
