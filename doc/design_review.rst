@@ -1,7 +1,5 @@
-==========================
 faceff design review table
-==========================
-
+##########################
 Each review of the plan ("faceff architecture") or of a landing has one table, a row a finding; "not built yet" marks a part that stands on ``signoff/pending``.
 
 1. Findings on the plan
@@ -40,8 +38,7 @@ The points below were found while the characterisation was built. They change no
 
 3. Second review of the plan
 ============================
-S1 to S4 are cases 1 to 4 of "Second review cases", which gives their derivations. Every
-figure is printed by ``tests/cases/review/second_review.py``.
+S1 to S4 are cases 1 to 4 of "Second review cases", which gives their derivations. Every figure is printed by ``tests/cases/review/second_review.py``.
 
 .. csv-table::
    :header: id, failing case, severity, fix, covered by
@@ -53,8 +50,7 @@ figure is printed by ``tests/cases/review/second_review.py``.
 
 4. Review of the first landing
 ==============================
-A library engineer's reading of the first landing found three faults in the basis of the twin
-comparison ("Design review of the faceff architecture", section 4).
+A library engineer's reading of the first landing found three faults in the basis of the twin comparison ("Design review of the faceff architecture", section 4).
 
 .. csv-table::
    :header: id, failing case, severity, fix, covered by
@@ -209,8 +205,6 @@ The path of case 2 (method, section 6.2) misses in far-end slew, so ``tests/test
 
 14. Review of the third landing
 ===============================
-14.1 Findings on the landing
-----------------------------
 Held-out nets, 175 bad-input cases, a mutation run and the package's structure ("Design review of the faceff architecture", section 6).
 
 .. csv-table::
@@ -219,16 +213,30 @@ Held-out nets, 175 bad-input cases, a mutation run and the package's structure (
    K1, "One Ceff matched behind a ramp-and-resistor source is optimistic on shielded nets (held-out hdll nand2_1 B rise: -13.0%, with 8 of 78 written arcs missing).", high, "Charge matching with the current-source driver anchored to the NLDM tables.", "Not built yet: issue 20, row ``faceff:case1:development``."
    K2, "The unseen gate never puts nand2_1 or a21oi_1 behind strong shielding, so it passed while the held-out set missed.", high, "A new unseen set stratified per driver cell and edge over six shielding bins, under a new seed.", "Not built yet: issue 21."
    K3, "A ramp behind one resistance cannot carry a transistor into a resistive net: far-end slew misses 5% at 133 of 505 development sinks.", high, "The anchored current source into the pi model, sinks by lognormal convolution.", "Not built yet: issue 20, row ``faceff:case2:sinks``."
-   K4, "An edge left out of a written cell is timed by OpenSTA from the other edge alone, with no warning when faceff's library is read alone.", high, "The whole cell is the unit left out.", "Not built yet: issue 21."
+   K4, "An edge left out of a written cell is timed by OpenSTA from the other edge alone, with no warning when faceff's library is read alone.", high, "The whole cell is the unit left out.", "Listed misses ``tests/test_formats.py::test_written_library_alone_times_every_edge_of_its_cells`` and ``test_kit_read_after_the_written_library_times_every_cell`` (row ``faceff:formats:partial_cells``); the README gives what OpenSTA does in each order. The whole-cell leave-out is issue 21."
    K5, "The SDF and the path report disagree on one path (unseen n11 a21oi_1 A2 rise: 797.19 ps against 850.40 ps, ngspice 822.12 ps).", medium, "IOPATH is case 1's pin delay and INTERCONNECT the gated path less it.", "Not built yet: issue 21."
-   K6, "A SPEF ``*D`` naming a pin the cell lacks (inv_1 ``Z``) or an input pin is timed as the output with exit 0, and OpenSTA then drops 500.9 ps of wire delay from the SDF.", medium, "The driver pin is checked against the Liberty's outputs, and the error names the file and line.", "Not built yet: issue 19."
-   K7, "``faceff sdf`` extrapolates past the slew table (50 ns gives an IOPATH of 8437 ps), past max_capacitance and under a 1000x unit error, with exit 0.", medium, "A lookup outside its table is an error or a counted warning, the choice written in the method, with tests at both ends of both axes.", "Not built yet: issue 19."
+   K6, "A SPEF ``*D`` naming a pin the cell lacks (inv_1 ``Z``) or an input pin is timed as the output with exit 0, and OpenSTA then drops 500.9 ps of wire delay from the SDF.", medium, "The driver pin is checked against the Liberty's outputs, and the error names the file and line.", "``tests/test_net_inputs.py::test_driver_pin_that_is_no_output_of_its_cell_fails_every_study`` (``Z``, ``A`` and clkbuf_8 on ``Y``, under drive, sinks, paths and sdf) and ``test_port_driver_is_named``."
+   K7, "``faceff sdf`` extrapolates past the slew table (50 ns gives an IOPATH of 8437 ps), past max_capacitance and under a 1000x unit error, with exit 0.", medium, "A lookup outside its table is an error or a counted warning, the choice written in the method, with tests at both ends of both axes.", "Refused, with the rule in the method (section 6.3): ``tests/test_table_range.py``, both ends of both axes just inside and just past, max_capacitance, ``test_sdf_past_the_last_slew_exits_2``, ``test_sdf_of_a_net_past_max_capacitance_fails`` and ``test_every_committed_point_is_inside_its_tables``."
    K8, "The package grew one case at a time into 29 flat modules with an import cycle, ``tcl/`` outside the package and a review table of 1,137 lines.", medium, "Four subpackages by step (``faceff/library``, ``faceff/nets``, ``faceff/timing``, ``faceff/cases``) with one net-set layer, decks and Tcl as package data, and this table at one row a finding.", "``tests/test_layers.py`` (no import runs back up the steps, no import circle, each check shown to catch its fault). An import-graph reading of the package at 942eac2 gave 29 files on 11 floors with 104 import arrows, one arrow back up and one circle (netdelay, peer, sta), and the ``args`` of ``faceff paths`` followed whole made 49 stays in 14 modules with 21 climbs back up. After the move it gave the four subpackages on floors of their own with no arrow back up and no circle, inside them too, and 43 stays in 15 modules with 12 climbs back up."
-   K9, "``make report`` ends on the pending list with no verdict after 44 min 39 s on two contended cores, shows no overall progress, and stamps ``-dirty`` on the tracked reports it rewrites.", low, "One closing screen with the verdict and the wall time, and stamps that name the figures' commit.", "Not built yet: issue 19."
-   K10, "A fresh draw of 30 mutants left 2 alive, because the pi model's rounding bound on the near capacitance and a bracket-growth constant have no test.", low, "A test on each side of each bound.", "Not built yet: issue 19."
+   K9, "``make report`` ends on the pending list with no verdict after 44 min 39 s on two contended cores, shows no overall progress, and stamps ``-dirty`` on the tracked reports it rewrites.", low, "One closing screen with the verdict and the wall time, and stamps that name the figures' commit.", "``make report`` writes to ``build/report/`` with stamps taken at each command's start and ends on ``faceff verdict`` (``tests/test_verdict.py``); ``make reports`` refreshes ``reports/``. Run times on 2 and 8 cores are in the README."
+   K10, "A fresh draw of 30 mutants left 2 alive, because the pi model's rounding bound on the near capacitance and a bracket-growth constant have no test.", low, "A test on each side of each bound.", "``tests/test_moments.py::test_near_capacitance_past_rounding_by_half_again_is_refused``, ``test_near_capacitance_within_a_factor_of_two_of_the_bound`` (the bound doubled or halved fails), and ``tests/test_ceff.py::test_root_bracket_grows_through_199_doublings_and_no_further`` (the limits 199, 201, 100 and 400 fail it)."
+   M1, "``faceff sdf`` over both libraries with a truncated hdll SPEF leaves a new hd SDF beside the old hdll one.", medium, "Every output of one command is staged and put in place only when all succeeded (``faceff.files.Outputs``), in sdf, build, nets and the study reports.", "``tests/test_outputs.py::test_sdf_of_both_libraries_with_a_truncated_hdll_spef_writes_neither``, ``test_build_whose_second_library_fails_leaves_the_first_librarys_files``, ``tests/test_nets.py::test_nets_command_writes_no_file_when_a_library_fails``."
+   M2, "SIGTERM to a build prints nothing, leaves its ngspice child running and stale decks in ``build/runs/``.", medium, "SIGTERM is handled as Ctrl-C: children killed, one line, exit 143.", "``tests/test_build_control.py::test_sigterm_exits_143_and_leaves_no_run``."
+   M3, "A Ctrl-C under load once left an ngspice child alive after exit 130.", medium, "A run asked for from the main thread starts on a worker, so a signal never lands between ``Popen`` and its record.", "``tests/test_spice.py::test_interrupt_as_a_single_run_starts_leaves_no_child``; ``test_interrupt_during_a_single_run_exits_130_and_leaves_no_run`` passed 20 of 20 runs three times under six busy loops on 2026-12-20."
+   M4, "``faceff paths`` on a SPEF net with no sink ends in ``max() arg is an empty sequence``.", medium, "A net without a sink is refused with its file and line.", "``tests/test_net_inputs.py::test_net_without_a_sink_is_named``."
+   M5, "A pending list that is not UTF-8 ends in ``UnicodeDecodeError``.", low, "One line naming the file, line and byte.", "``tests/test_pending.py::test_list_that_is_not_utf8_fails_naming_its_line`` and ``test_list_that_is_not_utf8_is_one_line_from_the_command_line``."
+   M6, "Bad Verilog under ``faceff drive --report`` reads ``no dmp_ceff_elmore results``.", low, "OpenSTA's own error line and the file, exit 2.", "``tests/test_net_inputs.py::test_bad_verilog_is_named_with_the_opensta_line`` and ``test_drive_report_on_bad_verilog_exits_2``."
+   M7, "A disconnected node prints a Python list, and the missing pin, unnamed cell and far-end messages name no file.", low, "Each names the SPEF file and line and joins node names plainly.", "``tests/test_net_inputs.py::test_disconnected_nodes_are_named_plainly``, ``test_sink_pin_the_cell_lacks_is_named``, ``test_cell_that_is_not_named_is_found_at_its_line``, ``test_no_far_end_sink_names_the_spef``."
+   M8, "A zero-ohm resistor is refused although the reader's text says such nodes are kept.", low, "The reader keeps it, and the net set merges the nodes before any deck or moment.", "``tests/test_net_inputs.py::test_reader_keeps_a_zero_ohm_resistor``, ``test_sink_tied_to_the_driver_takes_the_driver_pin_waveform`` (F2, one ngspice run), ``test_sdf_gives_a_tied_sink_no_wire_delay``."
+   M9, "A doubled pending row gives no lines, ``--report`` into a missing folder fails after every run, and a missing include names no includer.", low, "Both lines named, the folder checked before the first run, the includer named.", "``tests/test_pending.py::test_key_listed_twice_fails_naming_both_lines``, ``tests/test_cli.py::test_report_that_cannot_be_written_is_refused_before_any_run``, ``tests/test_spice.py::test_missing_file_included_by_the_deck_names_the_deck``."
+   M10, "A cache entry edited with its checksum recomputed is refused with the pending-row message, which hides the arc left out between points.", low, "The message names the arc left out and its miss. A recomputed checksum cannot be told from a true one, so only a re-run would catch the edit.", "``tests/test_cli.py::test_drive_row_of_an_arc_left_out_between_points_says_so`` and ``tests/test_spice.py::test_entry_edited_with_its_checksum_rewritten_is_read_as_it_stands``."
+   M11, "``faceff drive`` is silent for minutes, shows unsigned errors and no listed misses, and ``--version`` and some help are missing.", low, "Points done on stderr, signed errors, listed misses marked, ``--version`` and help naming the Liberty read.", "``tests/test_netdelay.py::test_progress_in_a_log_shows_every_tenth_and_the_last``, ``test_summary_gives_the_written_arcs_apart``, ``tests/test_cli.py::test_version_is_the_package_version``, ``test_lib_help_gives_its_default_and_the_liberty_read``."
+   M12, "No SDF entry was compared with a hand calculation or a second simulation.", medium, "One IOPATH against a bilinear lookup at Ceff written out in the test, one INTERCONNECT against ngspice.", "``tests/test_sdf_values.py``: ``test_iopath_is_the_table_at_ceff_by_hand``, ``test_interconnect_of_a_resistive_net_against_ngspice``; a near sink misses by -60% (listed, ``faceff:formats:sdf_interconnect``)."
+   M13, "No test recomputed a median of the characterisation report.", low, "The report is generated (``faceff characterisation``).", "``tests/test_characterisation_report.py::test_cell_medians_match_an_independent_computation``."
+   M14, "Path timing passed the fall threshold unconverted and started at half the ramp whatever the threshold.", low, "Thresholds converted per edge, and the path starts at the input threshold's share of the ramp.", "``tests/test_path_thresholds.py::test_sixty_percent_of_the_swing_moves_the_path_by_its_own_ramp_share`` (40% fall, 60% rise)."
 
-14.2 Review of the changed plan
--------------------------------
+15. Review of the changed plan, third landing
+=============================================
 A fresh reviewer's runs (section 7 there) found the linear 1 kohm case and OpenSTA's sum of a negative INTERCONNECT sound.
 
 .. csv-table::

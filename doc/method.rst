@@ -509,12 +509,32 @@ gate ``tests/test_path_accuracy.py`` is not built and stands on ``signoff/pendin
 sink metrics behind the fitted source as INTERCONNECT, and OpenSTA reads the file with no warning
 and sums it back to the written entries (``tests/test_sdf.py``).
 
-6.3 Full build and open parts
+6.3 Table range
+---------------
+
+Every table lookup must lie inside the written grid. A lookup outside it is refused with a
+``TableRangeError`` of ``faceff/timing/ceff.py`` that names the arc, the net, the value and
+the range, and the command exits 2. An input slew below the first index_1 point or above the
+last (10 ps and 1.5 ns in the sample) is refused, because carrying the end interval on
+linearly, as OpenSTA does, gives delays that no run supports (an IOPATH of 8437 ps at a 50 ns
+input in the review of the third landing). A net whose total capacitance is above the output
+pin's max_capacitance is refused, since that limit applies to the whole net load and not to
+Ceff, and every load that the Ceff iteration looks up must also lie inside index_2. A load below
+the first index_2 point (0.5 fF) is refused for the same reason as a slew, and the load step
+that gives the drive resistance is taken one-sided at either end of index_2. Every point of the
+committed net sets lies inside, with lookups between 6.3 times the first index_2 point and 0.65
+of the last (``tests/test_table_range.py::test_every_committed_point_is_inside_its_tables``).
+
+6.4 Full build and open parts
 -----------------------------
 
 ``make report`` builds the full set at tt in both libraries, has Yosys and OpenSTA read it, runs
-signoff on the full configurations, writes the drive reports of the unseen and development nets
-and the sink report from the full build, and prints the pending list. It does not yet apply the
+signoff on the full configurations, and writes the characterisation, drive, sink and path
+reports of the full build into ``build/report/``, the last three each with a JSON summary. It
+changes no tracked file, and each report names the command and the commit taken when that
+command started, so a clean clone gives clean stamps. It ends on the closing screen of
+``faceff verdict`` (``faceff/cases/verdict.py``), which exits 1 when a signoff verdict is FAIL
+or ERROR. ``make reports`` copies the Markdown reports into ``reports/``. It does not yet apply the
 driver, path and far-end slew bounds to every written cell, arc, edge and corner and fail on an
 unlisted miss, as the second review requires ("Second review cases", section 4). That
 requirement (``faceff:review2:report_gates``), the path gate, the ss and ff corners and cases 3

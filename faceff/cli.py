@@ -3,14 +3,26 @@
 # =============================================================================
 import argparse
 import os
+import signal
 import sys
 from pathlib import Path
 
+from faceff import __version__
 from faceff.errors import FaceffError
+from faceff.files import Outputs
+
+
+class Terminated(KeyboardInterrupt):
+    """SIGTERM, stopped the way Ctrl-C is."""
+
+
+def terminate(number, frame):
+    raise Terminated
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="faceff")
+    parser.add_argument("--version", action="version", version=f"faceff {__version__}")
     commands = parser.add_subparsers(dest="command", required=True)
 
     kits = commands.add_parser("kits", help="check kit files, headers and arcs")
@@ -33,8 +45,11 @@ def main(argv=None):
                        help="ngspice workers (default: every core)")
 
     pending = commands.add_parser("pending", help="print signoff/pending and check its rows")
-    pending.add_argument("--pending", default="signoff/pending")
-    pending.add_argument("--build", default="build")
+    pending.add_argument("--pending", default="signoff/pending",
+                         help="list of pending rows to print and check (default signoff/pending)")
+    pending.add_argument("--build", default="build",
+                         help="work folder whose build reports lib/*/*.json are checked "
+                              "against the list (default build)")
 
     nets = commands.add_parser("nets", help="write a generated set of RC nets as SPEF and Verilog")
     nets.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
@@ -47,27 +62,64 @@ def main(argv=None):
     nets.add_argument("--out", default=None, help="output folder (default tests/cases/nets)")
 
     sink = net_set_parser(commands, "sinks", "far-end sink metrics on a net set beside "
-                                             "linear ngspice runs", runs=True)
+                                             "linear ngspice runs", runs=True, reads=EVERY_ARC)
     sink.add_argument("--report", help="Markdown report to write")
 
     path = net_set_parser(commands, "paths", "paths from the driver input to each sink, "
-                                             "faceff beside ngspice", runs=True)
+                                             "faceff beside ngspice", runs=True, reads=WRITTEN)
     path.add_argument("--report", help="Markdown report to write")
 
-    sdf = net_set_parser(commands, "sdf", "SDF of a net set from faceff's delays", runs=False)
+    sdf = net_set_parser(commands, "sdf", "SDF of a net set from faceff's delays", runs=False,
+                         reads=WRITTEN)
     sdf.add_argument("--slew", type=float, default=0.12,
                      help="table slew of every driver input in ns (default 0.12)")
     sdf.add_argument("--out", default="build/sdf", help="output folder (default build/sdf)")
 
     drive = net_set_parser(commands, "drive", "driver-pin delay on a net set, faceff beside "
-                                              "ngspice", runs=True)
+                                              "ngspice", runs=True,
+                           reads="times the every-arc Liberty under LIB/all/ and marks the "
+                                 "arcs that the written Liberty under LIB leaves out")
     drive.add_argument("--slews", help="comma-separated table slews in ns (default: 0.03,0.2,0.9, "
                        "and 0.015,0.12,1.3 for the unseen set)")
     drive.add_argument("--report", help="Markdown report to write, with the ngspice play-back "
                                         "of the pi model and of Ceff")
 
+    characterisation = commands.add_parser(
+        "characterisation", help="characterisation report from a build and signoff's reports")
+    characterisation.add_argument("--lib", default="build/lib/full",
+                                  help="folder of the build's JSON reports (default "
+                                       "build/lib/full)")
+    characterisation.add_argument("--signoff", default="build/signoff",
+                                  help="folder of signoff's NAME folders (default build/signoff)")
+    characterisation.add_argument("--names", nargs=2, metavar=("HD", "HDLL"),
+                                  default=["hd_full", "hdll_full"],
+                                  help="signoff names of hd and hdll (default hd_full hdll_full)")
+    characterisation.add_argument("--report", default="build/report/characterisation.md",
+                                  help="Markdown report to write (default "
+                                       "build/report/characterisation.md)")
+
+    verdict = commands.add_parser("verdict", help="closing screen of make report")
+    verdict.add_argument("--lib", default="build/lib/full",
+                         help="folder of the build's JSON reports (default build/lib/full)")
+    verdict.add_argument("--reports", default="build/report",
+                         help="folder of the studies' JSON summaries (default build/report)")
+    verdict.add_argument("--signoff", default="build/signoff",
+                         help="folder of signoff's NAME folders (default build/signoff)")
+    verdict.add_argument("--names", default="hd_full,hdll_full",
+                         help="signoff names of hd and hdll (default hd_full,hdll_full)")
+    verdict.add_argument("--pending", default="signoff/pending",
+                         help="list of pending rows (default signoff/pending)")
+    verdict.add_argument("--started", required=True,
+                         help="file holding the run's start time in seconds since the epoch")
+
     args = parser.parse_args(argv)
+
+    # SIGTERM raises in the main thread as Ctrl-C does, so the runner kills its
+    # children and clears its run folders on the way out.
+    previous = signal.signal(signal.SIGTERM, terminate)
     try:
+        if getattr(args, "report", None) is not None:
+            report_file(args.report, "--report")
         if args.command == "kits":
             from faceff.library import kits as kits_module
             return kits_module.command(args)
@@ -95,15 +147,26 @@ def main(argv=None):
         if args.command == "pending":
             from faceff.library import pending as pending_module
             return pending_module.command(args)
+        if args.command == "characterisation":
+            from faceff.library import report
+            return report.command(args)
+        if args.command == "verdict":
+            from faceff.cases import verdict as closing
+            return closing.command(args)
     except FaceffError as error:
         print(f"faceff: {error}", file=sys.stderr)
         return 2
     except OSError as error:
         print(f"faceff: {error}", file=sys.stderr)
         return 2
+    except Terminated:
+        print("faceff: terminated", file=sys.stderr)
+        return 128 + signal.SIGTERM
     except KeyboardInterrupt:
         print("faceff: interrupted", file=sys.stderr)
         return 130
+    finally:
+        signal.signal(signal.SIGTERM, previous)
     return 0
 
 
@@ -121,7 +184,11 @@ def name_list(names, option):
     return names
 
 
-def net_set_parser(commands, name, text, runs):
+EVERY_ARC = "reads the every-arc Liberty under LIB/all/"
+WRITTEN   = "reads the written Liberty under LIB"
+
+
+def net_set_parser(commands, name, text, runs, reads):
     """A command on a net set of tests/cases/nets and a faceff build's Liberty."""
     command = commands.add_parser(name, help=text)
     command.add_argument("--set", required=True, choices=("development", "far_end", "unseen"),
@@ -129,8 +196,9 @@ def net_set_parser(commands, name, text, runs):
     command.add_argument("--library", action="append", choices=("hd", "hdll"),
                          help="library (hd, hdll); default both")
     command.add_argument("--lib", default="build/lib/sample",
-                         help="folder of a faceff build's Liberty")
-    command.add_argument("--nets", default="tests/cases/nets", help="folder of the net sets")
+                         help=f"folder of a faceff build (default build/lib/sample); {reads}")
+    command.add_argument("--nets", default="tests/cases/nets",
+                         help="folder of the net sets (default tests/cases/nets)")
     if runs:
         command.add_argument("--build", default="build", help="work folder (default build)")
         command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
@@ -149,6 +217,23 @@ def folder(text, option):
                 raise FaceffError(f"{option} {text} is a file, not a folder")
             if not part.is_dir():
                 raise FaceffError(f"{option} {text}: {part} is a file, not a folder")
+            break
+    return path
+
+
+def report_file(text, option):
+    """A file to write in a folder that is there, checked before the first run."""
+    if not text:
+        raise FaceffError(f"{option} is empty")
+    path = Path(text)
+    if path.is_dir():
+        raise FaceffError(f"{option} {text} is a folder, not a file")
+    for part in (path.parent, *path.parent.parents):
+        if part.exists():
+            if not part.is_dir():
+                raise FaceffError(f"{option} {text}: {part} is a file, not a folder")
+            if part != path.parent:
+                raise FaceffError(f"{option} {text}: folder {path.parent} is missing")
             break
     return path
 
@@ -182,14 +267,16 @@ def build_command(args):
                                         runner.build / "netlists" / library)
                     for library in libraries]
 
+        # no library's files are replaced unless every library is built
         reports = []
-        for setup in prepared:
-            report = build.build_library(setup, out, runner, drive_out)
-            runs = report["runs"]
-            print(f"{report['liberty']}: {len(cells)} cells in {report['seconds']} s, "
-                  f"{runs.get('runs', 0)} ngspice runs, {runs.get('hits', 0)} cache hits")
-            reports.append(report)
+        with Outputs() as outputs:
+            for setup in prepared:
+                reports.append(build.build_library(setup, out, runner, drive_out, outputs))
 
+    for report in reports:
+        runs = report["runs"]
+        print(f"{report['liberty']}: {len(cells)} cells in {report['seconds']} s, "
+              f"{runs.get('runs', 0)} ngspice runs, {runs.get('hits', 0)} cache hits")
     print()
     print("\n".join(build.summary(reports)))
     return 0

@@ -1,5 +1,5 @@
 # =============================================================================
-# tests/test_build_control.py  Ctrl-C and a second build on one folder
+# tests/test_build_control.py  Ctrl-C, SIGTERM and a second build on one folder
 # =============================================================================
 import signal
 import subprocess
@@ -36,16 +36,19 @@ def wait_for_runs(process, folder, count):
     pytest.fail(f"no {count} ngspice runs seen under {folder}: {process.communicate()}")
 
 
-def interrupt(process):
-    process.send_signal(signal.SIGINT)
+def interrupt(process, number=signal.SIGINT):
+    process.send_signal(number)
     out, err = process.communicate(timeout=120)
     return process.returncode, err
 
 
-def assert_left_clean(work, err):
-    assert err.splitlines()[-1] == "faceff: interrupted"
+def assert_left_clean(work, err, line="faceff: interrupted"):
+    assert err.splitlines()[-1] == line
+    assert err.count("faceff:") == 1
     assert "Traceback" not in err
     assert ngspice_in(work) == []
+    assert not [path for path in (work / "build" / "runs").rglob("*")
+                if path.is_file() and path.name != ".spiceinit"]
     assert not [path for path in work.rglob("*.tmp")]
     assert not (work / "lib").exists() or not list((work / "lib").iterdir())
 
@@ -78,3 +81,17 @@ def test_interrupt_during_a_batch_exits_130_and_a_second_build_is_refused(tmp_pa
     code, err = interrupt(build)
     assert code == 130
     assert_left_clean(tmp_path, err)
+
+
+# -----------------------------------------------------------------------------
+# SIGTERM
+# -----------------------------------------------------------------------------
+@pytest.mark.ngspice
+@pytest.mark.parametrize("count", [1, 2])
+def test_sigterm_exits_143_and_leaves_no_run(tmp_path, count):
+    build = start_build(tmp_path)
+    wait_for_runs(build, tmp_path, count)
+
+    code, err = interrupt(build, signal.SIGTERM)
+    assert code == 143
+    assert_left_clean(tmp_path, err, "faceff: terminated")

@@ -313,6 +313,16 @@ def test_unreached_root_is_refused():
         ceff._root(lambda time: 0.5, 1.0, 1e-12, "crossing")
 
 
+def test_root_bracket_grows_through_199_doublings_and_no_further():
+    # The bracket from 1 s is tried at 2^0 to 2^199 s, 200 tries. A root at
+    # 1.5 * 2^198 s is first bracketed by the last try, and 1.5 * 2^199 s by none.
+    last = 1.5 * 2.0 ** 198
+    assert ceff._root(lambda time: time, last, 1.0, "crossing") == pytest.approx(last,
+                                                                                 rel=1e-11)
+    with pytest.raises(ArithmeticError, match="not bracketed"):
+        ceff._root(lambda time: time, 2 * last, 1.0, "crossing")
+
+
 # -----------------------------------------------------------------------------
 # Iteration
 # -----------------------------------------------------------------------------

@@ -1,12 +1,14 @@
 # =============================================================================
-# tests/test_cli.py  faceff build arguments, interrupts and closing table
+# tests/test_cli.py  command-line arguments, interrupts, help and closing table
 # =============================================================================
 import json
+import re
 
 import pytest
 
 from faceff import cli
 from faceff.library import characterise, kits, spice
+from faceff.nets import netset
 from test_build import made_up_result
 
 HD_JSON = "faceff_sky130_fd_sc_hd__tt_025C_1v80.json"
@@ -186,3 +188,96 @@ def test_build_folder_that_cannot_be_made_is_one_line(tmp_path, capsys, characte
     line = refusal(capsys, ["build", "--build", "/proc/self/faceff_build", "--out",
                             str(tmp_path / "lib"), "--cells", "inv_1"])
     assert "faceff_build" in line and "No such file or directory" in line
+
+
+# -----------------------------------------------------------------------------
+# Reports
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("command", ["drive", "sinks", "paths"])
+@pytest.mark.parametrize("where, message", [
+    ("missing/report.md",        "missing is missing"),
+    ("missing/deeper/report.md", "missing/deeper is missing"),
+    ("taken/report.md",          "taken is a file, not a folder"),
+    ("folder",                   "is a folder, not a file"),
+    ("",                         "is empty")])
+def test_report_that_cannot_be_written_is_refused_before_any_run(tmp_path, capsys, monkeypatch,
+                                                                 command, where, message):
+    def refuse(*args, **kwargs):
+        raise AssertionError("a net set was opened")
+
+    monkeypatch.setattr(netset, "open_set", refuse)
+    (tmp_path / "taken").write_text("a file\n")
+    (tmp_path / "folder").mkdir()
+    report = str(tmp_path / where) if where else ""
+    line = refusal(capsys, [command, "--set", "development", "--report", report,
+                            "--build", str(tmp_path / "work")])
+    assert "--report" in line and message in line
+    assert not re.search(r"\.[0-9a-f]{12}\.tmp", line)
+    assert not (tmp_path / "work").exists()
+
+
+@pytest.mark.parametrize("where", ["report.md", "old.md"])
+def test_report_in_a_folder_that_is_there_is_taken(tmp_path, where):
+    (tmp_path / "old.md").write_text("old report\n")
+    assert cli.report_file(str(tmp_path / where), "--report") == tmp_path / where
+
+
+# -----------------------------------------------------------------------------
+# Drive rows of arcs left out between points
+# -----------------------------------------------------------------------------
+def test_drive_row_of_an_arc_left_out_between_points_says_so(tmp_path, capsys, monkeypatch,
+                                                            characterised):
+    # As after a cache entry was edited and its sha256 rewritten to match: the
+    # entry is read as it stands and the arc misses between points.
+    def characterise_cell(setup, runner, merged):
+        result = made_up_result(setup)
+        result.pins[0].error[(0, "rise")] = (2.142, 10.71, 47.49)
+        return result
+
+    monkeypatch.setattr(characterise, "characterise_cell", characterise_cell)
+    row = "faceff:drive:sky130_fd_sc_hd__inv_1/tt/A-Y/rise"
+    (tmp_path / "pending").write_text(f"{row}  misses the driver gate\n")
+    assert cli.main(build_words(tmp_path, "--library", "hd", "--cells", "inv_1")) == 2
+    line = capsys.readouterr().err.splitlines()[-1]
+    assert line == (f"faceff: signoff/pending names arcs that the hd build does not write: "
+                    f"{row}. The build left out sky130_fd_sc_hd__inv_1 A-Y, which misses 5% "
+                    f"or 2 ps between points (rise 10.71% 47.49 ps)")
+    assert not (tmp_path / "lib").exists() or not list((tmp_path / "lib").rglob("*.lib"))
+
+
+# -----------------------------------------------------------------------------
+# Version and help
+# -----------------------------------------------------------------------------
+def help_text(capsys, *words):
+    with pytest.raises(SystemExit) as ended:
+        cli.main([*words, "--help"])
+    assert ended.value.code == 0
+    return " ".join(capsys.readouterr().out.split())
+
+
+def test_version_is_the_package_version(capsys):
+    import faceff
+
+    with pytest.raises(SystemExit) as ended:
+        cli.main(["--version"])
+    assert ended.value.code == 0
+    assert capsys.readouterr().out == f"faceff {faceff.__version__}\n"
+
+
+def test_pending_options_have_help(capsys):
+    text = help_text(capsys, "pending")
+    assert "--pending PENDING list of pending rows to print and check (default signoff/pending)" \
+        in text
+    assert "--build BUILD work folder whose build reports lib/*/*.json are checked against " \
+           "the list (default build)" in text
+
+
+@pytest.mark.parametrize("command, reads", [
+    ("drive", "times the every-arc Liberty under LIB/all/ and marks the arcs that the "
+              "written Liberty under LIB leaves out"),
+    ("sinks", "reads the every-arc Liberty under LIB/all/"),
+    ("paths", "reads the written Liberty under LIB"),
+    ("sdf", "reads the written Liberty under LIB")])
+def test_lib_help_gives_its_default_and_the_liberty_read(capsys, command, reads):
+    text = help_text(capsys, command)
+    assert f"--lib LIB folder of a faceff build (default build/lib/sample); {reads}" in text

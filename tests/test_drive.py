@@ -94,7 +94,7 @@ def test_sink_not_on_the_net_fails(work):
     net = wire(100.0)
     net.sinks["u9:A"] = ("u9", "A")
     setup = setup_of("hd", "inv_1", work)
-    with pytest.raises(NetError, match=r"\['u9:A'\] are not connected"):
+    with pytest.raises(NetError, match=r"nodes u9:A are not connected"):
         reference.net_deck(setup, setup.states[0], "rise", SLEW, net, Drive(1e3))
 
 

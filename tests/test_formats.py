@@ -153,6 +153,83 @@ def test_library_read_after_the_kit_times_its_cells(liberty, tmp_path):
     assert (linked, figures) == (own_name, shipped)
 
 
+# -----------------------------------------------------------------------------
+# Cells with an edge left out (listed misses until the whole cell is left out)
+# -----------------------------------------------------------------------------
+PARTIAL_CELL = "inv_1"
+PARTIAL_ROW  = "faceff:formats:partial_cells"
+PARTIAL      = pytest.mark.xfail(strict=True, reason=f"listed: {PARTIAL_ROW} (signoff/pending); "
+                                 "inv_1 A rise is left out of both written libraries")
+
+
+def arcs_timed(tmp_path, libraries, cell, name):
+    """Linked library, arcs printed by report_dcalc and their table values for u1 of a chain."""
+    netlist = tmp_path / f"{name}.v"
+    netlist.write_text(
+        "module top (in, out);\n"
+        "  input in;\n"
+        "  output out;\n"
+        "  wire mid;\n"
+        f"  {cell} u1 (.A(in), .Y(mid));\n"
+        f"  {cell} u2 (.A(mid), .Y(out));\n"
+        "endmodule\n")
+    script = tmp_path / f"{name}.tcl"
+    script.write_text(
+        "".join(f"read_liberty {path}\n" for path in libraries) +
+        f"read_verilog {netlist}\n"
+        "link_design top\n"
+        "set_input_transition 0.1 [get_ports in]\n"
+        "set_load 0.01 [get_ports out]\n"
+        "puts \"linked [get_full_name [get_lib_cells -of_objects [get_cells u1]]]\"\n"
+        "report_dcalc -from u1/A -to u1/Y -digits 6\n"
+        "exit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    linked = [line.split()[1].split("/")[0] for line in log.splitlines()
+              if line.startswith("linked ")]
+    arcs = [line.strip() for line in log.splitlines() if re.fullmatch(r"A [v^] -> Y [v^]",
+                                                                         line.strip())]
+    values = [float(line.split("=")[1]) for line in log.splitlines()
+              if line.startswith("Table value")]
+    assert len(linked) == 1 and arcs, log
+    return log, linked[0], arcs, values
+
+
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_arcs_timed_reads_both_edges_of_the_kit_cell(library, tmp_path):
+    source = kits.kit(library)
+    _, linked, arcs, values = arcs_timed(tmp_path, [source.liberty("tt")],
+                                         source.full_name(PARTIAL_CELL), "kit")
+    assert sorted(arcs) == ["A ^ -> Y v", "A v -> Y ^"] and len(values) == 4
+
+
+@PARTIAL
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_written_library_alone_times_every_edge_of_its_cells(library, tmp_path):
+    # A cell is either whole or absent (Warning 198, a black box); today inv_1 is timed on
+    # its falling output alone, with no warning.
+    path = ROOT / "liberty" / NAMES[("hd", "hdll").index(library)]
+    cell = kits.kit(library).full_name(PARTIAL_CELL)
+    log, _, arcs, _ = arcs_timed(tmp_path, [path], cell, "alone")
+    assert sorted(arcs) == ["A ^ -> Y v", "A v -> Y ^"] or "Warning 198" in log, log
+
+
+@PARTIAL
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_kit_read_after_the_written_library_times_every_cell(library, tmp_path):
+    # Read faceff's library first and the kit's last, OpenSTA links faceff's cell and times
+    # it with the kit's; today a cell with an edge left out keeps faceff's partial tables.
+    source = kits.kit(library)
+    path = ROOT / "liberty" / NAMES[("hd", "hdll").index(library)]
+    cell = source.full_name(PARTIAL_CELL)
+    *_, shipped = arcs_timed(tmp_path, [source.liberty("tt")], cell, "kit")
+    _, linked, arcs, values = arcs_timed(tmp_path, [path, source.liberty("tt")], cell, "first")
+    assert linked.startswith(build.LIBRARY_PREFIX)
+    assert values == shipped, (arcs, values, shipped)
+
+
 # OpenSTA matches the arcs of a cell across the libraries that hold it, and names each arc
 # that one of them lacks.
 _MISSING_ARC = re.compile(r"Warning 1111: cell \S+/(\S+) (\S+) -> \S+ timing group "

@@ -249,7 +249,7 @@ def test_tiny_resistance_is_not_lumped():
     ([(DRIVER, "a", 1.0)], {"a": 1e-15, "b": 1e-15}, "not connected"),
     ([(DRIVER, "a", 1.0), ("b", "c", 1.0)], {"a": 1e-15}, "not connected"),
     ([(DRIVER, "a", 1.0), ("b", "c", 1.0), ("c", "d", 1.0), ("d", "b", 1.0)], {"a": 1e-15},
-     r"\['b', 'c', 'd'\] are not connected"),
+     "nodes b, c, d are not connected"),
     ([], {"a": 1e-15}, "not connected"),
 ])
 @pytest.mark.parametrize("method", ["auto", "mna", "tree"])
@@ -291,3 +291,25 @@ def test_near_capacitance_just_inside_rounding_is_clipped():
     assert pi_model((far * (1 - 1e-10), y2, y3)).near == 0.0
     with pytest.raises(NetError, match="near capacitance"):
         pi_model((far * (1 - 1e-8), y2, y3))
+
+
+def test_near_capacitance_past_rounding_by_half_again_is_refused():
+    # C2 = y2^2 / y3 is y1 (1 + 1.5e-9), between the bound and twice the bound
+    with pytest.raises(NetError, match="near capacitance"):
+        pi_model((1e-13, -1.000000003e-23, 1.0000000045e-33))
+
+
+@pytest.mark.parametrize("deficit, clipped", [(0.5e-9, True), (0.9e-9, True), (1.1e-9, False),
+                                              (1.9e-9, False)])
+def test_near_capacitance_within_a_factor_of_two_of_the_bound(deficit, clipped):
+    # near = -deficit y1, so halving or doubling NEAR_ROUNDING moves a case across
+    y2, y3 = -6e-26, 1.2e-37
+    far = y2 / y3 * y2
+    y1 = far / (1 + deficit)
+    assert (far - y1) / y1 == pytest.approx(deficit, rel=1e-6)
+    if clipped:
+        model = pi_model((y1, y2, y3))
+        assert model.near == 0.0 and model.far == far
+    else:
+        with pytest.raises(NetError, match="near capacitance"):
+            pi_model((y1, y2, y3))

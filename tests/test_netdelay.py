@@ -151,8 +151,8 @@ def test_summary_takes_the_worst_ratio_in_either_order(order):
               point(1.03, 1.00, net="n3")][::order]
     line = drive.summary("hd", points, 1e-9)[0]
     # n2 misses most against its bound (2.6 ps on 2 ps), though n1 misses more ps
-    assert "on n2" in line and "ratio 1.30" in line and "1 past 5% or 2 ps" in line
-    assert "median error 4.00%" in line
+    assert "on n2" in line and "ratio 1.30" in line and "1 past 5% or 2 ps," in line
+    assert "median error 4.00%" in line and "worst +26.00%" in line
 
 
 def test_summary_of_no_point_fails():
@@ -234,8 +234,9 @@ def test_summary_gives_the_written_arcs_apart(order):
     points = [keyed("rise", 1.20, 1.0), keyed("fall", 1.03, 1.0)][::order]
     left_out = {"faceff:drive:sky130_fd_sc_hd__inv_1/tt/A-Y/rise"}
     every, written = drive.summary("hd", points, 1e-9, left_out)
-    assert every.startswith("hd: 2 points, 1 past") and "worst 20.00%" in every
-    assert written.startswith("hd written arcs: 1 points, 0 past") and "worst 3.00%" in written
+    assert every.startswith("hd: 2 points, 1 past 5% or 2 ps (1 of them on arcs left out and "
+                            "listed)") and "worst +20.00%" in every
+    assert written.startswith("hd written arcs: 1 points, 0 past") and "worst +3.00%" in written
     assert drive.summary("hd", points[:1] if order == 1 else points[1:], 1e-9,
                          left_out)[1] == "hd written arcs: none"
 
@@ -267,3 +268,56 @@ def test_drive_command_without_the_every_arc_liberty_fails(tmp_path, capsys):
                      "--build", str(tmp_path / "build")])
     assert code == 2
     assert "every-arc Liberty" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_fields_give_the_worst_written_point_with_its_sign(order):
+    # the fast miss of 35 ps on the left-out rise is not a written arc's
+    points = [keyed("rise", 0.9650, 1.0), keyed("fall", 0.0074, 0.0100),
+              keyed("fall", 0.1010, 0.1)][::order]
+    left_out = {"faceff:drive:sky130_fd_sc_hd__inv_1/tt/A-Y/rise"}
+    fields = drive.summary_fields("hd", points, 1e-9, left_out)
+    assert (fields["points"], fields["written_points"], fields["written_missed"]) == (3, 2, 1)
+    assert fields["left_out"] == sorted(left_out)
+    worst = fields["worst_written"]
+    assert worst["pct"] == pytest.approx(-26.0) and worst["ps"] == pytest.approx(2.6)
+    assert worst["ratio"] == pytest.approx(1.3)
+
+
+def test_summary_fields_of_no_written_arc_have_no_worst():
+    points = [keyed("rise", 1.0, 1.0)]
+    fields = drive.summary_fields("hd", points, 1e-9,
+                                  {"faceff:drive:sky130_fd_sc_hd__inv_1/tt/A-Y/rise"})
+    assert fields["written_points"] == 0 and fields["worst_written"] is None
+
+
+# -----------------------------------------------------------------------------
+# Progress by points
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4, 5], [5, 3, 4, 2, 1, 0]])
+def test_a_point_is_done_when_its_last_deck_ends(order):
+    # point 0 runs three side states, point 1 one and point 2 two
+    jobs = [("a", 0), ("b", 3), ("c", 4)]
+    calls = []
+    done = netset.PointsDone(jobs, 6, lambda count, total: calls.append((count, total)))
+    ends = []
+    for index in order:
+        before = len(calls)
+        done(index)
+        if len(calls) > before:
+            ends.append(index)
+    assert calls == [(1, 3), (2, 3), (3, 3)]
+    assert len(ends) == 3
+
+
+def test_progress_in_a_log_shows_every_tenth_and_the_last():
+    import io
+
+    stream = io.StringIO()
+    show = drive.Progress("hd", stream)
+    for count in range(1, 26):
+        show(count, 25)
+    lines = stream.getvalue().splitlines()
+    assert lines[0] == "  hd: 2/25 points run in ngspice"
+    assert lines[-1] == "  hd: 25/25 points run in ngspice"
+    assert len(lines) == 13

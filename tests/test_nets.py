@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from faceff import cli
+from faceff import cli, files
 from faceff.library import kits, liberty
 from faceff.cases import drive
 from faceff.nets import generate, moments
@@ -435,7 +435,8 @@ def test_seed_is_read_in_hexadecimal(tmp_path, capsys):
 @pytest.mark.parametrize("set_name, library", COMMITTED)
 def test_opensta_reads_every_set_without_warning(tmp_path, designs, set_name, library):
     design = designs[set_name, library]
-    spef, verilog = generate.write_set(design, tmp_path)
+    with files.Outputs() as outputs:
+        spef, verilog = generate.write_set(design, tmp_path, outputs)
     script = tmp_path / "read.tcl"
     script.write_text(
         f"read_liberty {generate.default_liberty(library)}\n"
@@ -461,3 +462,20 @@ def test_opensta_reads_every_set_without_warning(tmp_path, designs, set_name, li
         # a range (least-greatest) is printed when rise and fall differ
         for picofarads in text.split("-"):
             assert float(picofarads) * 1e-12 == pytest.approx(net.total_capacitance(), abs=1e-18)
+
+
+def test_nets_command_writes_no_file_when_a_library_fails(tmp_path, monkeypatch, capsys):
+    # the hdll Verilog fails after the hd files are staged, so neither set may change
+    (tmp_path / "development_hd.spef").write_text("old\n")
+    real = generate.verilog_text
+
+    def failing(design):
+        if design.library == "hdll":
+            raise NetError("made-up failure of the hdll Verilog")
+        return real(design)
+
+    monkeypatch.setattr(generate, "verilog_text", failing)
+    assert cli.main(["nets", "--set", "development", "--out", str(tmp_path)]) == 2
+    assert "made-up failure" in capsys.readouterr().err
+    assert (tmp_path / "development_hd.spef").read_text() == "old\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["development_hd.spef"]

@@ -67,8 +67,8 @@ def made_path(delay, slew, ratio=1.2, shielding=0.2, baseline=1.0):
 
     point = SimpleNamespace(arc=SimpleNamespace(label="hd inv_1 A~negative_unate rise"),
                             shielding=shielding)
-    return path_study.PathPoint(point=point, node="s", ratio=ratio, ngspice=(1.0, 1.0), delay=delay,
-                           convolved=delay, slew=slew, baseline=baseline)
+    return path_study.PathPoint(point=point, node="s", ratio=ratio, ngspice=(1.0, 1.0),
+                                delay=delay, convolved=delay, slew=slew, baseline=baseline)
 
 
 def test_rows_count_misses_just_past_each_bound():
@@ -86,3 +86,19 @@ def test_rows_keep_the_worst_sign_in_either_order(order):
     found = [made_path(1.05, 1.0), made_path(0.93, 1.0)][::order]
     (row,) = path_study.rows(found)
     assert row[6] == "6.00 / -7.00"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_fields_count_just_past_each_bound_and_keep_the_worst_sign(order):
+    found = [made_path(1.1001, 1.0501), made_path(1.0999, 0.9499), made_path(0.8, 2.0, ratio=0.99),
+             made_path(0.95, 0.9401)][::order]
+    fields = path_study.summary_fields("hd", found)
+    assert (fields["sinks"], fields["delay_missed"], fields["far_sinks"],
+            fields["slew_missed"]) == (4, 2, 3, 3)
+    assert fields["worst_delay_pct"] == pytest.approx(-20.0)
+    assert fields["worst_slew_pct"] == pytest.approx(-5.99)
+
+
+def test_summary_fields_without_a_far_end_sink_give_no_slew():
+    fields = path_study.summary_fields("hd", [made_path(1.0, 1.0, ratio=0.5)])
+    assert fields["far_sinks"] == 0 and fields["worst_slew_pct"] is None

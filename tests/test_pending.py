@@ -41,9 +41,34 @@ def test_missing_list_fails(tmp_path):
         pending.read(tmp_path / "pending")
 
 
-def test_key_listed_twice_fails(tmp_path):
-    with pytest.raises(FaceffError, match="twice"):
-        pending.read(write(tmp_path, "a:b  one\na:b  two\n"))
+def test_key_listed_twice_fails_naming_both_lines(tmp_path):
+    listed = write(tmp_path, "a:b  one\n# note\nc:d  three\na:b  two\n")
+    with pytest.raises(FaceffError, match=r"pending:4: key a:b is listed twice, on lines 1 and 4"):
+        pending.read(listed)
+
+
+@pytest.mark.parametrize("data, number", [(b"a:b  caf\xe9\n", 1),
+                                          (b"a:b  one\n\n\xff\xfe:d  two\n", 3),
+                                          (b"a:b  one\nc:d  two \xe2\x82\n", 2)])
+def test_list_that_is_not_utf8_fails_naming_its_line(tmp_path, data, number):
+    listed = tmp_path / "pending"
+    listed.write_bytes(data)
+    with pytest.raises(FaceffError, match=rf"pending:{number}: not UTF-8 text"):
+        pending.read(listed)
+
+
+@pytest.mark.parametrize("command", ["pending", "build"])
+def test_list_that_is_not_utf8_is_one_line_from_the_command_line(tmp_path, capsys, command):
+    listed = tmp_path / "pending"
+    listed.write_bytes(b"faceff:case1:driver  not built yet\nhd:liberty:x  caf\xe9\n")
+    build = build_report(tmp_path, [])
+    words = ["--pending", str(listed), "--build", str(build)]
+    if command == "build":
+        words += ["--cells", "inv_1", "--out", str(tmp_path / "lib")]
+    assert cli.main([command, *words]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith(f"faceff: {listed}:2: not UTF-8 text")
+    assert not (tmp_path / "lib").exists()
 
 
 # -----------------------------------------------------------------------------

@@ -166,7 +166,7 @@ def made_point(kind, slew, delay=1.0, convolved=None):
 def test_rows_count_slews_just_past_five_percent():
     points = [made_point(kind, 1.0499) for kind in sinks.KINDS]
     points += [made_point("ramp", 1.0501, 0.9, convolved=1.02), made_point("ramp", 0.9499)]
-    table = {row[0]: row for row in sinks.rows(points)}
+    table = {row[0]: row for row in sinks.rows(points, "far_end_hd.spef")}
     assert table["ramp"][1:3] == ["3", "2"]
     assert table["step 0 ohm"][1:3] == ["1", "0"]
     assert table["ramp"][3] == "5.01 / +5.01"
@@ -175,8 +175,9 @@ def test_rows_count_slews_just_past_five_percent():
 
 
 def test_rows_without_a_source_class_fail():
-    with pytest.raises(sinks.SinkError, match="step 200 ohm"):
-        sinks.rows([made_point(kind, 1.0) for kind in sinks.KINDS if kind != "step 200 ohm"])
+    with pytest.raises(sinks.SinkError, match="^far_end_hd.spef: .*step 200 ohm"):
+        sinks.rows([made_point(kind, 1.0) for kind in sinks.KINDS if kind != "step 200 ohm"],
+                   "far_end_hd.spef")
 
 
 def test_sinks_command_without_the_every_arc_liberty_fails(tmp_path, capsys):
@@ -187,3 +188,17 @@ def test_sinks_command_without_the_every_arc_liberty_fails(tmp_path, capsys):
                      "--build", str(tmp_path / "build")])
     assert code == 2
     assert "is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_fields_count_slews_just_past_five_percent_with_their_sign(order):
+    points = [made_point("ramp", 1.0501), made_point("step 0 ohm", 0.9499),
+              made_point("ramp", 0.9380), made_point("step 100 ohm", 1.0499)][::order]
+    fields = sinks.summary_fields("hdll", points)
+    assert (fields["far_sinks"], fields["slew_missed"]) == (4, 3)
+    assert fields["worst_slew_pct"] == pytest.approx(-6.2)
+
+
+def test_summary_fields_of_no_sink_fail():
+    with pytest.raises(sinks.SinkError, match="no far-end sink"):
+        sinks.summary_fields("hd", [])

@@ -585,7 +585,7 @@ def test_resistor_to_itself_stays_an_error():
 def test_two_sinks_shorted_together_fail():
     net = Net("n1", "u1:Y", [("u1:Y", "u2:A", 10.0), ("u2:A", "u3:A", 0.0)],
               {"u2:A": 1 * FF}, {"u2:A": ("u2", "A"), "u3:A": ("u3", "A")})
-    with pytest.raises(NetError, match=r"sinks \('u2', 'A'\) and \('u3', 'A'\) are shorted"):
+    with pytest.raises(NetError, match="sinks u2:A and u3:A are shorted"):
         merge_shorts(net)
 
 

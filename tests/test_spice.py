@@ -564,6 +564,37 @@ def test_killed_child_cancels_the_batch_at_once(tmp_path, monkeypatch):
 
 
 @pytest.mark.ngspice
+def test_interrupt_as_a_single_run_starts_leaves_no_child(tmp_path, monkeypatch):
+    # The signal lands just after the child starts and before the runner records
+    # it. It raises in the main thread, as Ctrl-C and SIGTERM do in faceff.
+    runner = _runner(tmp_path, jobs=1)
+    deck = _deck(_netlist(tmp_path), (0,), name="rc_started", point=SLOW_POINT)
+    popen = subprocess.Popen
+
+    def interrupted(number, frame):
+        raise KeyboardInterrupt
+
+    def start(command, **options):
+        process = popen(command, **options)
+        if "-b" in command:
+            os.kill(os.getpid(), signal.SIGUSR1)
+        return process
+
+    deck.key()
+    previous = signal.signal(signal.SIGUSR1, interrupted)
+    monkeypatch.setattr(spice.subprocess, "Popen", start)
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            runner.run(deck)
+        assert ngspice_in(runner.build) == []
+        assert _run_files(runner) == []
+    finally:
+        signal.signal(signal.SIGUSR1, previous)
+        for pid in ngspice_in(runner.build):
+            os.kill(pid, signal.SIGKILL)
+
+
+@pytest.mark.ngspice
 def test_decks_finished_before_a_failure_stay_cached(tmp_path, monkeypatch):
     runner = _runner(tmp_path, jobs=1)
     netlist = _netlist(tmp_path)
@@ -746,3 +777,34 @@ def test_bad_model_include_names_both_files_before_any_run(tmp_path, monkeypatch
     with pytest.raises(RunError, match=f"gone.sp \\(included by {corner}\\) is missing"):
         runner.run(deck)
     assert started == [] and _run_files(runner) == []
+
+
+def test_missing_file_included_by_the_deck_names_the_deck(tmp_path):
+    gone = tmp_path / "gone.sp"
+    for line in (f'.include "{gone}"', f".lib {gone} tt"):
+        deck = spice.Deck(name="rc_deck", text=f"* deck\n{line}\n", tags=("a",), values=VALUES)
+        with pytest.raises(RunError, match=f"{gone} \\(included by deck rc_deck\\) is missing"):
+            deck.key()
+
+
+def test_missing_file_included_by_a_model_section_names_the_model_file(tmp_path):
+    models = tmp_path / "kit" / "models.lib"
+    models.parent.mkdir()
+    models.write_text('.lib tt\n.include "corner/gone.sp"\n.endl tt\n')
+    gone = tmp_path / "kit" / "corner" / "gone.sp"
+    deck = _deck(_netlist(tmp_path), (0.5,), name="rc_model", model=(str(models), "tt"))
+    with pytest.raises(RunError, match=f"{gone} \\(included by {models} section tt, "
+                                       f"in deck rc_model\\) is missing"):
+        deck.key()
+
+
+def test_entry_edited_with_its_checksum_rewritten_is_read_as_it_stands(tmp_path):
+    # The checksum finds damage, not edits: anyone can recompute it.
+    deck = spice.Deck(name="edited", text="", tags=("a",), values=("cross",))
+    path = tmp_path / "entry.json"
+    path.write_text(spice.entry_text(deck, "k" * 64, {"a": {"cross": 1.5e-10}}))
+    entry = json.loads(path.read_text())
+    entry["values"]["a"]["cross"] = 1.8e-10
+    entry["sha256"] = spice._checksum({name: entry[name] for name in ("deck", "key", "values")})
+    path.write_text(json.dumps(entry))
+    assert spice.read_entry(deck, "k" * 64, path) == {"a": {"cross": 1.8e-10}}

@@ -2,7 +2,9 @@
 # faceff/cases/drive.py  case 1: driver-pin delay on RC nets
 # =============================================================================
 import dataclasses
+import json
 import math
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +12,7 @@ from pathlib import Path
 from faceff.cases import peer
 from faceff.errors import FaceffError, LibertyError
 from faceff.figures import median, worst
-from faceff.files import replace_text
+from faceff.files import Outputs
 from faceff.library import build, kits, liberty, spice
 from faceff.nets import generate, moments, netset, reference
 from faceff.nets.rcnet import NetError
@@ -85,18 +87,20 @@ def compare_set(net_set, slews, runner, progress=None, play=False):
 
 
 def compare_points(net_set, points, runner, progress=None, play=False):
-    """faceff beside ngspice at each (arc, slew, wire net)."""
+    """faceff beside ngspice at each (arc, slew, wire net); progress(done, total) is called
+    as the transistor runs of each point end."""
     header = net_set.header
     scale = header.time_scale
     ours = [ceff.arc_timing(header, arc, slew, reference.checked(net_set.loaded(net, arc.edge)))
             for arc, slew, net in points]
-    runs = net_set.references(points, runner)
+    runs = net_set.references(points, runner, progress)
 
     found = []
     for run, timing in zip(runs, ours):
         arc, load, slowest = run.arc, run.net, run.reference
         total = load.total_capacitance()
-        lookup = ceff.table_lookup(arc.delay, arc.transition, run.slew * scale, header)
+        lookup = ceff.table_lookup(arc.delay, arc.transition, run.slew * scale, header,
+                                   f"{arc.label} on {load.name}")
         total_delay, total_transition = lookup(total)
         found.append(Point(arc=arc, net=load.name, slew=run.slew, ours=timing.delay / scale,
                            ngspice=slowest.figures.delay,
@@ -109,10 +113,6 @@ def compare_points(net_set, points, runner, progress=None, play=False):
                            / total_transition))
     if play:
         found = play_back(net_set, runs, ours, found, runner)
-
-    if progress:
-        for point in found:
-            progress(point)
     return found
 
 
@@ -147,7 +147,8 @@ def play_back(net_set, runs, ours, points, runner):
 # -----------------------------------------------------------------------------
 def point_line(point, time_scale):
     return (f"{point.arc.label:<36} {point.net:<6} {point.slew:6.3f} {point.ours * 1e3:9.2f} "
-            f"{point.ngspice * 1e3:9.2f} {point.pct:7.2f} {point.ratio(time_scale):6.2f} "
+            f"{point.ngspice * 1e3:9.2f} {point.error_of(point.ours):+7.2f} "
+            f"{point.ratio(time_scale):6.2f} "
             f"{point.ceff / point.total:6.3f}")
 
 
@@ -160,8 +161,8 @@ def summary(library, points, time_scale, left_out=frozenset()):
     arc timed and then of the written arcs alone (left_out holds the keys of the others)."""
     if not points:
         raise DriveError(f"{library}: no point was compared")
-    lines = [_figures(f"{library}", points, time_scale)]
-    kept = [point for point in points if not left_out or point.key not in left_out]
+    lines = [_figures(f"{library}", points, time_scale, left_out)]
+    kept = written_points(points, left_out)
     if not kept:
         lines.append(f"{library} written arcs: none")
     else:
@@ -169,15 +170,45 @@ def summary(library, points, time_scale, left_out=frozenset()):
     return lines
 
 
-def _figures(title, points, time_scale):
-    farthest = max(points, key=lambda point: point.ratio(time_scale))
+def written_points(points, left_out):
+    return [point for point in points if not left_out or point.key not in left_out]
+
+
+def worst_point(points, time_scale):
+    """The point of largest miss over its bound."""
+    return max(points, key=lambda point: point.ratio(time_scale))
+
+
+def _figures(title, points, time_scale, left_out=frozenset()):
+    farthest = worst_point(points, time_scale)
     missed = [point for point in points if point.ratio(time_scale) > 1]
     middle = median([point.pct for point in points])
-    return (f"{title}: {len(points)} points, {len(missed)} past 5% or 2 ps, median error "
-            f"{middle:.2f}%, worst {farthest.pct:.2f}% "
+    past = f"{len(missed)} past 5% or 2 ps"
+    if left_out:
+        listed = sum(point.key in left_out for point in missed)
+        past += f" ({listed} of them on arcs left out and listed)"
+    return (f"{title}: {len(points)} points, {past}, median error "
+            f"{middle:.2f}%, worst {farthest.error_of(farthest.ours):+.2f}% "
             f"({farthest.miss * time_scale * 1e12:.2f} ps, ratio "
             f"{farthest.ratio(time_scale):.2f}) at {farthest.arc.label} on {farthest.net}, "
             f"slew {farthest.slew:g}")
+
+
+def summary_fields(library, points, time_scale, left_out):
+    """The figures of one library that the closing screen of make report reads."""
+    kept = written_points(points, left_out)
+    fields = {"library": library, "points": len(points), "written_points": len(kept),
+              "left_out": sorted({point.key for point in points if point.key in left_out}),
+              "written_missed": sum(point.ratio(time_scale) > 1 for point in kept),
+              "worst_written": None}
+    if kept:
+        farthest = worst_point(kept, time_scale)
+        fields["worst_written"] = {
+            "arc": farthest.arc.label, "net": farthest.net, "slew": farthest.slew,
+            "pct": round(farthest.error_of(farthest.ours), 3),
+            "ps": round(farthest.miss * time_scale * 1e12, 3),
+            "ratio": round(farthest.ratio(time_scale), 4)}
+    return fields
 
 
 def arc_rows(points, time_scale, left_out=frozenset()):
@@ -250,11 +281,31 @@ def speed(net_set, slews, repeats):
 # -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
+class Progress:
+    """Points done on stderr: each one on a terminal, every tenth of the set in a log."""
+
+    def __init__(self, library, stream=None):
+        self.library = library
+        self.stream = stream if stream is not None else sys.stderr
+        self.shown = 0
+
+    def __call__(self, done, total):
+        tty = self.stream.isatty()
+        step = max(1, total // 10)
+        if tty or done == total or done - self.shown >= step:
+            self.shown = done
+            print(f"{chr(13) if tty else ''}  {self.library}: {done}/{total} points run in "
+                  f"ngspice", end="\n" if done == total or not tty else "", file=self.stream,
+                  flush=True)
+
+
 SPEED_REPEATS = 20
 SPEED_SLEW    = 0.12           # table slew of both speed runs, ns
 
 
 def command(args):
+    # the run is named by the commit it starts from, before any output is written
+    stamp = (build.command_line(), build.commit())
     libraries = args.library or ["hd", "hdll"]
     slews = netset.SET_SLEWS[args.set]
     if args.slews is not None:
@@ -264,7 +315,7 @@ def command(args):
             slews = []
         if not slews or any(not (slew > 0 and math.isfinite(slew)) for slew in slews):
             raise DriveError(f"--slews must be positive table slews in ns, not {args.slews!r}")
-    lines, tables = [], []
+    lines, tables, fields = [], [], []
     with spice.Runner(Path(args.build), jobs=args.jobs, progress=False) as runner:
         for library in libraries:
             # every arc is timed, and those the written Liberty leaves out are marked
@@ -272,17 +323,18 @@ def command(args):
             written_path = netset.liberty_path(args.lib, library)
             net_set = netset.open_set(args.nets, args.set, library, every_path)
             written = netset.read_library(library, written_path)
-            print(POINT_HEAD)
             scale = net_set.header.time_scale
-            points = compare_set(net_set, slews, runner,
-                                 progress=lambda point: print(point_line(point, scale),
-                                                              flush=True),
+            points = compare_set(net_set, slews, runner, progress=Progress(library),
                                  play=args.report is not None)
             left_out = left_out_keys(written, points)
+            print(POINT_HEAD)
+            for point in points:
+                print(point_line(point, scale) + ("  listed" if point.key in left_out else ""))
             lines += summary(library, points, scale, left_out)
+            fields.append(summary_fields(library, points, scale, left_out))
             if args.report is not None:
                 written_set = dataclasses.replace(net_set, liberty=written, drivers={})
-                kept = peer.written_points(points, left_out)
+                kept = written_points(points, left_out)
                 results, refused = peer.run(written_path, net_set, kept)
                 tables.append({
                     "library": library, "rows": arc_rows(points, scale, left_out),
@@ -299,15 +351,21 @@ def command(args):
     print()
     print("\n".join(lines))
     if args.report is not None:
-        write_report(args, slews, tables)
+        report = Path(args.report)
+        with Outputs() as outputs:
+            outputs.write(report, write_report(args, slews, tables, stamp))
+            outputs.write(report.with_suffix(".json"), json.dumps(
+                {"command": stamp[0], "commit": stamp[1], "set": args.set, "libraries": fields},
+                indent=1) + "\n")
     return 0
 
 
-def write_report(args, slews, tables):
+def write_report(args, slews, tables, stamp):
     """The figures of one run as a short Markdown report, naming the run."""
-    text = [f"<!-- Generated by {build.command_line()} at commit {build.commit()}; do not edit -->",
+    command, commit = stamp
+    text = [f"<!-- Generated by {command} at commit {commit}; do not edit -->",
             f"# Driver-pin delay on the {args.set} nets", "",
-            f"The figures below come from `{build.command_line()}` at commit {build.commit()}, "
+            f"The figures below come from `{command}` at commit {commit}, "
             f"on the nets of `{args.nets}/{args.set}_LIBRARY.spef` and faceff's Liberty under "
             f"`{args.lib}`, at table slews of {', '.join(f'{slew:g}' for slew in slews)} ns. "
             "Every combinational arc of each net's driver in the every-arc Liberty "
@@ -357,7 +415,7 @@ def write_report(args, slews, tables):
                  f"both Ceff matches and lookups). OpenSTA times {speeds} nets a second "
                  f"({SPEED_REPEATS} passes after a first one left out, each recalculating the "
                  "whole design on one thread).", ""]
-    replace_text(args.report, "\n".join(text))
+    return "\n".join(text)
 
 
 # -----------------------------------------------------------------------------
@@ -385,14 +443,13 @@ def fault_margins(design, net, written):
     found = {item.name: item for item in written.cells}
     if cell.name not in found:
         raise LibertyError(f"{cell.name} is not in {written.name}")
-    scale_c = header.capacitance_scale
     scale_t = header.time_scale
 
     margins = []
     for edge, (delay_name, transition_name) in zip(("rise", "fall"), liberty.EDGES):
         loaded = design.loaded(net, edge)
         model = moments.reduce(loaded)
-        near, far, total = model.near, model.far, model.total
+        far, total = model.far, model.total
         lower = getattr(header, f"slew_lower_threshold_pct_{edge}")
         upper = getattr(header, f"slew_upper_threshold_pct_{edge}")
         span = (upper - lower) / 100
@@ -404,13 +461,13 @@ def fault_margins(design, net, written):
                     continue
                 arc = f"{timing.related_pin}{' when ' + timing.when if timing.when else ''} {edge}"
                 for slew in delay_table.index_1:
-                    def delay(farads):
-                        return liberty.lookup(delay_table, slew, farads / scale_c) * scale_t
-                    ramp = (liberty.lookup(transition_table, slew, total / scale_c) * scale_t
-                            * header.slew_derate_from_library / span)
-                    right = delay(ceff.effective_capacitance(model, ramp, 0.5))
+                    lookup = ceff.table_lookup(delay_table, transition_table, slew * scale_t,
+                                               header, f"{cell.name} {arc} on {net.name}")
+                    ramp = lookup(total)[1] * header.slew_derate_from_library / span
+                    right = lookup(ceff.effective_capacitance(model, ramp, 0.5))[0]
                     bound = max(right * BOUND_PCT / 100, BOUND_PS * 1e-12)
-                    for fault, faulty in (("Ctotal", delay(total)), ("C1-C2 swap", delay(far))):
+                    for fault, faulty in (("Ctotal", lookup(total)[0]),
+                                          ("C1-C2 swap", lookup(far)[0])):
                         margins.append(FaultMargin(arc, slew, right, fault, faulty - right,
                                                    (faulty - right) / bound))
     return margins

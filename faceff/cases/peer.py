@@ -1,11 +1,14 @@
 # =============================================================================
 # faceff/cases/peer.py  OpenSTA's delay calculators beside ngspice
 # =============================================================================
+import dataclasses
 import math
 
 from faceff.cases import sta
 from faceff.errors import FaceffError
 from faceff.figures import spread
+from faceff.nets import netset
+from faceff.nets.rcnet import pin_name
 
 # A point is resistive when the far capacitance lags the pin by a tenth of the
 # driver's own output transition or more.
@@ -126,15 +129,18 @@ def run(liberty, net_set, points):
     liberty is the written Liberty. Returns the results by calculator, and by
     calculator the message of each run that OpenSTA's output made the reader
     refuse. A refused run is reported as such, with its message, and gives no
-    figure.
+    figure. A Liberty, Verilog or SPEF that OpenSTA cannot read fails the whole
+    peer (sta.InputError), because no calculator can run on it.
     """
     by_name = {net.name: net for net in net_set.nets}
     requests = [request(point, by_name[point.net]) for point in points]
     found, refused = {}, {}
     for calculator in sta.CALCULATORS:
         try:
-            found[calculator] = sta.run(liberty, net_set.verilog, net_set.spef, net_set.design,
-                                        calculator, requests)
+            found[calculator] = on_nodes(net_set, sta.run(
+                liberty, net_set.verilog, net_set.spef, net_set.design, calculator, requests))
+        except sta.InputError:
+            raise
         except sta.StaError as error:
             refused[calculator] = str(error)
             continue
@@ -144,13 +150,27 @@ def run(liberty, net_set, points):
     return found, refused
 
 
+def on_nodes(net_set, results):
+    """OpenSTA's results with each sink keyed by its node on the merged net, as ngspice's are.
+
+    A sink tied to another node through 0 ohm is merged into it before faceff
+    and ngspice time the net, while OpenSTA names it by its own pin.
+    """
+    by_name = {net.name: netset.merged_net(net) for net in net_set.nets}
+    moved = []
+    for result in results:
+        nodes = {pin_name(*pin): node for node, pin in by_name[result.net].sinks.items()}
+        unknown = sorted(set(result.sinks) - set(nodes))
+        if unknown:
+            raise PeerError(f"net {result.net}: OpenSTA's sinks {', '.join(unknown)} are not "
+                            f"sinks of the net set")
+        moved.append(dataclasses.replace(result, sinks={nodes[sink]: figures for sink, figures
+                                                        in result.sinks.items()}))
+    return moved
+
+
 def speeds(liberty, net_set, slew, passes):
     """OpenSTA's nets a second on one thread, per calculator that runs."""
     return {calculator: sta.speed(liberty, net_set.verilog, net_set.spef, net_set.design,
                                   calculator, passes, slew)
             for calculator in sta.CALCULATORS}
-
-
-def written_points(points, left_out):
-    return [point for point in points if not left_out or point.key not in left_out]
-

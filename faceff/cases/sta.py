@@ -52,6 +52,14 @@ class StaError(FaceffError):
     """OpenSTA could not be run, or its output cannot be read."""
 
 
+class InputError(StaError):
+    """OpenSTA refused the Liberty, Verilog or SPEF it was given."""
+
+    def __init__(self, message, line=None):
+        super().__init__(message)
+        self.line = line
+
+
 # -----------------------------------------------------------------------------
 # Points and figures
 # -----------------------------------------------------------------------------
@@ -199,10 +207,18 @@ def _positive(word, number, line):
 
 
 def _lines(text):
-    """(number, line, words) of every line, refusing OpenSTA messages and strangers."""
+    """(number, line, words) of every line, refusing OpenSTA messages and strangers.
+
+    A message before the calculator line was printed while the input files
+    were read, so it is an InputError.
+    """
+    started = False
     for number, line in enumerate(text.splitlines(), 1):
         if re.match(r"(Warning|Error)\b", line):
+            if not started:
+                raise InputError(f"OpenSTA refused its inputs: {line}", line)
             raise StaError(f"OpenSTA: {line}")
+        started = True
         words = line.split(" ")
         if len(words) < 2 or words[0] != "dcalc" or words[1] not in FIELDS \
                 or len(words) not in FIELDS[words[1]]:
@@ -392,6 +408,15 @@ def _inputs(liberty, verilog, spef_path, top, calculator):
     return spef.read_spef(spef_path)
 
 
+def _named(error, liberty, verilog, spef_path):
+    """An InputError naming the file that OpenSTA's line names, or every input."""
+    for kind, path in (("Verilog netlist", verilog), ("SPEF", spef_path), ("Liberty", liberty)):
+        if str(path) in error.line:
+            return InputError(f"OpenSTA could not read the {kind}: {error.line}", error.line)
+    return InputError(f"OpenSTA could not read its inputs (Liberty {liberty}, Verilog "
+                      f"{verilog}, SPEF {spef_path}): {error.line}", error.line)
+
+
 def _run(text, timeout, cores):
     """Standard output of one OpenSTA process on the Tcl text."""
     executable = shutil.which("sta")
@@ -446,7 +471,10 @@ def run(liberty, verilog, spef_path, top, calculator, points, *, cores=None, tim
     for point in points:
         check_point(point)
     text = _run(preamble(liberty, verilog, spef_path, top, calculator, points), timeout, cores)
-    figures = parse(text, points, calculator)
+    try:
+        figures = parse(text, points, calculator)
+    except InputError as error:
+        raise _named(error, liberty, verilog, spef_path) from None
     check_nets(figures, nets)
     return figures
 
@@ -470,7 +498,10 @@ def speed(liberty, verilog, spef_path, top, calculator, passes=20, slew=0.12, *,
         raise StaError(f"input transition {slew!r} is not positive and finite")
     text = _run(preamble(liberty, verilog, spef_path, top, calculator, [], passes, slew),
                 timeout, cores)
-    timed, seconds = parse_speed(text, calculator)
+    try:
+        timed, seconds = parse_speed(text, calculator)
+    except InputError as error:
+        raise _named(error, liberty, verilog, spef_path) from None
     if timed != passes:
         raise StaError(f"OpenSTA timed {timed} passes, not {passes}")
     return passes * len(nets) / seconds

@@ -33,21 +33,30 @@ def read(path=PENDING):
     path = Path(path)
     if not path.is_file():
         raise FaceffError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    data = path.read_bytes()
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        number = data.count(b"\n", 0, error.start) + 1
+        raise FaceffError(f"{path}:{number}: not UTF-8 text (byte 0x{data[error.start]:02x} "
+                          f"at offset {error.start})") from None
+
+    rows, lines = [], {}
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         match = _ROW.match(line)
         if not match:
             raise FaceffError(f"{path}:{number}: a row needs a key and a reason: {line!r}")
-        if not KEY.fullmatch(match.group(1)):
-            raise FaceffError(f"{path}:{number}: malformed key {match.group(1)!r} (a key is "
+        key = match.group(1)
+        if not KEY.fullmatch(key):
+            raise FaceffError(f"{path}:{number}: malformed key {key!r} (a key is "
                               f"NAME:CHECK, NAME:CHECK:ITEM or CELL/CORNER/STATE)")
-        rows.append((match.group(1), match.group(2).strip()))
-    keys = [key for key, _ in rows]
-    doubled = sorted({key for key in keys if keys.count(key) > 1})
-    if doubled:
-        raise FaceffError(f"{path}: keys listed twice: {', '.join(doubled)}")
+        if key in lines:
+            raise FaceffError(f"{path}:{number}: key {key} is listed twice, on lines "
+                              f"{lines[key]} and {number}")
+        lines[key] = number
+        rows.append((key, match.group(2).strip()))
     return rows
 
 

@@ -45,6 +45,9 @@ _INCLUDE = re.compile(r"""^(\s*\.(include|inc|lib)\s+)("[^"]*"|'[^']*'|\S+)(.*)$
 CACHE_FORMAT = 2
 _ENTRY_FIELDS = {"format", "deck", "key", "values", "sha256"}
 
+# model file and section of each include that model_section wrote into a deck
+_SECTION_INCLUDES = {}
+
 
 # -----------------------------------------------------------------------------
 # Templates
@@ -110,6 +113,7 @@ def model_section(model_file, section):
             target = words[1].strip("\"'")
             if not os.path.isabs(target):
                 target = str(path.parent / target)
+            _SECTION_INCLUDES[os.path.normpath(target)] = f"{path} section {section}"
             lines.append(f'.include "{target}"')
         else:
             lines.append(raw.strip())
@@ -154,10 +158,11 @@ def _file_facts(path, size, modified, changed, inode):
     return hashlib.sha256(data).hexdigest(), tuple(includes)
 
 
-def content_digest(path, chain=()):
+def content_digest(path, chain=(), origin=None):
     """SHA-256 of a file's content and of every file it includes, at any depth.
 
-    Paths do not enter the digest, so moving a kit or a clone keeps it.
+    Paths do not enter the digest, so moving a kit or a clone keeps it. origin
+    names what includes path when chain is empty, for the error of a missing file.
     """
     path = os.path.normpath(os.path.abspath(path))
     if path in chain:
@@ -165,7 +170,8 @@ def content_digest(path, chain=()):
     try:
         stat = os.stat(path)
     except OSError:
-        where = f" (included by {chain[-1]})" if chain else ""
+        including = chain[-1] if chain else origin
+        where = f" (included by {including})" if including else ""
         raise RunError(f"included file {path}{where} is missing") from None
     digest, includes = _file_facts(path, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns,
                                    stat.st_ino)
@@ -196,7 +202,11 @@ class Deck:
                 if not os.path.isabs(target):
                     raise RunError(f"{self.name}: include {target} is not an absolute path")
                 match = _INCLUDE.match(line)
-                line = f"{match.group(1)}<{content_digest(target)}>{match.group(4)}"
+                origin = f"deck {self.name}"
+                section = _SECTION_INCLUDES.get(os.path.normpath(target))
+                if section is not None:
+                    origin = f"{section}, in {origin}"
+                line = f"{match.group(1)}<{content_digest(target, origin=origin)}>{match.group(4)}"
             lines.append(line)
         return "\n".join(lines)
 
@@ -394,6 +404,15 @@ class Runner:
 
     # one deck
     def run(self, deck):
+        """Measures of one deck, from the cache or from an ngspice run.
+
+        From the main thread the deck runs as a batch of one on a worker thread.
+        Ctrl-C and SIGTERM raise in the main thread only, and one landing while that
+        thread starts a child would leave the child unrecorded and running.
+        """
+        if threading.current_thread() is threading.main_thread():
+            return self._batch([deck], "", progress=False)[0]
+
         key = deck.key()
         cached = self.cache / f"{key}.json"
         if cached.exists():
@@ -468,18 +487,23 @@ class Runner:
 
     def cancel(self):
         """Stop the batch: no new runs start and running children are killed."""
+        # A child starts under the lock, so it is recorded before it can be killed.
+        self._stop.set()
         with self._lock:
-            self._stop.set()
             for process in self._children:
                 process.kill()
 
     # many decks
-    def run_all(self, decks, label=""):
+    def run_all(self, decks, label="", finished=None):
         """Run decks on the pool; results in the order given.
 
         The first failure cancels the decks not yet run and kills the running
-        ones, and is raised at once. Finished decks stay cached.
+        ones, and is raised at once. Finished decks stay cached. finished, when
+        given, is called in this thread with the index of each deck that ends.
         """
+        return self._batch(decks, label, self.progress, finished)
+
+    def _batch(self, decks, label, progress, finished=None):
         decks = list(decks)
         results = [None] * len(decks)
 
@@ -496,7 +520,9 @@ class Runner:
             futures = {pool.submit(attempt, deck): index for index, deck in enumerate(decks)}
             for done, future in enumerate(as_completed(futures), 1):
                 results[futures[future]] = future.result()
-                if self.progress and sys.stderr.isatty():
+                if finished is not None:
+                    finished(futures[future])
+                if progress and sys.stderr.isatty():
                     print(f"\r  {label}: {done}/{len(decks)} decks", end="", file=sys.stderr,
                           flush=True)
         except BaseException:
@@ -505,7 +531,7 @@ class Runner:
         finally:
             pool.shutdown(wait=True, cancel_futures=True)
             self._stop.clear()
-        if self.progress and decks:
+        if progress and decks:
             lead = "\r" if sys.stderr.isatty() else ""
             print(f"{lead}  {label}: {len(decks)} decks, {self.counts['runs']} runs and "
                   f"{self.counts['hits']} cache hits so far", file=sys.stderr)

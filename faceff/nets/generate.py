@@ -12,7 +12,7 @@ import numpy as np
 from faceff.library import build, kits, liberty
 from faceff.nets import rcnet, spef
 from faceff.errors import FaceffError, KitError, LibertyError
-from faceff.files import replace_text
+from faceff.files import Outputs
 from faceff.nets.rcnet import NetError
 
 ROOT           = Path(__file__).resolve().parents[2]
@@ -564,11 +564,12 @@ def spef_text(design):
     return spef.format_spef(design.nets, design.name, design.command, "none", cells)
 
 
-def write_set(design, out):
+def write_set(design, out, outputs):
+    """Stage the SPEF and Verilog of a design; outputs puts them in place together."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    spef = replace_text(out / f"{design.name}.spef", spef_text(design), encoding="ascii")
-    verilog = replace_text(out / f"{design.name}.v", verilog_text(design), encoding="ascii")
+    spef = outputs.write(out / f"{design.name}.spef", spef_text(design), encoding="ascii")
+    verilog = outputs.write(out / f"{design.name}.v", verilog_text(design), encoding="ascii")
     return spef, verilog
 
 
@@ -599,8 +600,9 @@ def command(args):
         raise FaceffError(f"--out {out} is a file, not a folder")
 
     designs = [generate(args.set, library, seed, args.liberty) for library in libraries]
-    for design in designs:
-        spef, verilog = write_set(design, out)
+    with Outputs() as outputs:
+        written = [write_set(design, out, outputs) for design in designs]
+    for design, (spef, verilog) in zip(designs, written):
         print(f"{design.command}: nets {len(design.nets)}, "
               f"sinks {sum(len(net.sinks) for net in design.nets)}, "
               f"resistors {sum(len(net.resistors) for net in design.nets)}, "

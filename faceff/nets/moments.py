@@ -116,8 +116,8 @@ class _Arrays:
                     stack.append(other)
         if len(self.order) < size:
             stranded = [self.nodes[k] for k in range(size) if not seen[k]]
-            raise NetError(f"{net.name}: nodes {stranded[:5]} are not connected to the driver "
-                           f"{net.driver}")
+            raise NetError(f"{net.name}: nodes {', '.join(stranded[:5])} are not connected to "
+                           f"the driver {net.driver}")
 
 
     def pairs(self):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from faceff.errors import FaceffError
 from faceff.library import build, kits, liberty
-from faceff.nets import reference, spef
+from faceff.nets import rcnet, reference, spef
 
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
@@ -102,10 +102,63 @@ def written_arcs(written, cell):
 
 def driver_cell(net):
     """Full name of the cell that drives a net, from the net's own cell names."""
-    instance = net.driver.split(":", 1)[0]
+    return cell_name(net, net.driver.split(":", 1)[0], net.driver)
+
+
+def cell_name(net, instance, node):
     if instance not in net.cells:
-        raise NetSetError(f"{net.name}: the cell of driver {net.driver} is not named")
+        which = f"driver {node}" if node == net.driver else f"instance {instance}"
+        unnamed = " (no *D on its *I line)" if net.origin is not None else ""
+        raise NetSetError(f"{net.label(node)}: the cell of {which} is not named{unnamed}")
     return net.cells[instance]
+
+
+def liberty_cell(written, net, instance, node):
+    """The Liberty cell of an instance on a net, refused at the instance's line."""
+    name = cell_name(net, instance, node)
+    if name not in written.cells:
+        raise NetSetError(f"{net.label(node)}: {written.path} has no cell {name}")
+    return written.cells[name]
+
+
+# -----------------------------------------------------------------------------
+# Net check
+# -----------------------------------------------------------------------------
+def check_net(written, net):
+    """Refuse a net that the Liberty cannot time, at the line of the SPEF that causes it.
+
+    The driver must be an output pin of its named cell, there must be a sink,
+    every node must reach the driver once 0-ohm resistors are merged, and each
+    sink pin must have its pin capacitance.
+    """
+    instance, pin = spef.split_pin(net.driver)
+    if pin is None:
+        raise NetSetError(f"{net.label(net.driver)}: driver {net.driver} is a port, not the "
+                          f"output pin of a cell")
+    cell = liberty_cell(written, net, instance, net.driver)
+    outputs = [item.name for item in cell.pins if item.direction in ("output", "inout")]
+    if pin not in outputs:
+        raise NetSetError(f"{net.label(net.driver)}: driver {net.driver} is not an output pin "
+                          f"of {cell.name}, whose output pins in {written.path} are "
+                          f"{', '.join(outputs) or 'none'}")
+    if not net.sinks:
+        raise NetSetError(f"{net.label()}: no sink is connected")
+
+    merged = merged_net(net)
+    stranded = merged.stranded()
+    if stranded:
+        named = ", ".join(stranded[:5]) + (", ..." if len(stranded) > 5 else "")
+        which = f"nodes {named} are" if len(stranded) > 1 else f"node {named} is"
+        raise rcnet.NetError(f"{merged.label(stranded[0])}: {which} not connected to the "
+                             f"driver {net.driver}")
+    merged.check()
+    for edge in EDGE_TABLES:
+        pin_capacitance(written, merged, edge)
+
+
+def merged_net(net):
+    """The net with every 0-ohm group as one node (rcnet.merge_shorts), or the net itself."""
+    return rcnet.merge_shorts(net) if rcnet.has_shorts(net) else net
 
 
 # -----------------------------------------------------------------------------
@@ -116,18 +169,19 @@ def pin_capacitance(written, net, edge):
     scale = written.header.capacitance_scale
     found = {}
     for node, (instance, pin) in net.sinks.items():
+        # a sink merged into another node is named by its own pin and line
+        named = rcnet.pin_name(instance, pin)
         if instance is None:
-            raise NetSetError(f"{net.name}: sink {node} is a port, which has no pin "
+            raise NetSetError(f"{net.label(named)}: sink {named} is a port, which has no pin "
                               f"capacitance in the Liberty")
-        if instance not in net.cells:
-            raise NetSetError(f"{net.name}: the cell of instance {instance} is not named")
-        cell = written.cell(net.cells[instance])
+        cell = liberty_cell(written, net, instance, named)
         pins = {item.name: item for item in cell.pins}
         if pin not in pins:
-            raise NetSetError(f"{net.name}: {cell.name} has no pin {pin}")
+            raise NetSetError(f"{net.label(named)}: {cell.name} has no pin {pin}")
         value = getattr(pins[pin], f"{edge}_capacitance")
         if value is None:
-            raise NetSetError(f"{net.name}: {cell.name} {pin} has no {edge}_capacitance")
+            raise NetSetError(f"{net.label(named)}: {cell.name} {pin} has no "
+                              f"{edge}_capacitance")
         found[node] = value * scale
     return found
 
@@ -136,8 +190,11 @@ def loaded(written, net, edge):
     """The net with faceff's own pin capacitance at each sink, for one output edge.
 
     The wire net holds wire capacitance only, as its SPEF does, so the rising or
-    falling capacitance of each sink pin is added here.
+    falling capacitance of each sink pin is added here. Nodes joined by 0-ohm
+    resistors are merged first (rcnet.merge_shorts), so a sink tied to the
+    driver sits at the driver node and is keyed by it.
     """
+    net = merged_net(net)
     capacitors = dict(net.capacitors)
     for node, farads in pin_capacitance(written, net, edge).items():
         capacitors[node] = capacitors.get(node, 0.0) + farads
@@ -172,6 +229,10 @@ class NetSet:
     name: str = None             # set name, such as unseen
     folder: Path = None          # folder of the set's SPEF and Verilog
     drivers: dict = field(default_factory=dict, repr=False)
+
+    def __post_init__(self):
+        for net in self.nets:
+            check_net(self.liberty, net)
 
     @property
     def library(self):
@@ -212,7 +273,7 @@ class NetSet:
             self.drivers[cell] = (setup, reference.state_drives(setup, runner))
         return self.drivers[cell]
 
-    def references(self, points, runner):
+    def references(self, points, runner, progress=None):
         """The transistor run of every (arc, slew, wire net), the slowest state of an hd
         group kept.
 
@@ -230,7 +291,9 @@ class NetSet:
             decks += [reference.net_deck(setup, state, arc.edge, slew, load,
                                          drives.get((state, arc.edge)))
                       for state in states]
-        results = runner.run_all(decks, label=f"{self.library} nets")
+        results = runner.run_all(decks, label=f"{self.library} nets",
+                                 finished=None if progress is None else
+                                 PointsDone(jobs, len(decks), progress))
 
         runs = []
         for arc, slew, load, setup, states, start in jobs:
@@ -243,6 +306,28 @@ class NetSet:
             runs.append(Run(arc=arc, slew=slew, net=load, setup=setup, states=states,
                             reference=slowest, drive=drives.get((slowest.state, arc.edge))))
         return runs
+
+
+class PointsDone:
+    """Calls progress(done, total) each time the last deck of a point ends."""
+
+    def __init__(self, jobs, count, progress):
+        self.point = {}
+        for number, job in enumerate(jobs):
+            start = job[-1]
+            end = jobs[number + 1][-1] if number + 1 < len(jobs) else count
+            self.point.update({index: number for index in range(start, end)})
+        self.left = {}
+        for number in self.point.values():
+            self.left[number] = self.left.get(number, 0) + 1
+        self.total, self.done, self.progress = len(jobs), 0, progress
+
+    def __call__(self, index):
+        number = self.point[index]
+        self.left[number] -= 1
+        if self.left[number] == 0:
+            self.done += 1
+            self.progress(self.done, self.total)
 
 
 def open_set(folder, name, library, liberty_file):

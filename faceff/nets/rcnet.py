@@ -11,6 +11,17 @@ class NetError(FaceffError):
     """An RC net that cannot be used as it stands."""
 
 
+@dataclass(frozen=True)
+class Origin:
+    """File a net was read from, its *D_NET line and the first line naming each node."""
+    path: str
+    line: int
+    nodes: dict                 # node -> line
+
+    def at(self, node=None):
+        return f"{self.path}:{self.nodes.get(node, self.line)}"
+
+
 @dataclass
 class Net:
     """One driven net in SI units; node names follow SPEF (``u1:Y``, ``n3:2``)."""
@@ -21,6 +32,13 @@ class Net:
     sinks: dict = field(default_factory=dict)       # node -> (instance, pin)
     coupling: float = 0.0                           # coupling farads grounded at full value
     cells: dict = field(default_factory=dict)       # instance -> cell, where the source names it
+    origin: Origin = field(default=None, compare=False, repr=False)   # where it was read
+
+    def label(self, node=None):
+        """Name of the net for a message, after the file and line of node where it was read."""
+        if self.origin is None:
+            return self.name
+        return f"{self.origin.at(node)}: net {self.name}"
 
     def nodes(self):
         """Every node, the driver first, then in order of appearance."""
@@ -39,12 +57,22 @@ class Net:
         """Positive resistors, no negative capacitor, every node reached from the driver."""
         for a, b, ohms in self.resistors:
             if not ohms > 0:
-                raise NetError(f"{self.name}: resistor {a} {b} of {ohms!r} ohm is not positive")
+                raise NetError(f"{self.label(b)}: resistor {a} {b} of {ohms!r} ohm is not "
+                               f"positive")
             if a == b:
-                raise NetError(f"{self.name}: resistor from {a} to itself")
+                raise NetError(f"{self.label(a)}: resistor from {a} to itself")
         for node, farads in self.capacitors.items():
             if not farads >= 0:
-                raise NetError(f"{self.name}: capacitor at {node} of {farads!r} F is negative")
+                raise NetError(f"{self.label(node)}: capacitor at {node} of {farads!r} F is "
+                               f"negative")
+        stranded = self.stranded()
+        if stranded:
+            raise NetError(f"{self.label(stranded[0])}: nodes {', '.join(stranded[:5])} are not "
+                           f"connected to the driver {self.driver}")
+        return self
+
+    def stranded(self):
+        """Nodes that no resistor path joins to the driver, first read first."""
         links = {}
         for a, b, _ in self.resistors:
             links.setdefault(a, set()).add(b)
@@ -55,11 +83,10 @@ class Net:
                 if other not in reached:
                     reached.add(other)
                     pending.append(other)
-        stranded = [node for node in self.nodes() if node not in reached]
-        if stranded:
-            raise NetError(f"{self.name}: nodes {stranded[:5]} are not connected to the driver "
-                           f"{self.driver}")
-        return self
+        found = [node for node in self.nodes() if node not in reached]
+        if self.origin is not None:
+            found.sort(key=lambda node: self.origin.nodes.get(node, self.origin.line))
+        return found
 
     def is_tree(self):
         return len(self.resistors) == len(self.nodes()) - 1
@@ -139,8 +166,19 @@ def merge_shorts(net):
     for node, pin in net.sinks.items():
         merged = rename[node]
         if merged in sinks:
-            raise NetError(f"{net.name}: sinks {sinks[merged]} and {pin} are shorted together "
-                           f"at {merged} and cannot share one node")
+            raise NetError(f"{net.label(node)}: sinks {pin_name(*sinks[merged])} and "
+                           f"{pin_name(*pin)} are shorted together at {merged} and cannot "
+                           f"share one node")
         sinks[merged] = pin
 
-    return Net(net.name, net.driver, resistors, capacitors, sinks, net.coupling, dict(net.cells))
+    return Net(net.name, net.driver, resistors, capacitors, sinks, net.coupling, dict(net.cells),
+               net.origin)
+
+
+def has_shorts(net):
+    return any(ohms == 0 for _, _, ohms in net.resistors)
+
+
+def pin_name(instance, pin):
+    """SPEF name of a sink pin, such as u1:A, or the port name."""
+    return pin if instance is None else f"{instance}:{pin}"

@@ -9,7 +9,7 @@ from pathlib import Path
 from faceff import __version__
 from faceff.errors import FaceffError
 from faceff.files import replace_text
-from faceff.nets.rcnet import Net
+from faceff.nets.rcnet import Net, Origin
 
 HEADER = (
     "*SPEF",
@@ -253,7 +253,8 @@ class _Reader:
         self.net_names.add(name)
         self.number(tokens[2])
         self.net = {"name": name, "drivers": [], "sinks": {}, "resistors": [],
-                    "capacitors": {}, "coupling": 0.0, "cells": {}, "sections": []}
+                    "capacitors": {}, "coupling": 0.0, "cells": {}, "sections": [],
+                    "line": self.line, "lines": {}}
         self.section = None
 
     def begin_section(self, tokens):
@@ -278,6 +279,7 @@ class _Reader:
             if not _is_internal(node, net["name"]):
                 self.fail(f"*N node {node} is not an internal node of net {net['name']}")
             self.attributes(tokens[2:], only="*C")
+            net["lines"].setdefault(node, self.line)
             return
         if len(tokens) < 3 or tokens[2] not in DIRECTIONS:
             self.fail(f"{kind} {tokens[1]} needs a direction, one of {' '.join(DIRECTIONS)}")
@@ -291,6 +293,7 @@ class _Reader:
         found = self.attributes(tokens[3:])
         if instance is not None and "*D" in found:
             net["cells"][instance] = found["*D"][0]
+        net["lines"][node] = self.line
 
         # An input port drives the net from outside, and an output port is a load on it.
         drives = tokens[2] == ("O" if kind == "*I" else "I")
@@ -337,11 +340,16 @@ class _Reader:
             kind = "resistance" if self.section == "*RES" else "capacitance"
             self.fail(f"{kind} {tokens[-1]} is negative")
         own = [self.owns(node) for node in nodes]
+        for node, inside in zip(nodes, own):
+            if inside:
+                net["lines"].setdefault(node, self.line)
 
         if self.section == "*RES":
             for node, inside in zip(nodes, own):
                 if not inside:
                     self.fail(f"node {node} is not in net {net['name']}")
+            if nodes[0] == nodes[1]:
+                self.fail(f"resistor from {nodes[0]} to itself")
             net["resistors"].append((nodes[0], nodes[1], value * self.header["*R_UNIT"]))
             return
 
@@ -381,6 +389,7 @@ class _Reader:
             sinks=net["sinks"],
             coupling=net["coupling"],
             cells=net["cells"],
+            origin=Origin(path=str(self.path), line=net["line"], nodes=net["lines"]),
         ))
         self.net = None
         self.section = None
@@ -389,11 +398,16 @@ class _Reader:
 def read_spef(path):
     """One ``rcnet.Net`` in SI units for every *D_NET of the SPEF file at path.
 
-    Zero-ohm resistors are kept, so ``rcnet.merge_shorts`` must run before
-    ``Net.check``. A port that drives the net is the driver node, and a port
-    that loads it is a sink with instance None. A min:typ:max triplet gives its
-    typical value. The *C, *L, *S and *D attributes of a connection and the
-    total capacitance of *D_NET are checked as numbers and names only.
+    Zero-ohm resistors are kept as read. ``rcnet.merge_shorts`` joins their
+    nodes before ``Net.check``, a deck or a moment calculation, as
+    ``netset.loaded`` does for every study, because a 0-ohm resistor made
+    ngspice settle at a wrong DC level. A negative or unreadable value is
+    refused here with its line. Each net carries an ``rcnet.Origin``, so that
+    later checks can name the file and line. A port that drives the net is the
+    driver node, and a port that loads it is a sink with instance None. A
+    min:typ:max triplet gives its typical value. The *C, *L, *S and *D
+    attributes of a connection and the total capacitance of *D_NET are checked
+    as numbers and names only.
     """
     path = Path(path)
     try:

@@ -2,6 +2,7 @@
 # faceff/timing/ceff.py  effective capacitance of a pi load behind a Thevenin driver
 # =============================================================================
 import math
+import sys
 from dataclasses import dataclass
 
 from scipy.optimize import brentq
@@ -16,12 +17,20 @@ ITERATIONS   = 30
 SERIES_BELOW = 1e-3      # time over time constant, below which the series is used
 SLOPE_STEP   = 0.05      # relative load step either side of Ceff for the transition slope
 ROOT_REL     = 1e-12     # relative tolerance of crossing times and ramp length
-BRACKET_GROW = 200       # doublings allowed when bracketing a root
+BRACKET_GROW = 200       # tries when bracketing a root, the bracket doubled between them
 STEP_MARGIN  = 1e-9      # relative excess over the step transition still taken as a step
+
+# A table end scaled to seconds or farads and back can land a rounding past
+# itself (10e-12 / 1e-9 is below 0.01), so the range checks allow a few ulps.
+END_ROUNDING = 4 * sys.float_info.epsilon
 
 
 class CeffError(FaceffError):
     """An arc whose effective capacitance cannot be matched."""
+
+
+class TableRangeError(CeffError):
+    """A lookup outside an arc's table or above its pin's max_capacitance."""
 
 
 # -----------------------------------------------------------------------------
@@ -122,6 +131,14 @@ class Source:
 def drive_resistance(name, lookup, capacitance, thresholds):
     """Source resistance from the slope of the table transition against load."""
     low, high = capacitance * (1 - SLOPE_STEP), capacitance * (1 + SLOPE_STEP)
+
+    # A load near a table end takes the one-sided slope, as a lookup past the end fails.
+    loads = getattr(lookup, "loads", None)
+    if loads is not None:
+        low, high = max(low, loads[0]), min(high, loads[1])
+        if not high > low:
+            raise TableRangeError(f"{name}: no load step around {capacitance * 1e15:.4g} fF "
+                                  f"inside the table")
     slope = (_look(name, lookup, high)[1] - _look(name, lookup, low)[1]) / (high - low)
     if not slope >= 0:
         raise CeffError(f"{name}: the transition falls with load between {low * 1e15:.4g} and "
@@ -406,16 +423,67 @@ def _look(name, lookup, capacitance):
 # NLDM lookup
 # -----------------------------------------------------------------------------
 
-def table_lookup(delay_table, transition_table, input_slew, header):
-    """Lookup of one arc's tables at an input slew, both in seconds, for a load in farads."""
-    time_scale, load_scale = header.time_scale, header.capacitance_scale
-    slew = input_slew / time_scale
+class TableLookup:
+    """One arc's tables at an input slew, called with a load in farads; seconds out.
 
-    def at(capacitance):
-        load = capacitance / load_scale
-        return (liberty.lookup(delay_table, slew, load) * time_scale,
-                liberty.lookup(transition_table, slew, load) * time_scale)
-    return at
+    A slew or load outside index_1 or index_2 of either table raises
+    TableRangeError, and loads holds the load range in farads.
+    """
+
+    def __init__(self, delay_table, transition_table, input_slew, header, name="table"):
+        self.delay_table, self.transition_table = delay_table, transition_table
+        self.header, self.name = header, name
+        self.time_scale, self.load_scale = header.time_scale, header.capacitance_scale
+        self.tables = [(label, table) for label, table in (("delay", delay_table),
+                                                            ("transition", transition_table))
+                       if isinstance(table, liberty.Table)]
+        self.slew = input_slew / self.time_scale
+        for label, table in self.tables:
+            _inside(name, "input slew", self.slew, table.index_1, "index_1",
+                    _time_unit(header), label)
+        first = max((table.index_2[0] for _, table in self.tables), default=-math.inf)
+        last = min((table.index_2[-1] for _, table in self.tables), default=math.inf)
+        self.loads = (first * self.load_scale, last * self.load_scale)
+
+    def __call__(self, capacitance):
+        load = capacitance / self.load_scale
+        for label, table in self.tables:
+            _inside(self.name, "load", load, table.index_2, "index_2",
+                    _load_unit(self.header), label)
+        return (liberty.lookup(self.delay_table, self.slew, load) * self.time_scale,
+                liberty.lookup(self.transition_table, self.slew, load) * self.time_scale)
+
+
+def table_lookup(delay_table, transition_table, input_slew, header, name="table"):
+    """Lookup of one arc's tables at an input slew, both in seconds, for a load in farads."""
+    return TableLookup(delay_table, transition_table, input_slew, header, name)
+
+
+def check_load(header, arc, model, name):
+    """Refuse a net whose total capacitance is above the arc's max_capacitance."""
+    if arc.max_capacitance is None:
+        raise TableRangeError(f"{name}: the output pin has no max_capacitance to check the "
+                              f"net against")
+    total = model.total / header.capacitance_scale
+    if total > arc.max_capacitance * (1 + END_ROUNDING):
+        unit = _load_unit(header)
+        raise TableRangeError(f"{name}: net capacitance {total:g} {unit} is above "
+                              f"max_capacitance {arc.max_capacitance:g} {unit}")
+
+
+def _inside(name, what, value, axis, label, unit, table):
+    if not (axis[0] * (1 - END_ROUNDING) <= value <= axis[-1] * (1 + END_ROUNDING)):
+        raise TableRangeError(f"{name}: {what} {value:g} {unit} is outside {label} "
+                              f"{axis[0]:g} to {axis[-1]:g} {unit} of the {table} table")
+
+
+def _time_unit(header):
+    return header.time_unit.removeprefix("1")
+
+
+def _load_unit(header):
+    value, unit = header.capacitive_load_unit
+    return unit if value == 1 else f"x {value:g} {unit}"
 
 
 # -----------------------------------------------------------------------------
@@ -424,15 +492,19 @@ def table_lookup(delay_table, transition_table, input_slew, header):
 def arc_timing(header, arc, slew, net):
     """Delay and transition at the driver pin, the arc's tables read at the Ceff of the pi
     model of a net that carries its pin loads; slew is a table slew in library units."""
+    name = f"{arc.label} on {net.name}"
     model = moments.reduce(net)
-    lookup = table_lookup(arc.delay, arc.transition, slew * header.time_scale, header)
+    check_load(header, arc, model, name)
+    lookup = table_lookup(arc.delay, arc.transition, slew * header.time_scale, header, name)
     return driver_timing(net.name, model, lookup, Thresholds.from_header(header, arc.edge))
 
 
 def arc_source(header, arc, slew, net, timing=None):
     """The Thevenin source of an arc at its delay Ceff on a net that carries its pin loads.
     timing is the arc's arc_timing on that net, when it is already known."""
-    lookup = table_lookup(arc.delay, arc.transition, slew * header.time_scale, header)
+    name = f"{arc.label} on {net.name}"
     model = moments.reduce(net) if timing is None else timing.model
+    check_load(header, arc, model, name)
+    lookup = table_lookup(arc.delay, arc.transition, slew * header.time_scale, header, name)
     return fitted_source(net.name, model, lookup, Thresholds.from_header(header, arc.edge),
                          timing)

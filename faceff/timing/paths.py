@@ -67,13 +67,20 @@ def far_sinks(sink_moments):
 # -----------------------------------------------------------------------------
 # Paths behind the source fitted to an arc
 # -----------------------------------------------------------------------------
+def input_fraction(header, edge):
+    """Input threshold of the sink pins as the fraction of the swing completed."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"output edge {edge!r} is not rise or fall")
+    fraction = getattr(header, f"input_threshold_pct_{edge}") / 100
+    return fraction if edge == "rise" else 1 - fraction
+
+
 def arc_source(header, arc, slew, net, timing=None):
     """Label, fitted source, net, output thresholds and sink threshold of one arc on a net,
     as source_paths takes them."""
     return (f"{arc.label} on {net.name} at {slew:g}",
             ceff.arc_source(header, arc, slew, net, timing), net,
-            ceff.Thresholds.from_header(header, arc.edge),
-            getattr(header, f"input_threshold_pct_{arc.edge}") / 100)
+            ceff.Thresholds.from_header(header, arc.edge), input_fraction(header, arc.edge))
 
 
 def sink_paths(header, arc, slew, net):
@@ -83,21 +90,24 @@ def sink_paths(header, arc, slew, net):
 
 
 def wire_delays(header, arc, slew, net, timing=None):
-    """Sink node -> delay in seconds from the driver pin's crossing to the sink's, both
-    behind the source fitted to the arc's tables; the net carries its pin loads, and
-    timing is the arc's arc_timing on it when already known."""
-    found = source_paths(*arc_source(header, arc, slew, net, timing),
-                         nodes=[net.driver, *net.sinks])
-    pin = found.pop(net.driver)
+    """Sink node -> delay in seconds from the driver pin's crossing of the output
+    threshold to the sink's crossing of the input threshold, both behind the source
+    fitted to the arc's tables; the net carries its pin loads, and timing is the arc's
+    arc_timing on it when already known."""
+    label, source, net, thresholds, sink_threshold = arc_source(header, arc, slew, net, timing)
+    (pin,) = source_paths(label, source, net, thresholds, thresholds.delay,
+                          nodes=[net.driver]).values()
+    found = source_paths(label, source, net, thresholds, sink_threshold)
     return {node: figures[1] - pin[1] for node, figures in found.items()}
 
 
 def source_paths(label, source, net, thresholds, sink_threshold, nodes=None):
     """Sink node -> (ratio, delay, convolved, slew) in seconds behind a fitted source.
 
-    Delays run from the driver input's threshold crossing: the source's start,
-    half its ramp, and the sink's delay from the ramp's own 50% time with the
-    source's resistance in the net. A source that is a step takes the step forms.
+    Delays run from the driver input's threshold crossing to the node's crossing
+    of sink_threshold, a fraction of the swing: the source's start, the ramp's
+    time to that fraction, and the node's delay from there with the source's
+    resistance in the net. A source that is a step takes the step forms.
     """
     if not (source.resistance > 0 and math.isfinite(source.resistance)):
         raise PathError(f"{label}: fitted source resistance {source.resistance!r} ohm is not "
@@ -115,6 +125,6 @@ def source_paths(label, source, net, thresholds, sink_threshold, nodes=None):
         else:
             delay, convolved = figures.ramp_delay, figures.ramp_delay_convolved
             width = figures.ramp_slew
-        middle = source.start + source.duration / 2
-        found[node] = (figures.ratio, middle + delay, middle + convolved, width)
+        crossing = source.start + sink_threshold * source.duration
+        found[node] = (figures.ratio, crossing + delay, crossing + convolved, width)
     return found

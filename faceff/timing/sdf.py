@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from faceff.errors import FaceffError
-from faceff.files import replace_text
+from faceff.files import Outputs
 from faceff.nets import netset
 from faceff.timing import ceff, paths
 
@@ -78,10 +78,12 @@ def net_delays(net_set, net, slew):
             iopaths.append(IoPath(instance=instance, cell=full, pin=timing.related_pin,
                                   output=output, condition=timing.sdf_cond if timing.when
                                   else None, delays=delays))
-    interconnects = [Interconnect(driver=pin_name(net.driver), sink=pin_name(node),
+    # a sink tied to the driver through 0 ohm sits on its merged node, at the pin
+    merged = loaded[EDGES[0]].sinks
+    interconnects = [Interconnect(driver=pin_name(net.driver), sink=f"{instance}/{pin}",
                                   delays={edge: wires[(node, edge)] for edge in EDGES
                                           if (node, edge) in wires})
-                     for node in net.sinks]
+                     for node, (instance, pin) in merged.items()]
     return iopaths, interconnects
 
 
@@ -151,12 +153,16 @@ def command(args):
     if out.exists() and not out.is_dir():
         raise SdfError(f"--out {out} is a file, not a folder")
     out.mkdir(parents=True, exist_ok=True)
-    for library in args.library or ["hd", "hdll"]:
-        net_set = netset.open_set(args.nets, args.set, library,
-                                  netset.liberty_path(args.lib, library))
-        found, iopaths, interconnects = design_sdf(net_set, args.slew)
-        path = out / f"{net_set.design}.sdf"
-        replace_text(path, found)
-        print(f"{path}: {len(iopaths)} IOPATH and {len(interconnects)} INTERCONNECT entries "
-              f"at a table slew of {args.slew:g} ns")
+
+    # no SDF is replaced unless every library's is made
+    lines = []
+    with Outputs() as outputs:
+        for library in args.library or ["hd", "hdll"]:
+            net_set = netset.open_set(args.nets, args.set, library,
+                                      netset.liberty_path(args.lib, library))
+            found, iopaths, interconnects = design_sdf(net_set, args.slew)
+            path = outputs.write(out / f"{net_set.design}.sdf", found)
+            lines.append(f"{path}: {len(iopaths)} IOPATH and {len(interconnects)} INTERCONNECT "
+                         f"entries at a table slew of {args.slew:g} ns")
+    print("\n".join(lines))
     return 0

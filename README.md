@@ -16,11 +16,19 @@ faceff into it before it runs.
 
 | command | does |
 |---|---|
-| `make report` | the main job: characterises the full set at tt in both libraries into `build/lib/full/`, has Yosys and OpenSTA read it (`tests/test_formats.py` with `FACEFF_SETS=full`), runs `signoff run` on `signoff/hd_full.toml` and `signoff/hdll_full.toml`, writes `reports/drive.md` and `reports/drive_development.md` (`faceff drive` on the unseen and development nets) and `reports/sinks.md` (`faceff sinks` on the unseen nets), and prints the pending list |
+| `make report` | the main job: characterises the full set at tt in both libraries into `build/lib/full/`, has Yosys and OpenSTA read it (`tests/test_formats.py` with `FACEFF_SETS=full`), runs `signoff run` on `signoff/hd_full.toml` and `signoff/hdll_full.toml`, writes the characterisation, drive, sink and path reports into `build/report/` (`faceff characterisation`, `faceff drive` on the unseen and development nets, `faceff sinks` on the unseen nets, `faceff paths` on both), prints the pending list, and ends on one closing screen (`faceff verdict`) |
 | `make check` | the test: builds the CI sample into `build/lib/sample/`, runs pytest (the case 1 driver gate, `tests/test_drive_accuracy.py`, among it), runs `signoff run` on `signoff/hd.toml` and `signoff/hdll.toml`, and prints the pending list |
 
 `.ci/run` checks the tools below and calls `make check`. Set `JOBS=N` to choose the number
 of ngspice workers (default: every core).
+
+`make report` changes no tracked file, so each report names the clean commit its figures
+come from, taken when its command starts. `make reports` then copies the Markdown reports of
+the last `make report` from `build/report/` to the committed copies in `reports/`. The
+closing screen gives, per library, the cells and arcs written and left out, the worst
+driver-pin, path and far-end slew errors of the written arcs against their bounds, signoff's
+verdicts, the pending count, where the outputs are and the wall time; it exits 1 when a
+signoff verdict is FAIL or ERROR.
 
 The two cell sets hold the cells below.
 
@@ -35,11 +43,14 @@ figures are in `reports/characterisation.md`, with the run that made them.
 
 The package also has its own command line, `faceff kits` (kit files, headers and arcs),
 `faceff build` (characterisation and Liberty), `faceff pending` (the list of unmet items),
+`faceff characterisation` (the characterisation report from a build's JSON reports and
+signoff's `report.json` and `models/reference.tt.csv`), `faceff verdict` (the closing screen of
+`make report`),
 `faceff nets` (generated sky130 RC nets as SPEF and Verilog, `tests/cases/nets/README.md`),
 `faceff drive` (faceff's driver-pin delay on a net set beside ngspice's), `faceff sinks`
-(the sink metrics on a net set beside linear ngspice runs) and `faceff sdf` (SDF of a net
-set's design). The options of
-`faceff build` are listed below.
+(the sink metrics on a net set beside linear ngspice runs), `faceff paths` (the path from
+each driver input to each sink beside the transistor runs of `faceff drive`) and `faceff sdf`
+(SDF of a net set's design). The options of `faceff build` are listed below.
 
 | option | default | meaning |
 |---|---|---|
@@ -62,9 +73,11 @@ message names the run's log and quotes its first error lines.
 
 A second build into the same build folder is refused while one runs, and the message names
 the folder and the process that holds it. Ctrl-C stops the running ngspice processes, prints
-`faceff: interrupted` and exits with 130. Every Liberty and JSON report is written to a
-temporary file and then renamed, so an interrupted build leaves either the old file or the
-new one.
+`faceff: interrupted` and exits with 130, and SIGTERM does the same with `faceff: terminated`
+and 143. Every output of one command (each library's Liberty, every-arc Liberty and JSON
+report, both SDF files, a report and its summary) is written to a temporary file and renamed
+only when all of them are written, so a failed or interrupted command leaves every old file
+as it was.
 
 `faceff build` ends with a table on stdout, so `make sample` and the build step of `make
 report` end with it. The table has one row per library with its cells, the timing arcs
@@ -107,6 +120,14 @@ far-end sink (r = |m1| / sqrt(m2) of 1 or more) is compared. `--report FILE` wri
 and delay errors per source class and the metrics' speed. `tests/test_sink_accuracy.py`
 gates the far-end slew at 5% on the unseen nets.
 
+`faceff paths --set SET` times the path from each driver input's threshold crossing to each
+sink's 50% point through the source fitted to the arc's tables at its delay Ceff, with the
+sink metrics of `faceff/timing/lognormal.py`, and sets it beside the ngspice run of the
+driver's transistors on the full net that `faceff drive` makes (the slowest side state for an
+hd group). It reads the written Liberty under `--lib`. `--report FILE` writes the path delay
+and far-end slew errors per arc and net class, beside a Ctotal-and-Elmore estimate. The bounds
+are 10% in path delay and 5% in far-end slew, and are not gated yet (`faceff:case2:sinks`).
+
 `faceff sdf --set SET` writes the SDF of a net set's design (`build/sdf/SET_LIBRARY.sdf` by
 default) at one table slew on every driver input (`--slew`, default 0.12 ns). Each written
 timing group of a driver gives an IOPATH with its driver-pin delay at Ceff on each written
@@ -143,6 +164,7 @@ The build and the repository hold the outputs below.
 |---|---|
 | `build/lib/SET/` | the written Liberty of each library and corner (`faceff_sky130_fd_sc_hd__tt_025C_1v80.lib` and its hdll twin), with a JSON build report of the same name beside it |
 | `build/sdf/` | the SDF of each net set's design written by `faceff sdf` |
+| `build/report/` | the reports of the last `make report` (Markdown, with a JSON summary beside each study report for `faceff verdict`) and its start time |
 | `build/lib/SET/all/` | the every-arc Liberty of each library: the written one with the edges left out for the driver gate kept, for faceff's own tests |
 | `build/cache/` | one JSON entry of measures per ngspice deck, keyed by a SHA-256 of the deck's text with every included file replaced by the digest of its content (the model files and the files they include, and the cell netlist), of the deck's name and expected points, of `.spiceinit` and of the ngspice version, so moving the clone or the kit keeps the cache |
 | `build/cache/damaged/` | cache entries found damaged, moved aside before their decks are run again |
@@ -151,7 +173,7 @@ The build and the repository hold the outputs below.
 | `build/lock` | the process id of the build that holds the folder, locked while that build runs |
 | `build/signoff/` | signoff's reports |
 | `liberty/` | the committed CI sample, generated by `faceff build --set sample` (the command and commit are on each file's first line) |
-| `reports/` | short committed reports, each naming the run that made it |
+| `reports/` | short committed reports, each naming the run that made it; `make reports` copies them from `build/report/` |
 | `doc/` | the method and the design review |
 
 The JSON build report of a library holds the fields below.
@@ -202,15 +224,20 @@ link_design top
 The delays, slews and pin capacitances of faceff's cells then come from faceff's tables,
 and every other cell is timed from the kit's. Note that reports still name the kit's
 library beside such an instance, because that is the library it is linked to. Read in the
-other order, the kit's tables time every cell. Both orders are run on the committed
+other order, the kit's tables time every whole cell. Both orders are run on the committed
 and the fresh sample by `tests/test_formats.py::test_library_read_after_the_kit_times_its_cells`.
 
 A cell with an edge left out for the driver gate (the `faceff:drive:` rows of
 `signoff/pending`: inv_1 A rise in both libraries and the three a21oi_1 falls in hd) does
-not match the kit's cell arc for arc. Read beside the kit, OpenSTA then prints Warning 1111
-for each such arc, once for each order, and in the order above it times that cell wholly
-from the kit's tables (run with OpenSTA on hd inv_1 on 2026-12-20). That test allows these
-warnings and no other.
+not match the kit's cell arc for arc, and must not be used from faceff's library until the
+whole cell is the unit left out (`faceff:formats:partial_cells`). OpenSTA 3.1 treats it as
+below (run on inv_1 of both libraries by `tests/test_formats.py`).
+
+| libraries read | OpenSTA's warning | inv_1 timed with |
+|---|---|---|
+| faceff's alone | none | faceff's partial cell, on its falling output alone |
+| kit's, then faceff's | Warning 1111 for each arc one of them lacks | the kit's cell, wholly |
+| faceff's, then kit's | Warning 1111 for each arc one of them lacks | faceff's partial cell, on its falling output alone |
 
 ## 5. Package
 
