@@ -1,6 +1,7 @@
 # =============================================================================
 # faceff/files.py  whole-file writes through temporary files
 # =============================================================================
+import json
 import os
 import secrets
 from pathlib import Path
@@ -33,6 +34,20 @@ def write_new(temporary, text, encoding=None, target=None):
         if target is None:
             raise
         raise OSError(error.errno, error.strerror, str(target)) from None
+
+
+def read_json(path, error=FaceffError):
+    """A JSON object from a file; a missing, unreadable or other file raises error."""
+    path = Path(path)
+    try:
+        found = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{path} is missing") from None
+    except (OSError, UnicodeError, ValueError) as reason:
+        raise error(f"{path}: cannot read ({reason})") from None
+    if not isinstance(found, dict):
+        raise error(f"{path}: not a JSON object")
+    return found
 
 
 def replace_text(path, text, encoding=None):

@@ -1,10 +1,10 @@
 # =============================================================================
 # faceff/cases/verdict.py  closing screen of make report
 # =============================================================================
-import json
 import time
 from pathlib import Path
 
+from faceff import files
 from faceff.errors import FaceffError
 from faceff.library import build, pending
 
@@ -21,15 +21,7 @@ class VerdictError(FaceffError):
 # Inputs
 # -----------------------------------------------------------------------------
 def read_json(path, fields):
-    path = Path(path)
-    try:
-        found = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise VerdictError(f"{path} is missing") from None
-    except (OSError, UnicodeError, ValueError) as error:
-        raise VerdictError(f"{path}: cannot read ({error})") from None
-    if not isinstance(found, dict):
-        raise VerdictError(f"{path}: not a JSON object")
+    found = files.read_json(path, VerdictError)
     lacking = [name for name in fields if name not in found]
     if lacking:
         raise VerdictError(f"{path} lacks {', '.join(lacking)}")

@@ -2,13 +2,13 @@
 # faceff/library/report.py  characterisation report from a build and signoff
 # =============================================================================
 import csv
-import json
 import math
 import re
 from pathlib import Path
 
 from faceff.errors import FaceffError
 from faceff.figures import median
+from faceff import files
 from faceff.files import replace_text
 from faceff.library import build
 
@@ -52,16 +52,7 @@ def need(mapping, key, kind, path, where=""):
 
 
 def read_json(path):
-    path = Path(path)
-    try:
-        found = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ReportError(f"{path} is missing") from None
-    except (OSError, UnicodeError, ValueError) as error:
-        raise ReportError(f"{path}: cannot read ({error})") from None
-    if not isinstance(found, dict):
-        raise ReportError(f"{path}: not a JSON object")
-    return found
+    return files.read_json(path, ReportError)
 
 
 def short_name(cell, library, path):
