@@ -205,6 +205,32 @@ def test_arcs_timed_reads_both_edges_of_the_kit_cell(library, tmp_path):
     assert sorted(arcs) == ["A ^ -> Y v", "A v -> Y ^"] and len(values) == 4
 
 
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_kit_read_first_times_a_partial_cell_with_the_kit_tables_and_faceff_pins(library,
+                                                                                 tmp_path):
+    # Read the kit first and faceff's last, a cell with an edge left out takes its arcs from
+    # the kit's cell, after Warning 1111 for the arc the two lack in common, and its pin
+    # capacitance from faceff's.
+    source = kits.kit(library)
+    path = ROOT / "liberty" / NAMES[("hd", "hdll").index(library)]
+    cell = source.full_name(PARTIAL_CELL)
+
+    def tables_and_load(log):
+        tables = {line.split()[1] for line in log.splitlines() if line.startswith("Library: ")}
+        loads = {line.split("=")[1].strip() for line in log.splitlines()
+                 if "total_output_net_capacitance" in line}
+        return tables, loads
+
+    kit_log, *_ = arcs_timed(tmp_path, [source.liberty("tt")], cell, "kit")
+    own_log, *_ = arcs_timed(tmp_path, [path], cell, "own")
+    log, linked, arcs, _ = arcs_timed(tmp_path, [source.liberty("tt"), path], cell, "last")
+    assert not linked.startswith(build.LIBRARY_PREFIX)
+    assert sorted(arcs) == ["A ^ -> Y v", "A v -> Y ^"] and "Warning 1111" in log
+    tables, loads = tables_and_load(log)
+    assert tables == tables_and_load(kit_log)[0]
+    assert tables_and_load(own_log)[1] <= loads and not loads <= tables_and_load(kit_log)[1]
+
+
 @PARTIAL
 @pytest.mark.parametrize("library", ["hd", "hdll"])
 def test_written_library_alone_times_every_edge_of_its_cells(library, tmp_path):

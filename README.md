@@ -236,7 +236,7 @@ below (run on inv_1 of both libraries by `tests/test_formats.py`).
 | libraries read | OpenSTA's warning | inv_1 timed with |
 |---|---|---|
 | faceff's alone | none | faceff's partial cell, on its falling output alone |
-| kit's, then faceff's | Warning 1111 for each arc one of them lacks | the kit's cell, wholly |
+| kit's, then faceff's | Warning 1111 for each arc one of them lacks | the kit's arcs and tables, with faceff's pin capacitance |
 | faceff's, then kit's | Warning 1111 for each arc one of them lacks | faceff's partial cell, on its falling output alone |
 
 ## 5. Package
