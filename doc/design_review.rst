@@ -217,7 +217,7 @@ Held-out nets, 175 bad-input cases, a mutation run and the package's structure (
    K5, "The SDF and the path report disagree on one path (unseen n11 a21oi_1 A2 rise: 797.19 ps against 850.40 ps, ngspice 822.12 ps).", medium, "IOPATH is case 1's pin delay and INTERCONNECT the gated path less it.", "Not built yet: issue 21."
    K6, "A SPEF ``*D`` naming a pin the cell lacks (inv_1 ``Z``) or an input pin is timed as the output with exit 0, and OpenSTA then drops 500.9 ps of wire delay from the SDF.", medium, "The driver pin is checked against the Liberty's outputs, and the error names the file and line.", "``tests/test_net_inputs.py::test_driver_pin_that_is_no_output_of_its_cell_fails_every_study`` (``Z``, ``A`` and clkbuf_8 on ``Y``, under drive, sinks, paths and sdf) and ``test_port_driver_is_named``."
    K7, "``faceff sdf`` extrapolates past the slew table (50 ns gives an IOPATH of 8437 ps), past max_capacitance and under a 1000x unit error, with exit 0.", medium, "A lookup outside its table is an error or a counted warning, the choice written in the method, with tests at both ends of both axes.", "Refused, with the rule in the method (section 6.3): ``tests/test_table_range.py``, both ends of both axes just inside and just past, max_capacitance, ``test_sdf_past_the_last_slew_exits_2``, ``test_sdf_of_a_net_past_max_capacitance_fails`` and ``test_every_committed_point_is_inside_its_tables``."
-   K8, "The package grew one case at a time into 29 flat modules with an import cycle, ``tcl/`` outside the package and a review table of 1,137 lines.", medium, "Four subpackages by step (``faceff/library``, ``faceff/nets``, ``faceff/timing``, ``faceff/cases``) with one net-set layer, decks and Tcl as package data, and this table at one row a finding.", "``tests/test_layers.py`` (no import runs back up the steps, no import circle, each check shown to catch its fault). An import-graph reading of the package at 942eac2 gave 29 files on 11 floors with 104 import arrows, one arrow back up and one circle (netdelay, peer, sta), and the ``args`` of ``faceff paths`` followed whole made 49 stays in 14 modules with 21 climbs back up. After the move it gave the four subpackages on floors of their own with no arrow back up and no circle, inside them too, and 43 stays in 15 modules with 12 climbs back up."
+   K8, "The package grew one case at a time into 29 flat modules with an import cycle, ``tcl/`` outside the package and a review table of 1,137 lines.", medium, "Four subpackages by step (``faceff/library``, ``faceff/nets``, ``faceff/timing``, ``faceff/cases``) with one net-set layer, decks and Tcl as package data, and this table at one row a finding.", "``tests/test_layers.py`` (no import runs back up the steps, no import circle, each check shown to catch its fault). An import-graph reading of the package at 942eac2 gave 29 files on 11 floors with 104 import arrows, one arrow back up and one circle (netdelay, peer, sta), and the ``args`` of ``faceff paths`` followed whole made 49 stays in 14 modules with 21 climbs back up. After the move (ca2b3c9) it gave the four subpackages on floors of their own with no arrow back up and no circle, inside them too, and 43 stays in 15 modules with 12 climbs back up (42 and 10 at c7eb599)."
    K9, "``make report`` ends on the pending list with no verdict after 44 min 39 s on two contended cores, shows no overall progress, and stamps ``-dirty`` on the tracked reports it rewrites.", low, "One closing screen with the verdict and the wall time, and stamps that name the figures' commit.", "``make report`` writes to ``build/report/`` with stamps taken at each command's start and ends on ``faceff verdict`` (``tests/test_verdict.py``); ``make reports`` refreshes ``reports/``. Run times on 2 and 8 cores are in the README."
    K10, "A fresh draw of 30 mutants left 2 alive, because the pi model's rounding bound on the near capacitance and a bracket-growth constant have no test.", low, "A test on each side of each bound.", "``tests/test_moments.py::test_near_capacitance_past_rounding_by_half_again_is_refused``, ``test_near_capacitance_within_a_factor_of_two_of_the_bound`` (the bound doubled or halved fails), and ``tests/test_ceff.py::test_root_bracket_grows_through_199_doublings_and_no_further`` (the limits 199, 201, 100 and 400 fail it)."
    M1, "``faceff sdf`` over both libraries with a truncated hdll SPEF leaves a new hd SDF beside the old hdll one.", medium, "Every output of one command is staged and put in place only when all succeeded (``faceff.files.Outputs``), in sdf, build, nets and the study reports.", "``tests/test_outputs.py::test_sdf_of_both_libraries_with_a_truncated_hdll_spef_writes_neither``, ``test_build_whose_second_library_fails_leaves_the_first_librarys_files``, ``tests/test_nets.py::test_nets_command_writes_no_file_when_a_library_fails``."

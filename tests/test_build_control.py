@@ -21,8 +21,12 @@ POLLS = 6000
 def start_build(work):
     command = [sys.executable, "-m", "faceff", "build", "--library", "hd", "--cells", "inv_1",
                "-j", "2", "--build", str(work / "build"), "--out", str(work / "lib")]
+
+    # A shell without job control starts background jobs with SIGINT ignored, and the
+    # build would inherit that; the build is started as a terminal would start it.
     return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                            text=True)
+                            text=True,
+                            preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
 
 
 def wait_for_runs(process, folder, count):
