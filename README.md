@@ -30,6 +30,15 @@ driver-pin, path and far-end slew errors of the written arcs against their bound
 verdicts, the pending count, where the outputs are and the wall time; it exits 1 when a
 signoff verdict is FAIL or ERROR.
 
+`make report` was timed on clean clones with an empty cache and an empty HOME on 2026-12-20,
+as below. The wall time is the closing screen's, from the first build step to the screen,
+and the set-up of `.venv` added about one minute.
+
+| cores | command | commit | wall time |
+|---|---|---|---|
+| 8 | `make report JOBS=8` | 9a56b9c | 11 min 35 s |
+| 2 | `taskset -c 2,3 make report JOBS=2`, with CI on two other cores | c7eb599 | 24 min 7 s |
+
 The two cell sets hold the cells below.
 
 | set | cells |
