@@ -114,3 +114,12 @@ class Outputs:
         finally:
             self.discard()
         return False
+
+
+def write_report(path, text, summary):
+    """A Markdown report and its JSON summary beside it, put in place together."""
+    path = Path(path)
+    with Outputs() as outputs:
+        outputs.write(path, text)
+        outputs.write(path.with_suffix(".json"), json.dumps(summary, indent=1) + "\n")
+    return path

@@ -1,6 +1,7 @@
 # =============================================================================
 # tests/test_outputs.py  outputs of one command put in place together
 # =============================================================================
+import json
 import shutil
 from pathlib import Path
 
@@ -202,3 +203,16 @@ def test_write_into_a_missing_folder_names_the_file_asked_for(tmp_path, write):
     with pytest.raises(FileNotFoundError) as failure:
         write(path, "text\n")
     assert failure.value.filename == str(path) and ".tmp" not in str(failure.value)
+
+
+def test_report_and_its_summary_are_written_together(tmp_path):
+    report = tmp_path / "drive.md"
+    files.write_report(report, "# report\n", {"libraries": [{"library": "hd"}]})
+    assert report.read_text() == "# report\n"
+    assert json.loads((tmp_path / "drive.json").read_text()) == {"libraries": [{"library": "hd"}]}
+
+    # a summary that cannot be written leaves the old report as it was
+    with pytest.raises(TypeError):
+        files.write_report(report, "# new\n", {"value": object()})
+    assert report.read_text() == "# report\n"
+    assert not list(tmp_path.glob("*.tmp")) and not list(tmp_path.glob(".*.tmp"))

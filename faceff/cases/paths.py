@@ -1,14 +1,13 @@
 # =============================================================================
 # faceff/cases/paths.py  case 2: paths against the transistor runs
 # =============================================================================
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
 from faceff.cases import drive, peer
 from faceff.errors import FaceffError
 from faceff.figures import percent, spread
-from faceff.files import Outputs
+from faceff import files
 from faceff.library import build, spice
 from faceff.nets import moments, netset
 from faceff.timing import paths
@@ -159,7 +158,8 @@ def command(args):
         for library in args.library or ["hd", "hdll"]:
             net_set = netset.open_set(args.nets, args.set, library,
                                       netset.liberty_path(args.lib, library))
-            points = drive.compare_set(net_set, netset.SET_SLEWS[args.set], runner)
+            points = drive.compare_set(net_set, netset.SET_SLEWS[args.set], runner,
+                                       progress=drive.Progress(library))
             found = compare(net_set, points)
             line = summary(library, found, len(points))
             print(line)
@@ -187,10 +187,7 @@ def command(args):
                  "| " + " | ".join(HEAD) + " |", "|" + "---|" * len(HEAD)]
         text += ["| " + " | ".join(row) + " |" for row in table]
         text.append("")
-    report = Path(args.report)
-    with Outputs() as outputs:
-        outputs.write(report, "\n".join(text))
-        outputs.write(report.with_suffix(".json"), json.dumps(
-            {"command": command_line, "commit": commit, "set": args.set, "libraries": fields},
-            indent=1) + "\n")
+    files.write_report(args.report, "\n".join(text),
+                       {"command": command_line, "commit": commit, "set": args.set,
+                        "libraries": fields})
     return 0

@@ -1,13 +1,12 @@
 # =============================================================================
 # faceff/cases/sinks.py  sink figures of RC nets under linear sources
 # =============================================================================
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
 from faceff.errors import FaceffError
 from faceff.figures import percent, spread
-from faceff.files import Outputs
+from faceff import files
 from faceff.library import build, spice
 from faceff.nets import moments, netset
 from faceff.nets.rcnet import Net
@@ -312,10 +311,7 @@ def command(args):
              f"and the blended LnS) and {rate.ramp:,.0f} under a ramp (LnD(T) and the ramp slew "
              "added), over 200,000 made-up sinks, the best of three passes "
              "(`faceff.timing.lognormal.throughput`).", ""]
-    report = Path(args.report)
-    with Outputs() as outputs:
-        outputs.write(report, "\n".join(text))
-        outputs.write(report.with_suffix(".json"), json.dumps(
-            {"command": command_line, "commit": commit, "set": args.set, "libraries": fields},
-            indent=1) + "\n")
+    files.write_report(args.report, "\n".join(text),
+                       {"command": command_line, "commit": commit, "set": args.set,
+                        "libraries": fields})
     return 0

@@ -37,7 +37,7 @@ def study(folder, name):
         if not isinstance(item, dict) or "library" not in item:
             raise VerdictError(f"{path}: a library entry has no name")
         by_library[item["library"]] = item
-    return found, by_library
+    return by_library
 
 
 def signoff_verdict(folder, name):
@@ -93,7 +93,7 @@ def screen(lib, reports, signoff, names, rows, started, now):
         built = read_json(Path(lib) / build.liberty_name(library).replace(".lib", ".json"),
                           ("cells", "arcs_written", "left_out", "left_out_drive"))
         figures = {}
-        for study_name, (found, by_library) in studies.items():
+        for study_name, by_library in studies.items():
             if library not in by_library:
                 raise VerdictError(f"{Path(reports) / (study_name + '.json')} has no {library}")
             figures[study_name] = by_library[library]
