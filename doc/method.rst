@@ -23,8 +23,10 @@ device models             ``libs.tech/combined/sky130.lib.spice``,    same
 ========================  ==========================================  ==========================================
 
 Both libraries are simulated from their kit CDL, converted the same way. Each ``M`` device
-becomes an ``X`` instance of its ``sky130_fd_pr__`` model, topography, area and perim are
-dropped, and the stress parameters sa, sb and sd are kept with sizes in the kit's microns.
+becomes an ``X`` instance of its ``sky130_fd_pr__`` model, and the stress parameters sa, sb
+and sd are kept with sizes in the kit's microns. The CDL fields topography, area and perim are
+dropped, because they are not parameters of the device models, so every device keeps the
+models' drain and source area and perimeter of zero (ad, as, pd and ps).
 The hd kit also ships a SPICE form, which has no stress parameters. The stress effect is not
 a uniform scale: it speeds one output edge of hd inv_1 and slows the other, so a twin
 comparison between one library's SPICE form and the other's CDL would carry an artefact of

@@ -236,6 +236,15 @@ library beside such an instance, because that is the library it is linked to. Re
 other order, the kit's tables time every whole cell. Both orders are run on the committed
 and the fresh sample by `tests/test_formats.py::test_library_read_after_the_kit_times_its_cells`.
 
+These tables are not a library of the laid-out cells, as the kit's are. They are
+characterised on the kit's schematic netlist, which carries no junction areas and no layout
+wiring, so they leave out that capacitance of the laid-out cells and are faster than the
+kit's tables. Over every entry at tt, faceff's delays and slews differ from the kit's by a
+signed median of -15.27% in hd and -16.49% in hdll ("faceff characterisation at tt",
+section 4, from `make report` at 9a56b9c). A design timed with them is therefore timed
+optimistically. Netlists extracted from the layout are not built yet
+(`faceff:netlists:extracted`).
+
 A cell with an edge left out for the driver gate (the `faceff:drive:` rows of
 `signoff/pending`: inv_1 A rise in both libraries and the three a21oi_1 falls in hd) does
 not match the kit's cell arc for arc, and must not be used from faceff's library until the
